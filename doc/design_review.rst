@@ -1,0 +1,132 @@
+Design review findings
+======================
+
+The envelope detector is an nfet_01v8 source follower in weak inversion with a
+MiM filter on its source, fed by a beta-multiplier bias generator that also
+drives a one-unit replica for env_ref. The design review of the architecture
+found six cases in which the first plan would fail. The table below gives each
+case with its fix, the test or run that covers it and its state. The fixes are
+written into the architecture plan, in the sections named with each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - State
+   * - R1
+     - The detector current could not be measured after extraction. M1 drew
+       its drain current from vdd together with the bias generator and M2's
+       source shared vss, while signoff renumbers extracted devices, so a
+       device-current probe works on the schematic only. The rows
+       detector_current_low and detector_current_high had no figure, and the
+       fault m2_width_doubled had nothing to turn from pass to fail. A second
+       ground does not help, since the substrate shorts it to vss.
+     - high
+     - M1's drain has its own port, vdd_det, which the benches feed from
+       {vdd} through a 0 V source. The deep n-well ring of the M1 pocket
+       stays on vdd. See the architecture plan, section Benches.
+     - The supply bench prints det_min_na and det_max_na on the extracted
+       netlist at tt. The fault m2_width_doubled must fail
+       detector_current_high.
+     - open, not built yet
+   * - R2
+     - A replica run at one eleventh of M1's current density sat 73 mV to
+       121 mV away from env between -40 C and 125 C and drifted by 48 mV over
+       temperature, against an envelope step of about 1 mV. No fixed
+       comparator threshold then passes wake and no_false_wake at every
+       corner. A replica at the full 440 nA breaks the supply_current row,
+       and a diode-connected one differs from M1 by 4 mV to 10 mV of DIBL
+       over the supply range.
+     - high
+     - M1 is eleven identical units and the replica is one more unit of the
+       same device, run as a follower from VG1 with its drain on vdd. Each
+       sits in its own deep n-well pocket with the body on its source, so
+       both run at one current density and one drain voltage. VG1 comes from
+       a separate gate-bias branch. The remaining mismatch offset, about
+       3 mV one sigma, is left to the offset handling of the slicer. See the
+       architecture plan, section Bias generator.
+     - The dc bench prints offset_mv at every corner. The chain rows wake and
+       no_false_wake must hold at every corner.
+     - open, not built yet
+   * - R3
+     - ngspice drops tc1 and tc2 of res_xhigh_po, because the body
+       resistor's value is an expression of its own voltage. A 0.35 um by
+       120 um resistor read 884.9 kOhm at -40 C, 27 C and 125 C, where the
+       model's coefficients give 1.18 and 0.78 times that value. A PTAT and
+       CTAT mix tuned flat in simulation then runs about 28% high at 125 C in
+       silicon. M2 would reach about 617 nA against the 572 nA bound and the
+       total 1020 nA to 1120 nA against 1000 nA, while both rows pass in
+       signoff.
+     - high
+     - Every bench that sets a current restores the coefficients by altering
+       tc1 and tc2 on the behavioural source of each resistor body. The
+       sizing code uses the true coefficients when it picks the PTAT and CTAT
+       weights. Where signoff's runs cannot carry the restore, the current
+       rows stay pending with a 'tool:' reason and the restored own run
+       stands in. See the architecture plan, section Bias generator.
+     - The R(T) restore test compares the simulated resistance at -40 C and
+       125 C with the model's coefficients, once without the restore, where
+       it must miss, and once with it. The supply bench runs with the
+       restore.
+     - open, not built yet
+   * - R4
+     - The 1:11 mirror multiplies the noise current of the reference branch
+       by eleven, which gives about 145 uV rms at env at 125 C against 63 uV
+       with a quiet gate. One on-minus-off pair of 1 us windows then carries
+       50 uV to 175 uV, as much as the envelope margin of 100 uV to 120 uV at
+       125 C. A noise source that does not repeat under its seed would fail
+       the envelope row at random in CI.
+     - high
+     - An RC with a corner below 10 kHz filters the gate line of M2. The tran
+       bench averages the envelope over at least four settled pairs. The
+       transient noise source is trnoise only if two runs under one seed
+       agree exactly, and otherwise trrandom with the same amplitude and
+       step. The chain bench gives env_ref a noise source of its own. See the
+       architecture plan, sections Detector core and Benches.
+     - Two signoff sim runs of the tran bench under one seed give equal
+       figures. The noise bench prints the in-band noise at env at 125 C.
+     - open, not built yet
+   * - R5
+     - The CI time did not close. One microsecond of 868 MHz carrier on an
+       extracted netlist costs about 6 CPU seconds. Two chain frames at six
+       corners take 80 to 115 CPU minutes and the tran bench 12 to 19 more,
+       which is 46 to 67 minutes on two cores before any build, DRC, LVS,
+       Monte Carlo run or fault copy, against a CI limit of 60 minutes.
+     - high
+     - The CI form of the chain bench drives rf_in at 100 MHz and sends the
+       near-miss and the true pattern back to back after one preamble. The
+       tran time step is capped near 115 ps. Each bench's carrier
+       microseconds and CPU minutes are measured on the first extracted
+       netlist and kept in the CI budget. The 868 MHz long form runs outside
+       CI. See the architecture plan, sections Chain bench and Build and CI.
+     - The CI budget holds the measured figures. A project test holds
+       chain_step_mv within 10% of the tran bench's envelope step at each
+       corner. The CI script prints its wall time.
+     - open, not built yet
+   * - R6
+     - With the body on env, the whole gate capacitance of M1 couples rf_in
+       to env. At 440 nA it is 62 fF for W 40 and 155 fF for W 100, so on a
+       4.5 pF CF the 868 MHz residue is 216 uV and 530 uV peak against the
+       100 uV carrier_residue row, and the step loses 2.7% and 6.6%. A width
+       study on a 10 pF load overstates the step at 125 C.
+     - medium
+     - The width study loads M1 with CF plus the extracted gate capacitance.
+       A post-filter of about 20 kOhm of res_xhigh_po and 0.2 pF between the
+       detector node and env is the first remedy for the residue. See the
+       architecture plan, section Detector core.
+     - The tran bench prints residue_uv and envelope_mv at every corner. The
+       width study is kept as a short report that names its runs.
+     - open, not built yet
+
+Cases outside the findings
+--------------------------
+
+The review's own runs found the bandwidth, the block area and the supply total
+without the resistor error to close. Start-up and the temperature curvature of
+the bias generator were left unchecked there. The startup bench and the choice
+of the PTAT and CTAT weights in the sizing code cover them, and both are open.

@@ -1,0 +1,9 @@
+lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
+package require wake
+
+# the detector's sink row, M2 at eleven units and the replica's sink at one
+wake::begin mirror_row
+wake::mirror_row -device nfet_01v8 -w 1 -l 4 -reference 1 -ratios {11 1} \
+    -gate sink_gate -drains {sink replica_sink} -source vss -bulk vss
+wake::finish mirror_row
+quit -noprompt

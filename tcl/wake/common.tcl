@@ -1,0 +1,289 @@
+namespace eval wake {
+    # layout grid of sky130A in Magic, 5 nm per internal unit
+    variable grid_um 0.005
+
+    # devices the row primitives draw, with the well they need
+    variable devices {
+        nfet_01v8     {well none}
+        nfet_01v8_lvt {well none}
+        pfet_01v8     {well nwell}
+        pfet_01v8_lvt {well nwell}
+        pfet_01v8_hvt {well nwell}
+    }
+
+    variable width_max_um 50
+    variable length_max_um 20
+}
+
+proc wake::fail {caller message} {
+    return -code error -errorcode [list WAKE OPTION] "$caller: $message"
+}
+
+# option parsing
+proc wake::options {caller defaults arguments} {
+    if {[llength $arguments] % 2 != 0} {
+        wake::fail $caller "option [lindex $arguments end] has no value"
+    }
+    set result $defaults
+    foreach {option value} $arguments {
+        if {![dict exists $defaults $option]} {
+            wake::fail $caller "unknown option $option, allowed are [join [lsort [dict keys $defaults]] {, }]"
+        }
+        dict set result $option $value
+    }
+    dict for {option value} $result {
+        if {$value eq "" } {
+            wake::fail $caller "option $option is missing"
+        }
+    }
+    return $result
+}
+
+proc wake::check_device {caller option value} {
+    variable devices
+    set allowed [join [dict keys $devices] {, }]
+    if {![dict exists $devices $value]} {
+        wake::fail $caller "$option $value is not a device of the kit that this primitive draws, allowed are $allowed"
+    }
+    if {[info commands ::sky130::sky130_fd_pr__${value}_draw] eq ""} {
+        wake::fail $caller "$option $value has no generator loaded, start Magic with the kit's sky130A.magicrc"
+    }
+}
+
+# the kit's own minimum width and length of a device
+proc wake::device_minimum {device key} {
+    set defaults [::sky130::sky130_fd_pr__${device}_defaults]
+    return [dict get $defaults $key]
+}
+
+proc wake::check_real {caller option value minimum maximum unit} {
+    if {![string is double -strict $value]} {
+        wake::fail $caller "$option must be a number from $minimum to $maximum $unit, got '$value'"
+    }
+    if {$value < $minimum - 1e-9 || $value > $maximum + 1e-9} {
+        wake::fail $caller "$option must be from $minimum to $maximum $unit, got $value"
+    }
+    if {abs(round($value / $wake::grid_um) * $wake::grid_um - $value) > 1e-9} {
+        wake::fail $caller "$option must lie on the $wake::grid_um um grid, got $value"
+    }
+}
+
+proc wake::check_integer {caller option value minimum maximum} {
+    if {![string is integer -strict $value]} {
+        wake::fail $caller "$option must be a whole number from $minimum to $maximum, got '$value'"
+    }
+    if {$value < $minimum || $value > $maximum} {
+        wake::fail $caller "$option must be from $minimum to $maximum, got $value"
+    }
+}
+
+proc wake::check_choice {caller option value choices} {
+    if {$value ni $choices} {
+        wake::fail $caller "$option must be one of [join $choices {, }], got '$value'"
+    }
+}
+
+proc wake::check_net {caller option value} {
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+        wake::fail $caller "$option must be a net name of letters, digits and underscores starting with a letter, got '$value'"
+    }
+}
+
+# device size options shared by the row primitives
+proc wake::check_size {caller settings} {
+    set device [dict get $settings -device]
+    wake::check_device $caller -device $device
+    wake::check_real $caller -w [dict get $settings -w] \
+        [wake::device_minimum $device wmin] $wake::width_max_um um
+    wake::check_real $caller -l [dict get $settings -l] \
+        [wake::device_minimum $device lmin] $wake::length_max_um um
+    wake::check_integer $caller -nf [dict get $settings -nf] 1 2
+    wake::check_integer $caller -dummies [dict get $settings -dummies] 1 4
+    set bulk [dict get $settings -bulk]
+    if {$bulk eq "auto"} {
+        dict set settings -bulk [expr {[wake::well $device] eq "nwell" ? "vdd" : "vss"}]
+    }
+    wake::check_net $caller -bulk [dict get $settings -bulk]
+    return $settings
+}
+
+proc wake::well {device} {
+    variable devices
+    return [dict get $devices $device well]
+}
+
+proc wake::internal {um} {
+    return [expr {int(round($um / $wake::grid_um))}]
+}
+
+proc wake::paint_box {layer x1 y1 x2 y2} {
+    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# unit device from the kit's generator
+proc wake::unit_cell {device w l nf} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device \
+        w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 full_metal 1]
+    return [list cell $cell {*}[wake::unit_geometry $cell]]
+}
+
+# Magic has no query for the rectangles of a layer, so the unit is saved
+# to a scratch file and its contacts and first metal are read back.
+proc wake::unit_geometry {cell} {
+    cellname filepath $cell [wake::scratch_folder]
+    writeall force $cell
+    set layers [wake::read_mag_layers [file join [wake::scratch_folder] $cell.mag]]
+    set bbox {1e9 1e9 -1e9 -1e9}
+    dict for {layer rects} $layers {
+        if {$layer eq "checkpaint"} continue
+        foreach rect $rects {
+            set bbox [wake::union $bbox $rect]
+        }
+    }
+
+    set contacts {}
+    foreach layer {ndiffc pdiffc} {
+        if {[dict exists $layers $layer]} {lappend contacts {*}[dict get $layers $layer]}
+    }
+    set contacts [lsort -integer -index 0 $contacts]
+    set metal [dict get $layers metal1]
+    set strips {}
+    foreach contact $contacts {
+        lappend strips [wake::touching_bounds $contact $metal]
+    }
+    set pads {}
+    foreach contact [lsort -integer -index 0 [dict get $layers polycont]] {
+        lappend pads [wake::touching_bounds $contact $metal]
+    }
+    set active_x1 1e9
+    set active_x2 -1e9
+    foreach layer {ndiff pdiff nmos pmos nmoslvt pmoslvt pmoshvt} {
+        if {![dict exists $layers $layer]} continue
+        foreach rect [dict get $layers $layer] {
+            set active_x1 [expr {min($active_x1, [lindex $rect 0])}]
+            set active_x2 [expr {max($active_x2, [lindex $rect 2])}]
+        }
+    }
+    if {[llength $strips] < 2 || [llength $pads] < 1 || $active_x2 < $active_x1} {
+        error "wake: unit $cell has no recognisable terminals"
+    }
+    return [list bbox $bbox strips $strips pads $pads active [list $active_x1 $active_x2]]
+}
+
+proc wake::scratch_folder {} {
+    variable scratch
+    if {![info exists scratch]} {
+        set scratch [file join [pwd] build scratch [pid]]
+        file mkdir $scratch
+    }
+    return $scratch
+}
+
+proc wake::read_mag_layers {path} {
+    set layers {}
+    set layer ""
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $handle
+    return $layers
+}
+
+proc wake::union {first second} {
+    lassign $first ax1 ay1 ax2 ay2
+    lassign $second bx1 by1 bx2 by2
+    return [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                 [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+}
+
+# bounds of the contact and every rectangle touching it
+proc wake::touching_bounds {contact rects} {
+    set bounds $contact
+    lassign $contact cx1 cy1 cx2 cy2
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        if {$x1 <= $cx2 && $x2 >= $cx1 && $y1 <= $cy2 && $y2 >= $cy1} {
+            set bounds [wake::union $bounds $rect]
+        }
+    }
+    return $bounds
+}
+
+# Deal units to slots from the centre outwards: odd units first, one a device,
+# then pairs placed symmetrically, the device with most units left first.
+proc wake::deal {counts} {
+    set total 0
+    foreach {token count} $counts {incr total $count}
+    set centre [expr {($total - 1) / 2.0}]
+    set slots {}
+    for {set slot 0} {$slot < $total} {incr slot} {
+        lappend slots [list $slot [expr {abs($slot - $centre)}]]
+    }
+    set free {}
+    foreach entry [lsort -real -index 1 [lsort -integer -index 0 $slots]] {
+        lappend free [lindex $entry 0]
+    }
+    set order [lrepeat $total ""]
+    set left $counts
+    foreach {token count} $counts {
+        if {$count % 2 == 1} {
+            lset order [lindex $free 0] $token
+            set free [lrange $free 1 end]
+            dict incr left $token -1
+        }
+    }
+    while {[llength $free] > 0} {
+        set best ""
+        foreach {token count} $left {
+            if {$count > 0 && ($best eq "" || $count > [dict get $left $best])} {
+                set best $token
+            }
+        }
+        set take [expr {min(2, [llength $free])}]
+        foreach slot [lrange $free 0 [expr {$take - 1}]] {
+            lset order $slot $best
+        }
+        set free [lrange $free $take end]
+        dict incr left $best -$take
+    }
+    return $order
+}
+
+# labels and ports, in the order given
+proc wake::label_port {net layer x1 y1 x2 y2} {
+    variable port_index
+    wake::paint_box $layer $x1 $y1 $x2 $y2
+    label $net c $layer
+    incr port_index
+    port make $port_index
+}
+
+# cell set-up and output for the build scripts
+proc wake::begin {name} {
+    cellname create $name
+    load $name
+    units internal
+    snap internal
+    box values 0 0 0 0
+}
+
+proc wake::finish {name} {
+    set magic_folder [file join build mag]
+    set gds_folder [file join build gds]
+    file mkdir $magic_folder $gds_folder
+    load $name
+    foreach child [cellname list children $name] {
+        cellname filepath $child $magic_folder
+    }
+    cellname filepath $name $magic_folder
+    writeall force $name
+    gds write [file join $gds_folder $name.gds]
+    file delete -force [wake::scratch_folder]
+    unset -nocomplain wake::scratch
+}

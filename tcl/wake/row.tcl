@@ -1,0 +1,300 @@
+namespace eval wake {
+    # spacing rules of the kit, in um
+    variable diffusion_spacing 0.27
+    variable metal_spacing 0.14
+
+    # routing sizes, in internal units
+    variable via_size 52
+    variable via_overhang 30
+    variable track_width 60
+    variable track_pitch 120
+    variable column_pitch 120
+    variable device_gap 60
+    variable ring_clearance 100
+    variable ring_diffusion 82
+    variable ring_contact 34
+    variable ring_metal 46
+    variable well_overlap 40
+}
+
+# Draw rows of unit devices into the edit cell. Each row is a dict with
+# order (tokens, dummies excluded) and flip (1 for a row mirrored about the
+# gate channel). nets maps each token to its gate, drain and source.
+proc wake::draw_rows {unit rows nets bulk well dummies} {
+    variable port_index 0
+    variable via_size
+    variable via_overhang
+    variable track_width
+    variable track_pitch
+    variable column_pitch
+    variable device_gap
+    variable ring_clearance
+    variable ring_diffusion
+    variable ring_contact
+    variable ring_metal
+    variable well_overlap
+
+    lassign [dict get $unit bbox] bx1 by1 bx2 by2
+    set strips [dict get $unit strips]
+    set pads [dict get $unit pads]
+    set half_via [expr {$via_size / 2}]
+
+    # unit pitch
+    lassign [dict get $unit active] active_x1 active_x2
+    set active_width [expr {$active_x2 - $active_x1}]
+    set first_strip [expr {([lindex $strips 0 0] + [lindex $strips 0 2]) / 2}]
+    set last_strip [expr {([lindex $strips end 0] + [lindex $strips end 2]) / 2}]
+    set metal_width [expr {$last_strip - $first_strip + $via_size}]
+    set pitch [expr {max($active_width + [wake::internal $wake::diffusion_spacing],
+                         $metal_width + [wake::internal $wake::metal_spacing])}]
+    set pitch [expr {$pitch + $pitch % 2}]
+
+    # nets on tracks
+    set gate_nets {}
+    set channel_nets {}
+    foreach row $rows {
+        foreach token [dict get $row order] {
+            set gate [dict get $nets $token gate]
+            if {$gate ni $gate_nets} {lappend gate_nets $gate}
+            foreach key {source drain} {
+                set net [dict get $nets $token $key]
+                if {$net ne $bulk && $net ni $channel_nets} {lappend channel_nets $net}
+            }
+        }
+    }
+
+    # rows and tracks, row 0 on y = 0
+    # A mirrored row keeps gate tracks of its own below those of row 0, one
+    # pitch apart, so that gate stubs of the two rows never meet in one column.
+    set pad_bottom [expr {min($by1, [lindex [lsort -integer -index 1 $pads] 0 1])}]
+    set strip_top [expr {max($by2, [lindex [lsort -integer -index 3 $strips] end 3])}]
+    set gate_first [expr {$pad_bottom - $device_gap - $track_width / 2}]
+    set gate_last [expr {$gate_first - ([llength $gate_nets] - 1) * $track_pitch}]
+    set mirror_line [expr {$gate_last - $track_pitch}]
+
+    set row_y {}
+    set gate_tracks {}
+    set side_tracks {}
+    foreach row $rows {
+        set flip [dict get $row flip]
+        set sign [expr {$flip ? -1 : 1}]
+        set y [expr {$flip ? 2 * $mirror_line : 0}]
+        lappend row_y $y
+        set tracks {}
+        set index 0
+        foreach net $gate_nets {
+            dict set tracks $net [expr {$y + $sign * ($gate_first - $index * $track_pitch)}]
+            incr index
+        }
+        lappend gate_tracks $tracks
+        set tracks {}
+        set index 0
+        foreach net $channel_nets {
+            set local [expr {$strip_top + $device_gap + $track_width / 2 + $index * $track_pitch}]
+            dict set tracks $net [expr {$y + $sign * $local}]
+            incr index
+        }
+        lappend side_tracks $tracks
+    }
+
+    # columns joining tracks of one net
+    set slots [expr {[llength [dict get [lindex $rows 0] order]] + 2 * $dummies}]
+    set row_left 0
+    set row_right [expr {($slots - 1) * $pitch}]
+    set ends {}
+    foreach tracks [concat $gate_tracks $side_tracks] {
+        dict for {net y} $tracks {dict lappend ends $net $y}
+    }
+    set column_x [expr {$row_right + $bx2 + $device_gap + $half_via}]
+    set columns {}
+    dict for {net net_ends} $ends {
+        if {[llength $net_ends] < 2} continue
+        lappend columns $net $column_x $net_ends
+        incr column_x $column_pitch
+    }
+    set all_tracks [concat {*}[dict values $ends]]
+
+    # extent of everything inside the ring
+    set left [expr {$row_left + $bx1 - $via_overhang - $half_via}]
+    set right [expr {max($row_right + $bx2, $column_x - $column_pitch + $half_via) + $via_overhang + $half_via}]
+    set bottom 1e9
+    set top -1e9
+    foreach y $all_tracks {
+        set bottom [expr {min($bottom, $y - $half_via - $via_overhang)}]
+        set top [expr {max($top, $y + $half_via + $via_overhang)}]
+    }
+    foreach y $row_y row $rows {
+        if {[dict get $row flip]} {
+            set bottom [expr {min($bottom, $y - $by2)}]
+            set top [expr {max($top, $y - $by1)}]
+        } else {
+            set bottom [expr {min($bottom, $y + $by1)}]
+            set top [expr {max($top, $y + $by2)}]
+        }
+    }
+    set ring_inner [list [expr {int($left - $ring_clearance)}] [expr {int($bottom - $ring_clearance)}] \
+        [expr {int($right + $ring_clearance)}] [expr {int($top + $ring_clearance)}]]
+    set ring_middle [expr {$ring_diffusion / 2}]
+    set ring_top [expr {[lindex $ring_inner 3] + $ring_middle}]
+    set ring_bottom [expr {[lindex $ring_inner 1] - $ring_middle}]
+
+    # units
+    set cell [dict get $unit cell]
+    set placed {}
+    set row_index 0
+    foreach row $rows y $row_y {
+        set flip [dict get $row flip]
+        set order [concat [lrepeat $dummies dummy] [dict get $row order] [lrepeat $dummies dummy]]
+        set slot 0
+        foreach token $order {
+            set x [expr {$slot * $pitch}]
+            set name [string tolower $token]_[expr {[dict exists $placed $token] ? [dict get $placed $token] : 0}]
+            dict incr placed $token
+            if {$flip} {
+                box values [expr {$x + $bx1}] [expr {$y - $by2}] [expr {$x + $bx1}] [expr {$y - $by2}]
+                getcell $cell v
+            } else {
+                box values [expr {$x + $bx1}] [expr {$y + $by1}] [expr {$x + $bx1}] [expr {$y + $by1}]
+                getcell $cell
+            }
+            identify $name
+            wake::route_unit $x $y $flip $token $nets $unit $bulk \
+                [lindex $gate_tracks $row_index] [lindex $side_tracks $row_index] \
+                [expr {$flip ? $ring_bottom : $ring_top}]
+            incr slot
+        }
+        incr row_index
+    }
+
+    # tracks and columns
+    set track_left [expr {int($left)}]
+    set track_right [expr {int($right)}]
+    set half_track [expr {$track_width / 2}]
+    foreach tracks [concat $gate_tracks $side_tracks] {
+        foreach {net y} $tracks {
+            wake::paint_box metal2 $track_left [expr {$y - $half_track}] $track_right [expr {$y + $half_track}]
+        }
+    }
+    foreach {net x ends} $columns {
+        set low [tcl::mathfunc::min {*}$ends]
+        set high [tcl::mathfunc::max {*}$ends]
+        wake::paint_box metal1 [expr {$x - $half_via}] [expr {$low - $half_via - $via_overhang}] \
+            [expr {$x + $half_via}] [expr {$high + $half_via + $via_overhang}]
+        foreach y $ends {wake::via $x $y}
+    }
+
+    # tap ring on the bulk net
+    wake::ring $ring_inner $well $bulk
+
+    # ports, one label a net
+    foreach {net y} [lindex $gate_tracks 0] {
+        wake::label_port $net metal2 $track_left [expr {$y - $half_track}] \
+            [expr {$track_left + $track_width}] [expr {$y + $half_track}]
+    }
+    foreach {net y} [lindex $side_tracks 0] {
+        if {[dict exists [lindex $gate_tracks 0] $net]} continue
+        wake::label_port $net metal2 $track_left [expr {$y - $half_track}] \
+            [expr {$track_left + $track_width}] [expr {$y + $half_track}]
+    }
+    lassign $ring_inner x1 y1 x2 y2
+    set half_metal [expr {$ring_metal / 2}]
+    wake::label_port $bulk metal1 [expr {($x1 + $x2) / 2 - $half_metal}] [expr {$ring_top - $half_metal}] \
+        [expr {($x1 + $x2) / 2 + $half_metal}] [expr {$ring_top + $half_metal}]
+
+    return [dict create pitch $pitch ring $ring_inner]
+}
+
+# Route one placed unit: drains and sources to their tracks or to the ring,
+# gates to the channel. A dummy's gate is tied to its own source.
+proc wake::route_unit {x y flip token nets unit bulk gate_tracks tracks ring_y} {
+    variable via_size
+    variable via_overhang
+    set sign [expr {$flip ? -1 : 1}]
+    set half_via [expr {$via_size / 2}]
+    set dummy [expr {$token eq "dummy"}]
+
+    set index 0
+    foreach strip [dict get $unit strips] {
+        lassign $strip x1 y1 x2 y2
+        set centre [expr {$x + ($x1 + $x2) / 2}]
+        set anchor [expr {$y + $sign * (($y1 + $y2) / 2)}]
+        if {$dummy} {
+            set net $bulk
+        } else {
+            set net [dict get $nets $token [expr {$index % 2 == 0 ? "source" : "drain"}]]
+        }
+        if {$net eq $bulk} {
+            wake::paint_box metal1 [expr {$centre - $half_via}] $anchor [expr {$centre + $half_via}] $ring_y
+        } else {
+            set track [dict get $tracks $net]
+            wake::paint_box metal1 [expr {$centre - $half_via}] $anchor [expr {$centre + $half_via}] \
+                [expr {$track + $sign * ($half_via + $via_overhang)}]
+            wake::via $centre $track
+        }
+        incr index
+    }
+
+    set index 0
+    foreach pad [dict get $unit pads] {
+        lassign $pad x1 y1 x2 y2
+        set centre [expr {$x + ($x1 + $x2) / 2}]
+        set anchor [expr {$y + $sign * (($y1 + $y2) / 2)}]
+        if {$dummy} {
+            # tie to the source strip beside this finger
+            lassign [lindex [dict get $unit strips] [expr {$index % 2 == 0 ? $index : $index + 1}]] \
+                source_x1 source_y1 source_x2 source_y2
+            set edge [expr {$source_x1 < $x1 ? $source_x1 : $source_x2}]
+            set reach [expr {$source_y1 + ($source_y2 - $source_y1) / 4}]
+            wake::paint_box metal1 [expr {$x + $edge}] [expr {$y + $sign * $y1}] \
+                $centre [expr {$y + $sign * $reach}]
+        } else {
+            set track [dict get $gate_tracks [dict get $nets $token gate]]
+            wake::paint_box metal1 [expr {$centre - $half_via}] $anchor [expr {$centre + $half_via}] \
+                [expr {$track - $sign * ($half_via + $via_overhang)}]
+            wake::via $centre $track
+        }
+        incr index
+    }
+}
+
+proc wake::via {x y} {
+    variable via_size
+    set half [expr {$via_size / 2}]
+    wake::paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc wake::ring {inner well net} {
+    variable ring_diffusion
+    variable ring_contact
+    variable ring_metal
+    variable well_overlap
+    lassign $inner x1 y1 x2 y2
+    set outer_x1 [expr {$x1 - $ring_diffusion}]
+    set outer_y1 [expr {$y1 - $ring_diffusion}]
+    set outer_x2 [expr {$x2 + $ring_diffusion}]
+    set outer_y2 [expr {$y2 + $ring_diffusion}]
+    if {$well eq "nwell"} {
+        set tap nsd
+        set contact nsc
+        wake::paint_box nwell [expr {$outer_x1 - $well_overlap}] [expr {$outer_y1 - $well_overlap}] \
+            [expr {$outer_x2 + $well_overlap}] [expr {$outer_y2 + $well_overlap}]
+    } else {
+        set tap psd
+        set contact psc
+    }
+    set middle [expr {$ring_diffusion / 2}]
+    foreach {layer width} [list $tap $ring_diffusion $contact $ring_contact locali $ring_contact \
+                               viali $ring_contact metal1 $ring_metal] {
+        set half [expr {$width / 2}]
+        set left [expr {$x1 - $middle}]
+        set right [expr {$x2 + $middle}]
+        set lower [expr {$y1 - $middle}]
+        set upper [expr {$y2 + $middle}]
+        # contacts stop short of the corners, where the metals need overlap
+        set end [expr {$layer in [list $contact viali] ? $ring_diffusion : -$half}]
+        wake::paint_box $layer [expr {$left + $end}] [expr {$lower - $half}] [expr {$right - $end}] [expr {$lower + $half}]
+        wake::paint_box $layer [expr {$left + $end}] [expr {$upper - $half}] [expr {$right - $end}] [expr {$upper + $half}]
+        wake::paint_box $layer [expr {$left - $half}] [expr {$lower + $end}] [expr {$left + $half}] [expr {$upper - $end}]
+        wake::paint_box $layer [expr {$right - $half}] [expr {$lower + $end}] [expr {$right + $half}] [expr {$upper - $end}]
+    }
+}
