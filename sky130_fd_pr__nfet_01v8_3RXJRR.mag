@@ -1,4 +1,0 @@
-magic
-tech sky130A
-timestamp 0
-<< end >>
