@@ -157,19 +157,22 @@ proc wake::unit_geometry {cell} {
     foreach contact [lsort -integer -index 0 [dict get $layers polycont]] {
         lappend pads [wake::touching_bounds $contact $metal]
     }
-    set active_x1 1e9
-    set active_x2 -1e9
+    set active {1e9 1e9 -1e9 -1e9}
+    set gate_length 0
     foreach layer {ndiff pdiff nmos pmos nmoslvt pmoslvt pmoshvt} {
         if {![dict exists $layers $layer]} continue
         foreach rect [dict get $layers $layer] {
-            set active_x1 [expr {min($active_x1, [lindex $rect 0])}]
-            set active_x2 [expr {max($active_x2, [lindex $rect 2])}]
+            set active [wake::union $active $rect]
+            if {[string match *mos* $layer]} {
+                set gate_length [expr {[lindex $rect 2] - [lindex $rect 0]}]
+            }
         }
     }
-    if {[llength $strips] < 2 || [llength $pads] < 1 || $active_x2 < $active_x1} {
+    if {[llength $strips] < 2 || [llength $pads] < 1 || $gate_length == 0} {
         error "wake: unit $cell has no recognisable terminals"
     }
-    return [list bbox $bbox strips $strips pads $pads active [list $active_x1 $active_x2]]
+    return [list bbox $bbox strips $strips pads $pads \
+                active [list [lindex $active 0] [lindex $active 2]] gate_length $gate_length]
 }
 
 proc wake::scratch_folder {} {

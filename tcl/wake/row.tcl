@@ -2,6 +2,7 @@ namespace eval wake {
     # spacing rules of the kit, in um
     variable diffusion_spacing 0.27
     variable metal_spacing 0.14
+    variable poly_spacing 0.21
 
     # routing sizes, in internal units
     variable via_size 52
@@ -45,8 +46,10 @@ proc wake::draw_rows {unit rows nets bulk well dummies} {
     set first_strip [expr {([lindex $strips 0 0] + [lindex $strips 0 2]) / 2}]
     set last_strip [expr {([lindex $strips end 0] + [lindex $strips end 2]) / 2}]
     set metal_width [expr {$last_strip - $first_strip + $via_size}]
+    set gate_length [dict get $unit gate_length]
     set pitch [expr {max($active_width + [wake::internal $wake::diffusion_spacing],
-                         $metal_width + [wake::internal $wake::metal_spacing])}]
+                         $metal_width + [wake::internal $wake::metal_spacing],
+                         $gate_length + [wake::internal $wake::poly_spacing])}]
     set pitch [expr {$pitch + $pitch % 2}]
 
     # nets on tracks

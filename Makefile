@@ -1,0 +1,34 @@
+PDK ?= sky130A
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON ?= python3
+
+PRIMITIVES = pair_interdigitated pair_common_centroid mirror_row
+LIBRARY = $(wildcard tcl/wake/*.tcl)
+LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds)
+
+.PHONY: all layouts test signoff clean check-kit
+
+all: layouts
+
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl $(LIBRARY) | check-kit
+	@rm -f $@
+	$(MAGIC) $< </dev/null > build/$*.layout.log 2>&1 || (cat build/$*.layout.log; exit 1)
+	@test -f $@ || (cat build/$*.layout.log; echo "$@ was not written"; exit 1)
+
+check-kit:
+	@test -n "$(PDK_ROOT)" || (echo "PDK_ROOT is not set"; exit 1)
+	@test -f $(MAGICRC) || (echo "no Magic set-up at $(MAGICRC)"; exit 1)
+	@mkdir -p build
+
+test: | check-kit
+	$(PYTHON) -m pytest -q tests
+
+signoff: layouts
+	signoff run signoff/primitives.toml
+	signoff run signoff/wake.toml
+
+clean:
+	rm -rf build
