@@ -130,3 +130,55 @@ The review's own runs found the bandwidth, the block area and the supply total
 without the resistor error to close. Start-up and the temperature curvature of
 the bias generator were left unchecked there. The startup bench and the choice
 of the PTAT and CTAT weights in the sizing code cover them, and both are open.
+
+Cases of the second plan review
+-------------------------------
+
+A second reading of the plan and the specification raised three more cases,
+without simulation. Each holds for the plan as written. None of the parts they
+concern is built yet, so each stands as a row of the pending list with the rule
+that the part must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 40 16
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - State
+   * - 1
+     - No row of the specification reads a figure of the startup bench, and
+       the dc, supply, ac and tran benches start from a DC solution, which
+       may be the running state of the beta multiplier. A generator that
+       stays in its zero-current state after a ramp would pass every row.
+       The locked specification has no startup figure, which settles the
+       case without a run.
+     - The startup bench gates CI as a project check. After both ramps, at
+       every corner, the settled detector and total currents agree with the
+       dc bench within 5% inside a stated time, and a missing figure fails.
+     - not built yet
+   * - 2
+     - env_ref has no filter capacitor. With 0.2 pF of wiring and slicer
+       input, the replica's noise at 125 C is about sqrt(n kT/C), 203 uV rms
+       for n of 1.5, against 63 uV at env. A threshold near half of the
+       1.0 mV envelope is then only about 2.5 sigma from env_ref, and a noise
+       source sized from env alone understates it.
+     - env_ref carries a filter capacitor of several pF in the core and the
+       area budget. 5 pF brings the same term to about 41 uV. The noise bench
+       runs on env_ref and on env minus env_ref, and the chain bench sizes
+       its second source from that.
+     - not built yet
+   * - 3
+     - Averaging four on-off pairs leaves 25 uV to 60 uV rms of noise in
+       envelope_mv, against a margin of about 100 uV. A fixed draw of +40 uV
+       lifts a true 0.96 mV step over the 1.0 mV row for about 5% to 25% of
+       seeds, and every rerun repeats that pass.
+     - envelope_mv comes from a tran run with the noise source at zero. The
+       noise source stays in the chain bench and in a separately named noisy
+       figure.
+     - not built yet
+
+The figures of case 2 are hand calculations with k T at 125 C and the
+capacitances named. Those of case 3 are the normal-distribution tail for a
++40 uV draw at the two ends of the noise range.

@@ -1,0 +1,55 @@
+# amethyst-wake
+
+amethyst-wake is a library of matched layout primitives for SKY130, written as Magic Tcl, and the always-on analog blocks built from them. The first block is the envelope detector of an 868 MHz OOK wake-up front end after Low-Power RFED Wake-Up Receiver Design, section 3.1, moved to 1.8 V SKY130 devices. Its matching network stays off-chip and is modelled as 18 dB of passive gain.
+
+The detector is a weak-inversion nfet source follower with its body on its source, biased by a mirrored 440 nA sink and filtered by a MiM capacitor. A self-biased beta multiplier with a CTAT branch sets the currents, and a one-unit replica gives the reference level for the slicer. The block has two cells, `bias_generator` and `envelope_detector`, and neither is drawn yet.
+
+The primitives draw into the current Magic cell with the kit's own device generators and route the result on met1 and met2. Each one checks its options before it draws anything and stops with an error that names the option and its allowed range.
+
+| proc | draws | test cell |
+|---|---|---|
+| `wake::pair` | two devices, interdigitated on one row or common-centroid on two mirrored rows, dummies at both ends, a tap ring on the bulk net | `pair_interdigitated`, `pair_common_centroid` |
+| `wake::mirror_row` | a diode-connected reference and outputs of whole-number ratios on one gate line, dummies at both ends, a tap ring | `mirror_row` |
+| `wake::check_placement` | nothing; reads a built row cell and checks its order, pitch, dummies and common centroid | |
+
+## Requirements
+
+The flow runs on Debian with these tools on the PATH and the sky130A kit under `PDK_ROOT`.
+
+| tool | used for |
+|---|---|
+| Magic 8.3 | layouts, from `layout/*.tcl` |
+| netgen, KLayout, ngspice | sign-off's LVS, DRC and benches |
+| `signoff` | the project's sign-off command |
+| GNU make, patch, Python 3 with pytest | build, planted faults and tests |
+
+Install the Python package with `python3 -m pip install -r requirements.txt`.
+
+## Build and test
+
+From a clone, two commands build and test everything.
+
+```
+make        # every layout into build/gds and build/mag
+make test   # the option and placement tests, under Magic in batch
+```
+
+Output goes under `build/` only. `make signoff` runs sign-off on both configurations, and `.ci/run` does all of the above from a fresh machine.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. It judges DRC, LVS, extraction and the benches of `signoff/primitives.toml` (the primitive test cells) and `signoff/wake.toml` (the block). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has items in `signoff/pending`, which lists every failing item and every part of the plan that is not built yet.
+
+The specification is the locked `signoff/*.limits.toml`, copied unchanged from the project's shared lock.
+
+## Folders
+
+| folder | holds |
+|---|---|
+| `tcl/wake` | the Tcl package, one file for each primitive and the shared row code |
+| `layout` | one build script for each test cell |
+| `spice` | hand-written schematics, one for each cell |
+| `benches` | ngspice testbenches |
+| `signoff` | sign-off configurations, the locked specification and the pending list |
+| `tests` | pytest suite, own cases and planted faults |
+| `doc` | design notes |
