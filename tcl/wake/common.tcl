@@ -13,6 +13,7 @@ namespace eval wake {
 
     variable width_max_um 50
     variable length_max_um 20
+    variable split_contact_length_um 0.26
 }
 
 proc wake::fail {caller message} {
@@ -98,6 +99,11 @@ proc wake::check_size {caller settings} {
     wake::check_real $caller -l [dict get $settings -l] \
         [wake::device_minimum $device lmin] $wake::length_max_um um
     wake::check_integer $caller -nf [dict get $settings -nf] 1 2
+    # Below this length the kit's generator alternates gate contacts above
+    # and below the fingers, where the rows route drains and sources.
+    if {[dict get $settings -nf] == 2 && [dict get $settings -l] < $wake::split_contact_length_um} {
+        wake::fail $caller "-l must be from $wake::split_contact_length_um to $wake::length_max_um um with -nf 2, got [dict get $settings -l]"
+    }
     wake::check_integer $caller -dummies [dict get $settings -dummies] 1 4
     set bulk [dict get $settings -bulk]
     if {$bulk eq "auto"} {

@@ -247,9 +247,10 @@ proc wake::route_unit {x y flip token nets unit bulk gate_tracks tracks ring_y} 
             lassign [lindex [dict get $unit strips] [expr {$index % 2 == 0 ? $index : $index + 1}]] \
                 source_x1 source_y1 source_x2 source_y2
             set edge [expr {$source_x1 < $x1 ? $source_x1 : $source_x2}]
-            set reach [expr {$source_y1 + ($source_y2 - $source_y1) / 4}]
             wake::paint_box metal1 [expr {$x + $edge}] [expr {$y + $sign * $y1}] \
-                $centre [expr {$y + $sign * $reach}]
+                $centre [expr {$y + $sign * $y2}]
+            wake::paint_box metal1 [expr {$x + $source_x1}] [expr {$y + $sign * $y1}] \
+                [expr {$x + $source_x2}] [expr {$y + $sign * (($source_y1 + $source_y2) / 2)}]
         } else {
             set track [dict get $gate_tracks [dict get $nets $token gate]]
             wake::paint_box metal1 [expr {$centre - $half_via}] $anchor [expr {$centre + $half_via}] \
