@@ -1,0 +1,165 @@
+Row primitives
+==============
+
+The row primitives place identical unit transistors from the kit's own
+generator side by side, each unit on its own diffusion, and route them on met1
+and met2. Every unit has the same orientation, with its source on the left and
+its drain on the right, so that all units see the same current direction and
+the same neighbours. One dummy or more closes each end of a row. A p-tap ring
+on the bulk net surrounds an nfet row, and an n-tap ring in one n-well
+surrounds a pfet row.
+
+Drains and sources leave a unit upwards on met1 stubs to horizontal met2
+tracks, one track a net. Gates leave downwards to a second group of tracks.
+A terminal on the bulk net runs straight to the tap ring instead of a track.
+Where one net has more than one track, as the diode-connected reference of a
+mirror or the two rows of a common-centroid pair have, met1 columns at the
+right-hand end of the rows join them. A dummy ties its gate to its own source,
+and both diffusions to the ring.
+
+The unit pitch is the larger of the diffusion width plus the 0.27 um diffusion
+spacing, the stub span plus the 0.14 um met1 spacing, and the gate length plus
+the 0.21 um poly spacing.
+
+Placement
+---------
+
+``wake::pair`` places the A and B units of an interdigitated pair in the
+order given by ``-order``. Without it, equal even counts give ABBA blocks,
+equal odd counts alternate, and unequal counts are dealt from the centre of the
+row outwards, so that the row is as nearly symmetric as the counts allow. A
+common-centroid pair has two rows that face each other across the gate tracks.
+The upper row takes half of each device. The lower row is the upper row with A
+and B exchanged when the counts are equal, and the upper row reversed
+otherwise, so that the centroids of A and B coincide in both directions.
+
+``wake::mirror_row`` deals the reference and the outputs from the centre
+outwards in the same way. Each odd count places one unit first, nearest the
+centre, and the rest go in symmetric pairs, the device with most units left
+first.
+
+Options
+-------
+
+Both primitives take these options.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - default
+     - allowed
+   * - ``-device``
+     - nfet_01v8
+     - nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt
+   * - ``-w``
+     - 1
+     - the kit's minimum width to 50 um, on the 5 nm grid
+   * - ``-l``
+     - 0.5 (pair), 4 (mirror)
+     - the kit's minimum length to 20 um, and at least 0.26 um with two fingers
+   * - ``-nf``
+     - 1
+     - 1 or 2 fingers a unit
+   * - ``-dummies``
+     - 1
+     - 1 to 4 at each end
+   * - ``-bulk``
+     - vss for nfets, vdd for pfets
+     - a net name
+
+``wake::pair`` adds these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - default
+     - allowed
+   * - ``-style``
+     - interdigitated
+     - interdigitated, common_centroid
+   * - ``-units_a``, ``-units_b``
+     - 2
+     - 1 to 64, even for common_centroid
+   * - ``-order``
+     - auto
+     - interdigitated only, a string of exactly the asked number of A and B
+   * - ``-gate_a``, ``-gate_b``, ``-drain_a``, ``-drain_b``, ``-source_a``, ``-source_b``
+     - gate_a, gate_b, drain_a, drain_b, source, source
+     - net names, gates not on the bulk net
+
+``wake::mirror_row`` adds these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - default
+     - allowed
+   * - ``-reference``
+     - 1
+     - 1 to 16 units
+   * - ``-ratios``
+     - 1
+     - 1 to 8 whole numbers from 1 to 32, output units for each reference unit
+   * - ``-gate``
+     - gate
+     - the shared gate and the reference's drain, not the bulk net
+   * - ``-drains``
+     - output
+     - one distinct net for each ratio
+   * - ``-source``
+     - the bulk net
+     - a net name
+
+A bad option stops the call with a Tcl error that names the proc, the option
+and its allowed range, before anything is drawn. Both procs return a dict with
+the unit pitch, the inner edge of the tap ring and the unit order of each row.
+
+Placement check
+---------------
+
+``wake::check_placement -layout CELL.mag -style interdigitated -order ORDER``
+reads a built row cell and confirms that its units lie on one row at one pitch,
+with a dummy at each end, in the order asked for. With ``-style
+common_centroid`` it confirms two rows of that kind and that the centroids of
+the two devices coincide exactly. It raises an error for a unit off its pitch,
+a wrong order, centroids apart, and for a missing, foreign or cut-short file.
+
+Test cells
+----------
+
+Each test cell is built alone by its script in ``layout/`` and signed off in
+``signoff/primitives.toml`` against a hand-written schematic in ``spice/``.
+The figures come from ``signoff run signoff/primitives.toml``, which ended in
+SIGNOFF PASS on the commit that added this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - devices
+     - units and order
+     - area
+     - wiring
+   * - pair_interdigitated
+     - nfet_01v8, 2/0.5
+     - 4 A and 4 B, ABBAABBA
+     - 115.8 um2
+     - 15.3 fF
+   * - pair_common_centroid
+     - pfet_01v8, 2/1
+     - 4 A and 4 B, ABBA over BAAB
+     - 254.0 um2
+     - 64.8 fF
+   * - mirror_row
+     - nfet_01v8, 1/4
+     - 1 reference, 11 and 1 outputs
+     - 476.7 um2
+     - 52.0 fF
+
+The mirror bench holds both outputs at the gate voltage and drives the
+reference with 40 nA. Its ratios are 11 and 1 at all six corners of the lock
+with no mismatch, which shows the row wired as meant after extraction.
+Mismatch was not simulated.
