@@ -1,6 +1,6 @@
 package ifneeded wake 0.1 [list apply {{dir} {
-    foreach file {common.tcl row.tcl pair.tcl mirror_row.tcl placement.tcl} {
-        source [file join $dir $file]
+    foreach file [lsort [glob -directory $dir *.tcl]] {
+        if {[file tail $file] ne "pkgIndex.tcl"} {source $file}
     }
     package provide wake 0.1
 }} $dir]
