@@ -21,20 +21,23 @@ proc wake::fail {caller message} {
 }
 
 # option parsing
+# A missing value is left empty, so that the option's own check names its
+# allowed range. A known option name in a value's place starts a new option.
 proc wake::options {caller defaults arguments} {
-    if {[llength $arguments] % 2 != 0} {
-        wake::fail $caller "option [lindex $arguments end] has no value"
-    }
     set result $defaults
-    foreach {option value} $arguments {
+    set index 0
+    while {$index < [llength $arguments]} {
+        set option [lindex $arguments $index]
         if {![dict exists $defaults $option]} {
             wake::fail $caller "unknown option $option, allowed are [join [lsort [dict keys $defaults]] {, }]"
         }
-        dict set result $option $value
-    }
-    dict for {option value} $result {
-        if {$value eq "" } {
-            wake::fail $caller "option $option is missing"
+        set value [lindex $arguments [expr {$index + 1}]]
+        if {$index + 1 >= [llength $arguments] || [dict exists $defaults $value]} {
+            dict set result $option ""
+            incr index
+        } else {
+            dict set result $option $value
+            incr index 2
         }
     }
     return $result
@@ -58,7 +61,7 @@ proc wake::device_minimum {device key} {
 }
 
 proc wake::check_real {caller option value minimum maximum unit} {
-    if {![string is double -strict $value]} {
+    if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
         wake::fail $caller "$option must be a number from $minimum to $maximum $unit, got '$value'"
     }
     if {$value < $minimum - 1e-9 || $value > $maximum + 1e-9} {
@@ -69,8 +72,9 @@ proc wake::check_real {caller option value minimum maximum unit} {
     }
 }
 
+# Leading zeros are refused, because Tcl reads them as octal.
 proc wake::check_integer {caller option value minimum maximum} {
-    if {![string is integer -strict $value]} {
+    if {![regexp {^-?(0|[1-9][0-9]*)$} $value]} {
         wake::fail $caller "$option must be a whole number from $minimum to $maximum, got '$value'"
     }
     if {$value < $minimum || $value > $maximum} {
@@ -291,7 +295,7 @@ proc wake::finish {name} {
         cellname filepath $child $magic_folder
     }
     cellname filepath $name $magic_folder
-    writeall force $name
+    writeall force $name {*}[cellname list children $name]
     gds write [file join $gds_folder $name.gds]
     file delete -force [wake::scratch_folder]
     unset -nocomplain wake::scratch

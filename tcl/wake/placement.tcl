@@ -59,7 +59,7 @@ proc wake::read_units {path} {
     set units {}
     set name ""
     foreach line $lines {
-        if {[regexp {^use \S+ +(\S+)$} $line -> name]} {
+        if {[regexp {^use \S+ +(\S+)( +\S+)?$} $line -> name]} {
             set transform ""
             continue
         }
@@ -85,6 +85,9 @@ proc wake::read_units {path} {
     }
     if {$name ne ""} {
         error "wake::check_placement: instance $name is cut short"
+    }
+    if {[lsearch -exact $lines "<< end >>"] < 0} {
+        error "wake::check_placement: $path is cut short before its end line"
     }
     if {[llength $units] == 0} {
         error "wake::check_placement: $path holds no unit instances"

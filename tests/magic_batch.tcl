@@ -1,0 +1,49 @@
+# marker lines for magic_batch.py
+proc report {body} {
+    if {[catch {uplevel 1 $body} result]} {
+        puts "ERROR [join [split $result \n] { }]"
+    } else {
+        puts "RESULT ok [join [split $result \n] { }]"
+    }
+}
+
+# Magic has no query for the paint of a cell, so the cell is saved into the
+# working folder and its rectangles, instances and labels are counted there.
+proc report_cell {cell} {
+    set others [lsearch -all -inline -not -exact [cellname list allcells] (UNNAMED)]
+    set others [lsearch -all -inline -not -exact $others $cell]
+    load $cell
+    save $cell
+    set handle [open $cell.mag]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set paint 0
+    set instances 0
+    set labels 0
+    set layer ""
+    foreach line $lines {
+        regexp {^<< (\S+) >>$} $line -> layer
+        switch -glob -- $line {
+            "rect *" {if {$layer ne "checkpaint"} {incr paint}}
+            "use *" {incr instances}
+            "rlabel *" - "flabel *" {incr labels}
+        }
+    }
+    puts "CELL paint $paint instances $instances labels $labels others [llength $others]"
+}
+
+# orders of a drawn row cell, spelled as wake::check_placement spells them
+proc row_orders {drawn} {
+    lmap order [dict get $drawn orders] {string toupper [join $order ""]}
+}
+
+# check result as one flat line, the centroid only for common centroid
+proc placement {args} {
+    set found [wake::check_placement {*}$args]
+    set words [list orders {*}[dict get $found orders]]
+    if {[dict exists $found centroid]} {
+        lappend words centroid {*}[dict get $found centroid]
+    }
+    return $words
+}
