@@ -270,11 +270,9 @@ proc wake::deal {counts} {
 
 # labels and ports, in the order given
 proc wake::label_port {net layer x1 y1 x2 y2} {
-    variable port_index
     wake::paint_box $layer $x1 $y1 $x2 $y2
     label $net c $layer
-    incr port_index
-    port make $port_index
+    port make [expr {[port last] + 1}]
 }
 
 # cell set-up and output for the build scripts

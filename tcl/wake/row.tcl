@@ -22,7 +22,6 @@ namespace eval wake {
 # order (tokens, dummies excluded) and flip (1 for a row mirrored about the
 # gate channel). nets maps each token to its gate, drain and source.
 proc wake::draw_rows {unit rows nets bulk well dummies} {
-    variable port_index 0
     variable via_size
     variable via_overhang
     variable track_width
@@ -267,7 +266,9 @@ proc wake::via {x y} {
     wake::paint_box via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc wake::ring {inner well net} {
+# Tap ring whose inner edge is the box inner. An n-tap ring lies in an n-well
+# that covers all it encloses, or with well "band" in a band of given margin.
+proc wake::ring {inner well net {band_margin 0}} {
     variable ring_diffusion
     variable ring_contact
     variable ring_metal
@@ -282,6 +283,12 @@ proc wake::ring {inner well net} {
         set contact nsc
         wake::paint_box nwell [expr {$outer_x1 - $well_overlap}] [expr {$outer_y1 - $well_overlap}] \
             [expr {$outer_x2 + $well_overlap}] [expr {$outer_y2 + $well_overlap}]
+    } elseif {$well eq "band"} {
+        set tap nsd
+        set contact nsc
+        wake::paint_frame nwell [list [expr {$x1 + $band_margin}] [expr {$y1 + $band_margin}] \
+            [expr {$x2 - $band_margin}] [expr {$y2 - $band_margin}]] \
+            [expr {$ring_diffusion + 2 * $band_margin}]
     } else {
         set tap psd
         set contact psc
@@ -301,4 +308,17 @@ proc wake::ring {inner well net} {
         wake::paint_box $layer [expr {$left - $half}] [expr {$lower + $end}] [expr {$left + $half}] [expr {$upper - $end}]
         wake::paint_box $layer [expr {$right - $half}] [expr {$lower + $end}] [expr {$right + $half}] [expr {$upper - $end}]
     }
+}
+
+# four sides of width thickness outside the box inner
+proc wake::paint_frame {layer inner thickness} {
+    lassign $inner x1 y1 x2 y2
+    set outer_x1 [expr {$x1 - $thickness}]
+    set outer_y1 [expr {$y1 - $thickness}]
+    set outer_x2 [expr {$x2 + $thickness}]
+    set outer_y2 [expr {$y2 + $thickness}]
+    wake::paint_box $layer $outer_x1 $outer_y1 $outer_x2 $y1
+    wake::paint_box $layer $outer_x1 $y2 $outer_x2 $outer_y2
+    wake::paint_box $layer $outer_x1 $y1 $x1 $y2
+    wake::paint_box $layer $x2 $y1 $outer_x2 $y2
 }

@@ -1,0 +1,91 @@
+namespace eval wake {
+    # deep n-well pocket, in internal units
+    variable pocket_tap_gap 60
+    variable pocket_well_margin 140
+    variable pocket_deep_enclosure 90
+}
+
+proc wake::guard_ring {args} {
+    set caller wake::guard_ring
+    set settings [wake::options $caller {
+        -instances "" -type p -net "" -well_net vdd -clearance 0.5
+    } $args]
+
+    # checks before anything is drawn
+    set type [dict get $settings -type]
+    wake::check_choice $caller -type $type {p n deep}
+    set net [dict get $settings -net]
+    wake::check_net $caller -net $net
+    set well_net [dict get $settings -well_net]
+    wake::check_net $caller -well_net $well_net
+    if {$type eq "deep" && $well_net eq $net} {
+        wake::fail $caller "-well_net must differ from -net $net for -type deep"
+    }
+    set clearance [dict get $settings -clearance]
+    wake::check_real $caller -clearance $clearance 0.34 20 um
+    set instances [dict get $settings -instances]
+    if {[catch {llength $instances} count] || $count == 0} {
+        wake::fail $caller "-instances must list 1 or more instances of the edit cell, got '$instances'"
+    }
+    set bounds {}
+    foreach instance $instances {
+        if {[instance list celldef $instance] eq ""} {
+            wake::fail $caller "-instances names $instance, which is not an instance of the edit cell"
+        }
+        select clear
+        select cell $instance
+        set bounds [expr {$bounds eq "" ? [select bbox] : [wake::union $bounds [select bbox]]}]
+    }
+    select clear
+
+    set margin [wake::internal $clearance]
+    lassign $bounds x1 y1 x2 y2
+    set inner [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+    switch $type {
+        p {
+            wake::ring $inner none $net
+            set rings [list $net $inner]
+        }
+        n {
+            wake::ring $inner band $net $wake::well_overlap
+            set rings [list $net $inner]
+        }
+        deep {
+            set rings [wake::pocket $inner $net $well_net]
+        }
+    }
+
+    # label each ring on its top side
+    foreach {ring_net ring_inner} $rings {
+        lassign $ring_inner rx1 ry1 rx2 ry2
+        set middle [expr {$ry2 + $wake::ring_diffusion / 2}]
+        set half [expr {$wake::ring_metal / 2}]
+        set centre [expr {($rx1 + $rx2) / 2}]
+        wake::label_port $ring_net metal1 [expr {$centre - $half}] [expr {$middle - $half}] \
+            [expr {$centre + $half}] [expr {$middle + $half}]
+    }
+    return [dict create rings $rings]
+}
+
+# Deep n-well pocket: an inner p-tap ring on the body net, an n-tap ring on
+# the well net in an n-well band over the edge of the deep n-well.
+proc wake::pocket {inner net well_net} {
+    variable ring_diffusion
+    variable pocket_tap_gap
+    variable pocket_well_margin
+    variable pocket_deep_enclosure
+    wake::ring $inner none $net
+
+    set step [expr {$ring_diffusion + $pocket_tap_gap + $pocket_well_margin}]
+    set well_inner [wake::grow $inner $step]
+    wake::ring $well_inner band $well_net $pocket_well_margin
+
+    set well_outer [expr {$ring_diffusion + $pocket_well_margin - $pocket_deep_enclosure}]
+    wake::paint_box dnwell {*}[wake::grow $well_inner $well_outer]
+    return [list $net $inner $well_net $well_inner]
+}
+
+proc wake::grow {box amount} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $amount}] [expr {$y1 - $amount}] [expr {$x2 + $amount}] [expr {$y2 + $amount}]]
+}
