@@ -7,7 +7,9 @@ PRIMITIVES = pair_interdigitated pair_common_centroid mirror_row guard_ring
 LIBRARY = $(wildcard tcl/wake/*.tcl)
 LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds)
 
-.PHONY: all layouts test signoff clean check-kit
+RINGED = $(patsubst layout/%.rings,%,$(wildcard layout/*.rings))
+
+.PHONY: all layouts test signoff clean check-kit check-rings
 
 all: layouts
 
@@ -22,6 +24,13 @@ check-kit:
 	@test -n "$(PDK_ROOT)" || (echo "PDK_ROOT is not set"; exit 1)
 	@test -f $(MAGICRC) || (echo "no Magic set-up at $(MAGICRC)"; exit 1)
 	@mkdir -p build
+
+check-rings: layouts
+	@for cell in $(RINGED); do \
+		WAKE_CELL=$$cell $(MAGIC) layout/check_rings.tcl </dev/null > build/$$cell.rings.log 2>&1; \
+		status=$$?; grep "^guard rings" build/$$cell.rings.log || cat build/$$cell.rings.log; \
+		test $$status -eq 0 || exit 1; \
+	done
 
 test: | check-kit
 	$(PYTHON) -m pytest -q tests
