@@ -59,12 +59,8 @@ proc wake::check_guard_rings {args} {
     flatten $flat
     load $flat
     units internal
-    cellname filepath $flat [wake::scratch_folder]
-    writeall force $flat
-    set layers [wake::read_mag_layers [file join [wake::scratch_folder] $flat.mag]]
-    select top cell
-    set window [wake::grow [select bbox] 100]
-    select clear
+    lassign [wake::cell_layers $flat] layers flat_bounds
+    set window [wake::grow $flat_bounds 100]
 
     set failures {}
     set report {}
@@ -91,6 +87,7 @@ proc wake::check_guard_rings {args} {
     }
     load $cell
     cellname delete $flat
+    wake::drop_scratch
     if {[llength $failures] > 0} {
         error "$caller: [join $failures {; }]"
     }

@@ -142,16 +142,7 @@ proc wake::unit_cell {device w l nf} {
 # Magic has no query for the rectangles of a layer, so the unit is saved
 # to a scratch file and its contacts and first metal are read back.
 proc wake::unit_geometry {cell} {
-    cellname filepath $cell [wake::scratch_folder]
-    writeall force $cell
-    set layers [wake::read_mag_layers [file join [wake::scratch_folder] $cell.mag]]
-    set bbox {1e9 1e9 -1e9 -1e9}
-    dict for {layer rects} $layers {
-        if {$layer eq "checkpaint"} continue
-        foreach rect $rects {
-            set bbox [wake::union $bbox $rect]
-        }
-    }
+    lassign [wake::cell_layers $cell] layers bbox
 
     set contacts {}
     foreach layer {ndiffc pdiffc} {
@@ -183,6 +174,21 @@ proc wake::unit_geometry {cell} {
     }
     return [list bbox $bbox strips $strips pads $pads \
                 active [list [lindex $active 0] [lindex $active 2]] gate_length $gate_length]
+}
+
+# rectangles of each layer of a generated cell, and their bounds
+proc wake::cell_layers {cell} {
+    cellname filepath $cell [wake::scratch_folder]
+    writeall force $cell
+    set layers [wake::read_mag_layers [file join [wake::scratch_folder] $cell.mag]]
+    set bbox {1e9 1e9 -1e9 -1e9}
+    dict for {layer rects} $layers {
+        if {$layer eq "checkpaint"} continue
+        foreach rect $rects {
+            set bbox [wake::union $bbox $rect]
+        }
+    }
+    return [list $layers $bbox]
 }
 
 proc wake::scratch_folder {} {
@@ -295,6 +301,10 @@ proc wake::finish {name} {
     cellname filepath $name $magic_folder
     writeall force $name {*}[cellname list children $name]
     gds write [file join $gds_folder $name.gds]
+    wake::drop_scratch
+}
+
+proc wake::drop_scratch {} {
     file delete -force [wake::scratch_folder]
     unset -nocomplain wake::scratch
 }

@@ -94,17 +94,7 @@ proc wake::resistor_joints {caller taps segments} {
 proc wake::resistor_unit {tag width length} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_$tag \
         w $width l $length m 1 nx 1 guard 0 full_metal 1 vias 1]
-    cellname filepath $cell [wake::scratch_folder]
-    writeall force $cell
-    set layers [wake::read_mag_layers [file join [wake::scratch_folder] $cell.mag]]
-
-    set bbox {1e9 1e9 -1e9 -1e9}
-    dict for {layer rects} $layers {
-        if {$layer eq "checkpaint"} continue
-        foreach rect $rects {
-            set bbox [wake::union $bbox $rect]
-        }
-    }
+    lassign [wake::cell_layers $cell] layers bbox
     set pads {}
     if {[dict exists $layers viali] && [dict exists $layers metal1]} {
         foreach contact [lsort -integer -index 1 [dict get $layers viali]] {
