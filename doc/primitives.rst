@@ -127,6 +127,45 @@ common_centroid`` it confirms two rows of that kind and that the centroids of
 the two devices coincide exactly. It raises an error for a unit off its pitch,
 a wrong order, centroids apart, and for a missing, foreign or cut-short file.
 
+Guard rings
+-----------
+
+``wake::guard_ring`` draws a closed tap ring around named instances of the
+edit cell, at ``-clearance`` (0.34 to 20 um, default 0.5) from their common
+bounds. With ``-type p`` it is a p-tap ring on ``-net``, the ground of what it
+encloses. With ``-type n`` it is an n-tap ring on ``-net`` in an n-well band.
+With ``-type deep`` it draws the pocket that the M1 units need: an inner p-tap
+ring on ``-net``, the body net, and an n-tap ring on ``-well_net`` in an
+n-well band that overlaps the edge of a deep n-well under the whole pocket.
+Every ring carries contacts along all four sides and a labelled met1 ring on
+its net. The ring encloses the instances only, so wiring of the edit cell that
+lies beyond them needs a larger clearance or must cross on met2.
+
+``wake::check_guard_rings -layout CELL.mag -sets SETS`` is the project's check
+that a built layout still has its rings, which RC extraction cannot see. Each
+set is a dict with ``name``, ``instances``, ``type`` (p, n or deep), ``net``
+and, for a deep set, ``well_net``. The check flattens the cell, cuts the tap
+layers into connected pieces and floods the free space from inside the set. A
+piece that stops the flood encloses the set, and its net is the one whose
+labels Magic reaches from it. A set passes when an enclosing piece on its net
+carries contacts on all four sides, and a deep set also needs deep n-well
+under all of it. The error names the set and whether its ring is missing, has
+a gap, is on another net or lacks contacts on a side. ``make check-rings`` runs
+the check on every test cell that has a ``layout/CELL.rings`` file.
+
+Resistor arrays
+---------------
+
+``wake::resistor_array`` places straight res_xhigh_po segments of one of the
+kit's widths side by side and joins them head to head on met1, so that the
+current runs up one segment and down the next. ``-segments`` and ``-length``
+set the resistance. ``-taps`` names nets at joints between segments, so that
+one array gives resistors that track, such as the PTAT and CTAT resistors of
+the bias generator. ``-first`` and ``-last`` name the two ends. A dummy segment
+on the bulk net closes each end, and a p-tap ring on the bulk net surrounds
+the array. Lengths run from 0.51 um, where the kit's generator first draws a
+body that Magic's rules accept, to 100 um.
+
 Test cells
 ----------
 
@@ -158,8 +197,26 @@ SIGNOFF PASS on the commit that added this page.
      - 1 reference, 11 and 1 outputs
      - 476.7 um2
      - 52.0 fF
+   * - guard_ring
+     - nfet_01v8, 2/0.5
+     - 2 A and 2 B in a deep n-well pocket inside a vss ring
+     - 474.9 um2
+     -
+   * - resistor_array
+     - res_xhigh_po_0p35, 0.35 x 17
+     - 8 segments, tapped after the fourth
+     - 262.6 um2
+     - 9.7 fF
 
 The mirror bench holds both outputs at the gate voltage and drives the
 reference with 40 nA. Its ratios are 11 and 1 at all six corners of the lock
 with no mismatch, which shows the row wired as meant after extraction.
-Mismatch was not simulated.
+Mismatch was not simulated for the rows.
+
+The resistor bench applies a small test voltage across each half of the
+array. At tt each half reads 500.7 kOhm, and ``tests/test_resistor_array.py``
+holds that within 3% of a hand calculation from the kit's model at 27 C. The
+model used by sign-off trims the length by 0.0592 um and the width of a
+0.35 um body to 0.2712 um, and adds a head of 188.2 Ohm um over the width plus
+1.41 um at each end. Four segments then give 500.71 kOhm. The halves read
+425.5 kOhm and 575.8 kOhm at the low and high resistor corners.

@@ -10,7 +10,10 @@ The primitives draw into the current Magic cell with the kit's own device genera
 |---|---|---|
 | `wake::pair` | two devices, interdigitated on one row or common-centroid on two mirrored rows, dummies at both ends, a tap ring on the bulk net | `pair_interdigitated`, `pair_common_centroid` |
 | `wake::mirror_row` | a diode-connected reference and outputs of whole-number ratios on one gate line, dummies at both ends, a tap ring | `mirror_row` |
+| `wake::guard_ring` | a closed p-tap or n-tap ring around named instances, or a deep n-well pocket with both | `guard_ring` |
+| `wake::resistor_array` | straight res_xhigh_po segments joined head to head on met1, with taps between segments and dummies at both ends | `resistor_array` |
 | `wake::check_placement` | nothing; reads a built row cell and checks its order, pitch, dummies and common centroid | |
+| `wake::check_guard_rings` | nothing; reads a built layout and checks that each named set of instances has its closed ring on its net | |
 
 ## Requirements
 
@@ -31,7 +34,7 @@ From a clone, two commands build and test everything.
 
 ```
 make        # every layout into build/gds and build/mag
-make test   # the option and placement tests, under Magic in batch
+make test   # the option, placement, ring and hand-check tests, under Magic in batch
 ```
 
 Output goes under `build/` only. `make signoff` runs sign-off on both configurations, and `.ci/run` does all of the above from a fresh machine.
