@@ -147,9 +147,13 @@ proc wake::ring_problem {layers window box type net} {
 
     set other_nets {}
     set open_around 0
+    set open_on_net 0
     foreach piece [wake::pieces $rects] {
         if {![wake::encloses $piece $window $box]} {
-            if {[wake::surrounds $piece $box]} {set open_around 1}
+            if {[wake::surrounds $piece $box]} {
+                set open_around 1
+                if {$net in [wake::net_labels [lindex $piece 0]]} {set open_on_net 1}
+            }
             continue
         }
         set labels [wake::net_labels [lindex $piece 0]]
@@ -162,6 +166,10 @@ proc wake::ring_problem {layers window box type net} {
             return ""
         }
         return "has no contacts on its [join $missing_sides { and }] side"
+    }
+    # an open ring on the net outranks closed rings on other nets
+    if {$open_on_net} {
+        return "has a gap"
     }
     if {[llength $other_nets] > 0} {
         return "is missing; the closed $type-tap rings around the set are on [join [lsort -unique $other_nets] {, }]"

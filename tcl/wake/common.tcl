@@ -60,15 +60,16 @@ proc wake::device_minimum {device key} {
     return [dict get $defaults $key]
 }
 
-proc wake::check_real {caller option value minimum maximum unit} {
+proc wake::check_real {caller option value minimum maximum unit {grid ""}} {
+    if {$grid eq ""} {set grid $wake::grid_um}
     if {![regexp {^[+-]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
         wake::fail $caller "$option must be a number from $minimum to $maximum $unit, got '$value'"
     }
     if {$value < $minimum - 1e-9 || $value > $maximum + 1e-9} {
         wake::fail $caller "$option must be from $minimum to $maximum $unit, got $value"
     }
-    if {abs(round($value / $wake::grid_um) * $wake::grid_um - $value) > 1e-9} {
-        wake::fail $caller "$option must lie on the $wake::grid_um um grid, got $value"
+    if {abs(round($value / $grid) * $grid - $value) > 1e-9} {
+        wake::fail $caller "$option must lie on the $grid um grid, from $minimum to $maximum $unit, got $value"
     }
 }
 
