@@ -166,6 +166,18 @@ on the bulk net closes each end, and a p-tap ring on the bulk net surrounds
 the array. Lengths run from 0.51 um, where the kit's generator first draws a
 body that Magic's rules accept, to 100 um.
 
+MiM banks
+---------
+
+``wake::mim_array`` places cap_mim_m3_1 units from the kit's generator in
+``-rows`` by ``-columns`` (1 to 16 each) with sides ``-w`` and ``-l`` from 2 to
+30 um on a 0.01 um grid. The top plates join on met4 and the bottom plates on
+one met3 sheet, and ``-top`` and ``-bottom`` choose their nets. A met2 plane
+on ``-shield`` lies under the whole bank, and no other layer or net runs
+beneath it. ``-dummies 1`` adds a ring of dummy units whose plates sit on the
+bottom net. The units stand 1.4 um apart, more than the kit's 1.2 um, so that
+the top bus passes between the bottom contacts.
+
 Test cells
 ----------
 
@@ -207,6 +219,11 @@ SIGNOFF PASS on the commit that added this page.
      - 8 segments, tapped after the fourth
      - 262.6 um2
      - 9.7 fF
+   * - mim_array
+     - cap_mim_m3_1, 11.7 x 11.7
+     - 4 by 4 units, env over vss, shield on its own net
+     - 3245.4 um2
+     - 586.7 fF
 
 The mirror bench holds both outputs at the gate voltage and drives the
 reference with 40 nA. Its ratios are 11 and 1 at all six corners of the lock
@@ -220,3 +237,13 @@ model used by sign-off trims the length by 0.0592 um and the width of a
 0.35 um body to 0.2712 um, and adds a head of 188.2 Ohm um over the width plus
 1.41 um at each end. Four segments then give 500.71 kOhm. The halves read
 425.5 kOhm and 575.8 kOhm at the low and high resistor corners.
+
+The MiM bench drives the top plate at 100 kHz with the bottom plate and the
+shield at AC ground. The schematic reads 4.4935 pF at tt, which is sixteen
+units of 2.0 fF/um2 times (w + 0.15) by (l + 0.15), the form of the model that
+sign-off loads. The extracted bank reads 4.7236 pF, because Magic adds the
+met4 of each top plate over the met3 sheet as wiring although the model
+already holds that field. That is about 14 fF a unit, or 5% of the bank, and
+every extracted run of the envelope filter will carry it.
+``tests/test_mim_array.py`` holds the schematic value within 1% and the
+extracted one within 2% of these hand figures.
