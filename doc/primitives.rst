@@ -183,8 +183,9 @@ Test cells
 
 Each test cell is built alone by its script in ``layout/`` and signed off in
 ``signoff/primitives.toml`` against a hand-written schematic in ``spice/``.
-The figures come from ``signoff run signoff/primitives.toml``, which ended in
-SIGNOFF PASS on the commit that added this page.
+The figures come from ``signoff run signoff/primitives.toml`` as ``.ci/run``
+calls it, on the commit that last changed this table, where the run ended in
+SIGNOFF PASS. Device counts are those that LVS matched, with dummies dropped.
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +214,7 @@ SIGNOFF PASS on the commit that added this page.
      - nfet_01v8, 2/0.5
      - 2 A and 2 B in a deep n-well pocket inside a vss ring
      - 474.9 um2
-     -
+     - 71.7 fF
    * - resistor_array
      - res_xhigh_po_0p35, 0.35 x 17
      - 8 segments, tapped after the fourth
