@@ -191,37 +191,44 @@ SIGNOFF PASS. Device counts are those that LVS matched, with dummies dropped.
    :header-rows: 1
 
    * - cell
-     - devices
+     - device
+     - matched
      - units and order
      - area
      - wiring
    * - pair_interdigitated
      - nfet_01v8, 2/0.5
+     - 8
      - 4 A and 4 B, ABBAABBA
      - 115.8 um2
      - 15.3 fF
    * - pair_common_centroid
      - pfet_01v8, 2/1
+     - 8
      - 4 A and 4 B, ABBA over BAAB
      - 254.0 um2
      - 64.8 fF
    * - mirror_row
      - nfet_01v8, 1/4
+     - 13
      - 1 reference, 11 and 1 outputs
      - 476.7 um2
      - 52.0 fF
    * - guard_ring
      - nfet_01v8, 2/0.5
+     - 4
      - 2 A and 2 B in a deep n-well pocket inside a vss ring
      - 474.9 um2
      - 71.7 fF
    * - resistor_array
      - res_xhigh_po_0p35, 0.35 x 17
+     - 8
      - 8 segments, tapped after the fourth
      - 262.6 um2
      - 9.7 fF
    * - mim_array
      - cap_mim_m3_1, 11.7 x 11.7
+     - 16
      - 4 by 4 units, env over vss, shield on its own net
      - 3245.4 um2
      - 586.7 fF
