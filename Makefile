@@ -9,9 +9,12 @@ LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds)
 
 RINGED = $(patsubst layout/%.rings,%,$(wildcard layout/*.rings))
 
-.PHONY: all layouts test signoff clean check-kit check-rings
+.PHONY: all sizing layouts test signoff clean check-kit check-rings
 
-all: layouts
+all: sizing layouts
+
+sizing: | check-kit
+	$(PYTHON) -m sizing
 
 layouts: $(LAYOUTS)
 

@@ -25,16 +25,16 @@ The flow runs on Debian with these tools on the PATH and the sky130A kit under `
 | Magic 8.3 | layouts, from `layout/*.tcl` |
 | netgen, KLayout, ngspice | sign-off's LVS, DRC and benches |
 | `signoff` | the project's sign-off command |
-| GNU make, patch, Python 3 with pytest | build, planted faults and tests |
+| GNU make, patch, Python 3 with pytest and numpy | build, sizing, planted faults and tests |
 
-Install the Python package with `python3 -m pip install -r requirements.txt`.
+Install the Python packages with `python3 -m pip install -r requirements.txt`.
 
 ## Build and test
 
 From a clone, two commands build and test everything.
 
 ```
-make        # every layout into build/gds and build/mag
+make        # the sizing, then every layout into build/gds and build/mag
 make test   # the option, placement, ring and hand-check tests, under Magic in batch
 ```
 
@@ -51,6 +51,7 @@ The specification is the locked `signoff/*.limits.toml`, copied unchanged from t
 | folder | holds |
 |---|---|
 | `tcl/wake` | the Tcl package, one file for each primitive and the shared row code |
+| `sizing` | the sizing code, its ngspice decks and the generated sizes |
 | `layout` | one build script for each test cell |
 | `spice` | hand-written schematics, one for each cell |
 | `benches` | ngspice testbenches |

@@ -1,0 +1,62 @@
+# Sizing
+
+The detector core is sized from the kit's own device curves. One ngspice run sweeps VGS of nfet_01v8 and pfet_01v8 at the two lengths in use, with the source and body at 0 and the drain at the voltage that the device sees in the detector. The code reads the tables, extracts the slope factor n, the specific current per square and the threshold by the gm/ID method, and sizes M1, the sink row and CF from them. The sizes go to two generated files that are committed with the code, so that the schematic and the layout read the same sizing.
+
+## Running
+
+`python3 -m sizing` runs the sweeps, prints the report and rewrites the generated files. It needs ngspice on the PATH and the sky130A kit under `PDK_ROOT`, and loads the kit's `libs.tech/combined` models at tt.
+
+| command | does |
+|---|---|
+| `python3 -m sizing` | sweeps, sizes, writes `sizes.spice`, `sizes.tcl` and `build/sizing/report.txt` |
+| `python3 -m sizing check` | fails if the committed sizes differ from what the sweep gives |
+| `python3 -m sizing compare` | runs the follower and mirror testbenches and sets each prediction beside its simulation |
+
+A rule that fails stops the run before the sizes are written, and the report names the rule.
+
+## Outputs
+
+| file | holds |
+|---|---|
+| `sizing/sizes.spice` | `.param` lines, widths and lengths in um, with the detector and reference currents |
+| `sizing/sizes.tcl` | the dict `wake::sizes`, one entry for each of m1, m2, reference and cf |
+| `build/sizing/*_short.txt`, `*_long.txt` | the sweep tables, one for each device and length |
+| `build/sizing/report.txt` | extracted values, sizes, predictions and rules |
+
+A sweep table starts with a settings line (`* DEVICE w=.. l=.. vds=.. vsb=.. temp=..`) and the column line `vgs id gm`, followed by one row of three numbers for each step. For the pfet the table holds VSG and the source current, both positive. Any other line stops the run with its line number.
+
+## Extraction
+
+| figure | method |
+|---|---|
+| n | the peak of gm/ID, equal to 1/(n UT) in weak inversion |
+| specific current | the drain current where gm/ID has fallen to half its peak, divided by the inversion coefficient at which the EKV model puts that point (2.54) and by W/L |
+| threshold | the VGS where gm/ID is 0.5/ln 2 of its peak, which is the EKV VT0 at an inversion coefficient of ln(2)^2 |
+| n by slope | a straight-line fit of ln ID over VGS between inversion coefficients of 1e-4 and 1e-3, as an independent check |
+
+gm is the model's own @m[gm]. A sweep whose gm/ID peak lies above an inversion coefficient of 0.01, or that never falls to half its peak, is refused.
+
+## Rules
+
+| device | rule |
+|---|---|
+| M1 | eleven units of the plan's width, widened on the 0.01 um grid only if the inversion coefficient at the detector current would exceed 0.1 |
+| M2 | eleven units of the sink row at L 4 um, as many units as the detector current holds reference currents, widened only if its saturation voltage at 125 C would not fit under the lowest env level |
+| CF | the square or near-square cap_mim_m3_1 bank nearest gm/(2 pi f) for the typical pole, with gm = I/(n UT) at 27 C |
+| envelope | the predicted step at 125 C meets the envelope row of the specification |
+| pole | the typical pole, spread by the plan's corner factors, stays inside the bandwidth row |
+
+The step is n UT ln I0(A/(n UT)) for a body tied to the source, at -40, 27 and 125 C, with n from the 27 C sweep.
+
+## Checks against ngspice
+
+tests/test_sizing.py compares each prediction with one run at tt and 27 C. The follower is one nfet of M1's total width with its body on its source, an ideal sink and the CF bank. Its gate is biased so that env sits at the planned level.
+
+| prediction | testbench | tolerance |
+|---|---|---|
+| n | the subthreshold slope of the same sweep | 5% |
+| envelope step | follower transient, mean env with and without the carrier | 20% |
+| pole | follower ac, -3 dB point | 10% |
+| mirror current | reference unit on an ideal reference current, sink row drain at env | 5% |
+
+The prediction takes n at the peak of gm/ID. M1 runs slightly below that peak and its gate capacitance loads env, so the transient step reads about a tenth below the prediction and the pole a few percent below. The tests also hold the extraction against a synthetic EKV sweep in tests/cases with known n, specific current and threshold.
