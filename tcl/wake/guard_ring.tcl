@@ -55,14 +55,8 @@ proc wake::guard_ring {args} {
         }
     }
 
-    # label each ring on its top side
     foreach {ring_net ring_inner} $rings {
-        lassign $ring_inner rx1 ry1 rx2 ry2
-        set middle [expr {$ry2 + $wake::ring_diffusion / 2}]
-        set half [expr {$wake::ring_metal / 2}]
-        set centre [expr {($rx1 + $rx2) / 2}]
-        wake::label_port $ring_net metal1 [expr {$centre - $half}] [expr {$middle - $half}] \
-            [expr {$centre + $half}] [expr {$middle + $half}]
+        wake::label_ring $ring_net $ring_inner
     }
     return [dict create rings $rings]
 }

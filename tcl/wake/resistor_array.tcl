@@ -118,7 +118,6 @@ proc wake::draw_resistors {unit segments nets bulk dummies} {
     variable device_gap
     variable ring_clearance
     variable ring_diffusion
-    variable ring_metal
 
     lassign [dict get $unit bbox] bx1 by1 bx2 by2
     lassign [dict get $unit bottom] bottom_x1 bottom_y1 bottom_x2 bottom_y2
@@ -240,14 +239,9 @@ proc wake::draw_resistors {unit segments nets bulk dummies} {
     foreach joint [lsort -integer [dict keys $places]] {
         lassign [dict get $places $joint] net side x
         if {$net eq $bulk} continue
-        set y [dict get $tracks $side $net]
-        wake::label_port $net metal2 $track_left [expr {$y - $half_track}] \
-            [expr {$track_left + $track_width}] [expr {$y + $half_track}]
+        wake::label_track $net $track_left [dict get $tracks $side $net]
     }
-    lassign $ring_inner x1 y1 x2 y2
-    set half_metal [expr {$ring_metal / 2}]
-    wake::label_port $bulk metal1 [expr {($x1 + $x2) / 2 - $half_metal}] [expr {$ring_top - $half_metal}] \
-        [expr {($x1 + $x2) / 2 + $half_metal}] [expr {$ring_top + $half_metal}]
+    wake::label_ring $bulk $ring_inner
 
     set joint_nets {}
     foreach joint [lsort -integer [dict keys $nets]] {

@@ -31,7 +31,6 @@ proc wake::draw_rows {unit rows nets bulk well dummies} {
     variable ring_clearance
     variable ring_diffusion
     variable ring_contact
-    variable ring_metal
     variable well_overlap
 
     lassign [dict get $unit bbox] bx1 by1 bx2 by2
@@ -190,18 +189,13 @@ proc wake::draw_rows {unit rows nets bulk well dummies} {
 
     # ports, one label a net
     foreach {net y} [lindex $gate_tracks 0] {
-        wake::label_port $net metal2 $track_left [expr {$y - $half_track}] \
-            [expr {$track_left + $track_width}] [expr {$y + $half_track}]
+        wake::label_track $net $track_left $y
     }
     foreach {net y} [lindex $side_tracks 0] {
         if {[dict exists [lindex $gate_tracks 0] $net]} continue
-        wake::label_port $net metal2 $track_left [expr {$y - $half_track}] \
-            [expr {$track_left + $track_width}] [expr {$y + $half_track}]
+        wake::label_track $net $track_left $y
     }
-    lassign $ring_inner x1 y1 x2 y2
-    set half_metal [expr {$ring_metal / 2}]
-    wake::label_port $bulk metal1 [expr {($x1 + $x2) / 2 - $half_metal}] [expr {$ring_top - $half_metal}] \
-        [expr {($x1 + $x2) / 2 + $half_metal}] [expr {$ring_top + $half_metal}]
+    wake::label_ring $bulk $ring_inner
 
     return [dict create pitch $pitch ring $ring_inner]
 }
@@ -258,6 +252,24 @@ proc wake::route_unit {x y flip token nets unit bulk gate_tracks tracks ring_y} 
         }
         incr index
     }
+}
+
+# port labels at the left end of a track and on the top side of a ring
+proc wake::label_track {net left y} {
+    variable track_width
+    set half [expr {$track_width / 2}]
+    wake::label_port $net metal2 $left [expr {$y - $half}] [expr {$left + $track_width}] [expr {$y + $half}]
+}
+
+proc wake::label_ring {net inner} {
+    variable ring_diffusion
+    variable ring_metal
+    lassign $inner x1 y1 x2 y2
+    set middle [expr {$y2 + $ring_diffusion / 2}]
+    set centre [expr {($x1 + $x2) / 2}]
+    set half [expr {$ring_metal / 2}]
+    wake::label_port $net metal1 [expr {$centre - $half}] [expr {$middle - $half}] \
+        [expr {$centre + $half}] [expr {$middle + $half}]
 }
 
 proc wake::via {x y} {
