@@ -73,7 +73,11 @@ written into the architecture plan, in the sections named with each one.
        125 C with the model's coefficients, once without the restore, where
        it must miss, and once with it. The supply bench runs with the
        restore.
-     - open, not built yet
+     - The restore is built and works inside signoff's own runs. The
+       resistor_temperature bench holds both halves of the resistor array
+       test cell within 0.04% of the model's coefficients at all six
+       corners, and the R(T) test keeps the unrestored run as a known miss.
+       The supply bench is not built yet.
    * - R4
      - The 1:11 mirror multiplies the noise current of the reference branch
        by eleven, which gives about 145 uV rms at env at 125 C against 63 uV
