@@ -233,6 +233,13 @@ SIGNOFF PASS. Device counts are those that LVS matched, with dummies dropped.
      - 3245.4 um2
      - 586.7 fF
 
+The pair benches tie the two gates together, hold both drains at half the
+supply and print the drain current of A over that of B. Without mismatch the
+balance is zero within 3e-5% at all six corners. Over 40 mismatch samples at
+tt its sigma is 8.3% for the interdigitated nfet pair at a 0.5 V gate, about
+270 nA a side, and 7.5% for the common-centroid pfet pair at 0.65 V below the
+supply, about 1.9 nA a side. These are stretch rows of the configuration.
+
 The mirror bench holds both outputs at the gate voltage and drives the
 reference with 40 nA. Its ratios are 11 and 1 at all six corners of the lock
 with no mismatch, which shows the row wired as meant after extraction.
