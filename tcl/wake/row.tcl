@@ -30,8 +30,6 @@ proc wake::draw_rows {unit rows nets bulk well dummies} {
     variable device_gap
     variable ring_clearance
     variable ring_diffusion
-    variable ring_contact
-    variable well_overlap
 
     lassign [dict get $unit bbox] bx1 by1 bx2 by2
     set strips [dict get $unit strips]
