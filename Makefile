@@ -9,12 +9,15 @@ LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds)
 
 RINGED = $(patsubst layout/%.rings,%,$(wildcard layout/*.rings))
 
-.PHONY: all sizing layouts test signoff clean check-kit check-rings
+.PHONY: all sizing bias layouts test signoff clean check-kit check-rings
 
 all: sizing layouts
 
 sizing: | check-kit
 	$(PYTHON) -m sizing
+
+bias: | check-kit
+	$(PYTHON) -m sizing.bias weights
 
 layouts: $(LAYOUTS)
 

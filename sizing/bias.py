@@ -1,0 +1,428 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import SizingError
+from .plan import BOLTZMANN, CHARGE, KIT, LIMITS, ROOT
+
+NETLIST = ROOT / "spice" / "bias_generator.spice"
+BENCHES = ROOT / "benches"
+WORK = ROOT / "build" / "bias_work"
+
+# mirror units
+# Each pfet unit of the PTAT and CTAT mirrors carries a quarter of its branch,
+# and each 40 nA output (summed reference, gate bias) holds eight units.
+BRANCH_UNITS = 4
+OUTPUT_UNITS = 8
+RATIO_K = 8
+FLATNESS = 0.10
+ROOM_C = 27.0
+
+# currents, A
+DETECTOR_TYPICAL = 440e-9
+DETECTOR_LOW = 308e-9
+DETECTOR_HIGH = 572e-9
+SUPPLY_BUDGET = 1000e-9
+STARTUP_LIMIT = 1e-9
+SETTLE_TOLERANCE = 0.05
+
+STUDY_TEMPERATURES = (-40, 27, 125)
+RAMPS = {"1us": ("1u", "400u"), "1ms": ("1m", "1m")}
+STARTUP_CORNERS = ("ss_cold", "ff_hot")
+
+# BSIM compatibility and quick model loading as in the kit's spinit, one
+# thread a run
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+RES_SECTION = {None: "nom", "typical": "nom", "high": "high", "low": "low"}
+RESCAP_SECTION = {None: "typical", "typical": "typical", "high": "high", "low": "low"}
+
+FIGURE = re.compile(r"(\w+) = (\S+)")
+FAILURE = re.compile(r"^\s*(?:error|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
+
+
+class BiasError(SizingError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str | None
+    cap: str | None
+
+
+@dataclass(frozen=True)
+class Pick:
+    ptat_units: int
+    ctat_units: int
+    temperatures: tuple
+    currents: tuple
+    low: float
+    high: float
+
+    @property
+    def spread(self):
+        return max(-self.low, self.high)
+
+
+# corners of the lock
+
+def corners(path=LIMITS):
+    try:
+        with open(path, "rb") as file:
+            table = tomllib.load(file)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BiasError(f"cannot read the specification {path}: {error}") from None
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                            float(entry["temp"]), entry.get("res"), entry.get("cap"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise BiasError(f"corner entry {entry} in {path} is incomplete: {error}") from None
+        if corner.res not in RES_SECTION or corner.cap not in RES_SECTION:
+            raise BiasError(f"corner {corner.name} has res {corner.res!r} or cap {corner.cap!r}, "
+                            "not high, low or typical")
+        found[corner.name] = corner
+    if "tt" not in found:
+        raise BiasError(f"{path} has no tt corner")
+    return found
+
+
+def kit_models(kit=KIT):
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise BiasError("PDK_ROOT is not set")
+    folder = Path(root) / kit / "libs.tech" / "combined"
+    if not (folder / "sky130.lib.spice").is_file():
+        raise BiasError(f"kit {kit} has no combined model library under {folder}")
+    return folder
+
+
+def header(corner, kit=KIT):
+    # The combined library joins a process with typical res and cap only, so
+    # the files of its sections are listed here, in the order that its ll and
+    # hh sections use, to pair ss and ff with the corner's res and cap.
+    folder = kit_models(kit)
+    res, cap = RES_SECTION[corner.res], RES_SECTION[corner.cap]
+    rescap = f"res_{RESCAP_SECTION[corner.res]}__cap_{RESCAP_SECTION[corner.cap]}"
+    files = [f"continuous/parameters_fet_{corner.process}.spice",
+             f"continuous/parameters_res_{res}.spice",
+             f"continuous/parameters_cap_{cap}.spice",
+             "continuous/models_global.spice", "continuous/models_fet.spice",
+             "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+             "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
+             f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
+             f"rescap/{rescap}.spice", f"rescap/{rescap}__lin.spice"]
+    missing = [name for name in files if not (folder / name).is_file()]
+    if missing:
+        raise BiasError(f"corner {corner.name} needs {', '.join(missing)}, not in {folder}")
+    lines = [f".param {name}=1" if name.endswith("factor") else f".param {name}=0"
+             for name in ("MC_MM_SWITCH", "MC_PR_SWITCH", "corner_factor",
+                          "process_mc_factor", "mismatch_factor")]
+    return lines + [f".include {folder / name}" for name in files]
+
+
+# one ngspice run
+
+def deck_text(bench, corner, parameters=None, kit=KIT):
+    path = BENCHES / f"{bench}.sp"
+    try:
+        title, body = path.read_text().split("\n", 1)
+    except (OSError, ValueError) as error:
+        raise BiasError(f"cannot read the testbench {path}: {error}") from None
+    lines = [title, *header(corner, kit), f".temp {corner.temp:g}",
+             f".param vdd={corner.vdd:g}"]
+    lines += [f".param {name}={value}" for name, value in (parameters or {}).items()]
+    lines.append(f".include {NETLIST}")
+
+    # signoff writes the project's root in place of $ROOT, and so does this
+    body = body.replace("$ROOT", str(ROOT))
+    for name in parameters or {}:
+        body = re.sub(rf"^\.param {name} = .*$", "", body, flags=re.MULTILINE)
+    return "\n".join(lines) + "\n" + body
+
+
+def simulate(bench, corner, folder, parameters=None, kit=KIT):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck_text(bench, corner, parameters, kit))
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+            capture_output=True, text=True,
+            env=dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise BiasError("ngspice is not on the PATH") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    failure = FAILURE.search(log)
+    if done.returncode != 0 or failure:
+        said = f" ({failure.group(0).strip()})" if failure else ""
+        raise BiasError(f"ngspice failed on {folder / 'run.sp'}{said}")
+    return log
+
+
+# reading figures
+
+def figure_lines(log):
+    found = []
+    for line in log.splitlines():
+        match = FIGURE.fullmatch(line.strip())
+        if match is None:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise BiasError(f"{name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise BiasError(f"{name} is not finite: {text!r}")
+        found.append((name, value))
+    return found
+
+
+def blocks(log, names):
+    """Figures grouped under each 'temp = ' line, every name once a block."""
+    table = {}
+    current = None
+    for name, value in figure_lines(log):
+        if name == "temp":
+            if value in table:
+                raise BiasError(f"temperature {value:g} is printed twice")
+            current = table[value] = {}
+        elif name in names:
+            if current is None:
+                raise BiasError(f"{name} is printed before any temperature")
+            if name in current:
+                raise BiasError(f"{name} is printed twice at {value:g}")
+            current[name] = value
+    if not table:
+        raise BiasError("the run printed no temperature")
+    for temp, found in table.items():
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise BiasError(f"no {', '.join(missing)} at {temp:g} C")
+    return table
+
+
+def single(log, names):
+    found = {}
+    for name, value in figure_lines(log):
+        if name in names:
+            if name in found:
+                raise BiasError(f"{name} is printed twice")
+            found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BiasError("the run printed no " + ", ".join(missing))
+    return found
+
+
+# weights
+
+def pick_weights(temperatures, ptat, ctat, units=OUTPUT_UNITS, limit=FLATNESS, room=ROOM_C):
+    """Unit counts of the PTAT and CTAT mirrors that give the flattest sum.
+
+    ptat and ctat are the currents of one mirror unit of each branch. The
+    spread is taken against the sum at room temperature.
+    """
+    temperatures = np.asarray(temperatures, dtype=float)
+    ptat = np.asarray(ptat, dtype=float)
+    ctat = np.asarray(ctat, dtype=float)
+    if not (temperatures.shape == ptat.shape == ctat.shape) or temperatures.ndim != 1:
+        raise BiasError("temperatures and branch currents differ in length")
+    if not np.all(np.isfinite(ptat)) or not np.all(np.isfinite(ctat)):
+        raise BiasError("a branch current is not finite")
+    if np.any(ptat <= 0) or np.any(ctat <= 0):
+        raise BiasError("a branch current is zero or negative; the core did not run")
+    rooms = np.flatnonzero(temperatures == room)
+    if rooms.size != 1:
+        raise BiasError(f"the sweep must hold {room:g} C once")
+
+    best = None
+    for ptat_units in range(units + 1):
+        ctat_units = units - ptat_units
+        total = ptat_units * ptat + ctat_units * ctat
+        deviation = total / total[rooms[0]] - 1
+        candidate = Pick(ptat_units, ctat_units, tuple(temperatures), tuple(total),
+                         float(deviation.min()), float(deviation.max()))
+        if best is None or candidate.spread < best.spread:
+            best = candidate
+    if best.spread > limit:
+        raise BiasError(
+            f"flattest sum ({best.ptat_units} PTAT, {best.ctat_units} CTAT units) moves "
+            f"{best.low:+.1%} and {best.high:+.1%}, beyond {limit:.0%}")
+    return best
+
+
+def netlist_weights(path=NETLIST):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BiasError(f"cannot read {path}: {error}") from None
+    counts = {}
+    for output in ("sum", "gate"):
+        for branch in ("ptat", "ctat"):
+            counts[output, branch] = len(re.findall(
+                rf"^X{output}_{branch}\d+\s", text, re.MULTILINE | re.IGNORECASE))
+    if counts["sum", "ptat"] != counts["gate", "ptat"] or \
+            counts["sum", "ctat"] != counts["gate", "ctat"]:
+        raise BiasError(f"summed reference and gate bias differ in weights in {path}: {counts}")
+    return counts["sum", "ptat"], counts["sum", "ctat"]
+
+
+# predictions
+
+def thermal_voltage(celsius):
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
+
+
+def ptat_prediction(slope_factor, resistance, celsius=ROOM_C, ratio=RATIO_K):
+    return slope_factor * thermal_voltage(celsius) * math.log(ratio) / resistance
+
+
+# runs
+
+def branch_sweep(folder=WORK / "temperature"):
+    corner = corners()["tt"]
+    log = simulate("bias_temperature", corner, folder)
+    table = blocks(log, ("ptat_na", "ctat_na", "reference_na"))
+    temperatures = sorted(table)
+    return (temperatures,
+            [table[t]["ptat_na"] * 1e-9 for t in temperatures],
+            [table[t]["ctat_na"] * 1e-9 for t in temperatures],
+            [table[t]["reference_na"] * 1e-9 for t in temperatures])
+
+
+def weights():
+    temperatures, ptat, ctat, reference = branch_sweep()
+    unit_ptat = np.asarray(ptat) / BRANCH_UNITS
+    unit_ctat = np.asarray(ctat) / BRANCH_UNITS
+    pick = pick_weights(temperatures, unit_ptat, unit_ctat)
+    lines = ["| temp (C) | PTAT branch (nA) | CTAT branch (nA) | picked sum (nA) "
+             "| simulated reference (nA) |", "|---|---|---|---|---|"]
+    for temp, p, c, total, ref in zip(temperatures, ptat, ctat, pick.currents, reference):
+        lines.append(f"| {temp:g} | {p * 1e9:.2f} | {c * 1e9:.2f} | {total * 1e9:.2f} "
+                     f"| {ref * 1e9:.2f} |")
+    lines += ["", f"picked {pick.ptat_units} PTAT and {pick.ctat_units} CTAT units of "
+              f"{OUTPUT_UNITS}, sum {pick.low:+.1%} to {pick.high:+.1%} against {ROOM_C:g} C"]
+    ranking = []
+    for ptat_units in range(OUTPUT_UNITS + 1):
+        total = ptat_units * unit_ptat + (OUTPUT_UNITS - ptat_units) * unit_ctat
+        room = total[temperatures.index(ROOM_C)]
+        ranking.append(f"| {ptat_units} | {OUTPUT_UNITS - ptat_units} "
+                       f"| {(total.min() / room - 1):+.1%} | {(total.max() / room - 1):+.1%} "
+                       f"| {room * 1e9:.1f} |")
+    lines += ["", "| PTAT units | CTAT units | lowest | highest | sum at 27 C (nA) |",
+              "|---|---|---|---|---|", *ranking]
+    drawn = netlist_weights()
+    same = drawn == (pick.ptat_units, pick.ctat_units)
+    lines.append("")
+    lines.append(f"{NETLIST.relative_to(ROOT)} holds {drawn[0]} PTAT and {drawn[1]} CTAT units"
+                 + ("" if same else ", not the pick"))
+    report = "\n".join(lines) + "\n"
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "weights.txt").write_text(report)
+    print(report, end="")
+    if not same:
+        raise BiasError("the netlist's weights differ from the pick")
+
+
+def supply_run(corner):
+    log = simulate("bias_supply", corner, WORK / "supply" / corner.name)
+    names = ("reference_min_na", "reference_max_na", "detector_min_na", "detector_max_na",
+             "bias_max_na", "ptat_max_na", "ctat_max_na", "startup_max_na", "env_ref_min_mv",
+             "env_ref_max_mv", "vg1_headroom_min_mv")
+    return corner.name, blocks(log, names)
+
+
+def startup_run(corner, ramp):
+    rise, settle = RAMPS[ramp]
+    log = simulate("bias_startup", corner, WORK / "startup" / f"{corner.name}_{ramp}",
+                   {"ramp": rise, "settle": settle})
+    names = ("dc_reference_na", "dc_detector_na", "dc_bias_na", "reference_na", "detector_na",
+             "bias_na", "startup_na", "startup_peak_na", "reference_error", "detector_error",
+             "settled_s")
+    return corner.name, ramp, single(log, names)
+
+
+def study():
+    table = corners()
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        supply = list(pool.map(supply_run, table.values()))
+        startup = list(pool.map(lambda job: startup_run(table[job[0]], job[1]),
+                                [(name, ramp) for name in STARTUP_CORNERS for ramp in RAMPS]))
+
+    lines = ["| corner | temp (C) | reference (nA) | detector (nA) | bias (nA) "
+             "| bias + 440 nA | env_ref (mV) | vg1 headroom (mV) | start-up (nA) | detector row |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for name, rows in supply:
+        for temp, row in sorted(rows.items()):
+            total = row["bias_max_na"] + DETECTOR_TYPICAL * 1e9
+            inside = (row["detector_min_na"] >= DETECTOR_LOW * 1e9
+                      and row["detector_max_na"] <= DETECTOR_HIGH * 1e9)
+            lines.append(
+                f"| {name} | {temp:g} | {row['reference_min_na']:.1f} to "
+                f"{row['reference_max_na']:.1f} | {row['detector_min_na']:.0f} to "
+                f"{row['detector_max_na']:.0f} | {row['bias_max_na']:.0f} | {total:.0f} "
+                f"| {row['env_ref_min_mv']:.0f} to {row['env_ref_max_mv']:.0f} "
+                f"| {row['vg1_headroom_min_mv']:.0f} | {row['startup_max_na']:.3f} "
+                f"| {'inside' if inside else 'outside'} |")
+            if not inside:
+                misses.append(f"detector current at {name}, {temp:g} C")
+            if total > SUPPLY_BUDGET * 1e9:
+                misses.append(f"supply budget at {name}, {temp:g} C")
+            if row["startup_max_na"] > STARTUP_LIMIT * 1e9:
+                misses.append(f"start-up current at {name}, {temp:g} C")
+
+    lines += ["", "| corner | ramp | DC reference (nA) | settled reference (nA) | error "
+              "| detector error | settled after (us) | start-up after (nA) "
+              "| start-up peak (nA) |", "|---|---|---|---|---|---|---|---|---|"]
+    for name, ramp, row in startup:
+        lines.append(
+            f"| {name} | {ramp} | {row['dc_reference_na']:.2f} | {row['reference_na']:.2f} "
+            f"| {row['reference_error']:+.2%} | {row['detector_error']:+.2%} "
+            f"| {row['settled_s'] * 1e6:.1f} | {row['startup_na']:.4f} "
+            f"| {row['startup_peak_na']:.0f} |")
+        if max(abs(row["reference_error"]), abs(row["detector_error"])) > SETTLE_TOLERANCE:
+            misses.append(f"start-up at {name} with a {ramp} ramp")
+        if row["startup_na"] > STARTUP_LIMIT * 1e9:
+            misses.append(f"start-up current after the {ramp} ramp at {name}")
+
+    lines += ["", "unmet: " + ("; ".join(misses) if misses else "none")]
+    report = "\n".join(lines) + "\n"
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "study.txt").write_text(report)
+    print(report, end="")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sizing.bias")
+    parser.add_argument("task", nargs="?", choices=("weights", "study"), default="weights")
+    task = parser.parse_args(arguments).task
+    try:
+        weights() if task == "weights" else study()
+    except SizingError as error:
+        print(f"sizing.bias: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,179 @@
+import math
+import os
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from sizing import bias
+from sizing.plan import ROOT
+
+TEMPERATURES = (-40.0, 27.0, 125.0)
+
+# synthetic unit currents, nA
+# One PTAT and three CTAT units give exactly 30, 40 and 50 nA, which is -25%
+# and +25% against 27 C. Two and two give 30, 40 and 48 nA.
+FLAT_PTAT = (4.0, 10.0, 16.0)
+FLAT_CTAT = (12.0, 10.0, 8.0)
+
+# ngspice check of the PTAT prediction
+PREDICTION_TOLERANCE = 0.1
+PREDICTION_DECK = """\
+ptat core alone
+
+Vsupply vdd 0 1.8
+Vground vss 0 0
+Xdut vdd vss vg1 sink_gate env_ref bias_generator
+Vprobe probe 0 0.1
+Xresistor probe vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+
+.control
+listing expand > expanded.lis
+set restore = ( `python3 $ROOT/benches/xhigh_bodies.py expanded.lis` )
+foreach body $restore[4-$#restore]
+  alter $body tc1 = $restore[1]
+  alter $body tc2 = $restore[2]
+  alter $body dtemp = $restore[3]
+end
+op
+let ptat_na = @m.xdut.xptat_unit.msky130_fd_pr__nfet_01v8[id] * 1e9
+let wide_gmbs_over_gm = @m.xdut.xptat_wide0.msky130_fd_pr__nfet_01v8[gmbs] / @m.xdut.xptat_wide0.msky130_fd_pr__nfet_01v8[gm]
+let segment_ohm = 0.1 / abs(i(vprobe))
+echo "ptat_na = $&ptat_na"
+echo "wide_gmbs_over_gm = $&wide_gmbs_over_gm"
+echo "segment_ohm = $&segment_ohm"
+.endc
+.end
+"""
+
+
+def scaled(values, factor=1e-9):
+    return [value * factor for value in values]
+
+
+# weight picker
+
+def test_flat_case_is_picked():
+    ptat = [10.0, 10.0, 10.0]
+    ctat = [10.0, 10.0, 10.0]
+    pick = bias.pick_weights(TEMPERATURES, scaled(ptat), scaled(ctat), units=4)
+    assert pick.spread == 0
+
+
+def test_pick_balances_the_slopes():
+    # 4 + 3 * 12 = 40, 10 + 3 * 10 = 40, 16 + 3 * 8 = 40
+    pick = bias.pick_weights(TEMPERATURES, scaled(FLAT_PTAT), scaled(FLAT_CTAT), units=4)
+    assert (pick.ptat_units, pick.ctat_units) == (1, 3)
+    assert pick.spread == pytest.approx(0, abs=1e-12)
+
+
+def test_branches_swapped_swap_the_pick():
+    pick = bias.pick_weights(TEMPERATURES, scaled(FLAT_CTAT), scaled(FLAT_PTAT), units=4)
+    assert (pick.ptat_units, pick.ctat_units) == (3, 1)
+
+
+@pytest.mark.parametrize(("hot", "passes"), [(43.9, True), (44.1, False)])
+def test_limit_at_the_hot_end(hot, passes):
+    # Only CTAT units count here, so the sum is 4 times the CTAT unit.
+    ctat = [10.0, 10.0, hot / 4]
+    ptat = [1.0, 10.0, 100.0]
+    arguments = (TEMPERATURES, scaled(ptat), scaled(ctat))
+    if passes:
+        assert bias.pick_weights(*arguments, units=4).high == pytest.approx(hot / 40 - 1)
+    else:
+        with pytest.raises(bias.BiasError, match="beyond 10%"):
+            bias.pick_weights(*arguments, units=4)
+
+
+@pytest.mark.parametrize(("cold", "hot", "worst"), [
+    pytest.param(36.2, 42.0, 0.095, id="cold-worse"),
+    pytest.param(38.0, 43.8, 0.095, id="hot-worse")])
+def test_worst_end_in_both_orders(cold, hot, worst):
+    ctat = [cold / 4, 10.0, hot / 4]
+    ptat = [1.0, 10.0, 100.0]
+    pick = bias.pick_weights(TEMPERATURES, scaled(ptat), scaled(ctat), units=4)
+    assert pick.spread == pytest.approx(worst)
+    assert (pick.low, pick.high) == pytest.approx((cold / 40 - 1, hot / 40 - 1))
+
+
+@pytest.mark.parametrize(("temperatures", "ptat", "ctat"), [
+    pytest.param((-40.0, 125.0), (1.0, 2.0), (2.0, 1.0), id="no-room-temperature"),
+    pytest.param(TEMPERATURES, (1.0, 2.0), (2.0, 1.0, 1.0), id="lengths-differ"),
+    pytest.param(TEMPERATURES, (0.0, 2.0, 3.0), (2.0, 1.0, 1.0), id="dead-branch"),
+    pytest.param(TEMPERATURES, (math.nan, 2.0, 3.0), (2.0, 1.0, 1.0), id="not-finite")])
+def test_bad_sweep_fails(temperatures, ptat, ctat):
+    with pytest.raises(bias.BiasError):
+        bias.pick_weights(temperatures, ptat, ctat)
+
+
+# simulation output
+
+GOOD = ("temp = -40\nptat_na = 13.9\nctat_na = 21.3\n"
+        "temp = 27\nptat_na = 21.1\nctat_na = 20.1\n"
+        "temp = 125\nptat_na = 36.1\nctat_na = 17.0\n")
+NAMES = ("ptat_na", "ctat_na")
+
+
+def test_blocks_are_read():
+    table = bias.blocks(GOOD, NAMES)
+    assert sorted(table) == [-40.0, 27.0, 125.0]
+    assert table[125.0] == {"ptat_na": 36.1, "ctat_na": 17.0}
+
+
+@pytest.mark.parametrize("log", [
+    pytest.param("", id="empty"),
+    pytest.param(GOOD.replace("ctat_na = 17.0\n", ""), id="figure-missing"),
+    pytest.param(GOOD.replace("17.0", "17.O"), id="value-garbled"),
+    pytest.param(GOOD.replace("17.0", "nan"), id="value-nan"),
+    pytest.param(GOOD + "ctat_na = 17.0\n", id="figure-twice"),
+    pytest.param("ptat_na = 1\n" + GOOD, id="figure-before-temperature"),
+    pytest.param(GOOD + "temp = 27\nptat_na = 1\nctat_na = 1\n", id="temperature-twice"),
+])
+def test_unreadable_output_fails(log):
+    with pytest.raises(bias.BiasError):
+        bias.blocks(log, NAMES)
+
+
+def test_single_figures_need_all_names():
+    with pytest.raises(bias.BiasError, match="no settled_s"):
+        bias.single("reference_na = 40\n", ("reference_na", "settled_s"))
+
+
+def test_unknown_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    with pytest.raises(bias.BiasError, match="nokit"):
+        bias.header(bias.corners()["tt"], kit="nokit")
+
+
+def test_corner_header_follows_res_and_cap():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.skip("PDK_ROOT is not set")
+    lines = bias.header(bias.corners()["ss_cold"])
+    assert any(line.endswith("parameters_fet_ss.spice") for line in lines)
+    assert any(line.endswith("parameters_res_high.spice") for line in lines)
+    assert any(line.endswith("rescap/res_high__cap_high.spice") for line in lines)
+
+
+def test_netlist_weights_are_read():
+    assert sum(bias.netlist_weights()) == bias.OUTPUT_UNITS
+
+
+# prediction against ngspice
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
+                    reason="needs ngspice and PDK_ROOT")
+def test_ptat_current_against_ngspice(tmp_path, monkeypatch):
+    bench = tmp_path / "ptat_check.sp"
+    bench.write_text(PREDICTION_DECK)
+    monkeypatch.setattr(bias, "BENCHES", tmp_path)
+    log = bias.simulate("ptat_check", bias.corners()["tt"], tmp_path / "run")
+    found = bias.single(log, ("ptat_na", "wide_gmbs_over_gm", "segment_ohm"))
+
+    # slope factor of the 8-unit side, nine segments in its source
+    # n is taken as 1 + gmbs/gm at the operating point. The peak of gm/ID of
+    # the sizing sweep gives 1.49 and reads about 14% high here.
+    slope_factor = 1 + found["wide_gmbs_over_gm"]
+    resistance = 9 * found["segment_ohm"]
+    predicted = bias.ptat_prediction(slope_factor, resistance)
+    assert found["ptat_na"] * 1e-9 == pytest.approx(predicted, rel=PREDICTION_TOLERANCE)

@@ -11,6 +11,8 @@ The detector core is sized from the kit's own device curves. One ngspice run swe
 | `python3 -m sizing` | sweeps, sizes, writes `sizes.spice`, `sizes.tcl` and `build/sizing/report.txt` |
 | `python3 -m sizing check` | fails if the committed sizes differ from what the sweep gives |
 | `python3 -m sizing compare` | runs the follower and mirror testbenches and sets each prediction beside its simulation |
+| `python3 -m sizing.bias weights` | picks the PTAT and CTAT weights of the bias generator, with the resistor coefficients restored |
+| `python3 -m sizing.bias study` | runs the bias generator's supply and start-up study into `build/bias_work/` |
 
 A rule that fails stops the run before the sizes are written, and the report names the rule.
 
