@@ -52,7 +52,9 @@ written into the architecture plan, in the sections named with each one.
        architecture plan, section Bias generator.
      - The dc bench prints offset_mv at every corner. The chain rows wake and
        no_false_wake must hold at every corner.
-     - open, not built yet
+     - The replica and the gate-bias branch are in the bias generator's
+       schematic, and its study puts env_ref between 207 mV and 372 mV over
+       the corners. The dc and chain benches are not built yet.
    * - R3
      - ngspice drops tc1 and tc2 of res_xhigh_po, because the body
        resistor's value is an expression of its own voltage. A 0.35 um by
@@ -77,7 +79,8 @@ written into the architecture plan, in the sections named with each one.
        resistor_temperature bench holds both halves of the resistor array
        test cell within 0.04% of the model's coefficients at all six
        corners, and the R(T) test keeps the unrestored run as a known miss.
-       The supply bench is not built yet.
+       The bias generator's weights are picked with the restore. The supply
+       bench of the block is not built yet.
    * - R4
      - The 1:11 mirror multiplies the noise current of the reference branch
        by eleven, which gives about 145 uV rms at env at 125 C against 63 uV
