@@ -98,3 +98,35 @@ def run_script(body, folder):
     if not outcome.results:
         pytest.fail(f"script printed neither RESULT nor ERROR\n{transcript}", pytrace=False)
     return outcome
+
+
+# option cases shared by the primitives' tests
+NET_RULE = "starting with a letter"
+EMPTY = {"paint": 0, "instances": 0, "labels": 0, "others": 0}
+
+
+def attempt(call):
+    return f"wake::begin probe\nreport {{{call}}}\nreport_cell probe"
+
+
+def rejected(call, *fragments, id, marks=()):
+    return pytest.param(call, fragments, id=id, marks=marks)
+
+
+def accepted(call, instances, id):
+    return pytest.param(call, instances, id=id)
+
+
+def assert_rejected(outcome, call, fragments):
+    assert outcome.raised, f"{call} was accepted: {outcome.message}"
+    caller = call.split()[0]
+    assert outcome.message.startswith(f"{caller}: "), outcome.message
+    for fragment in fragments:
+        assert fragment in outcome.message, f"{fragment!r} is not in: {outcome.message}"
+    assert outcome.cell == EMPTY, f"{call} drew before it failed: {outcome.cell}"
+
+
+def assert_accepted(outcome, instances):
+    assert not outcome.raised, outcome.message
+    assert outcome.cell["instances"] == instances, outcome.cell
+    assert outcome.cell["paint"] > 0 and outcome.cell["labels"] > 0, outcome.cell

@@ -1,13 +1,10 @@
 import math
 import os
 import shutil
-import subprocess
 
-import numpy as np
 import pytest
 
 from sizing import bias
-from sizing.plan import ROOT
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 
@@ -140,15 +137,15 @@ def test_single_figures_need_all_names():
         bias.single("reference_na = 40\n", ("reference_na", "settled_s"))
 
 
-def test_unknown_kit_fails(monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+def test_unknown_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(bias.BiasError, match="nokit"):
         bias.header(bias.corners()["tt"], kit="nokit")
 
 
 def test_corner_header_follows_res_and_cap():
     if not os.environ.get("PDK_ROOT"):
-        pytest.skip("PDK_ROOT is not set")
+        pytest.fail("PDK_ROOT is not set")
     lines = bias.header(bias.corners()["ss_cold"])
     assert any(line.endswith("parameters_fet_ss.spice") for line in lines)
     assert any(line.endswith("parameters_res_high.spice") for line in lines)
@@ -161,9 +158,9 @@ def test_netlist_weights_are_read():
 
 # prediction against ngspice
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"),
-                    reason="needs ngspice and PDK_ROOT")
 def test_ptat_current_against_ngspice(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
+        pytest.fail("the prediction needs ngspice on the PATH and PDK_ROOT")
     bench = tmp_path / "ptat_check.sp"
     bench.write_text(PREDICTION_DECK)
     monkeypatch.setattr(bias, "BENCHES", tmp_path)

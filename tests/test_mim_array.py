@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from magic_batch import ROOT, magic_command
+from magic_batch import NET_RULE, ROOT, assert_rejected, attempt, magic_command
 
 CELL = "mim_array"
 BENCH = "mim"
@@ -288,13 +288,6 @@ def test_good_output_reads():
 
 
 # options, under Magic in batch
-NET_RULE = "starting with a letter"
-EMPTY = {"paint": 0, "instances": 0, "labels": 0, "others": 0}
-
-
-def attempt(call):
-    return f"wake::begin probe\nreport {{{call}}}\nreport_cell probe"
-
 
 REJECTED = [
     pytest.param("-w 1.99", ("-w", "2 to 30 um"), id="w-below"),
@@ -339,12 +332,8 @@ ACCEPTED = [
 
 @pytest.mark.parametrize(("options", "fragments"), REJECTED)
 def test_rejected_before_drawing(magic, options, fragments):
-    outcome = magic(attempt(f"wake::mim_array {options}"))
-    assert outcome.raised, f"{options} was accepted: {outcome.message}"
-    assert outcome.message.startswith("wake::mim_array: "), outcome.message
-    for fragment in fragments:
-        assert fragment in outcome.message, f"{fragment!r} is not in: {outcome.message}"
-    assert outcome.cell == EMPTY, f"{options} drew before it failed: {outcome.cell}"
+    call = f"wake::mim_array {options}"
+    assert_rejected(magic(attempt(call)), call, fragments)
 
 
 @pytest.mark.parametrize(("options", "instances"), ACCEPTED)

@@ -1,22 +1,8 @@
 import pytest
 
+from magic_batch import NET_RULE, accepted, assert_accepted, assert_rejected, attempt, rejected
+
 DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"]
-NET_RULE = "starting with a letter"
-EMPTY = {"paint": 0, "instances": 0, "labels": 0, "others": 0}
-
-
-
-def rejected(call, *fragments, id, marks=()):
-    return pytest.param(call, fragments, id=id, marks=marks)
-
-
-def accepted(call, instances, id):
-    return pytest.param(call, instances, id=id)
-
-
-def attempt(call):
-    return f"wake::begin probe\nreport {{{call}}}\nreport_cell probe"
-
 
 
 REJECTED = [
@@ -152,21 +138,12 @@ ACCEPTED = [
 
 @pytest.mark.parametrize(("call", "fragments"), REJECTED)
 def test_rejected_before_drawing(magic, call, fragments):
-    outcome = magic(attempt(call))
-    assert outcome.raised, f"{call} was accepted: {outcome.message}"
-    caller = call.split()[0]
-    assert outcome.message.startswith(f"{caller}: "), outcome.message
-    for fragment in fragments:
-        assert fragment in outcome.message, f"{fragment!r} is not in: {outcome.message}"
-    assert outcome.cell == EMPTY, f"{call} drew before it failed: {outcome.cell}"
+    assert_rejected(magic(attempt(call)), call, fragments)
 
 
 @pytest.mark.parametrize(("call", "instances"), ACCEPTED)
 def test_accepted_at_limit(magic, call, instances):
-    outcome = magic(attempt(call))
-    assert not outcome.raised, outcome.message
-    assert outcome.cell["instances"] == instances, outcome.cell
-    assert outcome.cell["paint"] > 0 and outcome.cell["labels"] > 0, outcome.cell
+    assert_accepted(magic(attempt(call)), instances)
 
 
 # An error on the leading zero is as good as ten A units.

@@ -5,12 +5,11 @@ import subprocess
 
 import pytest
 
-from magic_batch import ROOT, TIMEOUT_S, magic_command
+from magic_batch import (EMPTY, NET_RULE, ROOT, TIMEOUT_S, accepted, assert_accepted,
+                         assert_rejected, attempt, magic_command, rejected)
 
 CALLER = "wake::resistor_array"
 WIDTHS = ["0.35", "0.69", "1.41", "2.85", "5.73"]
-NET_RULE = "starting with a letter"
-EMPTY = {"paint": 0, "instances": 0, "labels": 0, "others": 0}
 FIGURES = ("ptat_kohm", "ctat_kohm")
 
 # test cell of layout/resistor_array.tcl, each half four segments
@@ -162,18 +161,6 @@ def test_half_matches_hand_calculation(measured, figure):
 
 # options
 
-def attempt(call):
-    return f"wake::begin probe\nreport {{{call}}}\nreport_cell probe"
-
-
-def rejected(call, *fragments, id):
-    return pytest.param(call, fragments, id=id)
-
-
-def accepted(call, instances, id):
-    return pytest.param(call, instances, id=id)
-
-
 REJECTED = [
     # width
     rejected("wake::resistor_array -width 0.34", "-width", *WIDTHS, id="width-below"),
@@ -267,20 +254,12 @@ ACCEPTED = [
 
 @pytest.mark.parametrize(("call", "fragments"), REJECTED)
 def test_rejected_before_drawing(magic, call, fragments):
-    outcome = magic(attempt(call))
-    assert outcome.raised, f"{call} was accepted: {outcome.message}"
-    assert outcome.message.startswith(f"{CALLER}: "), outcome.message
-    for fragment in fragments:
-        assert fragment in outcome.message, f"{fragment!r} is not in: {outcome.message}"
-    assert outcome.cell == EMPTY, f"{call} drew before it failed: {outcome.cell}"
+    assert_rejected(magic(attempt(call)), call, fragments)
 
 
 @pytest.mark.parametrize(("call", "instances"), ACCEPTED)
 def test_accepted_at_limit(magic, call, instances):
-    outcome = magic(attempt(call))
-    assert not outcome.raised, outcome.message
-    assert outcome.cell["instances"] == instances, outcome.cell
-    assert outcome.cell["paint"] > 0 and outcome.cell["labels"] > 0, outcome.cell
+    assert_accepted(magic(attempt(call)), instances)
 
 
 def test_joints_and_nets(magic):
