@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -7,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from figures import FigureError, signoff_figures
 from magic_batch import NET_RULE, ROOT, assert_rejected, attempt, magic_command
 
 CELL = "mim_array"
@@ -45,30 +45,9 @@ SHIELD_LAYER = "metal2"
 BANK_LAYERS = {"metal2", "metal3", "metal4", "via3", "mimcap", "mimcapcontact"}
 
 
-class FigureError(Exception):
-    pass
-
-
 # figures of a signoff sim line
 def figures(output, bench=BENCH, corner="tt"):
-    prefix = f"{bench} {corner}:"
-    lines = [line for line in output.splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
-        raise FigureError(f"expected one line starting with '{prefix}', got {len(lines)}")
-    found = {}
-    for item in lines[0][len(prefix):].split(","):
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", item)
-        if match is None:
-            raise FigureError(f"unreadable figure '{item.strip()}'")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise FigureError(f"{name} is not a number: '{text}'") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{name} is not finite: '{text}'")
-        found[name] = value
-    return found
+    return signoff_figures(output, bench, corner)
 
 
 def figure(output, name):

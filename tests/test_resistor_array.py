@@ -1,10 +1,9 @@
-import math
-import re
 import shutil
 import subprocess
 
 import pytest
 
+from figures import signoff_figures
 from magic_batch import (EMPTY, NET_RULE, ROOT, TIMEOUT_S, accepted, assert_accepted,
                          assert_rejected, attempt, magic_command, rejected)
 
@@ -48,28 +47,7 @@ def close_enough(measured, expected):
 
 
 def bench_figures(stdout, bench="resistor", corner="tt"):
-    """Figures of one bench line of signoff sim, such as 'resistor tt: a=1, b=2'."""
-    prefix = f"{bench} {corner}:"
-    lines = [line for line in stdout.splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
-        raise ValueError(f"expected one line starting {prefix!r}, got {len(lines)}")
-    figures = {}
-    for item in lines[0][len(prefix):].split(","):
-        match = re.fullmatch(r"\s*(\w+)=(\S+)\s*", item)
-        if match is None:
-            raise ValueError(f"unreadable figure {item.strip()!r}")
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name} is not finite: {text!r}")
-        figures[name] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise ValueError(f"missing figures: {', '.join(missing)}")
-    return figures
+    return signoff_figures(stdout, bench, corner, FIGURES)
 
 
 # hand calculation

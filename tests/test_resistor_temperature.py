@@ -1,5 +1,4 @@
 import importlib.util
-import math
 import os
 import re
 import shutil
@@ -8,6 +7,7 @@ import tomllib
 
 import pytest
 
+from figures import FigureError, read_figures, signoff_figures
 from magic_batch import ROOT, TIMEOUT_S, magic_command
 
 BENCH = "resistor_temperature"
@@ -41,10 +41,6 @@ SINGLE_FIGURES = ("ohm_cold", "ohm_room", "ohm_hot")
 BENCH_FIGURES = ("ptat_kohm", "ctat_kohm", "ptat_over_27c", "ctat_over_27c", "model_over_27c")
 
 
-class FigureError(Exception):
-    pass
-
-
 def model_over_27c(temp, sheet_ohm=SHEET_OHM["typical"]):
     tc1 = TC1_OFFSET + TC1_PER_OHM * sheet_ohm
 
@@ -61,28 +57,6 @@ def close_enough(measured, expected, tolerance=TOLERANCE):
 
 # reading figures
 
-def read_figures(items, names):
-    found = {}
-    for item in items:
-        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S*)\s*", item)
-        if match is None:
-            raise FigureError(f"unreadable figure {item.strip()!r}")
-        name, text = match.groups()
-        if name in found:
-            raise FigureError(f"{name} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise FigureError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{name} is not finite: {text!r}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise FigureError(f"missing figures: {', '.join(missing)}")
-    return found
-
-
 def ngspice_figures(output, names=SINGLE_FIGURES):
     """Figures that a deck echoed as 'name = value'. An error line voids them all."""
     lines = output.splitlines()
@@ -93,13 +67,8 @@ def ngspice_figures(output, names=SINGLE_FIGURES):
     return read_figures([line for line in lines if pattern.match(line)], names)
 
 
-def signoff_figures(output, corner, names=BENCH_FIGURES):
-    """Figures of one signoff sim line, such as 'bench corner: a=1, b=2'."""
-    prefix = f"{BENCH} {corner}:"
-    lines = [line for line in output.splitlines() if line.startswith(prefix)]
-    if len(lines) != 1:
-        raise FigureError(f"expected one line starting {prefix!r}, got {len(lines)}")
-    return read_figures(lines[0][len(prefix):].split(","), names)
+def bench_figures(output, corner, names=BENCH_FIGURES):
+    return signoff_figures(output, BENCH, corner, names)
 
 
 def load_helper():
@@ -157,8 +126,8 @@ BENCH_GOOD = (
     "Not a sign-off. Extracted netlists; runs in build/signoff/x.sim.resistor_temperature/spec\n")
 
 
-def test_signoff_figures_are_read():
-    found = signoff_figures(BENCH_GOOD, "ss_cold")
+def test_bench_figures_are_read():
+    found = bench_figures(BENCH_GOOD, "ss_cold")
     assert found["ptat_over_27c"] == 1.1875 and found["model_over_27c"] == 1.1879
 
 
@@ -173,7 +142,7 @@ def test_signoff_figures_are_read():
 ])
 def test_unreadable_signoff_output_fails(output):
     with pytest.raises(FigureError):
-        signoff_figures(output, "ss_cold")
+        bench_figures(output, "ss_cold")
 
 
 # reading the expanded listing
@@ -368,7 +337,7 @@ def bench_output(tmp_path_factory):
 def test_bench_halves_follow_model(bench_output, corner, half):
     setting = corners()[corner]
     expected = model_over_27c(setting["temp"], SHEET_OHM[setting.get("res", "typical")])
-    found = signoff_figures(bench_output, corner)
+    found = bench_figures(bench_output, corner)
     measured = found[f"{half}_over_27c"]
     assert close_enough(measured, expected), (
         f"{half} at {corner} is {measured} times its 27 C value, the model gives {expected:.5f}")
