@@ -20,7 +20,9 @@ foreach body $restore[4-$#restore]
   alter $body tc2 = $restore[2]
   alter $body dtemp = $restore[3]
 end
-save all @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup_inject.msky130_fd_pr__pfet_0* operating point at the full supply
+save all @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup_inject.msky130_fd_pr__pfet_01v8[id]
+
+* operating point at the full supply
 op
 let dc_reference_na = @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] * 1e9
 let dc_detector_na = -i(vdetector) * 1e9
@@ -67,6 +69,5 @@ echo "detector_error = $&detector_error"
 let near = abs(reference / $dc_reference - 1) - 0.05
 meas tran settled_s when near=0 fall=last
 echo "settled_s = $&settled_s"
-ttled_s"
 .endc
 .end

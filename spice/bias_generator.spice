@@ -31,11 +31,41 @@ Xrptat7 rptat_7 rptat_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrptat8 rptat_8 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 
 * ctat loop
-Xctat_sense ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
-Xctat_sense_load ctat_drive ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_sense0 ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+Xctat_sense1 ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+Xctat_sense2 ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+Xctat_sense3 ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+Xctat_sense4 ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+Xctat_sense5 ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+Xctat_sense6 ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+Xctat_sense7 ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
+Xctat_sense_load0 ctat_drive ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_sense_load1 ctat_drive ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_sense_load2 ctat_drive ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_sense_load3 ctat_drive ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_sense_load4 ctat_drive ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_sense_load5 ctat_drive ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_sense_load6 ctat_drive ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_sense_load7 ctat_drive ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Xctat_gain ctat_gate ctat_drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
-Xctat_diode ctat_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_diode0 ctat_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_diode1 ctat_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_diode2 ctat_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_diode3 ctat_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Xctat_hold vdd ctat_drive vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10
+
+* miller compensation
+* The sense stage carries eight PTAT units so that its gm is twice that of
+* the output side, and four segments in series with the capacitor put its
+* zero in the left half plane. With one unit and no resistor the loop
+* oscillated at ss_cold.
+Xctat_miller ctat_drive ctat_miller sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xrmiller0 ctat_miller rmiller_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrmiller1 rmiller_1 rmiller_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrmiller2 rmiller_2 rmiller_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrmiller3 rmiller_3 ctat_top vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+
+* ctat output
 Xctat_out0 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Xctat_out1 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Xctat_out2 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
