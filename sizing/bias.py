@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SizingError
-from .plan import BOLTZMANN, CHARGE, KIT, LIMITS, ROOT
+from .plan import BOLTZMANN, CHARGE, KIT, LIMITS, ROOT, limits_table
 
 NETLIST = ROOT / "spice" / "bias_generator.spice"
 BENCHES = ROOT / "benches"
@@ -81,11 +80,7 @@ class Pick:
 # corners of the lock
 
 def corners(path=LIMITS):
-    try:
-        with open(path, "rb") as file:
-            table = tomllib.load(file)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BiasError(f"cannot read the specification {path}: {error}") from None
+    table = limits_table(path)
     found = {}
     for entry in table.get("corner", []):
         try:

@@ -59,12 +59,16 @@ class Limits:
     bandwidth_max: float
 
 
-def read_limits(path=LIMITS):
+def limits_table(path=LIMITS):
     try:
         with open(path, "rb") as file:
-            table = tomllib.load(file)
+            return tomllib.load(file)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"cannot read the specification {path}: {error}") from None
+
+
+def read_limits(path=LIMITS):
+    table = limits_table(path)
     corners = {corner.get("name"): corner for corner in table.get("corner", [])}
     rows = {row.get("name"): row for row in table.get("spec", [])}
     try:
