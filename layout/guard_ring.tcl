@@ -11,13 +11,7 @@ set units [cellname list childinst guard_ring]
 # The pocket clears the pair's own ring and tracks, which lie outside the
 # unit instances, by half a micron.
 set extent [wake::grow [dict get $drawn ring] $wake::ring_diffusion]
-set bounds ""
-foreach unit $units {
-    select cell $unit
-    set bounds [expr {$bounds eq "" ? [select bbox] : [wake::union $bounds [select bbox]]}]
-}
-select clear
-lassign $bounds x1 y1 x2 y2
+lassign [wake::instance_bounds $units] x1 y1 x2 y2
 lassign $extent e1 f1 e2 f2
 set reach [tcl::mathfunc::max [expr {$x1 - $e1}] [expr {$y1 - $f1}] [expr {$e2 - $x2}] [expr {$f2 - $y2}]]
 set clearance [expr {($reach + 100) * $wake::grid_um}]

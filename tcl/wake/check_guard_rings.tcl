@@ -41,18 +41,13 @@ proc wake::check_guard_rings {args} {
     set bounds {}
     foreach set $sets {
         set name [dict get $set name]
-        set box ""
         foreach instance [dict get $set instances] {
             if {$instance ni $children} {
                 error "$caller: set $name names $instance, which is not an instance of $cell"
             }
-            select clear
-            select cell $instance
-            set box [expr {$box eq "" ? [select bbox] : [wake::union $box [select bbox]]}]
         }
-        dict set bounds $name $box
+        dict set bounds $name [wake::instance_bounds [dict get $set instances]]
     }
-    select clear
 
     # flat copy of the layers
     set flat ${cell}_rings_flat

@@ -177,6 +177,18 @@ proc wake::unit_geometry {cell} {
                 active [list [lindex $active 0] [lindex $active 2]] gate_length $gate_length]
 }
 
+# common bounds of instances of the edit cell, in internal units
+proc wake::instance_bounds {instances} {
+    set bounds ""
+    foreach instance $instances {
+        select clear
+        select cell $instance
+        set bounds [expr {$bounds eq "" ? [select bbox] : [wake::union $bounds [select bbox]]}]
+    }
+    select clear
+    return $bounds
+}
+
 # rectangles of each layer of a generated cell, and their bounds
 proc wake::cell_layers {cell} {
     cellname filepath $cell [wake::scratch_folder]

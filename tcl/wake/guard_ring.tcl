@@ -27,16 +27,12 @@ proc wake::guard_ring {args} {
     if {[catch {llength $instances} count] || $count == 0} {
         wake::fail $caller "-instances must list 1 or more instances of the edit cell, got '$instances'"
     }
-    set bounds {}
     foreach instance $instances {
         if {[instance list celldef $instance] eq ""} {
             wake::fail $caller "-instances names $instance, which is not an instance of the edit cell"
         }
-        select clear
-        select cell $instance
-        set bounds [expr {$bounds eq "" ? [select bbox] : [wake::union $bounds [select bbox]]}]
     }
-    select clear
+    set bounds [wake::instance_bounds $instances]
 
     set margin [wake::internal $clearance]
     lassign $bounds x1 y1 x2 y2
