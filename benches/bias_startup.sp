@@ -13,13 +13,8 @@ Xdetector detector_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=11
 
 .control
 * restore tc1 and tc2 on every res_xhigh_po body
-listing expand > expanded.lis
-set restore = ( `python3 $ROOT/benches/xhigh_bodies.py expanded.lis` )
-foreach body $restore[4-$#restore]
-  alter $body tc1 = $restore[1]
-  alter $body tc2 = $restore[2]
-  alter $body dtemp = $restore[3]
-end
+setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
+.include $ROOT/benches/xhigh_restore.inc
 save all @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup_inject.msky130_fd_pr__pfet_01v8[id]
 
 * operating point at the full supply

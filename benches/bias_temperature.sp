@@ -6,13 +6,8 @@ Xdut vdd vss vg1 sink_gate env_ref bias_generator
 
 .control
 * restore tc1 and tc2 on every res_xhigh_po body
-listing expand > expanded.lis
-set restore = ( `python3 $ROOT/benches/xhigh_bodies.py expanded.lis` )
-foreach body $restore[4-$#restore]
-  alter $body tc1 = $restore[1]
-  alter $body tc2 = $restore[2]
-  alter $body dtemp = $restore[3]
-end
+setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
+.include $ROOT/benches/xhigh_restore.inc
 
 * branch currents, one block a temperature
 * The PTAT current is read at the 1-unit nfet and the CTAT current at one of

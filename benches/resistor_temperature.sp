@@ -13,17 +13,8 @@ Xdut ptat common ctat vss resistor_array
 
 .control
 * restore tc1 and tc2 on every res_xhigh_po body
-* ngspice makes each body a behavioural source without the model's tc1 and
-* tc2, so they are set here from the expanded listing. dtemp moves the
-* source's reference from 27 C to the model's tnom of 25 C. A reset drops
-* these alters, and a bench that resets runs the loop again.
-listing expand > expanded.lis
-set restore = ( `python3 $ROOT/benches/xhigh_bodies.py expanded.lis` )
-foreach body $restore[4-$#restore]
-  alter $body tc1 = $restore[1]
-  alter $body tc2 = $restore[2]
-  alter $body dtemp = $restore[3]
-end
+setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
+.include $ROOT/benches/xhigh_restore.inc
 
 * halves at the corner's temperature
 set corner_temp = $temp

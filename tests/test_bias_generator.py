@@ -26,13 +26,8 @@ Vprobe probe 0 0.1
 Xresistor probe vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 
 .control
-listing expand > expanded.lis
-set restore = ( `python3 $ROOT/benches/xhigh_bodies.py expanded.lis` )
-foreach body $restore[4-$#restore]
-  alter $body tc1 = $restore[1]
-  alter $body tc2 = $restore[2]
-  alter $body dtemp = $restore[3]
-end
+setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
+.include $ROOT/benches/xhigh_restore.inc
 op
 let ptat_na = @m.xdut.xptat_unit.msky130_fd_pr__nfet_01v8[id] * 1e9
 let wide_gmbs_over_gm = @m.xdut.xptat_wide0.msky130_fd_pr__nfet_01v8[gmbs] / @m.xdut.xptat_wide0.msky130_fd_pr__nfet_01v8[gm]

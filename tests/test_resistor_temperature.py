@@ -4,6 +4,7 @@ import re
 import shutil
 import subprocess
 import tomllib
+from pathlib import Path
 
 import pytest
 
@@ -13,6 +14,12 @@ from magic_batch import ROOT, TIMEOUT_S, magic_command
 BENCH = "resistor_temperature"
 BENCH_DECK = ROOT / "benches" / f"{BENCH}.sp"
 HELPER = ROOT / "benches" / "xhigh_bodies.py"
+RESTORE = ROOT / "benches" / "xhigh_restore.inc"
+RESTORE_LINES = ("setcs xhigh_bodies =", ".include $ROOT/benches/xhigh_restore.inc")
+
+# ngspice lowercases control lines, so the runs that restore the
+# coefficients work in a copy of the project under this name.
+CASE_FOLDER = "CaseCheck"
 LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 CELL = "resistor_array"
@@ -194,19 +201,27 @@ def test_helper_prints_nothing_on_failure(tmp_path):
 
 # own run of one 0.35 x 120 um resistor
 
-def restore_lines():
-    """The bench's restore loop, so that the own run tests the bench's own lines."""
-    lines = BENCH_DECK.read_text().splitlines()
-    starts = [number for number, line in enumerate(lines) if line.startswith("listing expand")]
-    if len(starts) != 1:
-        raise AssertionError(f"{BENCH_DECK} has {len(starts)} 'listing expand' lines, expected one")
-    ends = [number for number in range(starts[0], len(lines)) if lines[number].strip() == "end"]
-    if not ends:
-        raise AssertionError(f"{BENCH_DECK} has no end to its restore loop")
-    return [line.replace("$ROOT", str(ROOT)) for line in lines[starts[0]:ends[0] + 1]]
+def restore_lines(root):
+    """The bench's own restore lines, with the project's root set to root."""
+    lines = [line for line in BENCH_DECK.read_text().splitlines()
+             if line.startswith(RESTORE_LINES)]
+    if [line.split()[0] for line in lines] != ["setcs", ".include"]:
+        raise AssertionError(f"{BENCH_DECK} does not name the listing reader and include "
+                             f"{RESTORE.name} once each: {lines}")
+    return [line.replace("$ROOT", str(root)) for line in lines]
 
 
-def single_deck(restored):
+def case_copy(folder):
+    """Benches, schematics and limits copied under a folder named in capitals."""
+    copy = folder / CASE_FOLDER
+    for part in ("benches", "spice"):
+        shutil.copytree(ROOT / part, copy / part)
+    (copy / "signoff").mkdir()
+    shutil.copy(LIMITS, copy / "signoff" / LIMITS.name)
+    return copy
+
+
+def single_deck(restored, root):
     library = os.path.join(os.environ.get("PDK_ROOT", ""), LIBRARY)
     # the tt section loads the same model files as signoff's header
     lines = [
@@ -217,7 +232,7 @@ def single_deck(restored):
         "Vsense drive top 0",
         f"Xresistor top 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={LENGTH_UM}",
         ".control",
-        *(restore_lines() if restored else []),
+        *(restore_lines(root) if restored else []),
     ]
     for label, temp in (("cold", ENDS["cold"]), ("room", ROOM_C), ("hot", ENDS["hot"])):
         lines += [f"set temp = {temp:g}", "op", "let ohm = v(drive) / i(vsense)",
@@ -237,7 +252,7 @@ def run_single(folder, restored):
     # the start-up file that signoff writes for sky130.
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck = folder / "single.sp"
-    deck.write_text(single_deck(restored))
+    deck.write_text(single_deck(restored, case_copy(folder)))
     completed = subprocess.run(
         [ngspice, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
         capture_output=True, text=True, errors="replace",
@@ -309,7 +324,8 @@ def bench_output(tmp_path_factory):
         pytest.fail(f"layout script wrote no GDS\n{built.stdout[-3000:]}{built.stderr[-3000:]}",
                     pytrace=False)
 
-    config = folder / "resistor_temperature_check.toml"
+    copy = case_copy(folder)
+    config = copy / "resistor_temperature_check.toml"
     config.write_text(
         f'include = "{LIMITS.relative_to(ROOT)}"\n\n'
         "[library]\n"
@@ -322,9 +338,9 @@ def bench_output(tmp_path_factory):
         f'cell = "{CELL}"\n')
 
     # The bench finds its helper through $ROOT, so signoff starts in the
-    # project's root.
+    # copy's root.
     run = subprocess.run(
-        [signoff, "sim", str(config), BENCH, "--corner", ",".join(CHECKED_CORNERS)], cwd=ROOT,
+        [signoff, "sim", str(config), BENCH, "--corner", ",".join(CHECKED_CORNERS)], cwd=copy,
         stdin=subprocess.DEVNULL, capture_output=True, text=True, errors="replace",
         env=os.environ | {"OMP_NUM_THREADS": "1"})
     if run.returncode != 0:
@@ -343,3 +359,24 @@ def test_bench_halves_follow_model(bench_output, corner, half):
         f"{half} at {corner} is {measured} times its 27 C value, the model gives {expected:.5f}")
     assert close_enough(found["model_over_27c"], expected, HELPER_TOLERANCE), (
         f"the bench's model_over_27c is {found['model_over_27c']}, the kit gives {expected:.5f}")
+
+
+# one copy of the restore
+
+def test_restore_loop_stands_once():
+    # every deck, test and sizing script that restores the coefficients
+    # includes the one loop, and none holds a copy of it
+    users = []
+    for path in sorted(ROOT.glob("*/**/*")):
+        if path.suffix not in (".sp", ".py", ".inc") or path in (RESTORE, Path(__file__).resolve()) \
+                or "build" in path.relative_to(ROOT).parts:
+            continue
+        text = path.read_text()
+        assert "alter $body" not in text and "listing expand" not in text, (
+            f"{path.relative_to(ROOT)} holds its own copy of the restore loop")
+        if "xhigh_bodies.py" in text and path != HELPER and path.suffix == ".sp":
+            users.append(path.name)
+            assert all(line in text for line in RESTORE_LINES), (
+                f"{path.relative_to(ROOT)} names the listing reader without the shared lines")
+    assert {"resistor_temperature.sp", "bias_supply.sp", "bias_startup.sp",
+            "bias_temperature.sp"} <= set(users), users
