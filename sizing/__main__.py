@@ -6,7 +6,7 @@ from .characterise import characterise, devices, slope_factors
 from .compare import comparisons
 from .detector import size_detector
 from .generate import outputs
-from .plan import BUILD, ROOT, read_limits
+from .targets import BUILD, ROOT, read_limits
 from .report import comparison_table, design_table, device_table, prediction_table, rule_lines
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import SizingError
-from .plan import BOLTZMANN, CHARGE, KIT, LIMITS, ROOT, limits_table
+from .targets import BOLTZMANN, CHARGE, KIT, LIMITS, ROOT, limits_table
 
 NETLIST = ROOT / "spice" / "bias_generator.spice"
 BENCHES = ROOT / "benches"

@@ -2,7 +2,7 @@ from pathlib import Path
 
 from .extract import extract, slope_factor
 from .ngspice import run
-from .plan import (
+from .targets import (
     BUILD, ENV_TYPICAL, KIT, M1_L, M1_START_W, M1_UNITS, SINK_L, SINK_START_W, read_limits)
 from .detector import snap
 from .sweep import read_sweep

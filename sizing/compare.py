@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .ngspice import figures, run
-from .plan import (
+from .targets import (
     BUILD, CARRIER_HZ, CARRIER_PEAK, ENV_TYPICAL, KIT, POLE_TARGET, SIZES_SPICE, read_limits)
 
 # The prediction takes n from the peak of gm/ID. M1 runs a little below that

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import SizingError
-from .plan import (
+from .targets import (
     CARRIER_PEAK, DETECTOR_CURRENT, ENV_LOW, M1_IC_MAX, M1_L, M1_START_W, M1_UNITS,
     MIM_AREA_CAP, MIM_GROWTH, MIM_UNIT, POLE_SPREAD, POLE_TARGET, REFERENCE_CURRENT,
     SINK_L, SINK_START_W, TEMPERATURES, WIDTH_GRID, thermal_voltage)
@@ -142,7 +142,7 @@ def bank_shape(capacitance):
 
 
 def size_detector(m1_device, sink_device, limits):
-    # M1, eleven units of the plan's width, wider only if the IC rule asks
+    # M1, eleven units of the starting width, wider only if the IC rule asks
     least_w = DETECTOR_CURRENT * M1_L / (M1_IC_MAX * m1_device.specific_current)
     m1_w = max(snap(M1_START_W / M1_UNITS), snap_up(least_w / M1_UNITS))
     m1_ic = m1_device.inversion_coefficient(DETECTOR_CURRENT, M1_UNITS * m1_w, M1_L)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .plan import thermal_voltage
+from .targets import thermal_voltage
 from .sweep import SweepError
 
 # Specific current from the point where gm/ID has fallen to half its peak.

@@ -4,7 +4,7 @@ import subprocess
 from pathlib import Path
 
 from . import SizingError
-from .plan import DECKS, KIT
+from .targets import DECKS, KIT
 
 PLACEHOLDER = re.compile(r"@(\w+)@")
 FIGURE = re.compile(r"(\w+) = (\S+)")

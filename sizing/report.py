@@ -1,4 +1,4 @@
-from .plan import CARRIER_PEAK, TEMPERATURES
+from .targets import CARRIER_PEAK, TEMPERATURES
 
 
 def device_table(sweeps, extracted, slopes):

@@ -23,7 +23,7 @@ from sizing.detector import (  # noqa: E402
 from sizing.extract import Device, ekv_ratio, extract, fraction_ic, slope_factor  # noqa: E402
 from sizing.generate import GENERATED, outputs  # noqa: E402
 from sizing.ngspice import figures, fill, kit_library  # noqa: E402
-from sizing.plan import (  # noqa: E402
+from sizing.targets import (  # noqa: E402
     DETECTOR_CURRENT, ENV_LOW, ENV_TYPICAL, M1_L, M1_UNITS, SIZES_SPICE, SIZES_TCL,
     read_limits, thermal_voltage)
 from sizing.sweep import SweepError, read_sweep  # noqa: E402
@@ -243,7 +243,7 @@ def test_m1_inversion_rule(ic, passed):
     assert m1_rule(ic).passed is passed
 
 
-def test_m1_is_widened_when_the_plan_width_misses_the_rule():
+def test_m1_is_widened_when_the_starting_width_misses_the_rule():
     squares = M1_UNITS * 3.64 / M1_L
     specific = DETECTOR_CURRENT / (0.1001 * squares)
     device = Device("ekv", 3.64, M1_L, 27.0, 1.4, specific, 0.45)

@@ -42,11 +42,11 @@ gm is the model's own @m[gm]. A sweep whose gm/ID peak lies above an inversion c
 
 | device | rule |
 |---|---|
-| M1 | eleven units of the plan's width, widened on the 0.01 um grid only if the inversion coefficient at the detector current would exceed 0.1 |
+| M1 | eleven units of the starting width (M1_START_W in targets.py), widened on the 0.01 um grid only if the inversion coefficient at the detector current would exceed 0.1 |
 | M2 | eleven units of the sink row at L 4 um, as many units as the detector current holds reference currents, widened only if its saturation voltage at 125 C would not fit under the lowest env level |
 | CF | the square or near-square cap_mim_m3_1 bank nearest gm/(2 pi f) for the typical pole, with gm = I/(n UT) at 27 C |
 | envelope | the predicted step at 125 C meets the envelope row of the specification |
-| pole | the typical pole, spread by the plan's corner factors, stays inside the bandwidth row |
+| pole | the typical pole, spread by the corner factors of POLE_SPREAD in targets.py, stays inside the bandwidth row |
 
 The step is n UT ln I0(A/(n UT)) for a body tied to the source, at -40, 27 and 125 C, with n from the 27 C sweep.
 
