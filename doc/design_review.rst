@@ -4,9 +4,9 @@ Design review findings
 The envelope detector is an nfet_01v8 source follower in weak inversion with a
 MiM filter on its source, fed by a beta-multiplier bias generator that also
 drives a one-unit replica for env_ref. The design review of the architecture
-found six cases in which the first plan would fail. The table below gives each
-case with its fix, the test or run that covers it and its state. The fixes are
-written into the architecture plan, in the sections named with each one.
+found six cases in which the first design would fail. The table below gives
+each case with its fix, the file of this repository where the fix lands, the
+test or run that covers it and its state.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,8 @@ written into the architecture plan, in the sections named with each one.
      - high
      - M1's drain has its own port, vdd_det, which the benches feed from
        {vdd} through a 0 V source. The deep n-well ring of the M1 pocket
-       stays on vdd. See the architecture plan, section Benches.
+       stays on vdd. The port is in spice/envelope_detector.spice, and the
+       0 V source goes into every bench of the block in benches/.
      - The supply bench prints det_min_na and det_max_na on the extracted
        netlist at tt. The fault m2_width_doubled must fail
        detector_current_high.
@@ -48,8 +49,8 @@ written into the architecture plan, in the sections named with each one.
        sits in its own deep n-well pocket with the body on its source, so
        both run at one current density and one drain voltage. VG1 comes from
        a separate gate-bias branch. The remaining mismatch offset, about
-       3 mV one sigma, is left to the offset handling of the slicer. See the
-       architecture plan, section Bias generator.
+       3 mV one sigma, is left to the offset handling of the slicer. The
+       replica and the gate-bias branch are in spice/bias_generator.spice.
      - The dc bench prints offset_mv at every corner. The chain rows wake and
        no_false_wake must hold at every corner.
      - The replica and the gate-bias branch are in the bias generator's
@@ -70,7 +71,9 @@ written into the architecture plan, in the sections named with each one.
        sizing code uses the true coefficients when it picks the PTAT and CTAT
        weights. Where signoff's runs cannot carry the restore, the current
        rows stay pending with a 'tool:' reason and the restored own run
-       stands in. See the architecture plan, section Bias generator.
+       stands in. The restore is benches/xhigh_restore.inc with its listing
+       reader benches/xhigh_bodies.py, and the weights are picked in
+       sizing/bias.py.
      - The R(T) restore test compares the simulated resistance at -40 C and
        125 C with the model's coefficients, once without the restore, where
        it must miss, and once with it. The supply bench runs with the
@@ -93,8 +96,9 @@ written into the architecture plan, in the sections named with each one.
        bench averages the envelope over at least four settled pairs. The
        transient noise source is trnoise only if two runs under one seed
        agree exactly, and otherwise trrandom with the same amplitude and
-       step. The chain bench gives env_ref a noise source of its own. See the
-       architecture plan, sections Detector core and Benches.
+       step. The chain bench gives env_ref a noise source of its own. The
+       filter goes into spice/envelope_detector.spice and the averaging and
+       the noise source into the tran bench in benches/.
      - Two signoff sim runs of the tran bench under one seed give equal
        figures. The noise bench prints the in-band noise at env at 125 C.
      - open, not built yet
@@ -110,7 +114,8 @@ written into the architecture plan, in the sections named with each one.
        tran time step is capped near 115 ps. Each bench's carrier
        microseconds and CPU minutes are measured on the first extracted
        netlist and kept in the CI budget. The 868 MHz long form runs outside
-       CI. See the architecture plan, sections Chain bench and Build and CI.
+       CI. The budget goes into doc/ci_budget.rst and the short forms into
+       the tran and chain benches in benches/.
      - The CI budget holds the measured figures. A project test holds
        chain_step_mv within 10% of the tran bench's envelope step at each
        corner. The CI script prints its wall time.
@@ -124,8 +129,8 @@ written into the architecture plan, in the sections named with each one.
      - medium
      - The width study loads M1 with CF plus the extracted gate capacitance.
        A post-filter of about 20 kOhm of res_xhigh_po and 0.2 pF between the
-       detector node and env is the first remedy for the residue. See the
-       architecture plan, section Detector core.
+       detector node and env is the first remedy for the residue. Both go
+       into spice/envelope_detector.spice, the width study into sizing/.
      - The tran bench prints residue_uv and envelope_mv at every corner. The
        width study is kept as a short report that names its runs.
      - open, not built yet
@@ -138,11 +143,11 @@ without the resistor error to close. Start-up and the temperature curvature of
 the bias generator were left unchecked there. The startup bench and the choice
 of the PTAT and CTAT weights in the sizing code cover them, and both are open.
 
-Cases of the second plan review
--------------------------------
+Cases of the second design review
+---------------------------------
 
-A second reading of the plan and the specification raised three more cases,
-without simulation. Each holds for the plan as written. None of the parts they
+A second reading of the design and the specification raised three more cases,
+without simulation. Each holds for the design as written. None of the parts they
 concern is built yet, so each stands as a row of the pending list with the rule
 that the part must keep.
 

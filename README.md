@@ -42,7 +42,7 @@ Output goes under `build/` only. `make signoff` runs sign-off on both configurat
 
 ## Sign-off
 
-The project needs the machine's `signoff` command. It judges DRC, LVS, extraction and the benches of `signoff/primitives.toml` (the primitive test cells) and `signoff/wake.toml` (the block). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has items in `signoff/pending`, which lists every failing item and every part of the plan that is not built yet.
+The project needs the machine's `signoff` command. It judges DRC, LVS, extraction and the benches of `signoff/primitives.toml` (the primitive test cells) and `signoff/wake.toml` (the block). Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` still has items in `signoff/pending`, which lists every failing item and every part of the design that is not built yet.
 
 The specification is the locked `signoff/*.limits.toml`, copied unchanged from the project's shared lock.
 
