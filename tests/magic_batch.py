@@ -23,7 +23,12 @@ class Outcome:
     stdout: str
     stderr: str
     results: list = field(default_factory=list)
-    cell: dict | None = None
+    cells: list = field(default_factory=list)
+
+    # counts of the last cell reported
+    @property
+    def cell(self):
+        return self.cells[-1] if self.cells else None
 
     def only(self):
         assert len(self.results) == 1, (
@@ -61,7 +66,7 @@ def parse(stdout, stderr):
             outcome.results.append((True, line[len("ERROR "):].strip()))
         elif line.startswith("CELL "):
             words = line.split()[1:]
-            outcome.cell = {key: int(value) for key, value in zip(words[::2], words[1::2])}
+            outcome.cells.append({key: int(value) for key, value in zip(words[::2], words[1::2])})
     return outcome
 
 

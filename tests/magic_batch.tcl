@@ -47,3 +47,28 @@ proc placement {args} {
     }
     return $words
 }
+
+# origin that sets a copy of a primitive drawn at the origin beside it, to
+# the right or with side -1 to the left, gap grid units apart
+proc beside {drawn {gap 0} {side 1}} {
+    lassign [dict get $drawn extent] x1 y1 x2 y2
+    return [list [expr {$side * ($x2 - $x1 + $gap) * $wake::grid_um}] 0]
+}
+
+# origin at the centre of a drawn primitive, on the 0.01 um grid
+proc centre {drawn} {
+    lassign [dict get $drawn extent] x1 y1 x2 y2
+    return [lmap value [list [expr {$x1 + $x2}] [expr {$y1 + $y2}]] {
+        expr {round($value * $wake::grid_um * 50) / 100.0}
+    }]
+}
+
+# errors of Magic's full rules in a cell
+proc drc_errors {cell} {
+    load $cell
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    return [drc listall count total]
+}

@@ -553,6 +553,7 @@ REJECTED = [
     # option list
     rejected("-instances {a_0 b_0} -net vss -margin 1", "-margin", "-clearance",
              id="unknown-option"),
+    rejected("-instances {a_0 b_0} -net vss -net vdd", "-net", "twice", id="net-repeated"),
 ]
 
 

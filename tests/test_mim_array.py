@@ -295,6 +295,14 @@ REJECTED = [
     pytest.param("-rows 010", ("-rows", "1 to 16", "010"), id="rows-leading-zero"),
     pytest.param("-columns 2.5", ("-columns", "1 to 16", "2.5"), id="columns-fraction"),
     pytest.param("-units 4", ("-units", "-columns", "-rows"), id="unknown-option"),
+    pytest.param("-w 5 -l 5 -w 6", ("-w", "twice"), id="w-repeated"),
+    pytest.param("-w 5 -l 5 -rows 2 -columns 2 -top ct -bottom cb -shield ct",
+                 ("-shield", "top net ct"), id="shield-on-top"),
+    pytest.param("-top ct -bottom cb -shield ct -dummies 1", ("-shield", "top net ct"),
+                 id="shield-on-top-with-dummies"),
+    pytest.param("-origin {0 0 0}", ("-origin", "x and y"), id="origin-three"),
+    pytest.param("-origin {-10000.005 0}", ("-origin", "-10000 to 10000"), id="origin-x-below"),
+    pytest.param("-prefix c-f", ("-prefix", "c-f"), id="prefix-dash"),
 ]
 
 # instances are the units, and with -dummies 1 a ring around them
@@ -306,6 +314,7 @@ ACCEPTED = [
     pytest.param("-rows 16 -columns 16 -w 2 -l 2", 256, id="count-maximum"),
     pytest.param("-rows 2 -columns 3 -dummies 1", 20, id="dummy-ring"),
     pytest.param("-top env -bottom vss -shield vss", 16, id="shield-on-bottom"),
+    pytest.param("-origin {-20 35.505} -prefix filter", 16, id="origin-and-prefix"),
 ]
 
 

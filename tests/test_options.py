@@ -1,6 +1,10 @@
+import re
+from pathlib import Path
+
 import pytest
 
-from magic_batch import NET_RULE, accepted, assert_accepted, assert_rejected, attempt, rejected
+from magic_batch import (CASES, NET_RULE, accepted, assert_accepted, assert_rejected, attempt,
+                         rejected, tcl_word)
 
 DEVICES = ["nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"]
 
@@ -47,7 +51,13 @@ REJECTED = [
     rejected("wake::pair -source_a _vss", "-source_a", "_vss", NET_RULE,
              id="pair-net-leading-underscore"),
     rejected("wake::pair -bulk {v dd}", "-bulk", "v dd", NET_RULE, id="pair-net-space"),
-    rejected("wake::pair -gate_a vss -bulk vss", "-gate_a", "vss", id="pair-gate-on-bulk"),
+    rejected("wake::pair -gate_a vss -bulk vss", "-bulk vss", "-gate_a", id="pair-gate-on-bulk"),
+    rejected("wake::pair -device pfet_01v8 -gate_b vdd", "-bulk vdd", "-gate_b",
+             id="pair-gate-on-default-bulk"),
+    rejected("wake::pair -drain_a x -source_a x", "-drain_a x", "-source_a",
+             id="pair-drain-a-on-source"),
+    rejected("wake::pair -drain_b source", "-drain_b source", "-source_b",
+             id="pair-drain-b-on-default-source"),
 
     # pair, garbled values
     rejected("wake::pair -w 1x", "-w", "0.42 to 50", "1x", id="pair-w-garbled"),
@@ -62,6 +72,28 @@ REJECTED = [
     rejected("wake::pair -w -l 0.5", "-w", id="pair-w-without-value-before-option"),
     rejected("wake::pair -w {}", "-w", id="pair-w-empty"),
     rejected("wake::pair -w {}", "-w", "0.42 to 50", id="pair-w-empty-range"),
+    rejected("wake::pair -w 1 -w 2", "-w", "twice", id="pair-w-repeated"),
+    rejected("wake::pair -w -w 2", "-w", "twice", id="pair-w-repeated-without-value"),
+    rejected("wake::pair -gate_a g -l 0.5 -gate_a h", "-gate_a", "twice", id="pair-net-repeated"),
+
+    # pair, site
+    rejected("wake::pair -origin {1}", "-origin", "x and y", "-10000 to 10000", id="pair-origin-one"),
+    rejected("wake::pair -origin {1 2 3}", "-origin", "x and y", id="pair-origin-three"),
+    rejected("wake::pair -origin {}", "-origin", "x and y", id="pair-origin-empty"),
+    rejected("wake::pair -origin", "-origin", "x and y", id="pair-origin-without-value"),
+    rejected("wake::pair -origin {1 x}", "-origin", "'x'", id="pair-origin-garbled"),
+    rejected('wake::pair -origin "\\{1 2"', "-origin", "x and y", id="pair-origin-unbalanced"),
+    rejected("wake::pair -origin {10000.005 0}", "-origin", "-10000 to 10000",
+             id="pair-origin-x-above"),
+    rejected("wake::pair -origin {0 -10000.005}", "-origin", "-10000 to 10000",
+             id="pair-origin-y-below"),
+    rejected("wake::pair -origin {0.0025 0}", "-origin", "0.005 um grid", id="pair-origin-off-grid"),
+    rejected("wake::pair -origin {0 0} -origin {5 0}", "-origin", "twice",
+             id="pair-origin-repeated"),
+    rejected("wake::pair -prefix 1a", "-prefix", "1a", "starting with a letter",
+             id="pair-prefix-leading-digit"),
+    rejected("wake::pair -prefix in-a", "-prefix", "in-a", id="pair-prefix-dash"),
+    rejected("wake::pair -prefix _a", "-prefix", "_a", id="pair-prefix-leading-underscore"),
 
     # mirror row, device and size
     rejected("wake::mirror_row -device nokit", "-device", "nokit", *DEVICES,
@@ -97,10 +129,19 @@ REJECTED = [
     rejected("wake::mirror_row -ratios {1 1} -drains {a}", "-drains", "2 nets",
              id="mirror-drains-count"),
     rejected("wake::mirror_row -drains {gate}", "-drains", "distinct", id="mirror-drain-on-gate"),
+    rejected("wake::mirror_row -drains {vss}", "-drains", "source net vss",
+             id="mirror-drain-on-default-source"),
+    rejected("wake::mirror_row -source src -ratios {1 1} -drains {out src}", "-drains",
+             "source net src", id="mirror-drain-on-source"),
+    rejected("wake::mirror_row -gate g -source g", "-source g", "-gate", id="mirror-gate-on-source"),
     rejected("wake::mirror_row -gate 1g", "-gate", "1g", NET_RULE, id="mirror-net-gate"),
     rejected("wake::mirror_row -source 9s", "-source", "9s", NET_RULE, id="mirror-net-source"),
-    rejected("wake::mirror_row -gate vss", "-gate", "vss", id="mirror-gate-on-bulk"),
+    rejected("wake::mirror_row -gate vss", "-bulk vss", "-gate", id="mirror-gate-on-bulk"),
     rejected("wake::mirror_row -units_a 2", "-units_a", "-ratios", id="mirror-unknown-option"),
+    rejected("wake::mirror_row -ratios {11} -ratios {11 1}", "-ratios", "twice",
+             id="mirror-ratios-repeated"),
+    rejected("wake::mirror_row -origin {0 0 0}", "-origin", "x and y", id="mirror-origin-three"),
+    rejected("wake::mirror_row -prefix {m 1}", "-prefix", "m 1", id="mirror-prefix-space"),
 ]
 
 # instances are the units plus the dummies at both ends of every row
@@ -126,6 +167,11 @@ ACCEPTED = [
              id="pair-centroid-maximum"),
     accepted("wake::pair -units_a 2 -units_b 2 -order BAAB", 6, id="pair-order-given"),
     accepted("wake::pair -gate_a g -gate_b Gate_B2", 6, id="pair-net-names"),
+    accepted("wake::pair -drain_a x -source_b x", 6, id="pair-drain-on-other-source"),
+    accepted("wake::pair -origin {10000 -10000}", 6, id="pair-origin-corner"),
+    accepted("wake::pair -origin {-10000 10000}", 6, id="pair-origin-other-corner"),
+    accepted("wake::pair -origin {0.005 -0.005}", 6, id="pair-origin-first-grid-step"),
+    accepted("wake::pair -prefix m1", 6, id="pair-prefix"),
 
     # mirror row, one reference unit and one output unit by default
     accepted("wake::mirror_row -w 0.42 -l 0.15", 4, id="mirror-size-minimum"),
@@ -133,6 +179,7 @@ ACCEPTED = [
     accepted("wake::mirror_row -ratios {1 1 1 1 1 1 1 1} -drains {a b c d e f g h}", 11,
              id="mirror-ratios-most"),
     accepted("wake::mirror_row -reference 16", 34, id="mirror-reference-maximum"),
+    accepted("wake::mirror_row -source src -drains {vss}", 4, id="mirror-drain-on-bulk-apart"),
 ]
 
 
@@ -153,3 +200,157 @@ def test_leading_zero_count_is_decimal(magic):
         assert "-units_a" in outcome.message and "1 to 64" in outcome.message, outcome.message
     else:
         assert outcome.cell["instances"] == 10 + 2 + 2, outcome.cell
+
+
+# a second primitive in a cell that already holds a case
+def second(case, call, *fragments, id):
+    return pytest.param(case, call, fragments, id=id)
+
+
+def second_accepted(case, call, added, id):
+    return pytest.param(case, call, added, id=id)
+
+
+def after(case, call):
+    return (f"wake::begin probe\nset first [source {tcl_word(CASES / f'{case}.tcl')}]\n"
+            f"report_cell probe\nreport {{{call}}}\nreport_cell probe")
+
+
+PAIR = "wake::pair -device nfet_01v8 -w 1 -l 0.5 -units_a 2 -units_b 2"
+BANK = "wake::mim_array -w 5 -l 5 -rows 2 -columns 2 -top top -bottom bottom -shield bottom"
+SMALL_BANK = "wake::mim_array -w 5 -l 5 -rows 1 -columns 1 -top top -bottom bottom -shield bottom"
+TALL_BANK = "wake::mim_array -w 5 -l 5 -rows 8 -columns 1 -top top -bottom bottom -shield bottom"
+
+SECOND_REJECTED = [
+    # same place
+    second("cell_with_pair", PAIR, "-origin {0 0}", "already in the edit cell", id="pair-on-pair"),
+    second("cell_with_pair", f"{PAIR} -prefix second", "-origin {0 0}", id="pair-on-pair-prefixed"),
+    second("cell_with_pair", "wake::mirror_row -prefix mirror", "-origin", id="mirror-on-pair"),
+    second("cell_with_pair", "wake::resistor_array -prefix resistors", "-origin",
+           id="resistors-on-pair"),
+    second("cell_with_bank", f"{BANK} -prefix second", "-origin", "metal3", id="bank-on-bank"),
+
+    # edges that touch
+    second("cell_with_pair", f"{PAIR} -prefix second -origin [beside $first]", "-origin",
+           id="pair-touching-right"),
+    second("cell_with_pair", f"{PAIR} -prefix second -origin [beside $first 0 -1]", "-origin",
+           id="pair-touching-left"),
+    second("cell_with_pair", f"{PAIR} -prefix second -origin [beside $first -1]", "-origin",
+           id="pair-one-step-over"),
+
+    # A bank claims met2 and above, rows and arrays every layer. The array's
+    # tracks both lie below it, where the tall bank reaches from -30 um.
+    second("cell_with_pair", f"{SMALL_BANK} -prefix bank", "-origin", "metal2",
+           id="bank-over-pair-tracks"),
+    second("cell_with_bank", "wake::resistor_array -prefix resistors -origin [centre $first]",
+           "-origin", id="resistors-under-bank"),
+    second("cell_with_resistors",
+           f"{TALL_BANK} -origin [list [lindex [centre $first] 0] -30] -prefix bank",
+           "-origin", "metal2", id="bank-over-resistor-tracks"),
+
+    # names
+    second("cell_with_pair", f"{PAIR} -origin [beside $first 1]", "-prefix ''", "dummy_0",
+           id="pair-names-taken"),
+    second("cell_with_bank", f"{BANK} -origin {{50 0}}", "-prefix ''", "unit_0_0",
+           id="bank-names-taken"),
+    second("cell_with_resistors", "wake::resistor_array -origin {20 0}", "-prefix ''", "dummy_0",
+           id="resistor-names-taken"),
+]
+
+# instances added by the second call
+SECOND_ACCEPTED = [
+    second_accepted("cell_with_pair", f"{PAIR} -prefix second -origin [beside $first 1]", 6,
+           id="pair-one-step-clear-right"),
+    second_accepted("cell_with_pair", f"{PAIR} -prefix second -origin [beside $first 1 -1]", 6,
+           id="pair-one-step-clear-left"),
+    second_accepted("cell_with_resistors", f"{SMALL_BANK} -origin [centre $first] -prefix bank", 1,
+           id="bank-over-resistors"),
+    second_accepted("cell_with_bank", f"{BANK} -origin {{50 0}} -prefix second", 4, id="bank-beside-bank"),
+]
+
+
+@pytest.mark.parametrize(("case", "call", "fragments"), SECOND_REJECTED)
+def test_second_call_rejected_before_drawing(magic, case, call, fragments):
+    outcome = magic(after(case, call))
+    assert outcome.raised, f"{call} was accepted: {outcome.message}"
+    assert outcome.message.startswith(f"{call.split()[0]}: "), outcome.message
+    for fragment in fragments:
+        assert fragment in outcome.message, f"{fragment!r} is not in: {outcome.message}"
+    before, after_call = outcome.cells
+    assert before["instances"] > 0 and before == after_call, \
+        f"{call} drew before it failed: {before} then {after_call}"
+
+
+@pytest.mark.parametrize(("case", "call", "added"), SECOND_ACCEPTED)
+def test_second_call_accepted(magic, case, call, added):
+    outcome = magic(after(case, call))
+    assert not outcome.raised, outcome.message
+    before, after_call = outcome.cells
+    assert after_call["instances"] == before["instances"] + added, (before, after_call)
+    assert after_call["paint"] > before["paint"], (before, after_call)
+
+
+# The block's floorplan sets banks over resistor arrays, so the pair of them
+# must pass Magic's full rules as the placement check lets them stand.
+def test_bank_over_resistors_passes_drc(magic):
+    outcome = magic(after("cell_with_resistors",
+                          f"{SMALL_BANK} -origin [centre $first] -prefix bank") +
+                    "\nreport {drc_errors probe}")
+    placed, errors = outcome.results
+    assert not placed[0], placed[1]
+    assert errors == (False, "0"), errors
+
+
+# a primitive drawn at an origin is the one drawn at 0 0, moved
+MOVE_UM = (12.345, -6.78)
+MOVED = {
+    "pair": PAIR + " -style common_centroid",
+    "mirror": "wake::mirror_row -device pfet_01v8 -ratios {2 1} -drains {out_a out_b}",
+    "resistors": "wake::resistor_array -segments 4 -taps {2 mid}",
+    "bank": BANK + " -dummies 1",
+}
+
+
+def read_cell(path):
+    shapes, uses, labels = [], [], []
+    layer = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if (match := re.fullmatch(r"<< (\S+) >>", line)):
+            layer = match[1]
+        elif words[:1] == ["rect"] and layer != "checkpaint":
+            shapes.append((layer, *map(int, words[1:5])))
+        elif words[:1] == ["use"]:
+            uses.append([words[2]])
+        elif words[:1] == ["transform"]:
+            uses[-1].extend(map(int, words[1:7]))
+        elif words[:1] == ["rlabel"]:
+            labels.append((words[1], *map(int, words[2:6]), words[-1]))
+    return sorted(shapes), sorted(map(tuple, uses)), sorted(labels)
+
+
+def moved(reading, dx, dy):
+    shapes, uses, labels = reading
+    return (sorted((layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy) for layer, x1, y1, x2, y2 in shapes),
+            sorted((name, a, b, c + dx, d, e, f + dy) for name, a, b, c, d, e, f in uses),
+            sorted((layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy, text)
+                   for layer, x1, y1, x2, y2, text in labels))
+
+
+@pytest.mark.parametrize("call", MOVED.values(), ids=MOVED.keys())
+def test_origin_moves_the_whole_primitive(magic, tmp_path, call):
+    origin = " ".join(map(str, MOVE_UM))
+    outcome = magic(f"wake::begin here\nreport {{{call}}}\nreport_cell here\n"
+                    f"wake::begin there\nreport {{{call} -origin {{{origin}}}}}\nreport_cell there")
+    (here_raised, here), (there_raised, there) = outcome.results
+    assert not here_raised and not there_raised, (here, there)
+    dx, dy = (round(value / 0.005) for value in MOVE_UM)
+    shapes, uses, labels = read_cell(tmp_path / "here.mag")
+    assert shapes and uses and labels, "nothing read from here.mag"
+    assert read_cell(tmp_path / "there.mag") == moved((shapes, uses, labels), dx, dy)
+    for key in ("ring", "extent", "shield", "bank"):
+        if f" {key} " in f" {here} ":
+            found = re.search(rf"\b{key} \{{([-0-9 ]+)\}}", here)[1].split()
+            expected = [int(value) + (dx, dy)[index % 2] for index, value in enumerate(found)]
+            assert re.search(rf"\b{key} \{{([-0-9 ]+)\}}", there)[1].split() == \
+                [str(value) for value in expected], key

@@ -210,6 +210,14 @@ REJECTED = [
 
     # option list
     rejected("wake::resistor_array -w 0.35", "-w", "-length", "-width", id="unknown-option"),
+    rejected("wake::resistor_array -length 10 -segments 2 -length 20", "-length", "twice",
+             id="length-repeated"),
+
+    # site
+    rejected("wake::resistor_array -origin {0}", "-origin", "x and y", id="origin-one"),
+    rejected("wake::resistor_array -origin {0 10000.005}", "-origin", "-10000 to 10000",
+             id="origin-y-above"),
+    rejected("wake::resistor_array -prefix 9r", "-prefix", "9r", id="prefix-leading-digit"),
 ]
 
 # instances are the segments plus the dummies at both ends
@@ -227,6 +235,7 @@ ACCEPTED = [
     accepted("wake::resistor_array -segments 8 -taps {4 vss} -first ptat -last ctat", 10,
              id="tap-on-bulk"),
     accepted("wake::resistor_array -segments 3 -first vss -taps {2 mid}", 5, id="end-on-bulk"),
+    accepted("wake::resistor_array -origin {-3.5 2.005} -prefix ptat", 4, id="origin-and-prefix"),
 ]
 
 

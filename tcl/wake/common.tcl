@@ -14,6 +14,10 @@ namespace eval wake {
     variable width_max_um 50
     variable length_max_um 20
     variable split_contact_length_um 0.26
+
+    # placement of the primitive being drawn, set by wake::at
+    variable origin_max_um 10000
+    variable site {caller "" origin {0 0} offset {0 0} prefix ""}
 }
 
 proc wake::fail {caller message} {
@@ -25,12 +29,17 @@ proc wake::fail {caller message} {
 # allowed range. A known option name in a value's place starts a new option.
 proc wake::options {caller defaults arguments} {
     set result $defaults
+    set given {}
     set index 0
     while {$index < [llength $arguments]} {
         set option [lindex $arguments $index]
         if {![dict exists $defaults $option]} {
             wake::fail $caller "unknown option $option, allowed are [join [lsort [dict keys $defaults]] {, }]"
         }
+        if {$option in $given} {
+            wake::fail $caller "$option is given twice, give each option once"
+        }
+        lappend given $option
         set value [lindex $arguments [expr {$index + 1}]]
         if {$index + 1 >= [llength $arguments] || [dict exists $defaults $value]} {
             dict set result $option ""
@@ -118,6 +127,106 @@ proc wake::check_size {caller settings} {
     return $settings
 }
 
+# -origin and -prefix of a primitive, checked and kept for wake::at
+proc wake::check_site {caller settings} {
+    set origin [dict get $settings -origin]
+    set limit $wake::origin_max_um
+    set allowed "x and y from -$limit to $limit um on the $wake::grid_um um grid"
+    if {[catch {llength $origin} count] || $count != 2} {
+        wake::fail $caller "-origin must be a list of $allowed, got '$origin'"
+    }
+    foreach value $origin {
+        wake::check_real $caller -origin $value -$limit $limit um
+    }
+    set prefix [dict get $settings -prefix]
+    if {$prefix ne "" && ![regexp {^[A-Za-z][A-Za-z0-9_]*$} $prefix]} {
+        wake::fail $caller "-prefix must be empty or a name of letters, digits and underscores starting with a letter, got '$prefix'"
+    }
+    return [dict create caller $caller origin $origin \
+                offset [lmap value $origin {wake::internal $value}] prefix $prefix]
+}
+
+# Run a drawing script with every coordinate moved to the site's origin and
+# every instance name led by its prefix.
+proc wake::at {placement script} {
+    set before $wake::site
+    set wake::site $placement
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        set wake::site $before
+    }
+}
+
+proc wake::moved {box} {
+    lassign [dict get $wake::site offset] dx dy
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc wake::instance_name {name} {
+    set prefix [dict get $wake::site prefix]
+    return [expr {$prefix eq "" ? $name : "${prefix}_$name"}]
+}
+
+# instance of cell with its lower left corner at x y, before the move
+proc wake::place {cell x y name {orientation ""}} {
+    lassign [dict get $wake::site offset] dx dy
+    box values [expr {$x + $dx}] [expr {$y + $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+    getcell $cell {*}$orientation
+    identify [wake::instance_name $name]
+}
+
+# Stop before drawing when the extent, moved to the origin, overlaps or
+# touches what the edit cell already holds on the given layers (all layers
+# when none are given), or when one of the names is taken. The unit cell
+# that was made for the primitive is dropped again when nothing uses it.
+proc wake::claim {extent layers names unit} {
+    set caller [dict get $wake::site caller]
+    lassign [wake::moved $extent] x1 y1 x2 y2
+    set found [wake::occupied [list [expr {$x1 - 1}] [expr {$y1 - 1}] [expr {$x2 + 1}] [expr {$y2 + 1}]] $layers]
+    if {$found ne ""} {
+        wake::drop_unit $unit
+        set span [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $wake::grid_um}}]
+        wake::fail $caller "-origin {[dict get $wake::site origin]} puts its extent {$span} um over $found already in the edit cell, choose an origin where it touches nothing"
+    }
+    set taken [cellname list childinst [cellname list self]]
+    foreach name $names {
+        set name [wake::instance_name $name]
+        if {$name in $taken} {
+            wake::drop_unit $unit
+            wake::fail $caller "-prefix '[dict get $wake::site prefix]' names an instance $name, which the edit cell already holds, give each primitive of a cell its own -prefix"
+        }
+    }
+}
+
+# Paint of the edit cell and its subcells in the area, as a phrase. Subcells
+# are expanded for the query, so that their own paint is what is found.
+proc wake::occupied {area layers} {
+    box values {*}$area
+    expand
+    if {$layers eq ""} {
+        select area
+    } else {
+        select area [join $layers ,]
+    }
+    lassign [what -list] paint labels cells
+    select clear
+    box values {*}$area
+    unexpand
+    set found {}
+    if {$paint ne ""} {lappend found "paint of [join [lsort -unique $paint] {, }]"}
+    if {$labels ne ""} {lappend found "labels [join [lsort -unique [lmap label $labels {lindex $label 0}]] {, }]"}
+    if {$cells ne ""} {lappend found "instances [join [lsort -unique [lmap cell $cells {lindex $cell 0}]] {, }]"}
+    return [join $found " and "]
+}
+
+proc wake::drop_unit {unit} {
+    if {[cellname list parents $unit] eq ""} {
+        cellname delete $unit
+    }
+}
+
 proc wake::well {device} {
     variable devices
     return [dict get $devices $device well]
@@ -128,8 +237,9 @@ proc wake::internal {um} {
 }
 
 proc wake::paint_box {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    lassign [dict get $wake::site offset] dx dy
+    box values [expr {min($x1, $x2) + $dx}] [expr {min($y1, $y2) + $dy}] \
+        [expr {max($x1, $x2) + $dx}] [expr {max($y1, $y2) + $dy}]
     paint $layer
 }
 

@@ -2,11 +2,12 @@ proc wake::mirror_row {args} {
     set caller wake::mirror_row
     set settings [wake::options $caller {
         -device nfet_01v8 -w 1 -l 4 -nf 1 -reference 1 -ratios {1}
-        -gate gate -drains {output} -source auto -bulk auto -dummies 1
+        -gate gate -drains {output} -source auto -bulk auto -dummies 1 -origin {0 0} -prefix ""
     } $args]
 
     # checks before anything is drawn
     set settings [wake::check_size $caller $settings]
+    set site [wake::check_site $caller $settings]
     set reference [dict get $settings -reference]
     wake::check_integer $caller -reference $reference 1 16
     set ratios [dict get $settings -ratios]
@@ -27,14 +28,20 @@ proc wake::mirror_row {args} {
     foreach option {-gate -source} value [list $gate $source] {
         wake::check_net $caller $option $value
     }
+    if {$gate eq $bulk} {
+        wake::fail $caller "-bulk $bulk may not be the gate net that -gate names"
+    }
+    if {$gate eq $source} {
+        wake::fail $caller "-source $source may not be the gate net that -gate names and the reference drains to"
+    }
     foreach drain $drains {
         wake::check_net $caller -drains $drain
         if {$drain eq $gate || [llength [lsearch -all -exact $drains $drain]] > 1} {
             wake::fail $caller "-drains must be distinct from each other and from -gate $gate, got '$drains'"
         }
-    }
-    if {$gate eq $bulk} {
-        wake::fail $caller "-gate may not be the bulk net $bulk"
+        if {$drain eq $source} {
+            wake::fail $caller "-drains may not name the source net $source, got '$drains'"
+        }
     }
 
     # reference diode-connected, outputs by ratio
@@ -51,6 +58,8 @@ proc wake::mirror_row {args} {
     set device [dict get $settings -device]
     set unit [wake::unit_cell $device [dict get $settings -w] [dict get $settings -l] [dict get $settings -nf]]
     set rows [list [dict create order $order flip 0]]
-    set drawn [wake::draw_rows $unit $rows $nets $bulk [wake::well $device] [dict get $settings -dummies]]
+    set drawn [wake::at $site {
+        wake::draw_rows $unit $rows $nets $bulk [wake::well $device] [dict get $settings -dummies]
+    }]
     return [dict merge $drawn [dict create orders [list $order]]]
 }

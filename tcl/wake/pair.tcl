@@ -4,11 +4,12 @@ proc wake::pair {args} {
         -device nfet_01v8 -w 1 -l 0.5 -nf 1 -style interdigitated
         -units_a 2 -units_b 2 -order auto -dummies 1
         -gate_a gate_a -gate_b gate_b -drain_a drain_a -drain_b drain_b
-        -source_a source -source_b source -bulk auto
+        -source_a source -source_b source -bulk auto -origin {0 0} -prefix ""
     } $args]
 
     # checks before anything is drawn
     set settings [wake::check_size $caller $settings]
+    set site [wake::check_site $caller $settings]
     set style [dict get $settings -style]
     wake::check_choice $caller -style $style {interdigitated common_centroid}
     set units_a [dict get $settings -units_a]
@@ -21,7 +22,13 @@ proc wake::pair {args} {
     set bulk [dict get $settings -bulk]
     foreach option {-gate_a -gate_b} {
         if {[dict get $settings $option] eq $bulk} {
-            wake::fail $caller "$option may not be the bulk net $bulk"
+            wake::fail $caller "-bulk $bulk may not be the gate net that $option names"
+        }
+    }
+    foreach device {a b} {
+        set drain [dict get $settings -drain_$device]
+        if {$drain eq [dict get $settings -source_$device]} {
+            wake::fail $caller "-drain_$device $drain may not be the source net that -source_$device names for the same device"
         }
     }
     set order [dict get $settings -order]
@@ -60,7 +67,9 @@ proc wake::pair {args} {
 
     set device [dict get $settings -device]
     set unit [wake::unit_cell $device [dict get $settings -w] [dict get $settings -l] [dict get $settings -nf]]
-    set drawn [wake::draw_rows $unit $rows $nets $bulk [wake::well $device] [dict get $settings -dummies]]
+    set drawn [wake::at $site {
+        wake::draw_rows $unit $rows $nets $bulk [wake::well $device] [dict get $settings -dummies]
+    }]
     set orders {}
     foreach row $rows {lappend orders [join [dict get $row order] ""]}
     return [dict merge $drawn [dict create orders $orders]]

@@ -17,10 +17,11 @@ proc wake::resistor_array {args} {
     set caller wake::resistor_array
     set settings [wake::options $caller {
         -width 0.35 -length 10 -segments 2 -taps none -first first -last last
-        -bulk vss -dummies 1
+        -bulk vss -dummies 1 -origin {0 0} -prefix ""
     } $args]
 
     # checks before anything is drawn
+    set site [wake::check_site $caller $settings]
     lassign [wake::resistor_width $caller [dict get $settings -width]] width tag
     if {[info commands ::sky130::sky130_fd_pr__res_xhigh_po_${tag}_draw] eq ""} {
         wake::fail $caller "-width $width has no generator loaded, start Magic with the kit's sky130A.magicrc"
@@ -50,7 +51,9 @@ proc wake::resistor_array {args} {
     }
 
     set unit [wake::resistor_unit $tag $width $length]
-    return [wake::draw_resistors $unit $segments $nets [dict get $settings -bulk] $dummies]
+    return [wake::at $site {
+        wake::draw_resistors $unit $segments $nets [dict get $settings -bulk] $dummies
+    }]
 }
 
 # kit width and name tag of a width, compared as a number
@@ -173,17 +176,30 @@ proc wake::draw_resistors {unit segments nets bulk dummies} {
     set ring_bottom [expr {[lindex $ring_inner 1] - $ring_diffusion / 2}]
     set ring_y [dict create top $ring_top bottom $ring_bottom]
 
-    # segments and dummies
-    set cell [dict get $unit cell]
+    # segment and dummy names, left to right
+    set names {}
     set dummy 0
     for {set slot 0} {$slot < $slots} {incr slot} {
-        set x [expr {$slot * $pitch}]
-        box values [expr {$x + $bx1}] $by1 [expr {$x + $bx1}] $by1
-        getcell $cell
         set segment [expr {$slot - $dummies}]
         if {$segment < 0 || $segment >= $segments} {
-            identify dummy_$dummy
+            lappend names dummy_$dummy
             incr dummy
+        } else {
+            lappend names segment_$segment
+        }
+    }
+
+    # room for the ring, before anything is drawn
+    set cell [dict get $unit cell]
+    set extent [wake::grow $ring_inner $ring_diffusion]
+    wake::claim $extent {} $names $cell
+
+    # segments and dummies
+    for {set slot 0} {$slot < $slots} {incr slot} {
+        set x [expr {$slot * $pitch}]
+        wake::place $cell [expr {$x + $bx1}] $by1 [lindex $names $slot]
+        set segment [expr {$slot - $dummies}]
+        if {$segment < 0 || $segment >= $segments} {
             foreach side {top bottom} {
                 lassign [dict get $unit $side] x1 y1 x2 y2
                 set centre [expr {$x + ($x1 + $x2) / 2}]
@@ -191,8 +207,6 @@ proc wake::draw_resistors {unit segments nets bulk dummies} {
                 wake::paint_box metal1 [expr {$centre - $half_via}] $anchor \
                     [expr {$centre + $half_via}] [dict get $ring_y $side]
             }
-        } else {
-            identify segment_$segment
         }
     }
 
@@ -247,5 +261,6 @@ proc wake::draw_resistors {unit segments nets bulk dummies} {
     foreach joint [lsort -integer [dict keys $nets]] {
         lappend joint_nets $joint [dict get $nets $joint]
     }
-    return [dict create pitch $pitch ring $ring_inner joints $joint_nets]
+    return [dict create pitch $pitch ring [wake::moved $ring_inner] extent [wake::moved $extent] \
+                instances [lmap name $names {wake::instance_name $name}] joints $joint_nets]
 }

@@ -30,6 +30,7 @@ proc wake::draw_rows {unit rows nets bulk well dummies} {
     variable device_gap
     variable ring_clearance
     variable ring_diffusion
+    variable well_overlap
 
     lassign [dict get $unit bbox] bx1 by1 bx2 by2
     set strips [dict get $unit strips]
@@ -137,30 +138,41 @@ proc wake::draw_rows {unit rows nets bulk well dummies} {
     set ring_top [expr {[lindex $ring_inner 3] + $ring_middle}]
     set ring_bottom [expr {[lindex $ring_inner 1] - $ring_middle}]
 
-    # units
-    set cell [dict get $unit cell]
+    # unit names, by token and count
+    set names {}
     set placed {}
+    foreach row $rows {
+        foreach token [concat [lrepeat $dummies dummy] [dict get $row order] [lrepeat $dummies dummy]] {
+            lappend names [string tolower $token]_[expr {[dict exists $placed $token] ? [dict get $placed $token] : 0}]
+            dict incr placed $token
+        }
+    }
+
+    # room for the ring and its well, before anything is drawn
+    set cell [dict get $unit cell]
+    set extent [wake::grow $ring_inner [expr {$ring_diffusion + ($well eq "nwell" ? $well_overlap : 0)}]]
+    wake::claim $extent {} $names $cell
+
+    # units
     set row_index 0
+    set index 0
     foreach row $rows y $row_y {
         set flip [dict get $row flip]
         set order [concat [lrepeat $dummies dummy] [dict get $row order] [lrepeat $dummies dummy]]
         set slot 0
         foreach token $order {
             set x [expr {$slot * $pitch}]
-            set name [string tolower $token]_[expr {[dict exists $placed $token] ? [dict get $placed $token] : 0}]
-            dict incr placed $token
+            set name [lindex $names $index]
             if {$flip} {
-                box values [expr {$x + $bx1}] [expr {$y - $by2}] [expr {$x + $bx1}] [expr {$y - $by2}]
-                getcell $cell v
+                wake::place $cell [expr {$x + $bx1}] [expr {$y - $by2}] $name v
             } else {
-                box values [expr {$x + $bx1}] [expr {$y + $by1}] [expr {$x + $bx1}] [expr {$y + $by1}]
-                getcell $cell
+                wake::place $cell [expr {$x + $bx1}] [expr {$y + $by1}] $name
             }
-            identify $name
             wake::route_unit $x $y $flip $token $nets $unit $bulk \
                 [lindex $gate_tracks $row_index] [lindex $side_tracks $row_index] \
                 [expr {$flip ? $ring_bottom : $ring_top}]
             incr slot
+            incr index
         }
         incr row_index
     }
@@ -195,7 +207,8 @@ proc wake::draw_rows {unit rows nets bulk well dummies} {
     }
     wake::label_ring $bulk $ring_inner
 
-    return [dict create pitch $pitch ring $ring_inner]
+    return [dict create pitch $pitch ring [wake::moved $ring_inner] extent [wake::moved $extent] \
+                instances [lmap name $names {wake::instance_name $name}]]
 }
 
 # Route one placed unit: drains and sources to their tracks or to the ring,
