@@ -4,7 +4,7 @@ amethyst-wake is a library of matched layout primitives for SKY130, written as M
 
 The detector is a weak-inversion nfet source follower with its body on its source, biased by a mirrored 440 nA sink and filtered by a MiM capacitor. A self-biased beta multiplier with a CTAT branch sets the currents, and a one-unit replica gives the reference level for the slicer. The block has two cells, `bias_generator` and `envelope_detector`. The bias generator's schematic is designed and studied over the corners (doc/bias_generator.rst), the detector core is sized by code (sizing/), and neither cell is drawn yet.
 
-The primitives draw into the current Magic cell with the kit's own device generators and route the result on met1 and met2. Each one checks its options before it draws anything and stops with an error that names the option and its allowed range.
+The primitives draw into the current Magic cell with the kit's own device generators and route the result on met1 and met2. Each one checks its options before it draws anything and stops with an error that names the option and its allowed range. A primitive is drawn at its `-origin`, names its instances after its `-prefix`, and stops before it would overlap what the cell already holds or reuse an instance name, so that one cell can hold several.
 
 | proc | draws | test cell |
 |---|---|---|
@@ -12,7 +12,7 @@ The primitives draw into the current Magic cell with the kit's own device genera
 | `wake::mirror_row` | a diode-connected reference and outputs of whole-number ratios on one gate line, dummies at both ends, a tap ring | `mirror_row` |
 | `wake::guard_ring` | a closed p-tap or n-tap ring around named instances, or a deep n-well pocket with both | `guard_ring` |
 | `wake::resistor_array` | straight res_xhigh_po segments joined head to head on met1, with taps between segments and dummies at both ends | `resistor_array` |
-| `wake::mim_array` | a bank of cap_mim_m3_1 units in rows and columns, top plates joined on met4 and bottom plates on one met3 sheet, a met2 shield under the bank, an optional dummy ring | `mim_array` |
+| `wake::mim_array` | a bank of cap_mim_m3_1 units in rows and columns, top plates joined on met4 and bottom plates on one met3 sheet, a met2 shield under the bank on its own net or tied to the bottom plate, an optional dummy ring | `mim_array`, `mim_shield_tied` |
 | `wake::check_placement` | nothing; reads a built row cell and checks its order, pitch, dummies and common centroid | |
 | `wake::check_guard_rings` | nothing; reads a built layout and checks that each named set of instances has its closed ring on its net | |
 
