@@ -122,49 +122,6 @@ source, and ``-drain_a`` or ``-drain_b`` when a pair device's drain is its own
 source. Both procs return a dict with the unit pitch, the inner edge of the tap
 ring, the extent, the instance names and the unit order of each row.
 
-Several primitives in one cell
-------------------------------
-
-``wake::pair``, ``wake::mirror_row``, ``wake::resistor_array`` and
-``wake::mim_array`` take two more options, so that a block layout can place
-several of them in one cell.
-
-.. list-table::
-   :header-rows: 1
-
-   * - option
-     - default
-     - allowed
-   * - ``-origin``
-     - 0 0
-     - x and y from -10000 to 10000 um on the 0.005 um grid
-   * - ``-prefix``
-     - empty
-     - empty, or a name of letters, digits and underscores starting with a letter
-
-The primitive draws as it would at 0 0, moved by ``-origin``. Before it draws
-anything, it works out its extent, which is the outer edge of the tap ring for
-a row or a resistor array, of the ring's n-well for a pfet row, and the shield
-for a MiM bank. The call stops with an error that names ``-origin`` when the
-extent overlaps or touches anything that the edit cell or its subcells already
-hold. A row or a resistor array checks every layer. A bank checks met2 and the
-layers above it only, so that it may stand over rows and resistor arrays whose
-met2 tracks lie outside its shield, as the block's floorplan sets the banks
-over the resistor arrays. Such an array has to be drawn before the bank,
-because the array checks every layer and stops under a bank. The check keeps
-primitives from overlapping and shorting, and the spacing between them is left
-to DRC.
-
-Instances are named by unit and count, such as ``a_0``, ``dummy_0``,
-``segment_0`` or ``unit_0_0``, and ``-prefix m1`` makes them ``m1_a_0`` and so
-on. The call stops with an error that names ``-prefix`` when one of its names
-is already an instance of the edit cell, so each primitive of a kind after the
-first in one cell needs a prefix of its own. The returned dict holds the names
-under ``instances``, ready for ``wake::guard_ring -instances``, and the extent
-under ``extent``. Its boxes are in Magic's internal units of 5 nm and moved by
-the origin. ``wake::check_placement`` reads a cell of one row primitive drawn
-without a prefix.
-
 Placement check
 ---------------
 
@@ -228,15 +185,59 @@ the top bus passes between the bottom contacts.
 
 The shield is on a net of its own or on the bottom net. On the bottom net, a
 via2 column in the shield margin left of the sheet ties the two, and met3
-surrounds the column on every side. The shield may not be the top net, and
-the call stops with an error that names ``-shield``. The shield screens the
-met3 sheet from the substrate, and the top plate sees the shield only past the
-sheet's edges, 2.1 fF in the mim bench of ``signoff run
-signoff/primitives.toml``. On the top net, the sheet's capacitance to the
-shield, 273.6 fF in the same run, would lie across the capacitor with the
-spread of the metal stack rather than the MiM's, and the shield's own coupling
-to the substrate would land on the top plate. A bank whose screen belongs on
-the net of the top plate takes that net as ``-bottom`` instead.
+surrounds the column on every side. The shield may not be the top net, and the
+call stops with an error that names ``-shield``. The shield screens the met3
+sheet from the substrate, and the top plate sees the shield only past the
+sheet's edges, 2.1 fF for the mim_array test cell in the mim bench of
+``signoff run signoff/primitives.toml``. On the top net, the sheet's
+capacitance to the shield, 273.6 fF in the same run, would lie across the
+capacitor with the spread of the metal stack rather than the MiM's, and the
+shield's own coupling to the substrate would land on the top plate. A bank
+whose screen belongs on the net of the top plate takes that net as ``-bottom``
+instead.
+
+Several primitives in one cell
+------------------------------
+
+``wake::pair``, ``wake::mirror_row``, ``wake::resistor_array`` and
+``wake::mim_array`` take two more options, so that a block layout can place
+several of them in one cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - default
+     - allowed
+   * - ``-origin``
+     - 0 0
+     - x and y from -10000 to 10000 um on the 0.005 um grid
+   * - ``-prefix``
+     - empty
+     - empty, or a name of letters, digits and underscores starting with a letter
+
+The primitive draws as it would at 0 0, moved by ``-origin``. Before it draws
+anything, it works out its extent, which is the outer edge of the tap ring for
+a row or a resistor array, of the ring's n-well for a pfet row, and the shield
+for a MiM bank. The call stops with an error that names ``-origin`` when the
+extent overlaps or touches anything that the edit cell or its subcells already
+hold. A row or a resistor array checks every layer. A bank checks met2 and the
+layers above it only, so that it may stand over rows and resistor arrays whose
+met2 tracks lie outside its shield, as the block's floorplan sets the banks
+over the resistor arrays. Such an array has to be drawn before the bank,
+because the array checks every layer and stops under a bank. The check keeps
+primitives from overlapping and shorting, and the spacing between them is left
+to DRC.
+
+Instances are named by unit and count, such as ``a_0``, ``dummy_0``,
+``segment_0`` or ``unit_0_0``, and ``-prefix m1`` makes them ``m1_a_0`` and so
+on. The call stops with an error that names ``-prefix`` when one of its names
+is already an instance of the edit cell, so each primitive of a kind after the
+first in one cell needs a prefix of its own. The returned dict holds the names
+under ``instances``, ready for ``wake::guard_ring -instances``, and the extent
+under ``extent``. Its boxes are in Magic's internal units of 5 nm and moved by
+the origin. ``wake::check_placement`` reads a cell of one row primitive drawn
+without a prefix.
 
 Test cells
 ----------
