@@ -153,3 +153,14 @@ def test_leading_zero_count_is_decimal(magic):
         assert "-units_a" in outcome.message and "1 to 64" in outcome.message, outcome.message
     else:
         assert outcome.cell["instances"] == 10 + 2 + 2, outcome.cell
+
+
+# The kit's unit for -w 10.005 has all its corners on the 10 nm grid, and
+# Magic saves such a cell without a magscale line.
+def test_unit_saved_without_magscale_keeps_its_pitch(magic):
+    outcome = magic("\n".join(
+        f"wake::begin probe_{index}\nreport {{dict get [wake::pair -w {width}] pitch}}"
+        for index, width in enumerate(["10", "10.005"])))
+    (raised_even, even), (raised_odd, odd) = outcome.results
+    assert not raised_even and not raised_odd, outcome.results
+    assert odd == even, f"pitch {even} at -w 10, {odd} at -w 10.005"

@@ -213,14 +213,24 @@ proc wake::scratch_folder {} {
     return $scratch
 }
 
+# Magic leaves out the magscale line of a cell whose corners all lie on its
+# lambda grid, and then writes the cell in lambda, not in internal units.
 proc wake::read_mag_layers {path} {
+    lassign [tech lambda] lambda_numerator lambda_denominator
+    set numerator 1
+    set denominator 1
     set layers {}
     set layer ""
     set handle [open $path]
     foreach line [split [read $handle] \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} continue
         if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            set rect {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                lappend rect [expr {$value * $numerator * $lambda_denominator / ($denominator * $lambda_numerator)}]
+            }
+            dict lappend layers $layer $rect
         }
     }
     close $handle
