@@ -131,15 +131,36 @@ Guard rings
 -----------
 
 ``wake::guard_ring`` draws a closed tap ring around named instances of the
-edit cell, at ``-clearance`` (0.34 to 20 um, default 0.5) from their common
-bounds. With ``-type p`` it is a p-tap ring on ``-net``, the ground of what it
-encloses. With ``-type n`` it is an n-tap ring on ``-net`` in an n-well band.
-With ``-type deep`` it draws the pocket that the M1 units need: an inner p-tap
-ring on ``-net``, the body net, and an n-tap ring on ``-well_net`` in an
-n-well band that overlaps the edge of a deep n-well under the whole pocket.
-Every ring carries contacts along all four sides and a labelled met1 ring on
-its net. The ring encloses the instances only, so wiring of the edit cell that
-lies beyond them needs a larger clearance or must cross on met2.
+edit cell, at ``-clearance`` from their common bounds. With ``-type p`` it is
+a p-tap ring on ``-net``, the ground of what it encloses. With ``-type n`` it
+is an n-tap ring on ``-net`` in an n-well band. With ``-type deep`` it draws
+the pocket that the M1 units need: an inner p-tap ring on ``-net``, the body
+net, and an n-tap ring on ``-well_net`` in an n-well band that overlaps the
+edge of a deep n-well under the whole pocket. Every ring carries contacts
+along all four sides and a labelled met1 ring on its net. The ring encloses
+the instances only, so wiring of the edit cell that lies beyond them needs a
+larger clearance or must cross on met2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``-type``
+     - default clearance
+     - allowed clearance
+   * - p, deep
+     - 0.5 um
+     - 0.34 to 20 um
+   * - n
+     - 0.54 um
+     - 0.54 to 20 um
+
+The n-well band of an n-tap ring overlaps the tap by 0.2 um on its inner
+side and is at least the kit's 0.84 um n-well width, growing outwards where
+the tap and its overlaps are narrower. Its inner edge thus lies 0.2 um inside
+the ring, and n-diffusion at the edge of the instances must keep 0.34 um from
+it, which sets the least clearance of an n-type ring. The band also cuts the
+substrate inside it off from taps outside, so nfets within an n-type ring need
+a p-tap of their own inside it to meet the latch-up rule.
 
 ``wake::check_guard_rings -layout CELL.mag -sets SETS`` is the project's check
 that a built layout still has its rings, which RC extraction cannot see. Each
@@ -220,6 +241,18 @@ SIGNOFF PASS. Device counts are those that LVS matched, with dummies dropped.
      - 2 A and 2 B in a deep n-well pocket inside a vss ring
      - 474.9 um2
      - 71.7 fF
+   * - guard_ring_n_pfet
+     - pfet_01v8, 2/0.5
+     - 4
+     - 2 A and 2 B in their own n-well on tail, inside an n-tap ring on vdd whose band stands 1.27 um off that well
+     - 205.9 um2
+     - 32.1 fF
+   * - guard_ring_n_minimum
+     - nfet_01v8, 2/0.5
+     - 1
+     - one unit and a p-tap inside an n-tap ring on vdd at 0.54 um
+     - 18.1 um2
+     - 3.8 fF
    * - resistor_array
      - res_xhigh_po_0p35, 0.35 x 17
      - 8

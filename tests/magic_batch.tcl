@@ -47,3 +47,20 @@ proc placement {args} {
     }
     return $words
 }
+
+# Magic's full rules on a cell, as count and reason pairs, empty when clean
+proc drc_marks {cell} {
+    load $cell
+    select top cell
+    expand
+    drc euclidean on
+    drc style drc(full)
+    box grow c 10um
+    drc check
+    drc catchup
+    set marks {}
+    foreach {why boxes} [drc listall why] {
+        lappend marks [llength $boxes] $why
+    }
+    return $marks
+}

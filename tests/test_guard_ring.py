@@ -229,6 +229,42 @@ def other_net(tmp_path_factory):
     return Built(layout, read_layout(layout))
 
 
+# an n-tap ring around a pair, with Magic's full rules run on it
+N_PAIR = "guard_ring_n_pair"
+WELL_WIDTH = 168
+WELL_OVERLAP = 40
+
+
+@pytest.fixture(scope="module")
+def n_pair(tmp_path_factory):
+    folder = tmp_path_factory.mktemp(N_PAIR)
+    outcome = run_script(f"wake::begin {N_PAIR}\n"
+                         f"report {{source {tcl_word(CASES / f'{N_PAIR}.tcl')}}}\n"
+                         f"wake::finish {N_PAIR}\n"
+                         f"report {{drc_marks {N_PAIR}}}", folder)
+    assert len(outcome.results) == 2, outcome.stdout
+    (raised, message), (drc_raised, marks) = outcome.results
+    assert not raised, message
+    assert not drc_raised, marks
+    layout = folder / "build" / "mag" / f"{N_PAIR}.mag"
+    return Built(layout, read_layout(layout)), marks
+
+
+def test_n_ring_passes_magic_rules(n_pair):
+    _, marks = n_pair
+    assert marks == "", marks
+
+
+def test_n_ring_band_is_one_well_wide(n_pair):
+    built, _ = n_pair
+    [band] = [measure(piece) for piece in pieces(built.reading.rects("nwell"))]
+    [tap] = rings_on(built.reading, "vdd", N_TAP)
+    widths = [abs(inner - outer) for inner, outer in zip(band.inner, band.outer)]
+    assert min(widths) >= WELL_WIDTH, widths
+    margins = [abs(well - ring) for well, ring in zip(band.inner, tap.inner)]
+    assert margins == [WELL_OVERLAP] * 4, margins
+
+
 # damage plans, steps of (command, layers, box)
 def damages(reading):
     outer = outer_ring(reading)
@@ -526,6 +562,10 @@ REJECTED = [
              id="clearance-without-value"),
     rejected("-instances {a_0 b_0} -clearance -net vss", "-clearance", "0.34 to 20 um",
              id="clearance-without-value-before-option"),
+    rejected("-instances {a_0 b_0} -type n -net vdd -clearance 0.535", "-clearance",
+             "0.54 to 20 um for -type n", id="n-clearance-below"),
+    rejected("-instances {a_0 b_0} -type n -net vdd -clearance 0.54x", "-clearance",
+             "0.54 to 20 um for -type n", "0.54x", id="n-clearance-garbled"),
 
     # type
     rejected("-instances {a_0 b_0} -type nokit -net vss", "-type", "p, n, deep", "nokit",
@@ -561,6 +601,8 @@ ACCEPTED = {
     "p-clearance-maximum": "wake::guard_ring -instances {a_0 b_0} -net vss -clearance 20",
     "deep-clearance-minimum":
         "wake::guard_ring -instances {a_0 b_0} -type deep -net body -well_net vdd -clearance 0.34",
+    "n-clearance-minimum": "wake::guard_ring -instances {a_0 b_0} -type n -net vdd -clearance 0.54",
+    "n-clearance-default": "wake::guard_ring -instances {a_0 b_0} -type n -net vdd",
 }
 
 

@@ -170,11 +170,23 @@ proc wake::unit_geometry {cell} {
             }
         }
     }
-    if {[llength $strips] < 2 || [llength $pads] < 1 || $gate_length == 0} {
+
+    # source and drain diffusion, which the latch-up rules measure
+    set diffusions {}
+    set spread {1e9 1e9 -1e9 -1e9}
+    foreach layer {ndiff ndiffc pdiff pdiffc} {
+        if {![dict exists $layers $layer]} continue
+        foreach rect [dict get $layers $layer] {
+            lappend diffusions $rect
+            set spread [wake::union $spread $rect]
+        }
+    }
+    if {[llength $strips] < 2 || [llength $pads] < 1 || $gate_length == 0 || [llength $diffusions] == 0} {
         error "wake: unit $cell has no recognisable terminals"
     }
     return [list bbox $bbox strips $strips pads $pads \
-                active [list [lindex $active 0] [lindex $active 2]] gate_length $gate_length]
+                active [list [lindex $active 0] [lindex $active 2]] gate_length $gate_length \
+                diffusions $diffusions diffusion [list [lindex $spread 1] [lindex $spread 3]]]
 }
 
 # common bounds of instances of the edit cell, in internal units

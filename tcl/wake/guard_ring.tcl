@@ -3,12 +3,17 @@ namespace eval wake {
     variable pocket_tap_gap 60
     variable pocket_well_margin 140
     variable pocket_deep_enclosure 90
+
+    # clearance of a ring from the instances it encloses, in um
+    variable ring_clearance_min_um 0.34
+    variable ring_clearance_max_um 20
+    variable ring_clearance_default_um 0.5
 }
 
 proc wake::guard_ring {args} {
     set caller wake::guard_ring
     set settings [wake::options $caller {
-        -instances "" -type p -net "" -well_net vdd -clearance 0.5
+        -instances "" -type p -net "" -well_net vdd -clearance auto
     } $args]
 
     # checks before anything is drawn
@@ -22,7 +27,12 @@ proc wake::guard_ring {args} {
         wake::fail $caller "-well_net must differ from -net $net for -type deep"
     }
     set clearance [dict get $settings -clearance]
-    wake::check_real $caller -clearance $clearance 0.34 20 um
+    set minimum [wake::ring_clearance_minimum $type]
+    if {$clearance eq "auto"} {
+        set clearance [expr {max($wake::ring_clearance_default_um, $minimum)}]
+    }
+    wake::check_real $caller -clearance $clearance $minimum $wake::ring_clearance_max_um \
+        [expr {$type eq "n" ? "um for -type n" : "um"}]
     set instances [dict get $settings -instances]
     if {[catch {llength $instances} count] || $count == 0} {
         wake::fail $caller "-instances must list 1 or more instances of the edit cell, got '$instances'"
@@ -55,6 +65,16 @@ proc wake::guard_ring {args} {
         wake::label_ring $ring_net $ring_inner
     }
     return [dict create rings $rings]
+}
+
+# The n-well band of an n-tap ring reaches inwards past the tap, and must
+# keep the kit's spacing from n-diffusion at the edge of the instances.
+proc wake::ring_clearance_minimum {type} {
+    if {$type ne "n"} {
+        return $wake::ring_clearance_min_um
+    }
+    set margin [expr {$wake::well_overlap + [wake::internal $wake::diffusion_well_spacing]}]
+    return [expr {max($wake::ring_clearance_min_um, $margin * $wake::grid_um)}]
 }
 
 # Deep n-well pocket: an inner p-tap ring on the body net, an n-tap ring on

@@ -1,8 +1,10 @@
 namespace eval wake {
-    # spacing rules of the kit, in um
+    # width and spacing rules of the kit, in um
     variable diffusion_spacing 0.27
     variable metal_spacing 0.14
     variable poly_spacing 0.21
+    variable well_width 0.84
+    variable diffusion_well_spacing 0.34
 
     # routing sizes, in internal units
     variable via_size 52
@@ -277,12 +279,15 @@ proc wake::via {x y} {
 }
 
 # Tap ring whose inner edge is the box inner. An n-tap ring lies in an n-well
-# that covers all it encloses, or with well "band" in a band of given margin.
+# that covers all it encloses, or with well "band" in a band that overlaps
+# the tap by the given margin. A band too narrow for the kit's n-well width
+# grows outwards, so that its inner edge stays where the margin puts it.
 proc wake::ring {inner well net {band_margin 0}} {
     variable ring_diffusion
     variable ring_contact
     variable ring_metal
     variable well_overlap
+    variable well_width
     lassign $inner x1 y1 x2 y2
     set outer_x1 [expr {$x1 - $ring_diffusion}]
     set outer_y1 [expr {$y1 - $ring_diffusion}]
@@ -296,9 +301,9 @@ proc wake::ring {inner well net {band_margin 0}} {
     } elseif {$well eq "band"} {
         set tap nsd
         set contact nsc
-        wake::paint_frame nwell [list [expr {$x1 + $band_margin}] [expr {$y1 + $band_margin}] \
-            [expr {$x2 - $band_margin}] [expr {$y2 - $band_margin}]] \
-            [expr {$ring_diffusion + 2 * $band_margin}]
+        set outer_margin [expr {max($band_margin, [wake::internal $well_width] - $ring_diffusion - $band_margin)}]
+        wake::paint_frame nwell [wake::grow $inner -$band_margin] \
+            [expr {$band_margin + $ring_diffusion + $outer_margin}]
     } else {
         set tap psd
         set contact psc
