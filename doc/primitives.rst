@@ -54,7 +54,7 @@ Both primitives take these options.
      - nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt
    * - ``-w``
      - 1
-     - the kit's minimum width to 50 um, on the 5 nm grid
+     - the kit's minimum width to 50 um, on the 5 nm grid, within the latch-up bound
    * - ``-l``
      - 0.5 (pair), 4 (mirror)
      - the kit's minimum length to 20 um, and at least 0.26 um with two fingers
@@ -116,6 +116,40 @@ Both primitives take these options.
 A bad option stops the call with a Tcl error that names the proc, the option
 and its allowed range, before anything is drawn. Both procs return a dict with
 the unit pitch, the inner edge of the tap ring and the unit order of each row.
+
+Latch-up bound
+--------------
+
+The tap ring is the only tap of a row cell, and Magic's rules LU.2 and LU.3
+want every n-diffusion within 15 um of a p-tap and every p-diffusion within
+15 um of an n-tap. The left and right sides of the ring reach the units near
+the ends of a row. The top and bottom sides reach the others only while the
+units are short enough, and in a common-centroid pair each row has the ring
+on one side only. Before it draws anything, a row primitive works out from
+the kit's unit and the ring it would draw the widest unit whose diffusion
+stays within reach. A larger ``-w`` stops the call with an error that gives
+that width and names the rule. A row whose units all lie within reach of the
+left and right sides takes any width.
+
+The bound depends on the row's length and tracks. For rows of four units at
+``-l 20``, dummies included, it is as follows, and ``make test`` confirms that
+Magic's full rules pass each row at its bound and fail it 5 nm wider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - nfet_01v8
+     - pfet_01v8
+   * - ``wake::pair``, one A and one B
+     - 25.36 um, sources on the bulk
+     - 24.52 um
+   * - ``wake::pair -style common_centroid``, two A and two B
+     - 12.23 um
+     - 12.05 um
+   * - ``wake::mirror_row``, one reference and one output
+     - 25.96 um
+     - 25.72 um
 
 Placement check
 ---------------

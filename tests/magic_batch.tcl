@@ -48,7 +48,8 @@ proc placement {args} {
     return $words
 }
 
-# Magic's full rules on a cell, as count and reason pairs, empty when clean
+# Magic's full rules on a cell, as a count and a reason for each rule that
+# fails, joined by semicolons, empty when clean
 proc drc_marks {cell} {
     load $cell
     select top cell
@@ -60,7 +61,7 @@ proc drc_marks {cell} {
     drc catchup
     set marks {}
     foreach {why boxes} [drc listall why] {
-        lappend marks [llength $boxes] $why
+        lappend marks "[llength $boxes] $why"
     }
-    return $marks
+    return [join $marks "; "]
 }

@@ -137,7 +137,7 @@ proc wake::paint_box {layer x1 y1 x2 y2} {
 proc wake::unit_cell {device w l nf} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device \
         w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 full_metal 1]
-    return [list cell $cell {*}[wake::unit_geometry $cell]]
+    return [list cell $cell w $w l $l {*}[wake::unit_geometry $cell]]
 }
 
 # Magic has no query for the rectangles of a layer, so the unit is saved

@@ -51,6 +51,6 @@ proc wake::mirror_row {args} {
     set device [dict get $settings -device]
     set unit [wake::unit_cell $device [dict get $settings -w] [dict get $settings -l] [dict get $settings -nf]]
     set rows [list [dict create order $order flip 0]]
-    set drawn [wake::draw_rows $unit $rows $nets $bulk [wake::well $device] [dict get $settings -dummies]]
+    set drawn [wake::draw_rows $caller $unit $rows $nets $bulk [wake::well $device] [dict get $settings -dummies]]
     return [dict merge $drawn [dict create orders [list $order]]]
 }

@@ -60,7 +60,7 @@ proc wake::pair {args} {
 
     set device [dict get $settings -device]
     set unit [wake::unit_cell $device [dict get $settings -w] [dict get $settings -l] [dict get $settings -nf]]
-    set drawn [wake::draw_rows $unit $rows $nets $bulk [wake::well $device] [dict get $settings -dummies]]
+    set drawn [wake::draw_rows $caller $unit $rows $nets $bulk [wake::well $device] [dict get $settings -dummies]]
     set orders {}
     foreach row $rows {lappend orders [join [dict get $row order] ""]}
     return [dict merge $drawn [dict create orders $orders]]

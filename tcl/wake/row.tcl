@@ -18,12 +18,18 @@ namespace eval wake {
     variable ring_contact 34
     variable ring_metal 46
     variable well_overlap 40
+
+    # Magic's deck grows tap contacts by 14.915 um for the 15 um latch-up
+    # rules, in internal units
+    variable latchup_reach 2983
 }
 
 # Draw rows of unit devices into the edit cell. Each row is a dict with
 # order (tokens, dummies excluded) and flip (1 for a row mirrored about the
-# gate channel). nets maps each token to its gate, drain and source.
-proc wake::draw_rows {unit rows nets bulk well dummies} {
+# gate channel). nets maps each token to its gate, drain and source. Rows
+# whose diffusion would lie beyond the latch-up reach of the ring stop with
+# an error for caller before anything is drawn.
+proc wake::draw_rows {caller unit rows nets bulk well dummies} {
     variable via_size
     variable via_overhang
     variable track_width
@@ -139,6 +145,24 @@ proc wake::draw_rows {unit rows nets bulk well dummies} {
     set ring_top [expr {[lindex $ring_inner 3] + $ring_middle}]
     set ring_bottom [expr {[lindex $ring_inner 1] - $ring_middle}]
 
+    # latch-up reach of the ring
+    set height [wake::latchup_height $unit $rows $row_y $pitch $slots $ring_inner]
+    lassign [dict get $unit diffusion] diffusion_bottom diffusion_top
+    if {$height ne "" && $diffusion_top - $diffusion_bottom > $height} {
+        wake::drop_unit $unit
+        # The kit draws each half of the width on the grid, so a width of an
+        # odd number of grid steps comes out one step wider.
+        set width [format %g [expr {($height - $height % 2) * $wake::grid_um}]]
+        if {$well eq "nwell"} {
+            set rule "every p-diffusion lies within 15 um of an n-tap (latch-up rule LU.3)"
+        } else {
+            set rule "every n-diffusion lies within 15 um of a p-tap (latch-up rule LU.2)"
+        }
+        set count [llength $rows]
+        wake::fail $caller "-w must be at most $width um on [expr {$count == 1 ? "one row" : "$count rows"}]\
+            of $slots units at -l [dict get $unit l], dummies included, so that $rule, got [dict get $unit w]"
+    }
+
     # units
     set cell [dict get $unit cell]
     set placed {}
@@ -198,6 +222,80 @@ proc wake::draw_rows {unit rows nets bulk well dummies} {
     wake::label_ring $bulk $ring_inner
 
     return [dict create pitch $pitch ring $ring_inner]
+}
+
+# Largest drawn diffusion height at which every diffusion of the rows lies
+# within the latch-up reach of the ring's contacts, or "" when the left and
+# right sides of the ring reach all of them. The contacts run along each
+# side, so a diffusion is out of reach only where it enters the box beyond
+# the reach of all four sides. A row stays out of that box while the top
+# contacts reach its lower edge, the bottom contacts its upper edge, or the
+# two reaches meet. Each distance grows by one diffusion height for every
+# row that it spans.
+proc wake::latchup_height {unit rows row_y pitch slots ring_inner} {
+    variable latchup_reach
+    variable ring_diffusion
+    variable ring_contact
+    lassign $ring_inner x1 y1 x2 y2
+    set inset [expr {$ring_diffusion / 2 - $ring_contact / 2}]
+    set top_contact [expr {$y2 + $inset}]
+    set bottom_contact [expr {$y1 - $inset}]
+
+    # units beyond the reach of the sides
+    set far_left [expr {$x1 - $inset + $latchup_reach}]
+    set far_right [expr {$x2 + $inset - $latchup_reach}]
+    set far 0
+    for {set slot 0} {$slot < $slots && $far_left < $far_right} {incr slot} {
+        foreach rect [dict get $unit diffusions] {
+            lassign $rect left - right -
+            if {$slot * $pitch + $right > $far_left && $slot * $pitch + $left < $far_right} {
+                set far 1
+            }
+        }
+    }
+    if {!$far} {
+        return ""
+    }
+
+    # spans of the rows, each one diffusion high
+    lassign [dict get $unit diffusion] low high
+    set height [expr {$high - $low}]
+    set spans {}
+    foreach row $rows y $row_y {
+        if {[dict get $row flip]} {
+            lappend spans [list [expr {$y - $high}] [expr {$y - $low}]]
+        } else {
+            lappend spans [list [expr {$y + $low}] [expr {$y + $high}]]
+        }
+    }
+    set limit ""
+    foreach span $spans {
+        lassign $span bottom top
+        set above 0
+        set below 0
+        foreach other $spans {
+            if {[lindex $other 0] >= $bottom} {incr above}
+            if {[lindex $other 1] <= $top} {incr below}
+        }
+        set count [llength $spans]
+        set to_top [expr {$top_contact - $bottom - $above * $height}]
+        set to_bottom [expr {$top - $bottom_contact - $below * $height}]
+        set across [expr {$top_contact - $bottom_contact - $count * $height}]
+        set row_limit [expr {max(($latchup_reach - $to_top) / $above,
+                                 ($latchup_reach - $to_bottom) / $below,
+                                 (2 * $latchup_reach - $across) / $count)}]
+        set limit [expr {$limit eq "" ? $row_limit : min($limit, $row_limit)}]
+    }
+    return $limit
+}
+
+# Remove a refused unit unless an earlier row placed it.
+proc wake::drop_unit {unit} {
+    set cell [dict get $unit cell]
+    if {[cellname list parents $cell] eq ""} {
+        cellname delete $cell
+        file delete [file join [wake::scratch_folder] $cell.mag]
+    }
 }
 
 # Route one placed unit: drains and sources to their tracks or to the ring,
