@@ -13,7 +13,9 @@ identify nfet_0
 # The tap is narrower than the unit, so that the unit's n-diffusion stays on
 # the left and right edges of the instances, where the ring's n-well comes
 # nearest. Nfets inside an n-tap ring need a p-tap of their own, because the
-# band cuts them off from any tap outside.
+# band cuts them off from any tap outside. The tap is one contact high, with
+# met1 over its contacts by the kit's 0.06 um at the ends and 0.03 um at the
+# sides.
 set tap guard_ring_n_minimum_tap
 lassign [dict get $unit diffusion] - diffusion_top
 set tap_bottom [expr {$diffusion_top + [wake::internal $wake::diffusion_spacing]}]

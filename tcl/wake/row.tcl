@@ -268,6 +268,7 @@ proc wake::latchup_height {unit rows row_y pitch slots ring_inner} {
             lappend spans [list [expr {$y + $low}] [expr {$y + $high}]]
         }
     }
+    set count [llength $spans]
     set limit ""
     foreach span $spans {
         lassign $span bottom top
@@ -277,7 +278,6 @@ proc wake::latchup_height {unit rows row_y pitch slots ring_inner} {
             if {[lindex $other 0] >= $bottom} {incr above}
             if {[lindex $other 1] <= $top} {incr below}
         }
-        set count [llength $spans]
         set to_top [expr {$top_contact - $bottom - $above * $height}]
         set to_bottom [expr {$top - $bottom_contact - $below * $height}]
         set across [expr {$top_contact - $bottom_contact - $count * $height}]
