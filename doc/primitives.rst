@@ -54,7 +54,7 @@ Both primitives take these options.
      - nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt
    * - ``-w``
      - 1
-     - the kit's minimum width to 50 um, on the 5 nm grid
+     - the kit's minimum width to 50 um, on the 5 nm grid, within the latch-up bound
    * - ``-l``
      - 0.5 (pair), 4 (mirror)
      - the kit's minimum length to 20 um, and at least 0.26 um with two fingers
@@ -122,6 +122,40 @@ source, and ``-drain_a`` or ``-drain_b`` when a pair device's drain is its own
 source. Both procs return a dict with the unit pitch, the inner edge of the tap
 ring, the extent, the instance names and the unit order of each row.
 
+Latch-up bound
+--------------
+
+The tap ring is the only tap of a row cell, and Magic's rules LU.2 and LU.3
+want every n-diffusion within 15 um of a p-tap and every p-diffusion within
+15 um of an n-tap. The left and right sides of the ring reach the units near
+the ends of a row. The top and bottom sides reach the others only while the
+units are short enough, and in a common-centroid pair each row has the ring
+on one side only. Before it draws anything, a row primitive works out from
+the kit's unit and the ring it would draw the widest unit whose diffusion
+stays within reach. A larger ``-w`` stops the call with an error that gives
+that width and names the rule. A row whose units all lie within reach of the
+left and right sides takes any width.
+
+The bound depends on the row's length and tracks. For rows of four units at
+``-l 20``, dummies included, it is as follows, and ``make test`` confirms that
+Magic's full rules pass each row at its bound and fail it 5 nm wider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - nfet_01v8
+     - pfet_01v8
+   * - ``wake::pair``, one A and one B
+     - 25.36 um, sources on the bulk
+     - 24.52 um
+   * - ``wake::pair -style common_centroid``, two A and two B
+     - 12.23 um
+     - 12.05 um
+   * - ``wake::mirror_row``, one reference and one output
+     - 25.96 um
+     - 25.72 um
+
 Placement check
 ---------------
 
@@ -136,15 +170,36 @@ Guard rings
 -----------
 
 ``wake::guard_ring`` draws a closed tap ring around named instances of the
-edit cell, at ``-clearance`` (0.34 to 20 um, default 0.5) from their common
-bounds. With ``-type p`` it is a p-tap ring on ``-net``, the ground of what it
-encloses. With ``-type n`` it is an n-tap ring on ``-net`` in an n-well band.
-With ``-type deep`` it draws the pocket that the M1 units need: an inner p-tap
-ring on ``-net``, the body net, and an n-tap ring on ``-well_net`` in an
-n-well band that overlaps the edge of a deep n-well under the whole pocket.
-Every ring carries contacts along all four sides and a labelled met1 ring on
-its net. The ring encloses the instances only, so wiring of the edit cell that
-lies beyond them needs a larger clearance or must cross on met2.
+edit cell, at ``-clearance`` from their common bounds. With ``-type p`` it is
+a p-tap ring on ``-net``, the ground of what it encloses. With ``-type n`` it
+is an n-tap ring on ``-net`` in an n-well band. With ``-type deep`` it draws
+the pocket that the M1 units need: an inner p-tap ring on ``-net``, the body
+net, and an n-tap ring on ``-well_net`` in an n-well band that overlaps the
+edge of a deep n-well under the whole pocket. Every ring carries contacts
+along all four sides and a labelled met1 ring on its net. The ring encloses
+the instances only, so wiring of the edit cell that lies beyond them needs a
+larger clearance or must cross on met2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``-type``
+     - default clearance
+     - allowed clearance
+   * - p, deep
+     - 0.5 um
+     - 0.34 to 20 um
+   * - n
+     - 0.54 um
+     - 0.54 to 20 um
+
+The n-well band of an n-tap ring overlaps the tap by 0.2 um on its inner
+side and is at least the kit's 0.84 um n-well width, growing outwards where
+the tap and its overlaps are narrower. Its inner edge thus lies 0.2 um inside
+the ring, and n-diffusion at the edge of the instances must keep 0.34 um from
+it, which sets the least clearance of an n-type ring. The band also cuts the
+substrate inside it off from taps outside, so nfets within an n-type ring need
+a p-tap of their own inside it to meet the latch-up rule.
 
 ``wake::check_guard_rings -layout CELL.mag -sets SETS`` is the project's check
 that a built layout still has its rings, which RC extraction cannot see. Each
@@ -281,6 +336,18 @@ SIGNOFF PASS. Device counts are those that LVS matched, with dummies dropped.
      - 2 A and 2 B in a deep n-well pocket inside a vss ring
      - 474.9 um2
      - 71.7 fF
+   * - guard_ring_n_pfet
+     - pfet_01v8, 2/0.5
+     - 4
+     - 2 A and 2 B in their own n-well on tail, inside an n-tap ring on vdd whose band stands 1.27 um off that well
+     - 205.9 um2
+     - 32.1 fF
+   * - guard_ring_n_minimum
+     - nfet_01v8, 2/0.5
+     - 1
+     - one unit and a p-tap inside an n-tap ring on vdd at 0.54 um
+     - 18.1 um2
+     - 3.8 fF
    * - resistor_array
      - res_xhigh_po_0p35, 0.35 x 17
      - 8

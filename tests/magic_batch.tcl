@@ -63,12 +63,20 @@ proc centre {drawn} {
     }]
 }
 
-# errors of Magic's full rules in a cell
-proc drc_errors {cell} {
+# Magic's full rules on a cell, as a count and a reason for each rule that
+# fails, joined by semicolons, empty when clean
+proc drc_marks {cell} {
     load $cell
-    drc style drc(full)
     select top cell
+    expand
+    drc euclidean on
+    drc style drc(full)
+    box grow c 10um
     drc check
     drc catchup
-    return [drc listall count total]
+    set marks {}
+    foreach {why boxes} [drc listall why] {
+        lappend marks "[llength $boxes] $why"
+    }
+    return [join $marks "; "]
 }

@@ -295,10 +295,10 @@ def test_second_call_accepted(magic, case, call, added):
 def test_bank_over_resistors_passes_drc(magic):
     outcome = magic(after("cell_with_resistors",
                           f"{SMALL_BANK} -origin [centre $first] -prefix bank") +
-                    "\nreport {drc_errors probe}")
+                    "\nreport {drc_marks probe}")
     placed, errors = outcome.results
     assert not placed[0], placed[1]
-    assert errors == (False, "0"), errors
+    assert errors == (False, ""), errors
 
 
 # a primitive drawn at an origin is the one drawn at 0 0, moved
@@ -354,3 +354,14 @@ def test_origin_moves_the_whole_primitive(magic, tmp_path, call):
             expected = [int(value) + (dx, dy)[index % 2] for index, value in enumerate(found)]
             assert re.search(rf"\b{key} \{{([-0-9 ]+)\}}", there)[1].split() == \
                 [str(value) for value in expected], key
+
+
+# The kit's unit for -w 10.005 has all its corners on the 10 nm grid, and
+# Magic saves such a cell without a magscale line.
+def test_unit_saved_without_magscale_keeps_its_pitch(magic):
+    outcome = magic("\n".join(
+        f"wake::begin probe_{index}\nreport {{dict get [wake::pair -w {width}] pitch}}"
+        for index, width in enumerate(["10", "10.005"])))
+    (raised_even, even), (raised_odd, odd) = outcome.results
+    assert not raised_even and not raised_odd, outcome.results
+    assert odd == even, f"pitch {even} at -w 10, {odd} at -w 10.005"

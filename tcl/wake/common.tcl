@@ -221,9 +221,10 @@ proc wake::occupied {area layers} {
     return [join $found " and "]
 }
 
-proc wake::drop_unit {unit} {
-    if {[cellname list parents $unit] eq ""} {
-        cellname delete $unit
+proc wake::drop_unit {cell} {
+    if {[cellname list parents $cell] eq ""} {
+        cellname delete $cell
+        file delete [file join [wake::scratch_folder] $cell.mag]
     }
 }
 
@@ -247,7 +248,7 @@ proc wake::paint_box {layer x1 y1 x2 y2} {
 proc wake::unit_cell {device w l nf} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$device \
         w $w l $l nf $nf m 1 guard 0 topc 0 botc 1 full_metal 1]
-    return [list cell $cell {*}[wake::unit_geometry $cell]]
+    return [list cell $cell w $w l $l {*}[wake::unit_geometry $cell]]
 }
 
 # Magic has no query for the rectangles of a layer, so the unit is saved
@@ -280,11 +281,23 @@ proc wake::unit_geometry {cell} {
             }
         }
     }
-    if {[llength $strips] < 2 || [llength $pads] < 1 || $gate_length == 0} {
+
+    # source and drain diffusion, which the latch-up rules measure
+    set diffusions {}
+    set spread {1e9 1e9 -1e9 -1e9}
+    foreach layer {ndiff ndiffc pdiff pdiffc} {
+        if {![dict exists $layers $layer]} continue
+        foreach rect [dict get $layers $layer] {
+            lappend diffusions $rect
+            set spread [wake::union $spread $rect]
+        }
+    }
+    if {[llength $strips] < 2 || [llength $pads] < 1 || $gate_length == 0 || [llength $diffusions] == 0} {
         error "wake: unit $cell has no recognisable terminals"
     }
     return [list bbox $bbox strips $strips pads $pads \
-                active [list [lindex $active 0] [lindex $active 2]] gate_length $gate_length]
+                active [list [lindex $active 0] [lindex $active 2]] gate_length $gate_length \
+                diffusions $diffusions diffusion [list [lindex $spread 1] [lindex $spread 3]]]
 }
 
 # common bounds of instances of the edit cell, in internal units
@@ -323,14 +336,24 @@ proc wake::scratch_folder {} {
     return $scratch
 }
 
+# Magic leaves out the magscale line of a cell whose corners all lie on its
+# lambda grid, and then writes the cell in lambda, not in internal units.
 proc wake::read_mag_layers {path} {
+    lassign [tech lambda] lambda_numerator lambda_denominator
+    set numerator 1
+    set denominator 1
     set layers {}
     set layer ""
     set handle [open $path]
     foreach line [split [read $handle] \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} continue
         if {[regexp {^<< (\S+) >>$} $line -> layer]} continue
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend layers $layer [list $x1 $y1 $x2 $y2]
+            set rect {}
+            foreach value [list $x1 $y1 $x2 $y2] {
+                lappend rect [expr {$value * $numerator * $lambda_denominator / ($denominator * $lambda_numerator)}]
+            }
+            dict lappend layers $layer $rect
         }
     }
     close $handle
