@@ -28,7 +28,7 @@ setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 
 * loop gain
 op
-ac dec 20 0.1 1g
+ac dec 50 0.1 1g
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt v(ctat_drive) v(loop_gate)

@@ -1,6 +1,8 @@
 bias generator and detector mirror over supply
 
-* The 11-unit row stands for M2 with its drain near the env level.
+* The 11-unit row stands for M2 with its drain near the env level. Its
+* current comes from Vdetector and the generator's from Vsupply, so the
+* total is their sum at each point of the sweep.
 Vsupply vdd 0 {vdd}
 Vground vss 0 0
 Vdetector detector_drain 0 0.3
@@ -20,6 +22,7 @@ foreach celsius -40 27 125
   let reference = @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] * 1e9
   let detector = -i(vdetector) * 1e9
   let bias = -i(vsupply) * 1e9
+  let total = bias + detector
   let startup = abs(@m.xdut.xstartup_inject.msky130_fd_pr__pfet_01v8[id]) * 1e9
   let ptat = @m.xdut.xptat_unit.msky130_fd_pr__nfet_01v8[id] * 1e9
   let ctat = 4 * abs(@m.xdut.xctat_out0.msky130_fd_pr__pfet_01v8[id]) * 1e9
@@ -36,6 +39,8 @@ foreach celsius -40 27 125
   echo "detector_max_na = $&detector_max_na"
   let bias_max_na = vecmax(bias)
   echo "bias_max_na = $&bias_max_na"
+  let total_max_na = vecmax(total)
+  echo "total_max_na = $&total_max_na"
   let ptat_max_na = vecmax(ptat)
   echo "ptat_max_na = $&ptat_max_na"
   let ctat_max_na = vecmax(ctat)

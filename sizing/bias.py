@@ -15,6 +15,8 @@ from .targets import BOLTZMANN, CHARGE, KIT, LIMITS, ROOT, limits_table
 
 NETLIST = ROOT / "spice" / "bias_generator.spice"
 BENCHES = ROOT / "benches"
+LOOP_BENCH = BENCHES / "bias_loop.py"
+ATTEMPTS = ROOT / "sizing" / "attempts"
 WORK = ROOT / "build" / "bias_work"
 
 # mirror units
@@ -27,16 +29,42 @@ FLATNESS = 0.10
 ROOM_C = 27.0
 
 # currents, A
-DETECTOR_TYPICAL = 440e-9
 DETECTOR_LOW = 308e-9
 DETECTOR_HIGH = 572e-9
 SUPPLY_BUDGET = 1000e-9
 STARTUP_LIMIT = 1e-9
 SETTLE_TOLERANCE = 0.05
 
+# the loop_phase_margin row of signoff/wake.toml, degrees
+PHASE_MARGIN_MIN = 45.0
+
 STUDY_TEMPERATURES = (-40, 27, 125)
 RAMPS = {"1us": ("1u", "400u"), "1ms": ("1m", "1m")}
 STARTUP_CORNERS = ("ss_cold", "ff_hot")
+
+# figures of the benches
+SUPPLY_FIGURES = ("reference_min_na", "reference_max_na", "detector_min_na", "detector_max_na",
+                  "bias_max_na", "total_max_na", "ptat_max_na", "ctat_max_na", "startup_max_na",
+                  "env_ref_min_mv", "env_ref_max_mv", "vg1_headroom_min_mv")
+STARTUP_FIGURES = ("dc_reference_na", "dc_detector_na", "dc_bias_na", "reference_na",
+                   "detector_na", "bias_na", "startup_na", "startup_peak_na", "reference_error",
+                   "detector_error", "settled_s")
+LOOP_FIGURES = ("dc_gain_db", "unity_khz", "phase_margin_deg")
+LOOP_CROSSOVER = ("crossover_khz", "gain_margin_db")
+
+# Echoed figures carry six digits, so a total read back against its parts
+# may be off by this much, nA.
+TOTAL_SLACK = 0.01
+
+# sf and fs crossed with both resistor and capacitor corners, outside the lock
+CROSSINGS = (("sf", "low"), ("sf", "high"), ("fs", "low"), ("fs", "high"))
+
+# earlier forms of the CTAT loop as patches to the netlist
+# The loop and start-up run at ss_cold, the supply sweep at ss_hot_lowrc,
+# where the netlist draws its highest bias current.
+ATTEMPT_CORNER = "ss_cold"
+ATTEMPT_SUPPLY_CORNER = "ss_hot_lowrc"
+ATTEMPT_ORDER = ("before", "attempt_1", "attempt_2", "attempt_3", "attempt_4", "netlist")
 
 # BSIM compatibility and quick model loading as in the kit's spinit, one
 # thread a run
@@ -133,7 +161,7 @@ def header(corner, kit=KIT):
 
 # one ngspice run
 
-def deck_text(bench, corner, parameters=None, kit=KIT):
+def deck_text(bench, corner, parameters=None, kit=KIT, netlist=NETLIST):
     path = BENCHES / f"{bench}.sp"
     try:
         title, body = path.read_text().split("\n", 1)
@@ -142,7 +170,7 @@ def deck_text(bench, corner, parameters=None, kit=KIT):
     lines = [title, *header(corner, kit), f".temp {corner.temp:g}",
              f".param vdd={corner.vdd:g}"]
     lines += [f".param {name}={value}" for name, value in (parameters or {}).items()]
-    lines.append(f".include {NETLIST}")
+    lines.append(f".include {netlist}")
 
     # signoff writes the project's root in place of $ROOT, and so does this
     body = body.replace("$ROOT", str(ROOT))
@@ -151,11 +179,11 @@ def deck_text(bench, corner, parameters=None, kit=KIT):
     return "\n".join(lines) + "\n" + body
 
 
-def simulate(bench, corner, folder, parameters=None, kit=KIT):
+def simulate(bench, corner, folder, parameters=None, kit=KIT, netlist=NETLIST, may_fail=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck_text(bench, corner, parameters, kit))
+    (folder / "run.sp").write_text(deck_text(bench, corner, parameters, kit, netlist))
     try:
         done = subprocess.run(
             ["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
@@ -165,11 +193,20 @@ def simulate(bench, corner, folder, parameters=None, kit=KIT):
         raise BiasError("ngspice is not on the PATH") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    failure = FAILURE.search(log)
-    if done.returncode != 0 or failure:
-        said = f" ({failure.group(0).strip()})" if failure else ""
+    errors = failures(log, may_fail)
+    if done.returncode != 0 or errors:
+        said = f" ({errors[0]})" if errors else ""
         raise BiasError(f"ngspice failed on {folder / 'run.sp'}{said}")
     return log
+
+
+def failures(log, may_fail=()):
+    """Error lines of a run but those of a measure in may_fail and of its echo."""
+    names = "|".join(map(re.escape, may_fail))
+    excused = re.compile(rf"\bmeasure\s+(?:{names})\b|&(?:{names}): no such variable") \
+        if may_fail else None
+    return [match.group(0).strip() for match in FAILURE.finditer(log)
+            if excused is None or not excused.search(match.group(0))]
 
 
 # reading figures
@@ -225,6 +262,46 @@ def single(log, names):
     missing = [name for name in names if name not in found]
     if missing:
         raise BiasError("the run printed no " + ", ".join(missing))
+    return found
+
+
+def supply_rows(log):
+    """Supply sweep figures at each temperature, the total held against its parts.
+
+    The total is summed at each sweep point, so its highest lies between the
+    highest bias current plus the lowest and plus the highest detector current.
+    """
+    rows = blocks(log, SUPPLY_FIGURES)
+    for temp, row in rows.items():
+        low = row["bias_max_na"] + row["detector_min_na"] - TOTAL_SLACK
+        high = row["bias_max_na"] + row["detector_max_na"] + TOTAL_SLACK
+        if not low <= row["total_max_na"] <= high:
+            raise BiasError(f"total_max_na at {temp:g} C is {row['total_max_na']:g}, outside "
+                            f"the bias and detector currents' {low:g} to {high:g}")
+    return rows
+
+
+def supply_misses(name, rows):
+    misses = []
+    for temp, row in sorted(rows.items()):
+        if row["detector_min_na"] < DETECTOR_LOW * 1e9 or \
+                row["detector_max_na"] > DETECTOR_HIGH * 1e9:
+            misses.append(f"detector current at {name}, {temp:g} C")
+        if row["total_max_na"] > SUPPLY_BUDGET * 1e9:
+            misses.append(f"supply budget at {name}, {temp:g} C")
+        if row["startup_max_na"] > STARTUP_LIMIT * 1e9:
+            misses.append(f"start-up current at {name}, {temp:g} C")
+    return misses
+
+
+def loop_figures(output):
+    """Figures of the loop bench. The phase crossover and gain margin come as a
+    pair, or not at all when the phase stays short of -180 degrees."""
+    found = single(output, LOOP_FIGURES)
+    if any(name in LOOP_CROSSOVER for name, _ in figure_lines(output)):
+        found.update(single(output, LOOP_CROSSOVER))
+    else:
+        found.update(dict.fromkeys(LOOP_CROSSOVER))
     return found
 
 
@@ -338,53 +415,89 @@ def weights():
         raise BiasError("the netlist's weights differ from the pick")
 
 
-def supply_run(corner):
-    log = simulate("bias_supply", corner, WORK / "supply" / corner.name)
-    names = ("reference_min_na", "reference_max_na", "detector_min_na", "detector_max_na",
-             "bias_max_na", "ptat_max_na", "ctat_max_na", "startup_max_na", "env_ref_min_mv",
-             "env_ref_max_mv", "vg1_headroom_min_mv")
-    return corner.name, blocks(log, names)
+def supply_run(corner, folder=None):
+    folder = folder or WORK / "supply" / corner.name
+    return corner.name, supply_rows(simulate("bias_supply", corner, folder))
 
 
-def startup_run(corner, ramp):
+def startup_run(corner, ramp, folder=None, netlist=NETLIST, may_fail=()):
     rise, settle = RAMPS[ramp]
-    log = simulate("bias_startup", corner, WORK / "startup" / f"{corner.name}_{ramp}",
-                   {"ramp": rise, "settle": settle})
-    names = ("dc_reference_na", "dc_detector_na", "dc_bias_na", "reference_na", "detector_na",
-             "bias_na", "startup_na", "startup_peak_na", "reference_error", "detector_error",
-             "settled_s")
+    folder = folder or WORK / "startup" / f"{corner.name}_{ramp}"
+    log = simulate("bias_startup", corner, folder, {"ramp": rise, "settle": settle},
+                   netlist=netlist, may_fail=may_fail)
+    names = [name for name in STARTUP_FIGURES if name not in may_fail]
     return corner.name, ramp, single(log, names)
+
+
+def loop_run(corner, folder=None, netlist=NETLIST, kit=KIT):
+    # The bench is the command that signoff runs, so it gets the same
+    # variables, with a header of the corner's models written here.
+    folder = Path(folder or WORK / "loop" / corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = header(corner, kit) + [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    (folder / "header.spice").write_text("\n".join(lines) + "\n")
+    settings = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": folder / "header.spice",
+                "SIGNOFF_NETLIST": Path(netlist), "SIGNOFF_CORNER": corner.name,
+                "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}",
+                "SIGNOFF_TEMP": f"{corner.temp:g}", "OMP_NUM_THREADS": 1}
+    done = subprocess.run([sys.executable, str(LOOP_BENCH)], cwd=ROOT, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, errors="replace",
+                          env=os.environ | {key: str(value) for key, value in settings.items()})
+    (folder / "bench.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        said = (done.stderr.strip().splitlines() or ["no message"])[-1]
+        raise BiasError(f"the loop bench failed at {corner.name}: {said}")
+    return corner.name, loop_figures(done.stdout)
+
+
+def supply_lines(supply):
+    lines = ["| corner | temp (C) | reference (nA) | detector (nA) | bias (nA) | total (nA) "
+             "| env_ref (mV) | vg1 headroom (mV) | start-up (nA) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, rows in supply:
+        for temp, row in sorted(rows.items()):
+            lines.append(
+                f"| {name} | {temp:g} | {row['reference_min_na']:.1f} to "
+                f"{row['reference_max_na']:.1f} | {row['detector_min_na']:.1f} to "
+                f"{row['detector_max_na']:.1f} | {row['bias_max_na']:.0f} "
+                f"| {row['total_max_na']:.0f} | {row['env_ref_min_mv']:.0f} to "
+                f"{row['env_ref_max_mv']:.0f} | {row['vg1_headroom_min_mv']:.0f} "
+                f"| {row['startup_max_na']:.3f} |")
+    return lines
+
+
+def loop_line(name, row):
+    crossover = "none" if row["crossover_khz"] is None else f"{row['crossover_khz']:.0f}"
+    margin = "none" if row["gain_margin_db"] is None else f"{row['gain_margin_db']:.1f}"
+    return (f"| {name} | {row['dc_gain_db']:.1f} | {row['unity_khz']:.1f} "
+            f"| {row['phase_margin_deg']:.1f} | {crossover} | {margin} |")
+
+
+def write_report(name, lines, misses):
+    lines = lines + ["", "unmet: " + ("; ".join(misses) if misses else "none")]
+    report = "\n".join(lines) + "\n"
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / name).write_text(report)
+    print(report, end="")
 
 
 def study():
     table = corners()
     with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
         supply = list(pool.map(supply_run, table.values()))
+        loop = list(pool.map(loop_run, table.values()))
         startup = list(pool.map(lambda job: startup_run(table[job[0]], job[1]),
                                 [(name, ramp) for name in STARTUP_CORNERS for ramp in RAMPS]))
 
-    lines = ["| corner | temp (C) | reference (nA) | detector (nA) | bias (nA) "
-             "| bias + 440 nA | env_ref (mV) | vg1 headroom (mV) | start-up (nA) | detector row |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
-    misses = []
-    for name, rows in supply:
-        for temp, row in sorted(rows.items()):
-            total = row["bias_max_na"] + DETECTOR_TYPICAL * 1e9
-            inside = (row["detector_min_na"] >= DETECTOR_LOW * 1e9
-                      and row["detector_max_na"] <= DETECTOR_HIGH * 1e9)
-            lines.append(
-                f"| {name} | {temp:g} | {row['reference_min_na']:.1f} to "
-                f"{row['reference_max_na']:.1f} | {row['detector_min_na']:.0f} to "
-                f"{row['detector_max_na']:.0f} | {row['bias_max_na']:.0f} | {total:.0f} "
-                f"| {row['env_ref_min_mv']:.0f} to {row['env_ref_max_mv']:.0f} "
-                f"| {row['vg1_headroom_min_mv']:.0f} | {row['startup_max_na']:.3f} "
-                f"| {'inside' if inside else 'outside'} |")
-            if not inside:
-                misses.append(f"detector current at {name}, {temp:g} C")
-            if total > SUPPLY_BUDGET * 1e9:
-                misses.append(f"supply budget at {name}, {temp:g} C")
-            if row["startup_max_na"] > STARTUP_LIMIT * 1e9:
-                misses.append(f"start-up current at {name}, {temp:g} C")
+    lines = supply_lines(supply)
+    misses = [miss for name, rows in supply for miss in supply_misses(name, rows)]
+
+    lines += ["", "| corner | loop gain at DC (dB) | unity gain (kHz) | phase margin (degrees) "
+              "| phase at -180 degrees (kHz) | gain margin (dB) |", "|---|---|---|---|---|---|"]
+    for name, row in loop:
+        lines.append(loop_line(name, row))
+        if row["phase_margin_deg"] < PHASE_MARGIN_MIN:
+            misses.append(f"phase margin at {name}")
 
     lines += ["", "| corner | ramp | DC reference (nA) | settled reference (nA) | error "
               "| detector error | settled after (us) | start-up after (nA) "
@@ -399,20 +512,84 @@ def study():
             misses.append(f"start-up at {name} with a {ramp} ramp")
         if row["startup_na"] > STARTUP_LIMIT * 1e9:
             misses.append(f"start-up current after the {ramp} ramp at {name}")
+    write_report("study.txt", lines, misses)
 
-    lines += ["", "unmet: " + ("; ".join(misses) if misses else "none")]
-    report = "\n".join(lines) + "\n"
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / "study.txt").write_text(report)
-    print(report, end="")
+
+def crossing_corners():
+    typical = corners()["tt"]
+    return [Corner(f"{process}_{side}rc", process, typical.vdd, typical.temp, side, side)
+            for process, side in CROSSINGS]
+
+
+def crossings():
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        supply = list(pool.map(lambda corner: supply_run(corner, WORK / "crossings" / corner.name),
+                               crossing_corners()))
+    misses = [miss for name, rows in supply for miss in supply_misses(name, rows)]
+    write_report("crossings.txt", supply_lines(supply), misses)
+
+
+def attempt_netlist(name, folder):
+    if name == "netlist":
+        return NETLIST
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "bias_generator.spice"
+    patch = ATTEMPTS / f"{name}.patch"
+    try:
+        done = subprocess.run(
+            ["patch", "--batch", "--forward", "--quiet", "--fuzz=0", "--no-backup-if-mismatch",
+             f"--reject-file={folder / 'rejects'}", f"--output={target}", str(NETLIST), str(patch)],
+            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BiasError("patch is not on the PATH") from None
+    if done.returncode != 0:
+        raise BiasError(f"{patch.relative_to(ROOT)} does not apply to the netlist: "
+                        f"{(done.stdout + done.stderr).strip()}")
+    return target
+
+
+def attempt_runs(name):
+    # Some attempts never settle, so their runs may miss the settling time.
+    table = corners()
+    corner = table[ATTEMPT_CORNER]
+    folder = WORK / "attempts" / name
+    netlist = attempt_netlist(name, folder)
+    _, loop = loop_run(corner, folder / "loop", netlist)
+    ramps = {ramp: startup_run(corner, ramp, folder / f"startup_{ramp}", netlist,
+                               ("settled_s",))[2] for ramp in RAMPS}
+    supply = supply_rows(simulate("bias_supply", table[ATTEMPT_SUPPLY_CORNER], folder / "supply",
+                                  netlist=netlist))
+    return name, loop, ramps, supply
+
+
+def attempts():
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        runs = list(pool.map(attempt_runs, ATTEMPT_ORDER))
+    lines = [f"| attempt | phase margin at {ATTEMPT_CORNER} (degrees) | operating point (nA) "
+             "| end of the 1 us run (nA) | end of the 1 ms run (nA) "
+             f"| bias at {ATTEMPT_SUPPLY_CORNER} (nA) | total at {ATTEMPT_SUPPLY_CORNER} (nA) |",
+             "|---|---|---|---|---|---|---|"]
+    for name, loop, ramps, supply in runs:
+        bias = max(row["bias_max_na"] for row in supply.values())
+        total = max(row["total_max_na"] for row in supply.values())
+        lines.append(f"| {name} | {loop['phase_margin_deg']:.1f} "
+                     f"| {ramps['1us']['dc_reference_na']:.2f} "
+                     f"| {ramps['1us']['reference_na']:.2f} | {ramps['1ms']['reference_na']:.2f} "
+                     f"| {bias:.0f} | {total:.0f} |")
+    misses = [] if runs[-1][1]["phase_margin_deg"] >= PHASE_MARGIN_MIN \
+        else [f"phase margin of the netlist at {ATTEMPT_CORNER}"]
+    write_report("attempts.txt", lines, misses)
+
+
+TASKS = {"weights": weights, "study": study, "crossings": crossings, "attempts": attempts}
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing.bias")
-    parser.add_argument("task", nargs="?", choices=("weights", "study"), default="weights")
+    parser.add_argument("task", nargs="?", choices=tuple(TASKS), default="weights")
     task = parser.parse_args(arguments).task
     try:
-        weights() if task == "weights" else study()
+        TASKS[task]()
     except SizingError as error:
         print(f"sizing.bias: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,7 @@
 import math
 import os
 import shutil
+import tomllib
 
 import pytest
 
@@ -130,6 +131,114 @@ def test_unreadable_output_fails(log):
 def test_single_figures_need_all_names():
     with pytest.raises(bias.BiasError, match="no settled_s"):
         bias.single("reference_na = 40\n", ("reference_na", "settled_s"))
+
+
+# supply sweep and its total
+
+SUPPLY_ROW = {"reference_min_na": 46.9, "reference_max_na": 48.2, "detector_min_na": 506.4,
+              "detector_max_na": 521.1, "bias_max_na": 354.4, "total_max_na": 875.5,
+              "ptat_max_na": 29.0, "ctat_max_na": 19.0, "startup_max_na": 0.0,
+              "env_ref_min_mv": 239.0, "env_ref_max_mv": 250.0, "vg1_headroom_min_mv": 597.0}
+
+
+def supply_log(**changes):
+    row = SUPPLY_ROW | changes
+    return "temp = 125\n" + "".join(f"{name} = {value}\n" for name, value in row.items())
+
+
+def test_supply_rows_are_read():
+    assert bias.supply_rows(supply_log())[125.0]["total_max_na"] == 875.5
+
+
+@pytest.mark.parametrize(("total", "over"), [
+    pytest.param(999.9, False, id="just-inside"),
+    pytest.param(1000.1, True, id="just-past")])
+def test_supply_budget(total, over):
+    # a detector current that puts the total at the given figure
+    log = supply_log(detector_max_na=total - 354.4, total_max_na=total)
+    misses = bias.supply_misses("tt", bias.supply_rows(log))
+    assert ("supply budget at tt, 125 C" in misses) is over
+
+
+@pytest.mark.parametrize("log", [
+    pytest.param(supply_log().replace("875.5", "875.S"), id="total-garbled"),
+    pytest.param(supply_log().replace("total_max_na = 875.5\n", ""), id="total-missing"),
+    # the bias current plus 440 nA, which is not what the supply delivers
+    pytest.param(supply_log(total_max_na=794.4), id="total-below-its-parts"),
+    pytest.param(supply_log(total_max_na=900.0), id="total-above-its-parts")])
+def test_unreadable_total_fails(log):
+    with pytest.raises(bias.BiasError):
+        bias.supply_rows(log)
+
+
+@pytest.mark.parametrize(("changes", "miss"), [
+    pytest.param({"detector_min_na": 307.9}, "detector current", id="detector-low"),
+    pytest.param({"detector_max_na": 572.1, "total_max_na": 926.0}, "detector current",
+                 id="detector-high"),
+    pytest.param({"startup_max_na": 1.1}, "start-up current", id="start-up")])
+def test_supply_misses(changes, miss):
+    misses = bias.supply_misses("tt", bias.supply_rows(supply_log(**changes)))
+    assert misses == [f"{miss} at tt, 125 C"]
+
+
+# loop bench output
+
+LOOP_GOOD = ("loop broken at the gate of Xctat_gain\ndc_gain_db = 63.72\nunity_khz = 36.85\n"
+             "phase_margin_deg = 81.45\ncrossover_khz = 295.7\ngain_margin_db = 18.1\n")
+
+
+def test_loop_figures_are_read():
+    found = bias.loop_figures(LOOP_GOOD)
+    assert found["phase_margin_deg"] == 81.45 and found["gain_margin_db"] == 18.1
+
+
+def test_loop_without_crossover_reads_none():
+    output = LOOP_GOOD.replace("crossover_khz = 295.7\ngain_margin_db = 18.1\n", "")
+    found = bias.loop_figures(output)
+    assert found["crossover_khz"] is None and found["gain_margin_db"] is None
+
+
+@pytest.mark.parametrize("output", [
+    pytest.param("", id="empty"),
+    pytest.param(LOOP_GOOD.replace("phase_margin_deg = 81.45\n", ""), id="margin-missing"),
+    pytest.param(LOOP_GOOD.replace("81.45", "81.4S"), id="margin-garbled"),
+    pytest.param(LOOP_GOOD.replace("gain_margin_db = 18.1\n", ""), id="crossover-alone"),
+    pytest.param(LOOP_GOOD + "phase_margin_deg = 12\n", id="margin-twice")])
+def test_unreadable_loop_output_fails(output):
+    with pytest.raises(bias.BiasError):
+        bias.loop_figures(output)
+
+
+def test_phase_margin_limit_is_the_row():
+    rows = tomllib.loads((bias.ROOT / "signoff" / "wake.toml").read_text())["spec"]
+    assert [row["min"] for row in rows if row["name"] == "loop_phase_margin"] == \
+        [bias.PHASE_MARGIN_MIN]
+
+
+@pytest.mark.parametrize("name", [name for name in bias.ATTEMPT_ORDER if name != "netlist"])
+def test_attempts_apply_to_the_netlist(tmp_path, name):
+    if shutil.which("patch") is None:
+        pytest.fail("the attempts need patch on the PATH")
+    copy = bias.attempt_netlist(name, tmp_path)
+    assert copy.read_text() != bias.NETLIST.read_text()
+
+
+UNSETTLED = ("reference_na = 2.69641\n meas tran settled_s when near=0 fall=last failed!\n"
+             "settled_s = \nError: measure  settled_s  when(WHEN) : out of interval\n"
+             "Error: &settled_s: no such variable.\n")
+
+
+@pytest.mark.parametrize(("may_fail", "count"), [
+    pytest.param((), 2, id="strict"),
+    pytest.param(("settled_s",), 0, id="settling-excused"),
+    pytest.param(("settled",), 2, id="other-name")])
+def test_failed_measure_is_excused_by_name(may_fail, count):
+    assert len(bias.failures(UNSETTLED, may_fail)) == count
+
+
+def test_excused_measure_keeps_other_errors():
+    log = UNSETTLED + "Error: no such vector reference\n"
+    assert bias.failures(log, ("settled_s",)) == ["Error: no such vector reference"]
 
 
 def test_unknown_kit_fails(monkeypatch, tmp_path):

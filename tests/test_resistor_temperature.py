@@ -379,4 +379,4 @@ def test_restore_loop_stands_once():
             assert all(line in text for line in RESTORE_LINES), (
                 f"{path.relative_to(ROOT)} names the listing reader without the shared lines")
     assert {"resistor_temperature.sp", "bias_supply.sp", "bias_startup.sp",
-            "bias_temperature.sp"} <= set(users), users
+            "bias_temperature.sp", "bias_loop.sp"} <= set(users), users
