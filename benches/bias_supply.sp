@@ -15,7 +15,7 @@ setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
 
 * sweep at each temperature
-save all @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup_inject.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat_unit.msky130_fd_pr__nfet_01v8[id] @m.xdut.xctat_out0.msky130_fd_pr__pfet_01v8[id]
+save all @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup_inject.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat_unit.msky130_fd_pr__nfet_01v8[id] @m.xdut.xctat_out0.msky130_fd_pr__pfet_01v8[id] @m.xdut.xctat_sense0.msky130_fd_pr__nfet_01v8[gm]
 foreach celsius -40 27 125
   set temp = $celsius
   dc vsupply 1.2 1.95 0.01
@@ -26,6 +26,7 @@ foreach celsius -40 27 125
   let startup = abs(@m.xdut.xstartup_inject.msky130_fd_pr__pfet_01v8[id]) * 1e9
   let ptat = @m.xdut.xptat_unit.msky130_fd_pr__nfet_01v8[id] * 1e9
   let ctat = 4 * abs(@m.xdut.xctat_out0.msky130_fd_pr__pfet_01v8[id]) * 1e9
+  let sense = 8 * @m.xdut.xctat_sense0.msky130_fd_pr__nfet_01v8[gm] * 1e6
   let env_ref = v(env_ref) * 1000
   let vg1_headroom = (v(vdd) - v(vg1)) * 1000
   echo "temp = $celsius"
@@ -47,6 +48,10 @@ foreach celsius -40 27 125
   echo "ctat_max_na = $&ctat_max_na"
   let startup_max_na = vecmax(startup)
   echo "startup_max_na = $&startup_max_na"
+  let sense_min_us = vecmin(sense)
+  echo "sense_min_us = $&sense_min_us"
+  let sense_max_us = vecmax(sense)
+  echo "sense_max_us = $&sense_max_us"
   let env_ref_min_mv = vecmin(env_ref)
   echo "env_ref_min_mv = $&env_ref_min_mv"
   let env_ref_max_mv = vecmax(env_ref)

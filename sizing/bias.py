@@ -40,12 +40,12 @@ PHASE_MARGIN_MIN = 45.0
 
 STUDY_TEMPERATURES = (-40, 27, 125)
 RAMPS = {"1us": ("1u", "400u"), "1ms": ("1m", "1m")}
-STARTUP_CORNERS = ("ss_cold", "ff_hot")
 
 # figures of the benches
 SUPPLY_FIGURES = ("reference_min_na", "reference_max_na", "detector_min_na", "detector_max_na",
                   "bias_max_na", "total_max_na", "ptat_max_na", "ctat_max_na", "startup_max_na",
-                  "env_ref_min_mv", "env_ref_max_mv", "vg1_headroom_min_mv")
+                  "sense_min_us", "sense_max_us", "env_ref_min_mv", "env_ref_max_mv",
+                  "vg1_headroom_min_mv")
 STARTUP_FIGURES = ("dc_reference_na", "dc_detector_na", "dc_bias_na", "reference_na",
                    "detector_na", "bias_na", "startup_na", "startup_peak_na", "reference_error",
                    "detector_error", "settled_s")
@@ -64,7 +64,8 @@ CROSSINGS = (("sf", "low"), ("sf", "high"), ("fs", "low"), ("fs", "high"))
 # where the netlist draws its highest bias current.
 ATTEMPT_CORNER = "ss_cold"
 ATTEMPT_SUPPLY_CORNER = "ss_hot_lowrc"
-ATTEMPT_ORDER = ("before", "attempt_1", "attempt_2", "attempt_3", "attempt_4", "netlist")
+ATTEMPT_ORDER = ("before", "attempt_1", "attempt_2", "attempt_3", "attempt_4",
+                 "sixteen_without_hold", "without_hold", "netlist")
 
 # BSIM compatibility and quick model loading as in the kit's spinit, one
 # thread a run
@@ -450,17 +451,23 @@ def loop_run(corner, folder=None, netlist=NETLIST, kit=KIT):
     return corner.name, loop_figures(done.stdout)
 
 
+def sense_ohms(row):
+    if row["sense_min_us"] <= 0:
+        return "no gain"
+    return f"{1 / row['sense_max_us']:.2f} to {1 / row['sense_min_us']:.2f}"
+
+
 def supply_lines(supply):
     lines = ["| corner | temp (C) | reference (nA) | detector (nA) | bias (nA) | total (nA) "
-             "| env_ref (mV) | vg1 headroom (mV) | start-up (nA) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| sense stage 1/gm (MOhm) | env_ref (mV) | vg1 headroom (mV) | start-up (nA) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for name, rows in supply:
         for temp, row in sorted(rows.items()):
             lines.append(
                 f"| {name} | {temp:g} | {row['reference_min_na']:.1f} to "
                 f"{row['reference_max_na']:.1f} | {row['detector_min_na']:.1f} to "
                 f"{row['detector_max_na']:.1f} | {row['bias_max_na']:.0f} "
-                f"| {row['total_max_na']:.0f} | {row['env_ref_min_mv']:.0f} to "
+                f"| {row['total_max_na']:.0f} | {sense_ohms(row)} | {row['env_ref_min_mv']:.0f} to "
                 f"{row['env_ref_max_mv']:.0f} | {row['vg1_headroom_min_mv']:.0f} "
                 f"| {row['startup_max_na']:.3f} |")
     return lines
@@ -487,7 +494,7 @@ def study():
         supply = list(pool.map(supply_run, table.values()))
         loop = list(pool.map(loop_run, table.values()))
         startup = list(pool.map(lambda job: startup_run(table[job[0]], job[1]),
-                                [(name, ramp) for name in STARTUP_CORNERS for ramp in RAMPS]))
+                                [(name, ramp) for name in table for ramp in RAMPS]))
 
     lines = supply_lines(supply)
     misses = [miss for name, rows in supply for miss in supply_misses(name, rows)]

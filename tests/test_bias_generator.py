@@ -138,6 +138,7 @@ def test_single_figures_need_all_names():
 SUPPLY_ROW = {"reference_min_na": 46.9, "reference_max_na": 48.2, "detector_min_na": 506.4,
               "detector_max_na": 521.1, "bias_max_na": 354.4, "total_max_na": 875.5,
               "ptat_max_na": 29.0, "ctat_max_na": 19.0, "startup_max_na": 0.0,
+              "sense_min_us": 1.56, "sense_max_us": 1.69,
               "env_ref_min_mv": 239.0, "env_ref_max_mv": 250.0, "vg1_headroom_min_mv": 597.0}
 
 
