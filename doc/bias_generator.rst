@@ -84,15 +84,16 @@ the resistor's corner and coefficient and stays between 0.21 V and 0.37 V.
 env_ref equals the voltage across it, since the replica and the gate-bias
 unit run at the same current density.
 
-The loop has 52 dB to 64 dB of gain and three slow nodes, the sense drain, the
-pfet diode and the top of the resistor. The Miller capacitor makes the sense
-drain dominant and moves the pole at the top of the resistor out. That pole
-splitting needs the sense stage's gm to exceed the output side's, so the sense
-stage runs eight units, twice the current of the output units. The four
-segments in series with the capacitor exceed 1/gm of the sense stage (0.59 MOhm
-at ff_hot to 1.35 MOhm at ss_cold) and so place its zero in the left half
-plane. The four-unit diode raises the pole of ctat_gate, which carries the
-gates of 22 pfet units.
+The loop has 52 dB to 64 dB of gain (Loop stability) and three slow nodes,
+the sense drain, the pfet diode and the top of the resistor. The Miller
+capacitor makes the sense drain dominant and moves the pole at the top of the
+resistor out. That pole splitting needs the sense stage's gm to exceed the
+output side's, so the sense stage runs eight units, twice the current of the
+output units. The four segments in series with the capacitor exceed 1/gm of
+the sense stage, which the study under Results gives as 0.59 MOhm at ff_hot
+and 125 C to 1.35 MOhm at ss_cold and -40 C, and so place its zero in the
+left half plane. The four-unit diode raises the pole of ctat_gate, which
+carries the gates of 22 pfet units.
 
 The start-up node starts at 0 V with the supply, which turns the injecting
 pfet on. Once the core runs, its PTAT unit charges the node to vdd and the
@@ -145,14 +146,16 @@ PTAT unit to seven CTAT units gives -4.3% to +0.7%.
 Results
 -------
 
-``python3 -m sizing.bias study`` runs benches/bias_supply.sp at every corner
-of signoff/wake.limits.toml and benches/bias_startup.sp at ss_cold and ff_hot,
-each with the restore. It writes build/bias_work/study.txt and keeps each run
-under build/bias_work/supply and build/bias_work/startup. A corner sets the
-process, res and cap models, and the supply sweep runs from 1.2 V to 1.95 V in
-10 mV steps at -40 C, 27 C and 125 C at each one. The detector figure is the
-current of an 11-unit 1/4 nfet row on sink_gate with its drain at 0.3 V. The
-total adds the generator's supply current to 440 nA.
+``python3 -m sizing.bias study`` runs benches/bias_supply.sp,
+benches/bias_loop.py and benches/bias_startup.sp at every corner of
+signoff/wake.limits.toml, each with the restore. It writes
+build/bias_work/study.txt and keeps each run under build/bias_work/supply,
+build/bias_work/loop and build/bias_work/startup. A corner sets the process,
+res and cap models, and the supply sweep runs from 1.2 V to 1.95 V in 10 mV
+steps at -40 C, 27 C and 125 C at each one. The detector figure is the current
+of an 11-unit 1/4 nfet row on sink_gate with its drain at 0.3 V. The total is
+the generator's supply current plus the detector row's current, summed at each
+point of the sweep, and the table gives its highest value.
 
 .. list-table::
    :header-rows: 1
@@ -167,47 +170,50 @@ total adds the generator's supply current to 440 nA.
      - 37.6 to 40.6 nA
      - 407 to 433 nA
      - 295 nA
-     - 735 nA
+     - 714 nA
      - 222 to 356 mV
    * - ss_cold
      - 34.4 to 36.0 nA
      - 372 to 386 nA
      - 265 nA
-     - 705 nA
+     - 648 nA
      - 229 to 364 mV
    * - ff_hot
      - 42.2 to 47.1 nA
      - 457 to 501 nA
      - 336 nA
-     - 776 nA
+     - 808 nA
      - 217 to 349 mV
    * - ff_hot_low
      - 42.2 to 47.1 nA
      - 457 to 501 nA
      - 336 nA
-     - 776 nA
+     - 808 nA
      - 217 to 349 mV
    * - ss_hot_lowrc
      - 46.9 to 50.4 nA
      - 506 to 537 nA
      - 354 nA
-     - 794 nA
+     - 876 nA
      - 239 to 371 mV
    * - ff_cold_highrc
      - 30.8 to 33.5 nA
      - 334 to 357 nA
      - 251 nA
-     - 691 nA
+     - 596 nA
      - 207 to 342 mV
 
-The detector current stays within 308 nA to 572 nA and the total under
-1000 nA at every corner, temperature and supply. ff_hot and ff_hot_low differ
-only in their supply, which the sweep covers, so their rows agree. The
-headroom above vg1 is at least 290 mV.
+The detector current stays within 308 nA to 572 nA at every corner,
+temperature and supply. The highest total is 876 nA, at ss_hot_lowrc and
+125 C, which leaves 12% to the 1000 nA row. ff_hot and ff_hot_low differ only
+in their supply, which the sweep covers, so their rows agree. The headroom
+above vg1 is at least 290 mV.
 
 The start-up bench ramps the supply from 0 V with uic, so every node starts at
 0 V, and compares the mean over the last tenth of the run with the operating
-point.
+point. At every corner and with both ramps the reference ends within 0.01% of
+its operating point, and the injector's current over the last tenth of the run
+is below 0.1 pA.
 
 .. list-table::
    :header-rows: 1
@@ -215,63 +221,162 @@ point.
    * - corner
      - ramp
      - operating point
-     - end of the run
-     - error
      - in the 5% band from
-     - start-up current at the end
      - start-up current, peak
+   * - tt
+     - 1 us
+     - 40.24 nA
+     - 29 us
+     - 631 nA
+   * - tt
+     - 1 ms
+     - 40.24 nA
+     - 558 us
+     - 2 nA
    * - ss_cold
      - 1 us
      - 35.22 nA
-     - 35.22 nA
-     - 0.00%
      - 64 us
-     - below 0.1 pA
      - 13 nA
    * - ss_cold
      - 1 ms
      - 35.22 nA
-     - 35.22 nA
-     - 0.00%
      - 957 us
-     - below 0.1 pA
      - 2 nA
    * - ff_hot
      - 1 us
      - 43.52 nA
-     - 43.52 nA
-     - 0.00%
      - 22 us
-     - below 0.1 pA
      - 1232 nA
    * - ff_hot
      - 1 ms
      - 43.52 nA
-     - 43.52 nA
-     - 0.00%
      - 420 us
-     - below 0.1 pA
      - 1 nA
+   * - ff_hot_low
+     - 1 us
+     - 42.18 nA
+     - 28 us
+     - 140 nA
+   * - ff_hot_low
+     - 1 ms
+     - 42.18 nA
+     - 620 us
+     - below 0.5 nA
+   * - ss_hot_lowrc
+     - 1 us
+     - 46.87 nA
+     - 28 us
+     - 89 nA
+   * - ss_hot_lowrc
+     - 1 ms
+     - 46.87 nA
+     - 634 us
+     - below 0.5 nA
+   * - ff_cold_highrc
+     - 1 us
+     - 33.50 nA
+     - 40 us
+     - 925 nA
+   * - ff_cold_highrc
+     - 1 ms
+     - 33.50 nA
+     - 628 us
+     - 5 nA
 
 The band column is the time from the start of the ramp after which the
 reference stays within 5% of its operating point. The start-up current is the
-injector's drain current, averaged over the last tenth of the run and at its
-peak during the ramp. The table comes from ``python3 -m sizing.bias study``
-on the committed netlist and bench, written to build/bias_work/study.txt. The same bench also settled
-to the operating point with both ramps at tt, ff_hot_low, ss_hot_lowrc and
-ff_cold_highrc. Those runs are under build/bias_work/loop/final/startup.
+injector's drain current at its peak during the ramp.
+
+Crossed corners
+---------------
+
+The corners of the lock pair ss and ff with one resistor and capacitor corner
+each. ``python3 -m sizing.bias crossings`` runs benches/bias_supply.sp, with
+the restore, at sf and fs crossed with res and cap both low and both high,
+over the same supply and temperature sweep as the study. It writes
+build/bias_work/crossings.txt. No row of the specification covers these
+corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - res and cap
+     - reference
+     - detector
+     - bias, highest
+     - total, highest
+     - env_ref
+   * - sf
+     - low
+     - 40.2 to 45.8 nA
+     - 436.2 to 487.6 nA
+     - 327 nA
+     - 778 nA
+     - 207 to 339 mV
+   * - sf
+     - high
+     - 29.2 to 32.5 nA
+     - 317.8 to 346.2 nA
+     - 244 nA
+     - 573 nA
+     - 197 to 332 mV
+   * - fs
+     - low
+     - 48.9 to 51.8 nA
+     - 527.6 to 553.3 nA
+     - 363 nA
+     - 906 nA
+     - 249 to 381 mV
+   * - fs
+     - high
+     - 35.9 to 37.2 nA
+     - 382.0 to 399.2 nA
+     - 272 nA
+     - 671 nA
+     - 239 to 374 mV
+
+These crossings come closer to the current rows than any corner of the lock.
+The total reaches 906 nA at fs with low resistors and 125 C, 9% under 1000 nA. The
+detector current falls to 317.8 nA at sf with high resistors and 125 C, 3.2%
+above 308 nA, and rises to 553.3 nA at fs with low resistors and 27 C, 3.3%
+under 572 nA. The headroom above vg1 falls to 266 mV at fs with low resistors
+and -40 C.
 
 Loop stability
 --------------
 
-An ac run at the operating point breaks the CTAT loop at the gate of the 1/1
-nfet. The gate takes the DC level of ctat_drive through a buffered low-pass
-copy and carries the ac source, and the loop gain is the response at
-ctat_drive over the drive at the gate. The testbench is
-build/bias_work/loop/benches/bias_loop.sp, run with the model header and the
-resistor restore of sizing/bias.py, and each corner's run is under
-build/bias_work/loop/final. The ideal elements of the break live in that
-testbench only.
+The CTAT loop is broken at the gate of the 1/1 nfet Xctat_gain. The gate takes
+the DC level of ctat_drive through a buffered low-pass copy and carries the ac
+source. The loop inverts, so the loop gain is minus the response at ctat_drive
+over the drive at the gate. benches/bias_loop.py writes and runs the testbench
+from benches/bias_loop.sp, with the resistor restore, from 0.1 Hz to 1 GHz at
+50 points a decade. It is the loop bench of signoff/wake.toml, whose row
+loop_phase_margin needs at least 45 degrees at every corner of the lock.
+
+Signoff hands the bench the netlist of the cell, which is the schematic today
+and an extracted, renumbered and flat netlist once the layout exists. The
+bench therefore works on a copy of that netlist and finds the nfet by its nets
+rather than its name, as the one nfet_01v8 whose gate is on ctat_drive and
+whose drain or source is on ctat_gate. It fails unless there is exactly one.
+Pieces of a net named NET__*, as an RC extraction names them, count as the
+net, so the layout must label ctat_drive and ctat_gate. In the copy the gate
+moves to a new port, loop_gate, and ctat_drive and ctat_gate become ports, so
+that the ideal sources, resistor and capacitor of the break stay in the
+testbench.
+
+A gate draws no DC current, so the break leaves the operating point as it is.
+It would take the gate's capacitance off ctat_drive, so the testbench adds
+loop_twin, a copy of the same device line with its gate on ctat_drive and its
+drain on a buffered copy of ctat_gate, which keeps that load where the closed
+loop has it.
+
+Where the gain crosses unity more than once, or the phase passes -180 degrees
+more than once, the smallest margin counts. The bench fails when the loop does
+not invert at the lowest frequency, when its gain does not cross unity within
+the sweep, or when the ac output is missing or unreadable. The figures below
+are the loop table of ``python3 -m sizing.bias study``.
 
 .. list-table::
    :header-rows: 1
@@ -280,39 +385,57 @@ testbench only.
      - loop gain at DC
      - unity gain
      - phase margin
+     - phase at -180 degrees
+     - gain margin
    * - tt
      - 60.0 dB
      - 38.4 kHz
-     - 74.1 degrees
+     - 74.0 degrees
+     - 247 kHz
+     - 19.8 dB
    * - ss_cold
      - 63.7 dB
      - 36.9 kHz
      - 81.5 degrees
+     - 296 kHz
+     - 18.1 dB
    * - ff_hot
      - 52.5 dB
      - 32.4 kHz
-     - 74.6 degrees
+     - 74.5 degrees
+     - 288 kHz
+     - 25.0 dB
    * - ff_hot_low
      - 52.1 dB
      - 31.9 kHz
-     - 75.9 degrees
+     - 75.8 degrees
+     - 336 kHz
+     - 26.4 dB
    * - ss_hot_lowrc
      - 53.8 dB
      - 36.4 kHz
      - 76.0 degrees
+     - 370 kHz
+     - 25.5 dB
    * - ff_cold_highrc
      - 63.5 dB
      - 35.8 kHz
-     - 76.0 degrees
+     - 75.9 degrees
+     - 203 kHz
+     - 17.4 dB
 
-At ss_cold the phase reaches -180 degrees at 302 kHz, where the gain is
--18 dB.
+``signoff run signoff/wake.toml`` runs the same bench on the schematic and gives
+74.03 degrees at tt up to 81.45 degrees at ss_cold. Until bias_generator has a
+layout, signoff judges the row on the schematic as the item
+loop_phase_margin/schematic, which passes, and the row itself stays open.
 
-The netlist is the fifth of the attempts below. Each end-of-run figure is a
-startup_run of sizing/bias.py at ss_cold on a copy of the netlist, kept under
-build/bias_work/loop in the folder named in the last column, and each margin
-is the loop-break run above on the same copy. The operating point was 35.24 nA
-for the first three rows and 35.1 nA to 35.2 nA for the others.
+The netlist is the last of the attempts below. ``python3 -m sizing.bias
+attempts`` applies each patch of sizing/attempts to a copy of the netlist and
+runs the loop bench and benches/bias_startup.sp on it at ss_cold, and
+benches/bias_supply.sp at ss_hot_lowrc, where the netlist draws its highest
+bias current. It writes build/bias_work/attempts.txt and keeps each copy and
+its runs under build/bias_work/attempts. The operating point at ss_cold is
+35.24 nA for the first three rows and 35.22 nA for the others.
 
 .. list-table::
    :header-rows: 1
@@ -322,56 +445,67 @@ for the first three rows and 35.1 nA to 35.2 nA for the others.
      - phase margin at ss_cold
      - end of the 1 us run
      - end of the 1 ms run
-     - copy
+     - bias at ss_hot_lowrc
+     - patch
    * - none
-     - pfet 10/10 on the sense drain
-     - -42 degrees
+     - one sense unit, one diode unit and the pfet 10/10 on the sense drain
+     - -42.1 degrees
      - 16.44 nA
      - 13.79 nA
-     - the study run before the change
+     - 265 nA
+     - before
    * - 1
      - 30 x 30 um MiM from the sense drain to vss in place of the pfet
-     - 11 degrees
+     - 11.2 degrees
      - 2.70 nA
      - 35.24 nA
-     - drive_mim
+     - 265 nA
+     - attempt_1
    * - 2
      - 40 x 40 um MiM from the sense drain to the top of the resistor, no pfet capacitor
-     - -96 degrees
+     - -96.4 degrees
      - 2.70 nA
      - 2.86 nA
-     - cc40_none
+     - 265 nA
+     - attempt_2
    * - 3
      - as 2, with eight sense units and a four-unit diode
-     - 36 degrees
-     - 35.12 nA
-     - 35.12 nA
-     - s8_d4_c40_False
+     - 36.2 degrees
+     - 35.22 nA
+     - 35.22 nA
+     - 354 nA
+     - attempt_3
    * - 4
      - as 3, with sixteen sense units and the pfet capacitor
-     - 58 degrees
-     - 35.11 nA
-     - 35.11 nA
-     - tran_s16_d4_c40
+     - 57.5 degrees
+     - 35.22 nA
+     - 35.22 nA
+     - 439 nA
+     - attempt_4
    * - 5, the netlist
      - as 3, with the pfet capacitor, a 30 x 30 um MiM and four segments in series with it
      - 81.5 degrees
      - 35.22 nA
      - 35.22 nA
-     - final
+     - 354 nA
+     - none
 
 With one sense unit the output side's gm is four times the sense stage's, so
 above the capacitor's zero the loop gain stays near 4 and crosses unity beyond
 the pole of ctat_gate. That is why the Miller capacitor alone (attempt 2)
-fails. Attempt 4 settles but raises the highest bias current to 439 nA.
+fails. Attempt 4 settles but raises the bias current at ss_hot_lowrc to
+439 nA and the total there to 960 nA, against 876 nA for the netlist.
 
 Open items
 ----------
 
-The pfet 10/10 on the sense drain adds little once the Miller capacitor is in
-place. A copy with sixteen sense units and no pfet capacitor converged to a
-non-physical point in the supply sweep at ss_hot_lowrc and 27 C, with
-ctat_top at -2.7 kV from 1.21 V upwards, so the netlist keeps the pfet.
+The pfet 10/10 on the sense drain adds nothing to the margin once the Miller
+capacitor is in place. The attempts command runs the netlist without it
+(patch without_hold), which gives 85.0 degrees at ss_cold, settles with both
+ramps and draws the netlist's 354 nA at ss_hot_lowrc. Attempt 4 without it
+(patch sixteen_without_hold) converged to a non-physical point in the supply
+sweep at ss_hot_lowrc and 27 C, drawing 1.6 mA from the supply. The netlist
+keeps the pfet until the supply sweep without it has run at every corner.
 
 The resistors take 78 segments of 0.35 x 50 um, about 29 MOhm in all, and
 the Miller capacitor takes 900 um2 of MiM. Together they are a large share of
