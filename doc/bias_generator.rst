@@ -425,7 +425,7 @@ are the loop table of ``python3 -m sizing.bias study``.
      - 17.4 dB
 
 ``signoff run signoff/wake.toml`` runs the same bench on the schematic and gives
-74.03 degrees at tt up to 81.45 degrees at ss_cold. Until bias_generator has a
+74.05 degrees at tt up to 81.46 degrees at ss_cold. Until bias_generator has a
 layout, signoff judges the row on the schematic as the item
 loop_phase_margin/schematic, which passes, and the row itself stays open.
 
