@@ -185,14 +185,19 @@ def read_ac(path):
 # margins
 
 def crossings(log_frequency, values, level):
-    """Log frequencies where values pass level, and the position between points."""
+    """Where values reach level, as the log frequency, the point before and the
+    share of the step after it."""
     found = []
     for i in range(len(values) - 1):
-        low, high = values[i] - level, values[i + 1] - level
-        if low == 0 or (low > 0) != (high > 0) and high != 0:
-            share = 0.0 if low == 0 else low / (low - high)
-            found.append((log_frequency[i] + share * (log_frequency[i + 1] - log_frequency[i]),
-                          i, share))
+        before, after = values[i] - level, values[i + 1] - level
+        if before == 0:
+            share = 0.0
+        elif after != 0 and (before > 0) != (after > 0):
+            share = before / (before - after)
+        else:
+            continue
+        step = log_frequency[i + 1] - log_frequency[i]
+        found.append((log_frequency[i] + share * step, i, share))
     return found
 
 
