@@ -1,4 +1,5 @@
 * bias_generator
+.include ../sizing/sizes.spice
 
 .subckt bias_generator vdd vss vg1 sink_gate env_ref
 
@@ -117,15 +118,47 @@ Xrctat43 rctat_43 rctat_44 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrctat44 rctat_44 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 
 * summed reference
-Xsum_ptat0 sink_gate ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat0 sink_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat1 sink_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat2 sink_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat3 sink_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat4 sink_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat5 sink_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat6 sink_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xreference sink_gate sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+Xsum_ptat0 reference_gate ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xsum_ctat0 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xsum_ctat1 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xsum_ctat2 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xsum_ctat3 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xsum_ctat4 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xsum_ctat5 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xsum_ctat6 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xreference reference_gate reference_gate vss vss sky130_fd_pr__nfet_01v8 w={reference_w} l={reference_l}
+
+* sink gate filter
+* The mirror multiplies the reference branch's noise by eleven, so the line
+* to M2 and the replica's sink passes a low-pass of about 17 us at tt and
+* 27 C, 26 segments and a 30 x 30 um MiM.
+Xrgate0 reference_gate rgate_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate1 rgate_1 rgate_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate2 rgate_2 rgate_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate3 rgate_3 rgate_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate4 rgate_4 rgate_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate5 rgate_5 rgate_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate6 rgate_6 rgate_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate7 rgate_7 rgate_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate8 rgate_8 rgate_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate9 rgate_9 rgate_10 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate10 rgate_10 rgate_11 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate11 rgate_11 rgate_12 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate12 rgate_12 rgate_13 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate13 rgate_13 rgate_14 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate14 rgate_14 rgate_15 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate15 rgate_15 rgate_16 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate16 rgate_16 rgate_17 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate17 rgate_17 rgate_18 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate18 rgate_18 rgate_19 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate19 rgate_19 rgate_20 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate20 rgate_20 rgate_21 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate21 rgate_21 rgate_22 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate22 rgate_22 rgate_23 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate23 rgate_23 rgate_24 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate24 rgate_24 rgate_25 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrgate25 rgate_25 sink_gate vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xcgate sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate bias
 Xgate_ptat0 vg1 ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
@@ -136,7 +169,7 @@ Xgate_ctat3 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Xgate_ctat4 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Xgate_ctat5 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
 Xgate_ctat6 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xgate_unit vg1 vg1 level level sky130_fd_pr__nfet_01v8 w=3.64 l=0.5
+Xgate_unit vg1 vg1 level level sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
 Xrlevel0 level rlevel_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrlevel1 rlevel_1 rlevel_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrlevel2 rlevel_2 rlevel_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
@@ -158,9 +191,13 @@ Xrlevel17 rlevel_17 rlevel_18 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrlevel18 rlevel_18 rlevel_19 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrlevel19 rlevel_19 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 
+* vg1 filter
+* near 10 kHz with the gate-bias branch's 8 MOhm
+Xcvg1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * replica
-Xreplica vdd vg1 env_ref env_ref sky130_fd_pr__nfet_01v8 w=3.64 l=0.5
-Xreplica_sink env_ref sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+Xreplica vdd vg1 env_ref env_ref sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xreplica_sink env_ref sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
 
 * start-up
 Xstartup_inject ptat_bias startup vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8
