@@ -67,10 +67,10 @@ Xrmiller2 rmiller_2 rmiller_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrmiller3 rmiller_3 ctat_top vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 
 * ctat output
-Xctat_out0 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xctat_out1 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xctat_out2 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xctat_out3 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xctat_out0 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xctat_out1 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xctat_out2 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xctat_out3 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xrctat0 ctat_top rctat_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrctat1 rctat_1 rctat_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrctat2 rctat_2 rctat_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
@@ -119,13 +119,13 @@ Xrctat44 rctat_44 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 
 * summed reference
 Xsum_ptat0 reference_gate ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat0 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat1 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat2 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat3 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat4 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat5 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xsum_ctat6 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xsum_ctat0 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xsum_ctat1 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xsum_ctat2 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xsum_ctat3 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xsum_ctat4 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xsum_ctat5 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xsum_ctat6 reference_gate ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xreference reference_gate reference_gate vss vss sky130_fd_pr__nfet_01v8 w={reference_w} l={reference_l}
 
 * sink gate filter
@@ -162,13 +162,13 @@ Xcgate sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate bias
 Xgate_ptat0 vg1 ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xgate_ctat0 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xgate_ctat1 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xgate_ctat2 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xgate_ctat3 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xgate_ctat4 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xgate_ctat5 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
-Xgate_ctat6 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
+Xgate_ctat0 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xgate_ctat1 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xgate_ctat2 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xgate_ctat3 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xgate_ctat4 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xgate_ctat5 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
+Xgate_ctat6 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xgate_unit vg1 vg1 level level sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
 Xrlevel0 level rlevel_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrlevel1 rlevel_1 rlevel_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
