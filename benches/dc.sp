@@ -27,5 +27,13 @@ echo "env_ref_mv = $&env_ref_mv"
 echo "offset_mv = $&offset_mv"
 echo "det_na = $&det_na"
 echo "total_na = $&total_na"
+
+* parts of env under mismatch
+* env is the gate-bias branch's level, its current times the level resistor,
+* plus the VGS of the gate-bias unit less that of M1.
+let level_mv = v(xdut.xbias.level) * 1000
+let follower_mv = env_mv - level_mv
+echo "level_mv = $&level_mv"
+echo "follower_mv = $&follower_mv"
 .endc
 .end

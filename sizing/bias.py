@@ -17,6 +17,7 @@ NETLIST = ROOT / "spice" / "bias_generator.spice"
 BENCHES = ROOT / "benches"
 LOOP_BENCH = BENCHES / "bias_loop.py"
 ATTEMPTS = ROOT / "sizing" / "attempts"
+ATTEMPT_BASE = ATTEMPTS / "loop_study.spice"
 WORK = ROOT / "build" / "bias_work"
 
 # mirror units
@@ -65,7 +66,7 @@ CROSSINGS = (("sf", "low"), ("sf", "high"), ("fs", "low"), ("fs", "high"))
 ATTEMPT_CORNER = "ss_cold"
 ATTEMPT_SUPPLY_CORNER = "ss_hot_lowrc"
 ATTEMPT_ORDER = ("before", "attempt_1", "attempt_2", "attempt_3", "attempt_4",
-                 "sixteen_without_hold", "without_hold", "netlist")
+                 "sixteen_without_hold", "without_hold", "loop_study", "netlist")
 
 # BSIM compatibility and quick model loading as in the kit's spinit, one
 # thread a run
@@ -539,18 +540,20 @@ def crossings():
 def attempt_netlist(name, folder):
     if name == "netlist":
         return NETLIST
+    if name == "loop_study":
+        return ATTEMPT_BASE
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / "bias_generator.spice"
     patch = ATTEMPTS / f"{name}.patch"
     try:
         done = subprocess.run(
             ["patch", "--batch", "--forward", "--quiet", "--fuzz=0", "--no-backup-if-mismatch",
-             f"--reject-file={folder / 'rejects'}", f"--output={target}", str(NETLIST), str(patch)],
+             f"--reject-file={folder / 'rejects'}", f"--output={target}", str(ATTEMPT_BASE), str(patch)],
             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:
         raise BiasError("patch is not on the PATH") from None
     if done.returncode != 0:
-        raise BiasError(f"{patch.relative_to(ROOT)} does not apply to the netlist: "
+        raise BiasError(f"{patch.relative_to(ROOT)} does not apply to {ATTEMPT_BASE.name}: "
                         f"{(done.stdout + done.stderr).strip()}")
     return target
 
