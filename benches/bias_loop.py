@@ -267,12 +267,30 @@ def figure_lines(result):
 
 # one run
 
-def run(folder, header, netlist):
-    folder = Path(folder)
+def read_netlist(path):
+    """The netlist with its .include lines replaced by the files they name.
+
+    The copy runs in another folder, where an include relative to the
+    netlist's own folder, as the schematics include the sizing, is not found.
+    """
+    path = Path(path)
     try:
-        text = Path(netlist).read_text()
+        text = path.read_text()
     except OSError as error:
         raise LoopError(f"cannot read the netlist: {error}") from None
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            lines.append(read_netlist(path.parent / words[1].strip('"')))
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, header, netlist):
+    folder = Path(folder)
+    text = read_netlist(netlist)
     cells, moved = reroute(text)
     (folder / CELLS).write_text(cells)
     (folder / ".spiceinit").write_text(SPICEINIT)

@@ -268,3 +268,22 @@ def test_lost_margin_is_caught(tmp_path):
     netlist = bias.attempt_netlist("attempt_2", tmp_path / "copy")
     _, found = bias.loop_run(bias.corners()["ss_cold"], tmp_path / "loop", netlist)
     assert found["phase_margin_deg"] < bias.PHASE_MARGIN_MIN
+
+
+# includes of the netlist
+
+def test_includes_are_inlined(tmp_path):
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "sizing" / "sizes.spice").write_text(".param unit_w=2\n")
+    netlist = tmp_path / "spice" / "cell.spice"
+    netlist.write_text("* cell\n.include ../sizing/sizes.spice\n.subckt cell a\n.ends\n")
+    text = loop.read_netlist(netlist)
+    assert ".param unit_w=2" in text and ".include" not in text
+
+
+def test_missing_include_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* cell\n.include ../sizing/sizes.spice\n")
+    with pytest.raises(loop.LoopError, match="cannot read"):
+        loop.read_netlist(netlist)
