@@ -4,9 +4,12 @@ Bias generator
 The bias generator sums a PTAT current from a beta multiplier and a CTAT
 current from the gate-source voltage of an nfet across a resistor, and mirrors
 the sum into the reference unit of the sink row, a gate-bias branch and a
-replica. All resistors are 0.35 x 50 um segments of res_xhigh_po_0p35 from
-one array, so that the ratios of the three resistors track. The netlist is
-spice/bias_generator.spice. This page covers the schematic only, since the
+replica. Low-pass filters on the reference unit's gate line and on vg1 keep
+the noise of those branches out of M2 and the gate of M1. All resistors are
+0.35 x 50 um segments of res_xhigh_po_0p35 from one array, so that the ratios
+of the three resistors track. The netlist is
+spice/bias_generator.spice, and the block around it is described in
+doc/envelope_detector.rst. This page covers the schematic only, since the
 layout is not drawn.
 
 Ports
@@ -22,17 +25,21 @@ Ports
    * - vss
      - ground
    * - vg1
-     - gate bias of M1, taken to rf_in through RB
+     - gate bias of M1, filtered, taken to rf_in through RB
    * - sink_gate
-     - gate of the reference unit, mirrored 1:11 by M2
+     - the reference unit's gate through a low-pass, the gate line of M2 and
+       of the replica's sink
    * - env_ref
      - replica of the DC level of env
 
 Circuit
 -------
 
-The pfet mirror unit is 4/2 and carries about 5 nA. Each 40 nA output holds
-eight such units, split between the PTAT and the CTAT gate.
+Each pfet mirror unit carries about 5 nA. The PTAT units are 4/2, and the
+CTAT units that carry current out of the loop are 8/4, the same W/L at four
+times the area, for the output mismatch that doc/envelope_detector.rst
+explains under Mismatch. Each 40 nA output holds eight units, one PTAT and
+seven CTAT.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +55,7 @@ eight such units, split between the PTAT and the CTAT gate.
    * - CTAT loop
      - eight nfet 10/1 units sensing the top of 45 segments (16.6 MOhm),
        eight PTAT pfet units as their load, nfet 1/1 into a diode of four
-       pfet units, four pfet units driving the resistor, pfet 10/10 as a
+       pfet 4/2 units, four pfet 8/4 units driving the resistor, pfet 10/10 as a
        capacitor on the sense drain
      - 20 nA in the resistor, 40 nA in the sense stage, 20 nA in the 1/1
        nfet
@@ -57,15 +64,21 @@ eight such units, split between the PTAT and the CTAT gate.
        (1.5 MOhm) from the sense drain to the top of the CTAT resistor
      - none
    * - summed reference
-     - one PTAT and seven CTAT pfet units into the nfet 1/4 reference unit
+     - one PTAT and seven CTAT pfet units into the nfet 1/4 reference unit,
+       diode-connected on reference_gate
      - 40 nA
+   * - sink line filter
+     - 26 segments (9.6 MOhm) from reference_gate to sink_gate and a
+       30 x 30 um cap_mim_m3_1 (1.82 pF) on sink_gate, 17.4 us at tt and 27 C
+     - none
    * - gate bias
      - one PTAT and seven CTAT pfet units into one M1 unit (nfet 3.64/0.5,
-       body on its source, diode-connected) over 20 segments (7.4 MOhm)
+       body on its source, diode-connected) over 20 segments (7.4 MOhm), a
+       30 x 30 um cap_mim_m3_1 on vg1
      - 40 nA
    * - replica
      - one M1 unit from vdd, gate on vg1, body and source on env_ref, sunk by
-       one nfet 1/4 unit on sink_gate
+       one M2 unit on the filtered sink_gate
      - 40 nA
    * - start-up
      - pfet 0.42/8 from vdd into the nfet gate of the core, its gate on a
@@ -93,7 +106,10 @@ output units. The four segments in series with the capacitor exceed 1/gm of
 the sense stage, which the study under Results gives as 0.59 MOhm at ff_hot
 and 125 C to 1.35 MOhm at ss_cold and -40 C, and so place its zero in the
 left half plane. The four-unit diode raises the pole of ctat_gate, which
-carries the gates of 22 pfet units.
+carries the gates of the four diode units and eighteen 8/4 units. The 8/4
+units put four times their gate capacitance on that node, which took the
+phase margin from 74 to 81.5 degrees down to 58.7 to 67.5 degrees (Loop
+stability).
 
 The start-up node starts at 0 V with the supply, which turns the injecting
 pfet on. Once the core runs, its PTAT unit charges the node to vdd and the
@@ -120,7 +136,7 @@ holds another split. The table goes to build/bias_work/weights.txt.
      - sum at 27 C
    * - 0
      - 8
-     - -15.6%
+     - -15.7%
      - +5.9%
      - 40.1 nA
    * - 1
@@ -132,7 +148,7 @@ holds another split. The table goes to build/bias_work/weights.txt.
      - 6
      - -4.5%
      - +6.9%
-     - 40.7 nA
+     - 40.6 nA
    * - 8
      - 0
      - -34.2%
@@ -167,47 +183,47 @@ point of the sweep, and the table gives its highest value.
      - total, highest
      - env_ref
    * - tt
-     - 37.6 to 40.6 nA
-     - 407 to 433 nA
-     - 295 nA
-     - 714 nA
-     - 222 to 356 mV
+     - 37.6 to 40.7 nA
+     - 408 to 434 nA
+     - 302 nA
+     - 722 nA
+     - 223 to 358 mV
    * - ss_cold
-     - 34.4 to 36.0 nA
-     - 372 to 386 nA
-     - 265 nA
-     - 648 nA
-     - 229 to 364 mV
+     - 34.4 to 36.1 nA
+     - 364 to 377 nA
+     - 272 nA
+     - 647 nA
+     - 229 to 366 mV
    * - ff_hot
-     - 42.2 to 47.1 nA
-     - 457 to 501 nA
-     - 336 nA
-     - 808 nA
-     - 217 to 349 mV
+     - 42.3 to 47.2 nA
+     - 468 to 511 nA
+     - 345 nA
+     - 827 nA
+     - 217 to 351 mV
    * - ff_hot_low
-     - 42.2 to 47.1 nA
-     - 457 to 501 nA
-     - 336 nA
-     - 808 nA
-     - 217 to 349 mV
+     - 42.3 to 47.2 nA
+     - 468 to 511 nA
+     - 345 nA
+     - 827 nA
+     - 217 to 351 mV
    * - ss_hot_lowrc
-     - 46.9 to 50.4 nA
-     - 506 to 537 nA
-     - 354 nA
-     - 876 nA
-     - 239 to 371 mV
+     - 47.0 to 50.5 nA
+     - 496 to 526 nA
+     - 364 nA
+     - 874 nA
+     - 240 to 374 mV
    * - ff_cold_highrc
-     - 30.8 to 33.5 nA
-     - 334 to 357 nA
-     - 251 nA
-     - 596 nA
-     - 207 to 342 mV
+     - 30.8 to 33.6 nA
+     - 342 to 366 nA
+     - 258 nA
+     - 610 nA
+     - 207 to 343 mV
 
 The detector current stays within 308 nA to 572 nA at every corner,
-temperature and supply. The highest total is 876 nA, at ss_hot_lowrc and
+temperature and supply. The highest total is 874 nA, at ss_hot_lowrc and
 125 C, which leaves 12% to the 1000 nA row. ff_hot and ff_hot_low differ only
 in their supply, which the sweep covers, so their rows agree. The headroom
-above vg1 is at least 290 mV.
+above vg1 is at least 286 mV.
 
 The start-up bench ramps the supply from 0 V with uic, so every node starts at
 0 V, and compares the mean over the last tenth of the run with the operating
@@ -225,63 +241,63 @@ is below 0.1 pA.
      - start-up current, peak
    * - tt
      - 1 us
-     - 40.24 nA
-     - 29 us
+     - 40.32 nA
+     - 86 us
      - 631 nA
    * - tt
      - 1 ms
-     - 40.24 nA
-     - 558 us
+     - 40.32 nA
+     - 627 us
      - 2 nA
    * - ss_cold
      - 1 us
-     - 35.22 nA
-     - 64 us
+     - 35.31 nA
+     - 155 us
      - 13 nA
    * - ss_cold
      - 1 ms
-     - 35.22 nA
-     - 957 us
+     - 35.31 nA
+     - 1042 us
      - 2 nA
    * - ff_hot
      - 1 us
-     - 43.52 nA
-     - 22 us
-     - 1232 nA
+     - 43.57 nA
+     - 59 us
+     - 1231 nA
    * - ff_hot
      - 1 ms
-     - 43.52 nA
-     - 420 us
+     - 43.57 nA
+     - 435 us
      - 1 nA
    * - ff_hot_low
      - 1 us
-     - 42.18 nA
-     - 28 us
+     - 42.25 nA
+     - 66 us
      - 140 nA
    * - ff_hot_low
      - 1 ms
-     - 42.18 nA
-     - 620 us
+     - 42.25 nA
+     - 621 us
      - below 0.5 nA
    * - ss_hot_lowrc
      - 1 us
-     - 46.87 nA
-     - 28 us
+     - 46.97 nA
+     - 66 us
      - 89 nA
    * - ss_hot_lowrc
      - 1 ms
-     - 46.87 nA
-     - 634 us
+     - 46.97 nA
+     - 658 us
      - below 0.5 nA
    * - ff_cold_highrc
      - 1 us
-     - 33.50 nA
-     - 40 us
+     - 33.57 nA
+     - 135 us
      - 925 nA
    * - ff_cold_highrc
      - 1 ms
-     - 33.50 nA
-     - 628 us
+     - 33.57 nA
+     - 720 us
      - 5 nA
 
 The band column is the time from the start of the ramp after which the
@@ -310,39 +326,39 @@ corners.
      - env_ref
    * - sf
      - low
-     - 40.2 to 45.8 nA
-     - 436.2 to 487.6 nA
-     - 327 nA
-     - 778 nA
-     - 207 to 339 mV
+     - 40.2 to 45.9 nA
+     - 436.9 to 488.6 nA
+     - 334 nA
+     - 785 nA
+     - 207 to 341 mV
    * - sf
      - high
-     - 29.2 to 32.5 nA
-     - 317.8 to 346.2 nA
-     - 244 nA
-     - 573 nA
-     - 197 to 332 mV
+     - 29.3 to 32.6 nA
+     - 318.3 to 346.8 nA
+     - 249 nA
+     - 578 nA
+     - 197 to 334 mV
    * - fs
      - low
-     - 48.9 to 51.8 nA
-     - 527.6 to 553.3 nA
-     - 363 nA
-     - 906 nA
-     - 249 to 381 mV
+     - 49.0 to 51.9 nA
+     - 528.7 to 554.3 nA
+     - 375 nA
+     - 918 nA
+     - 250 to 383 mV
    * - fs
      - high
-     - 35.9 to 37.2 nA
-     - 382.0 to 399.2 nA
-     - 272 nA
-     - 671 nA
-     - 239 to 374 mV
+     - 36.0 to 37.3 nA
+     - 383.1 to 399.7 nA
+     - 280 nA
+     - 680 nA
+     - 239 to 376 mV
 
 These crossings come closer to the current rows than any corner of the lock.
-The total reaches 906 nA at fs with low resistors and 125 C, 9% under 1000 nA. The
-detector current falls to 317.8 nA at sf with high resistors and 125 C, 3.2%
-above 308 nA, and rises to 553.3 nA at fs with low resistors and 27 C, 3.3%
-under 572 nA. The headroom above vg1 falls to 266 mV at fs with low resistors
-and -40 C.
+The total reaches 918 nA at fs with low resistors and 125 C, 8% under
+1000 nA. The detector current falls to 318.3 nA at sf with high resistors and
+125 C, 3.3% above 308 nA, and rises to 554.3 nA at fs with low resistors and
+27 C, 3.1% under 572 nA. The headroom above vg1 falls to 262 mV at fs with low
+resistors and -40 C.
 
 Loop stability
 --------------
@@ -388,44 +404,44 @@ are the loop table of ``python3 -m sizing.bias study``.
      - phase at -180 degrees
      - gain margin
    * - tt
-     - 60.0 dB
-     - 38.4 kHz
-     - 74.0 degrees
-     - 247 kHz
-     - 19.8 dB
+     - 60.2 dB
+     - 34.6 kHz
+     - 58.7 degrees
+     - 163 kHz
+     - 19.4 dB
    * - ss_cold
-     - 63.7 dB
-     - 36.9 kHz
-     - 81.5 degrees
-     - 296 kHz
-     - 18.1 dB
+     - 63.4 dB
+     - 32.3 kHz
+     - 67.5 degrees
+     - 210 kHz
+     - 20.0 dB
    * - ff_hot
-     - 52.5 dB
-     - 32.4 kHz
-     - 74.5 degrees
-     - 288 kHz
-     - 25.0 dB
+     - 52.9 dB
+     - 29.9 kHz
+     - 59.4 degrees
+     - 173 kHz
+     - 23.3 dB
    * - ff_hot_low
-     - 52.1 dB
-     - 31.9 kHz
-     - 75.8 degrees
-     - 336 kHz
-     - 26.4 dB
+     - 52.5 dB
+     - 29.4 kHz
+     - 60.7 degrees
+     - 205 kHz
+     - 25.6 dB
    * - ss_hot_lowrc
-     - 53.8 dB
-     - 36.4 kHz
-     - 76.0 degrees
-     - 370 kHz
-     - 25.5 dB
+     - 54.1 dB
+     - 33.3 kHz
+     - 60.0 degrees
+     - 229 kHz
+     - 25.3 dB
    * - ff_cold_highrc
-     - 63.5 dB
-     - 35.8 kHz
-     - 75.9 degrees
-     - 203 kHz
+     - 63.2 dB
+     - 31.2 kHz
+     - 63.3 degrees
+     - 142 kHz
      - 17.4 dB
 
 ``signoff run signoff/wake.toml`` runs the same bench on the schematic and gives
-74.05 degrees at tt up to 81.46 degrees at ss_cold. Until bias_generator has a
+58.74 degrees at tt up to 67.53 degrees at ss_cold. Until bias_generator has a
 layout, signoff judges the row on the schematic as the item
 loop_phase_margin/schematic, which passes, and the row itself stays open.
 
