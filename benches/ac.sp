@@ -1,0 +1,42 @@
+envelope detector small-signal transfers
+
+* The carrier path is the modelled off-chip network at baseband, a 50 Ohm
+* source behind the 10 pF coupling capacitor. Vsource drives it for the
+* bandwidth and Vsupply drives vdd and vdd_det for the supply rejection.
+Vsupply vdd 0 {vdd} ac 0
+Vdetector vdd vdd_det 0
+Vground vss 0 0
+Vsource source 0 0 ac 1
+Rsource source coupled 50
+Ccouple coupled rf_in 10p
+Xdut vdd vdd_det vss rf_in env env_ref envelope_detector
+
+.control
+* restore tc1 and tc2 on every res_xhigh_po body
+setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
+.include $ROOT/benches/xhigh_restore.inc
+
+* bandwidth from rf_in to env
+* The transfer is taken from the gate node, so the high-pass of RB with the
+* coupling capacitor near 11 kHz stays out of it. The reference is the
+* lowest point of the sweep, well inside the flat part.
+ac dec 100 1k 100meg
+let follower = mag(v(env) / v(rf_in))
+let passband = follower[0]
+let half_power = passband / sqrt(2)
+meas ac bandwidth_hz when follower = half_power fall = 1
+let bandwidth_khz = bandwidth_hz / 1e3
+let follower_gain_db = db(passband)
+echo "bandwidth_khz = $&bandwidth_khz"
+echo "follower_gain_db = $&follower_gain_db"
+
+* supply rejection at 125 kHz
+alter @vsource[acmag] = 0
+alter @vsupply[acmag] = 1
+ac lin 1 125k 125k
+let psrr_db = -db(v(env) / v(vdd))
+let psrr_offset_db = -db((v(env) - v(env_ref)) / v(vdd))
+echo "psrr_db = $&psrr_db"
+echo "psrr_offset_db = $&psrr_offset_db"
+.endc
+.end
