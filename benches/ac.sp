@@ -17,9 +17,10 @@ setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
 
 * bandwidth from rf_in to env
-* The transfer is taken from the gate node, so the high-pass of RB with the
-* coupling capacitor near 11 kHz stays out of it. The reference is the
-* lowest point of the sweep, well inside the flat part.
+* The transfer is taken from the gate node. The high-pass of RB with the
+* coupling capacitor still lifts the gate by 4% between 100 and 300 kHz,
+* which would move a corner measured from the source. The reference is the
+* lowest point of the sweep, inside the follower's flat part.
 ac dec 100 1k 100meg
 let follower = mag(v(env) / v(rf_in))
 let passband = follower[0]
