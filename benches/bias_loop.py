@@ -9,8 +9,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-TEMPLATE = ROOT / "benches" / "bias_loop.sp"
 CELL = "bias_generator"
+
+# testbench of each cell
+TEMPLATES = {"bias_generator": ROOT / "benches" / "bias_loop.sp",
+             "envelope_detector": ROOT / "benches" / "bias_loop_block.sp"}
 
 # nets of the break
 DRIVE = "ctat_drive"
@@ -18,6 +21,7 @@ GATE = "ctat_gate"
 BREAK = "loop_gate"
 TWIN = "loop_twin"
 NFET = "sky130_fd_pr__nfet_01v8"
+SEPARATORS = "_/."
 
 # files in the run folder
 CELLS = "loop_cells.spice"
@@ -29,6 +33,7 @@ COLUMNS = ("frequency", f"v({DRIVE})", f"v({DRIVE})", f"v({BREAK})", f"v({BREAK}
 # thread a run
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 FAILURE = re.compile(r"^\s*(?:error|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 class LoopError(Exception):
@@ -85,59 +90,135 @@ def find_cell(lines, cell):
     raise LoopError(f"the definition of {cell} has no .ends of its own")
 
 
-def reroute(text, cell=CELL):
-    """The netlist with the 1/1 nfet's gate on a new port, and its twin.
+def defined_cells(lines):
+    return {words[1].lower() for words in (line.split() for line in lines)
+            if len(words) > 1 and words[0].lower() == ".subckt"}
 
-    The nfet is found by its nets, drain or source on ctat_gate and gate on
-    ctat_drive, since an extracted netlist renumbers the devices.
-    """
-    lines = logical_lines(text)
-    start, end = find_cell(lines, cell)
-    header = lines[start].split()
+
+def header_ports(line):
+    header = line.split()
     ports = [token for token in header[2:] if "=" not in token and token.lower() != "params:"]
-    extra = header[2 + len(ports):]
-    taken = {token.lower() for token in ports}
-    for net in (DRIVE, GATE, BREAK):
-        if net in taken:
-            raise LoopError(f"{cell} already has a port {net}")
+    return header, ports
 
+
+def cell_nets(lines, cell):
+    start, end = find_cell(lines, cell)
+    nets = {port.lower() for port in header_ports(lines[start])[1]}
+    for index in range(start + 1, end):
+        device = split_device(lines[index])
+        if device is not None:
+            nets.update(node.lower() for node in device[1])
+    return nets
+
+
+def loop_prefix(nodes):
+    """The prefix of the loop's nets if the device is the 1/1 nfet, else None.
+
+    A flattened netlist names the generator's nets after its instance, such
+    as xbias_ctat_drive, so the gate's net fixes the prefix and a drain or
+    source must lie on the gate net of the same prefix.
+    """
+    match = re.fullmatch(rf"(.*){DRIVE}(?:__.*)?", nodes[1].lower())
+    if match is None:
+        return None
+    prefix = match.group(1)
+    if prefix and prefix[-1] not in SEPARATORS:
+        return None
+    if on_net(nodes[0], prefix + GATE) or on_net(nodes[2], prefix + GATE):
+        return prefix
+    return None
+
+
+def search(lines, cell, cells, path=()):
+    """Each 1/1 nfet of the loop under cell, as the lines of the instances that
+    lead to it and its own line, each with its cell, and its nets' prefix."""
+    if cell in (outer for outer, _ in path):
+        raise LoopError(f"{cell} holds itself")
+    start, end = find_cell(lines, cell)
     found = []
-    nets = set()
     for index in range(start + 1, end):
         device = split_device(lines[index])
         if device is None:
             continue
         name, nodes, model, _ = device
-        nets.update(node.lower() for node in nodes)
-        if model.lower() == NFET and len(nodes) == 4 and on_net(nodes[1], DRIVE) \
-                and (on_net(nodes[0], GATE) or on_net(nodes[2], GATE)):
-            found.append(index)
-    for net in (DRIVE, GATE):
-        if net not in nets:
-            raise LoopError(f"{cell} has no net {net}")
-    if BREAK in nets:
-        raise LoopError(f"{cell} already has a net {BREAK}")
+        here = path + ((cell, index),)
+        if model.lower() == NFET and len(nodes) == 4:
+            prefix = loop_prefix(nodes)
+            if prefix is not None:
+                found.append((here, prefix))
+        elif name[0].lower() == "x" and model.lower() in cells:
+            found += search(lines, model.lower(), cells, here)
+    return found
+
+
+def instance_path(lines, path):
+    return ".".join(split_device(lines[index])[0] for _, index in path)
+
+
+def add_ports(lines, cell, nets):
+    start, _ = find_cell(lines, cell)
+    header, ports = header_ports(lines[start])
+    taken = {port.lower() for port in ports}
+    for net in nets:
+        if net in taken:
+            raise LoopError(f"{cell} already has a port {net}")
+    lines[start] = " ".join(header[:2] + ports + list(nets) + header[2 + len(ports):])
+
+
+def reroute(text, cell=CELL):
+    """The netlist with the 1/1 nfet's gate on a new port, and its twin.
+
+    The nfet is found by its nets, drain or source on ctat_gate and gate on
+    ctat_drive, since an extracted netlist renumbers the devices. It may lie in
+    cell itself, flat, or in a subcircuit below it, whose instances then pass
+    ctat_drive, ctat_gate and loop_gate up to ports of cell.
+    """
+    lines = logical_lines(text)
+    found = search(lines, cell, defined_cells(lines))
     if len(found) != 1:
-        names = ", ".join(split_device(lines[i])[0] for i in found) or "none"
+        names = ", ".join(instance_path(lines, path) for path, _ in found) or "none"
         raise LoopError(f"{cell} needs one {NFET} from {GATE} with its gate on {DRIVE}, "
                         f"found {names}")
+    path, prefix = found[0]
 
-    index = found[0]
+    # the break in the nfet's own cell
+    inner, index = path[-1]
+    if BREAK in cell_nets(lines, inner):
+        raise LoopError(f"{inner} already has a net {BREAK}")
     name, nodes, model, parameters = split_device(lines[index])
-    moved = [nodes[0], BREAK, nodes[2], nodes[3]]
-    lines[index] = " ".join([name, *moved, model, *parameters])
-    lines[start] = " ".join(header[:2] + ports + [DRIVE, GATE, BREAK] + extra)
+    lines[index] = " ".join([name, nodes[0], BREAK, nodes[2], nodes[3], model, *parameters])
+    add_ports(lines, inner, [prefix + DRIVE, prefix + GATE, BREAK])
+
+    # the cells above it
+    for outer, instance in reversed(path[:-1]):
+        for net in (DRIVE, GATE, BREAK):
+            if net in cell_nets(lines, outer):
+                raise LoopError(f"{outer} already has a net {net}")
+        device = split_device(lines[instance])
+        lines[instance] = " ".join([device[0], *device[1], DRIVE, GATE, BREAK, device[2],
+                                    *device[3]])
+        add_ports(lines, outer, [DRIVE, GATE, BREAK])
 
     # twin
-    drain_first = on_net(nodes[0], GATE)
+    drain_first = on_net(nodes[0], prefix + GATE)
     twin_nodes = ["drain", "gate", "source", "body"] if drain_first \
         else ["source", "gate", "drain", "body"]
     twin = [f".subckt {TWIN} drain gate source body",
             " ".join([name, *twin_nodes, model, *parameters]), f".ends {TWIN}"]
-    return "\n".join(lines + twin) + "\n", name
+    return "\n".join(lines + twin) + "\n", instance_path(lines, path)
 
 
-def deck(header, cells, template=TEMPLATE, root=ROOT):
+def anchored(text, folder):
+    """text with its relative includes made absolute from folder.
+
+    The run deck lies in the run folder, away from the netlist, so an include
+    such as the schematics' ../sizing/sizes.spice would be lost.
+    """
+    return INCLUDE.sub(lambda match: match.group(1) + str((Path(folder) / match.group(2))
+                                                          .resolve()), text)
+
+
+def deck(header, cells, template=TEMPLATES[CELL], root=ROOT):
     try:
         title, body = Path(template).read_text().split("\n", 1)
     except (OSError, ValueError) as error:
@@ -267,16 +348,18 @@ def figure_lines(result):
 
 # one run
 
-def run(folder, header, netlist):
+def run(folder, header, netlist, cell=CELL):
     folder = Path(folder)
+    if cell not in TEMPLATES:
+        raise LoopError(f"no loop testbench for the cell {cell}")
     try:
         text = Path(netlist).read_text()
     except OSError as error:
         raise LoopError(f"cannot read the netlist: {error}") from None
-    cells, moved = reroute(text)
+    cells, moved = reroute(anchored(text, Path(netlist).parent), cell)
     (folder / CELLS).write_text(cells)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / DECK).write_text(deck(header, CELLS))
+    (folder / DECK).write_text(deck(header, CELLS, TEMPLATES[cell]))
     (folder / DATA).unlink(missing_ok=True)
     try:
         done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
@@ -293,7 +376,11 @@ def run(folder, header, netlist):
     return moved, margins(*read_ac(folder / DATA))
 
 
-def main():
+def main(arguments=()):
+    if len(arguments) > 1:
+        print("usage: bias_loop.py [CELL]", file=sys.stderr)
+        return 1
+    cell = arguments[0] if arguments else CELL
     try:
         folder, header, netlist = (os.environ[name] for name in
                                    ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
@@ -301,7 +388,7 @@ def main():
         print(f"bias_loop.py: {missing.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        moved, result = run(folder, header, netlist)
+        moved, result = run(folder, header, netlist, cell)
     except LoopError as error:
         print(f"bias_loop.py: {error}", file=sys.stderr)
         return 1
@@ -311,4 +398,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

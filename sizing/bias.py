@@ -14,6 +14,7 @@ from . import SizingError
 from .targets import BOLTZMANN, CHARGE, KIT, LIMITS, ROOT, limits_table
 
 NETLIST = ROOT / "spice" / "bias_generator.spice"
+BLOCK_SCHEMATICS = (NETLIST, ROOT / "spice" / "envelope_detector.spice")
 BENCHES = ROOT / "benches"
 LOOP_BENCH = BENCHES / "bias_loop.py"
 ATTEMPTS = ROOT / "sizing" / "attempts"
@@ -38,6 +39,11 @@ SETTLE_TOLERANCE = 0.05
 # the loop_phase_margin row of signoff/wake.toml, degrees
 PHASE_MARGIN_MIN = 45.0
 
+# start-up rows of signoff/wake.toml, the errors in percent and the settling
+# time from the start of each ramp in us
+STARTUP_ERROR_PCT = 5.0
+SETTLE_BOUNDS_US = {"1u": 500.0, "1m": 1500.0}
+
 STUDY_TEMPERATURES = (-40, 27, 125)
 RAMPS = {"1us": ("1u", "400u"), "1ms": ("1m", "1m")}
 
@@ -50,6 +56,9 @@ STARTUP_FIGURES = ("dc_reference_na", "dc_detector_na", "dc_bias_na", "reference
                    "detector_na", "bias_na", "startup_na", "startup_peak_na", "reference_error",
                    "detector_error", "settled_s")
 LOOP_FIGURES = ("dc_gain_db", "unity_khz", "phase_margin_deg")
+DC_FIGURES = ("env_mv", "env_ref_mv", "offset_mv", "det_na", "total_na")
+BLOCK_STARTUP_FIGURES = ("dc_det_na", "dc_total_na", "det_na", "total_na", "det_error_pct",
+                         "total_error_pct", "settled_us")
 LOOP_CROSSOVER = ("crossover_khz", "gain_margin_db")
 
 # Echoed figures carry six digits, so a total read back against its parts
@@ -58,6 +67,11 @@ TOTAL_SLACK = 0.01
 
 # sf and fs crossed with both resistor and capacitor corners, outside the lock
 CROSSINGS = (("sf", "low"), ("sf", "high"), ("fs", "low"), ("fs", "high"))
+
+# the block at the ends of the specification's ranges, as process, res and
+# cap, temperature and supply
+BLOCK_CROSSINGS = (("ss", "low", 125.0, 1.2), ("sf", "low", 125.0, 1.2),
+                   ("ff", "high", -40.0, 1.95), ("fs", "high", -40.0, 1.95))
 
 # earlier forms of the CTAT loop as patches to the netlist
 # The loop and start-up run at ss_cold, the supply sweep at ss_hot_lowrc,
@@ -75,6 +89,9 @@ RES_SECTION = {None: "nom", "typical": "nom", "high": "high", "low": "low"}
 RESCAP_SECTION = {None: "typical", "typical": "typical", "high": "high", "low": "low"}
 
 FIGURE = re.compile(r"(\w+) = (\S+)")
+# a figure as echo or as meas prints it
+PRINTED = re.compile(r"(\w+)\s*=\s*(\S+)(?:\s+(?:from|to|at)=.*)?")
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 FAILURE = re.compile(r"^\s*(?:error|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -430,7 +447,7 @@ def startup_run(corner, ramp, folder=None, netlist=NETLIST, may_fail=()):
     return corner.name, ramp, single(log, names)
 
 
-def loop_run(corner, folder=None, netlist=NETLIST, kit=KIT):
+def loop_run(corner, folder=None, netlist=NETLIST, kit=KIT, cell="bias_generator"):
     # The bench is the command that signoff runs, so it gets the same
     # variables, with a header of the corner's models written here.
     folder = Path(folder or WORK / "loop" / corner.name)
@@ -441,7 +458,7 @@ def loop_run(corner, folder=None, netlist=NETLIST, kit=KIT):
                 "SIGNOFF_NETLIST": Path(netlist), "SIGNOFF_CORNER": corner.name,
                 "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}",
                 "SIGNOFF_TEMP": f"{corner.temp:g}", "OMP_NUM_THREADS": 1}
-    done = subprocess.run([sys.executable, str(LOOP_BENCH)], cwd=ROOT, stdin=subprocess.DEVNULL,
+    done = subprocess.run([sys.executable, str(LOOP_BENCH), cell], cwd=ROOT, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, errors="replace",
                           env=os.environ | {key: str(value) for key, value in settings.items()})
     (folder / "bench.log").write_text(done.stdout + done.stderr)
@@ -536,6 +553,140 @@ def crossings():
     write_report("crossings.txt", supply_lines(supply), misses)
 
 
+# the block
+
+def anchored(path, folder=None):
+    """The text of a netlist with its relative includes made absolute from
+    folder, by default its own."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BiasError(f"cannot read {path}: {error}") from None
+    folder = Path(folder or Path(path).parent)
+    return INCLUDE.sub(lambda match: match.group(1) + str((folder / match.group(2)).resolve()),
+                       text)
+
+
+def block_netlist(folder=WORK / "block"):
+    """Both schematics of the block in one file, as signoff hands them to a
+    bench."""
+    parts = [anchored(path) for path in BLOCK_SCHEMATICS]
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "cells.spice"
+    target.write_text("\n".join(parts))
+    return target
+
+
+def printed(log, names):
+    """Figures of a block bench, each name printed once by echo or by meas."""
+    found = {}
+    for line in log.splitlines():
+        match = PRINTED.fullmatch(line.strip())
+        if match is None or match.group(1) not in names:
+            continue
+        name, text = match.groups()
+        if name in found:
+            raise BiasError(f"{name} is printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise BiasError(f"{name} is not a number: {text!r}") from None
+        if not math.isfinite(value):
+            raise BiasError(f"{name} is not finite: {text!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BiasError("the run printed no " + ", ".join(missing))
+    return found
+
+
+def startup_misses(name, ramp, row):
+    misses = []
+    for figure, current in (("det_error_pct", "detector"), ("total_error_pct", "total")):
+        if abs(row[figure]) > STARTUP_ERROR_PCT:
+            misses.append(f"{current} current after the {ramp} ramp at {name}, "
+                          f"{row[figure]:+.2f}%")
+    if row["settled_us"] > SETTLE_BOUNDS_US[ramp]:
+        misses.append(f"settling after the {ramp} ramp at {name}, {row['settled_us']:.0f} us")
+    return misses
+
+
+def dc_misses(name, row):
+    # one supply only, so the current rows' sweeps are not covered
+    misses = []
+    if not DETECTOR_LOW * 1e9 <= row["det_na"] <= DETECTOR_HIGH * 1e9:
+        misses.append(f"detector current at {name}, {row['det_na']:.1f} nA")
+    if row["total_na"] > SUPPLY_BUDGET * 1e9:
+        misses.append(f"supply budget at {name}, {row['total_na']:.0f} nA")
+    return misses
+
+
+def block_crossing_corners():
+    locked = {(corner.process, corner.res, corner.cap, corner.temp, corner.vdd): corner.name
+              for corner in corners().values()}
+    found = []
+    for process, side, temp, vdd in BLOCK_CROSSINGS:
+        heat = "hot" if temp > ROOM_C else "cold"
+        corner = Corner(f"{process}_{heat}_{side}rc", process, vdd, temp, side, side)
+        found.append((corner, locked.get((process, side, side, temp, vdd))))
+    return found
+
+
+def block_run(netlist, corner, bench, parameters=None):
+    # A run that fails is reported with its error, so that the other
+    # crossings still run.
+    folder = WORK / "block_crossings" / "_".join([corner.name, bench, *(parameters or {}).values()])
+    names = DC_FIGURES if bench == "dc" else BLOCK_STARTUP_FIGURES
+    try:
+        return printed(simulate(bench, corner, folder, parameters, netlist=netlist), names), None
+    except BiasError as error:
+        return None, str(error)
+
+
+def block_crossings():
+    table = block_crossing_corners()
+    jobs = [(corner, "dc", None) for corner, _ in table]
+    jobs += [(corner, "startup", {"ramp": ramp}) for corner, _ in table for ramp in SETTLE_BOUNDS_US]
+    netlist = block_netlist()
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        runs = list(pool.map(lambda job: block_run(netlist, *job), jobs))
+    results = {(corner.name, bench, (parameters or {}).get("ramp")): run
+               for (corner, bench, parameters), run in zip(jobs, runs)}
+
+    lines = ["| corner | process | res and cap | temp (C) | vdd (V) | lock corner | env (mV) "
+             "| env_ref (mV) | offset (mV) | detector (nA) | total (nA) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    misses = []
+    for corner, locked in table:
+        row, error = results[corner.name, "dc", None]
+        place = (f"| {corner.name} | {corner.process} | {corner.res} | {corner.temp:g} "
+                 f"| {corner.vdd:g} | {locked or 'none'} ")
+        if row is None:
+            lines.append(place + f"| {error} | | | | |")
+            misses.append(f"dc run at {corner.name}")
+            continue
+        lines.append(place + f"| {row['env_mv']:.1f} | {row['env_ref_mv']:.1f} "
+                     f"| {row['offset_mv']:+.3f} | {row['det_na']:.1f} | {row['total_na']:.1f} |")
+        misses += dc_misses(corner.name, row)
+
+    lines += ["", "| corner | ramp | operating point, detector (nA) | operating point, total (nA) "
+              "| detector error | total error | settled after (us) | bound (us) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, _ in table:
+        for ramp, bound in SETTLE_BOUNDS_US.items():
+            row, error = results[corner.name, "startup", ramp]
+            if row is None:
+                lines.append(f"| {corner.name} | {ramp} | {error} | | | | | {bound:.0f} |")
+                misses.append(f"start-up run at {corner.name} with the {ramp} ramp")
+                continue
+            lines.append(f"| {corner.name} | {ramp} | {row['dc_det_na']:.1f} "
+                         f"| {row['dc_total_na']:.1f} | {row['det_error_pct']:+.3f}% "
+                         f"| {row['total_error_pct']:+.3f}% | {row['settled_us']:.0f} "
+                         f"| {bound:.0f} |")
+            misses += startup_misses(corner.name, ramp, row)
+    write_report("block_crossings.txt", lines, misses)
+
+
 def attempt_netlist(name, folder):
     if name == "netlist":
         return NETLIST
@@ -552,6 +703,9 @@ def attempt_netlist(name, folder):
     if done.returncode != 0:
         raise BiasError(f"{patch.relative_to(ROOT)} does not apply to the netlist: "
                         f"{(done.stdout + done.stderr).strip()}")
+
+    # the copy's includes still name files beside the netlist
+    target.write_text(anchored(target, NETLIST.parent))
     return target
 
 
@@ -588,7 +742,8 @@ def attempts():
     write_report("attempts.txt", lines, misses)
 
 
-TASKS = {"weights": weights, "study": study, "crossings": crossings, "attempts": attempts}
+TASKS = {"weights": weights, "study": study, "crossings": crossings, "attempts": attempts,
+         "block_crossings": block_crossings}
 
 
 def main(arguments=None):

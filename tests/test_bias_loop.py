@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 AC_CASE = CASES / "bias_loop_ac.txt"
 EXTRACTED_CASE = CASES / "bias_loop_extracted.spice"
+BLOCK_FLAT_CASE = CASES / "bias_loop_block_flat.spice"
+BLOCK = "envelope_detector"
 CONFIG = ROOT / "signoff" / "wake.toml"
 
 # 100 points a decade, as fine as the interpolation needs for 0.01 degrees
@@ -66,11 +68,17 @@ def shaped(gain_knots, gains_db, phase_knots, phases_deg, start=1.0, stop=1e6):
     return frequency, -gain * np.exp(1j * phase)
 
 
-def row_minimum():
+def row_minimum(figure="loop.phase_margin_deg"):
     rows = tomllib.loads(CONFIG.read_text()).get("spec", [])
-    found = [row for row in rows if row.get("figure") == "loop.phase_margin_deg"]
-    assert len(found) == 1, "signoff/wake.toml needs one row on loop.phase_margin_deg"
+    found = [row for row in rows if row.get("figure") == figure]
+    assert len(found) == 1, f"signoff/wake.toml needs one row on {figure}"
     return found[0]["min"]
+
+
+def block_schematic():
+    # both cells, as signoff hands the block's schematic to a bench
+    return "".join((ROOT / "spice" / name).read_text()
+                   for name in ("bias_generator.spice", "envelope_detector.spice"))
 
 
 # margins of known loops
@@ -89,7 +97,7 @@ def test_two_poles_with_unity_gain_at_the_second_pole():
     pytest.param(1.01e5, 44.7717, False, id="just-past")])
 def test_margin_against_the_row(unity_hz, margin, passes):
     limit = row_minimum()
-    assert limit == bias.PHASE_MARGIN_MIN == 45
+    assert limit == row_minimum("loop_block.phase_margin_deg") == bias.PHASE_MARGIN_MIN == 45
     result = loop.margins(*two_poles(unity_hz))
     assert result.phase_margin_deg == pytest.approx(margin, abs=PHASE_TOLERANCE)
     assert (result.phase_margin_deg >= limit) is passes
@@ -243,6 +251,78 @@ def test_netlist_without_one_break_fails(old, new, message):
         loop.reroute(text.replace(old, new, 1))
 
 
+# the break in the block
+
+def test_block_is_broken_through_the_generator_instance():
+    text = block_schematic()
+    broken, moved = loop.reroute(text, BLOCK)
+    assert moved == "Xbias.Xctat_gain"
+    changed = [(old, new) for old, new in zip(text.splitlines(), broken.splitlines())
+               if old != new]
+    assert changed == [
+        (".subckt bias_generator vdd vss vg1 sink_gate env_ref",
+         ".subckt bias_generator vdd vss vg1 sink_gate env_ref ctat_drive ctat_gate loop_gate"),
+        ("Xctat_gain ctat_gate ctat_drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=1",
+         "Xctat_gain ctat_gate loop_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1"),
+        (".subckt envelope_detector vdd vdd_det vss rf_in env env_ref",
+         ".subckt envelope_detector vdd vdd_det vss rf_in env env_ref ctat_drive ctat_gate "
+         "loop_gate"),
+        ("Xbias vdd vss vg1 sink_gate env_ref bias_generator",
+         "Xbias vdd vss vg1 sink_gate env_ref ctat_drive ctat_gate loop_gate bias_generator")]
+
+
+def test_flat_block_is_broken_by_its_prefixed_nets():
+    broken, moved = loop.reroute(BLOCK_FLAT_CASE.read_text(), BLOCK)
+    assert moved == "X1"
+    lines = broken.splitlines()
+    assert ".subckt envelope_detector vdd vdd_det vss rf_in env env_ref xbias_ctat_drive " \
+           "xbias_ctat_gate loop_gate" in lines
+    assert "X1 vss loop_gate xbias_ctat_gate vss sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 " \
+           "as=0.29 ps=2.58 w=1 l=1" in lines
+    assert "X1 source gate drain body sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 " \
+           "ps=2.58 w=1 l=1" in lines
+
+
+@pytest.mark.parametrize(("old", "new", "message"), [
+    pytest.param("Xbias vdd vss vg1 sink_gate env_ref bias_generator\n",
+                 "Xbias vdd vss vg1 sink_gate env_ref bias_generator\n"
+                 "Xbias2 vdd vss vg1_2 sink_gate_2 env_ref_2 bias_generator\n",
+                 "found Xbias.Xctat_gain, Xbias2.Xctat_gain", id="two-generators"),
+    pytest.param(".subckt bias_generator", ".subckt other_generator", "found none",
+                 id="generator-not-defined"),
+    pytest.param("Xrb0 vg1 rb_1 ", "Xrb0 vg1 ctat_drive ", "envelope_detector already has a net "
+                 "ctat_drive", id="drive-net-taken"),
+    pytest.param("Xcr0 env_ref ", "Xcr0 loop_gate ", "envelope_detector already has a net "
+                 "loop_gate", id="break-net-taken"),
+    pytest.param("Xbias vdd vss vg1 sink_gate env_ref bias_generator\n",
+                 "Xbias vdd vss vg1 sink_gate env_ref bias_generator\n"
+                 "Xself vdd vdd_det vss rf_in env env_ref envelope_detector\n",
+                 "holds itself", id="cell-holds-itself")])
+def test_block_without_one_break_fails(old, new, message):
+    text = block_schematic()
+    assert old in text
+    with pytest.raises(loop.LoopError, match=message):
+        loop.reroute(text.replace(old, new, 1), BLOCK)
+
+
+@pytest.mark.parametrize(("old", "new", "message"), [
+    pytest.param("X1 vss xbias_ctat_drive__2", "X1 vss xbias_ptat_gate", "found none",
+                 id="no-gain-nfet"),
+    pytest.param("R0 ", "X8 vss xbias_ctat_drive xbias_ctat_gate vss sky130_fd_pr__nfet_01v8 "
+                 "w=1 l=1\nR0 ", "found X1, X8", id="two-gain-nfets"),
+    pytest.param("xbias_ctat_drive__2 xbias_ctat_gate vss", "xbias_ctat_drive__2 "
+                 "xother_ctat_gate vss", "found none", id="prefixes-differ"),
+    pytest.param("xbias_", "xbias", "found none", id="prefix-without-separator"),
+    pytest.param("env_ref\n", "env_ref xbias_ctat_gate\n", "already has a port",
+                 id="port-taken")])
+def test_flat_block_without_one_break_fails(old, new, message):
+    text = BLOCK_FLAT_CASE.read_text()
+    assert old in text
+    changed = text.replace(old, new) if old == "xbias_" else text.replace(old, new, 1)
+    with pytest.raises(loop.LoopError, match=message):
+        loop.reroute(changed, BLOCK)
+
+
 # runs of the bench
 
 def needs_tools():
@@ -254,6 +334,18 @@ def test_bench_fails_without_its_variables(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert loop.main() == 1
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+
+
+def test_bench_fails_for_a_cell_without_a_testbench(monkeypatch, capsys, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    assert loop.main(["other_cell"]) == 1
+    assert "no loop testbench for the cell other_cell" in capsys.readouterr().err
+
+
+def test_bench_takes_one_cell(capsys):
+    assert loop.main([BLOCK, "bias_generator"]) == 1
+    assert "usage" in capsys.readouterr().err
 
 
 def test_netlist_holds_its_margin(tmp_path):
@@ -268,3 +360,17 @@ def test_lost_margin_is_caught(tmp_path):
     netlist = bias.attempt_netlist("attempt_2", tmp_path / "copy")
     _, found = bias.loop_run(bias.corners()["ss_cold"], tmp_path / "loop", netlist)
     assert found["phase_margin_deg"] < bias.PHASE_MARGIN_MIN
+
+
+def test_block_holds_its_margin(tmp_path):
+    needs_tools()
+    netlist = bias.block_netlist(tmp_path / "cells")
+    _, found = bias.loop_run(bias.corners()["ss_cold"], tmp_path / "loop", netlist, cell=BLOCK)
+    assert found["phase_margin_deg"] >= bias.PHASE_MARGIN_MIN
+
+
+def test_includes_follow_the_netlist(tmp_path):
+    # the run deck lies in another folder than the netlist it copies
+    text = ".include ../sizing/sizes.spice\n.include /kit/models.spice\n"
+    assert loop.anchored(text, tmp_path / "spice") == \
+        f".include {tmp_path / 'sizing' / 'sizes.spice'}\n.include /kit/models.spice\n"

@@ -14,6 +14,7 @@ The detector core is sized from the kit's own device curves. One ngspice run swe
 | `python3 -m sizing.bias weights` | picks the PTAT and CTAT weights of the bias generator, with the resistor coefficients restored |
 | `python3 -m sizing.bias study` | runs the bias generator's supply, loop and start-up benches at every corner of the lock into `build/bias_work/` |
 | `python3 -m sizing.bias crossings` | runs the supply bench at sf and fs crossed with low and high resistors and capacitors |
+| `python3 -m sizing.bias block_crossings` | runs the block's dc and start-up benches at ss and sf with low resistors and capacitors at 125 C and 1.2 V, and at ff and fs with high ones at -40 C and 1.95 V, into `build/bias_work/block_crossings.txt` |
 | `python3 -m sizing.bias attempts` | applies each patch of `sizing/attempts/` to a copy of the bias generator's netlist and runs the loop, start-up and supply benches on it |
 
 A rule that fails stops the run before the sizes are written, and the report names the rule.
