@@ -458,8 +458,9 @@ def loop_run(corner, folder=None, netlist=NETLIST, kit=KIT, cell="bias_generator
                 "SIGNOFF_NETLIST": Path(netlist), "SIGNOFF_CORNER": corner.name,
                 "SIGNOFF_PROCESS": corner.process, "SIGNOFF_VDD": f"{corner.vdd:g}",
                 "SIGNOFF_TEMP": f"{corner.temp:g}", "OMP_NUM_THREADS": 1}
-    done = subprocess.run([sys.executable, str(LOOP_BENCH), cell], cwd=ROOT, stdin=subprocess.DEVNULL,
-                          capture_output=True, text=True, errors="replace",
+    done = subprocess.run([sys.executable, str(LOOP_BENCH), cell], cwd=ROOT,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                          errors="replace",
                           env=os.environ | {key: str(value) for key, value in settings.items()})
     (folder / "bench.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -646,7 +647,8 @@ def block_run(netlist, corner, bench, parameters=None):
 def block_crossings():
     table = block_crossing_corners()
     jobs = [(corner, "dc", None) for corner, _ in table]
-    jobs += [(corner, "startup", {"ramp": ramp}) for corner, _ in table for ramp in SETTLE_BOUNDS_US]
+    jobs += [(corner, "startup", {"ramp": ramp})
+             for corner, _ in table for ramp in SETTLE_BOUNDS_US]
     netlist = block_netlist()
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         runs = list(pool.map(lambda job: block_run(netlist, *job), jobs))
