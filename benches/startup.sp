@@ -19,6 +19,12 @@ Rsource source coupled 50
 Ccouple coupled rf_in 10p
 Xdut vdd vdd_det vss rf_in env env_ref envelope_detector
 
+* Gear integration, because the trapezoidal rule rang on the supply current
+* by about 5% from one step to the next at ff_cold_highrc, which moved the
+* last crossing of the band from 237 us to 441 us with no change in the
+* circuit.
+.option method=gear
+
 .control
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
@@ -48,8 +54,6 @@ let det = i(vdetector) * 1e9
 let total = -i(vsupply) * 1e9
 
 * mean error over the last tenth
-* The mean is judged, because trapezoidal integration leaves a ripple of
-* about 0.4% on the supply current from one step to the next.
 meas tran det_na avg det from=$from to=$stop
 meas tran total_na avg total from=$from to=$stop
 let det_error_pct = (det_na / $dc_det - 1) * 100
