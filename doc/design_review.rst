@@ -34,7 +34,11 @@ test or run that covers it and its state.
      - The supply bench prints det_min_na and det_max_na on the extracted
        netlist at tt. The fault m2_width_doubled must fail
        detector_current_high.
-     - open, not built yet
+     - benches/supply.sp reads the current of vdd_det and gives 403.8 nA to
+       435.0 nA at tt on the schematic in ``signoff run
+       signoff/wake.toml``, whose faults group catches m2_width_doubled on
+       detector_current_high at 1008.8 nA. The extracted run waits for the
+       layout.
    * - R2
      - A replica run at one eleventh of M1's current density sat 73 mV to
        121 mV away from env between -40 C and 125 C and drifted by 48 mV over
@@ -53,9 +57,11 @@ test or run that covers it and its state.
        replica and the gate-bias branch are in spice/bias_generator.spice.
      - The dc bench prints offset_mv at every corner. The chain rows wake and
        no_false_wake must hold at every corner.
-     - The replica and the gate-bias branch are in the bias generator's
-       schematic, and its study puts env_ref between 207 mV and 372 mV over
-       the corners. The dc and chain benches are not built yet.
+     - benches/dc.sp prints offset_mv at every corner. Without mismatch env
+       and env_ref agree within 1 uV at every corner, and over 40 mismatch
+       samples env minus env_ref spreads by 3.7 mV at tt (``signoff sim
+       signoff/wake.toml dc --schematic``, doc/envelope_detector.rst). The
+       chain bench is not built yet.
    * - R3
      - ngspice drops tc1 and tc2 of res_xhigh_po, because the body
        resistor's value is an expression of its own voltage. A 0.35 um by
@@ -82,8 +88,8 @@ test or run that covers it and its state.
        resistor_temperature bench holds both halves of the resistor array
        test cell within 0.04% of the model's coefficients at all six
        corners, and the R(T) test keeps the unrestored run as a known miss.
-       The bias generator's weights are picked with the restore. The supply
-       bench of the block is not built yet.
+       The bias generator's weights are picked with the restore, and every
+       bench of the block that sets a current includes it.
    * - R4
      - The 1:11 mirror multiplies the noise current of the reference branch
        by eleven, which gives about 145 uV rms at env at 125 C against 63 uV
@@ -134,22 +140,49 @@ test or run that covers it and its state.
      - The tran bench prints residue_uv and envelope_mv at every corner. The
        width study is kept as a short report that names its runs.
      - open, not built yet
+   * - R7
+     - The gate-bias branch's noise reached the gate of M1 unfiltered. Its
+       40 nA mirror noise flows into 1/gm plus the 7.4 MOhm level resistor,
+       about 2.7 uV/sqrt(Hz) at vg1 near 100 kHz, and only RB with the
+       coupling capacitor outside the block filtered it. The replica's sink
+       sat on the unfiltered sink_gate, and two independent noise sources for
+       env and env_ref overstate the noise of their difference.
+     - medium
+     - A 30 x 30 um MiM on vg1 (Xcvg1 in spice/bias_generator.spice) sets a
+       corner near 11 kHz ahead of RB and the replica's gate, and the
+       replica's sink takes the filtered gate line of M2. Every bench of the
+       block states its network at rf_in, a 50 Ohm source behind 10 pF.
+     - The noise bench prints the noise at env, at env_ref and at env minus
+       env_ref at every corner with the stated network.
+     - The filter and the network are built (doc/envelope_detector.rst). The
+       noise bench is not built yet.
+   * - R8
+     - The gate-line filter of M2 was planned as a few MOhm and about 1 pF,
+       a corner near 50 kHz rather than below 10 kHz.
+     - medium
+     - 26 segments and a 30 x 30 um MiM in spice/bias_generator.spice give
+       17.4 us at tt and 27 C, a corner of 9.1 kHz, and about 11.5 us at
+       ss_hot_lowrc.
+     - The noise bench shows the reference branch's noise at env with and
+       without the filter.
+     - The filter is built and tests/test_sizes_views.py holds the sizes
+       around it. The noise bench is not built yet.
 
 Cases outside the findings
 --------------------------
 
 The review's own runs found the bandwidth, the block area and the supply total
 without the resistor error to close. Start-up and the temperature curvature of
-the bias generator were left unchecked there. The startup bench and the choice
-of the PTAT and CTAT weights in the sizing code cover them, and both are open.
+the bias generator were left unchecked there. The choice of the PTAT and CTAT
+weights in sizing/bias.py covers the curvature, and the startup bench of the
+block covers start-up at every corner (case 1 below).
 
 Cases of the second design review
 ---------------------------------
 
 A second reading of the design and the specification raised three more cases,
-without simulation. Each holds for the design as written. None of the parts they
-concern is built yet, so each stands as a row of the pending list with the rule
-that the part must keep.
+without simulation. Each holds for the design as written. A part that is not
+built yet stands as a row of the pending list with the rule that it must keep.
 
 .. list-table::
    :header-rows: 1
@@ -169,7 +202,11 @@ that the part must keep.
      - The startup bench gates CI as a project check. After both ramps, at
        every corner, the settled detector and total currents agree with the
        dc bench within 5% inside a stated time, and a missing figure fails.
-     - not built yet
+     - benches/startup.sp and the rows startup_detector, startup_total,
+       startup_settle_fast and startup_settle_slow of signoff/wake.toml pass
+       on the schematic at every corner in ``signoff run signoff/wake.toml``,
+       within 0.01% and at most 268 us after a 1 us ramp.
+       tests/test_startup.py fails a block that stays dead.
    * - 2
      - env_ref has no filter capacitor. With 0.2 pF of wiring and slicer
        input, the replica's noise at 125 C is about sqrt(n kT/C), 203 uV rms
@@ -180,7 +217,7 @@ that the part must keep.
        area budget. 5 pF brings the same term to about 41 uV. The noise bench
        runs on env_ref and on env minus env_ref, and the chain bench sizes
        its second source from that.
-     - not built yet
+     - CR, 4.1 pF, is built. The noise bench is not built yet.
    * - 3
      - Averaging four on-off pairs leaves 25 uV to 60 uV rms of noise in
        envelope_mv, against a margin of about 100 uV. A fixed draw of +40 uV
