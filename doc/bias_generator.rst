@@ -445,13 +445,16 @@ are the loop table of ``python3 -m sizing.bias study``.
 layout, signoff judges the row on the schematic as the item
 loop_phase_margin/schematic, which passes, and the row itself stays open.
 
-The netlist is the last of the attempts below. ``python3 -m sizing.bias
-attempts`` applies each patch of sizing/attempts to a copy of the netlist and
-runs the loop bench and benches/bias_startup.sp on it at ss_cold, and
-benches/bias_supply.sp at ss_hot_lowrc, where the netlist draws its highest
-bias current. It writes build/bias_work/attempts.txt and keeps each copy and
-its runs under build/bias_work/attempts. The operating point at ss_cold is
-35.24 nA for the first three rows and 35.22 nA for the others.
+The loop was found in the attempts below, made on the netlist as it stood
+before the 8/4 CTAT units and the filters. That netlist is kept as
+sizing/attempts/loop_study.spice. ``python3 -m sizing.bias attempts`` applies
+each patch of sizing/attempts to a copy of it and runs the loop bench and
+benches/bias_startup.sp on it at ss_cold, and benches/bias_supply.sp at
+ss_hot_lowrc, where the netlist draws its highest bias current. The last two
+rows are loop_study.spice as it stands and the present netlist. It writes
+build/bias_work/attempts.txt and keeps each copy and its runs under
+build/bias_work/attempts. The operating point at ss_cold is 35.24 nA for the
+first three rows, 35.22 nA for the next three and 35.31 nA for the netlist.
 
 .. list-table::
    :header-rows: 1
@@ -498,27 +501,34 @@ its runs under build/bias_work/attempts. The operating point at ss_cold is
      - 35.22 nA
      - 439 nA
      - attempt_4
-   * - 5, the netlist
+   * - 5
      - as 3, with the pfet capacitor, a 30 x 30 um MiM and four segments in series with it
      - 81.5 degrees
      - 35.22 nA
      - 35.22 nA
      - 354 nA
-     - none
+     - none, loop_study.spice
+   * - the netlist
+     - as 5, with the CTAT output units in 8/4 and the filters of sink_gate and vg1
+     - 67.5 degrees
+     - 35.31 nA
+     - 35.31 nA
+     - 364 nA
+     - none, spice/bias_generator.spice
 
 With one sense unit the output side's gm is four times the sense stage's, so
 above the capacitor's zero the loop gain stays near 4 and crosses unity beyond
 the pole of ctat_gate. That is why the Miller capacitor alone (attempt 2)
 fails. Attempt 4 settles but raises the bias current at ss_hot_lowrc to
-439 nA and the total there to 960 nA, against 876 nA for the netlist.
+439 nA and the total there to 960 nA, against 876 nA for attempt 5.
 
 Open items
 ----------
 
 The pfet 10/10 on the sense drain adds nothing to the margin once the Miller
-capacitor is in place. The attempts command runs the netlist without it
+capacitor is in place. The attempts command runs attempt 5 without it
 (patch without_hold), which gives 85.0 degrees at ss_cold, settles with both
-ramps and draws the netlist's 354 nA at ss_hot_lowrc. Attempt 4 without it
+ramps and draws the same 354 nA at ss_hot_lowrc. Attempt 4 without it
 (patch sixteen_without_hold) converged to a non-physical point in the supply
 sweep at ss_hot_lowrc and 27 C, drawing 1.6 mA from the supply. The netlist
 keeps the pfet until the supply sweep without it has run at every corner.
