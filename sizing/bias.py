@@ -230,11 +230,11 @@ def failures(log, may_fail=()):
 
 # reading figures
 
-def figure_lines(log):
+def figure_lines(log, pattern=FIGURE, names=None):
     found = []
     for line in log.splitlines():
-        match = FIGURE.fullmatch(line.strip())
-        if match is None:
+        match = pattern.fullmatch(line.strip())
+        if match is None or (names is not None and match.group(1) not in names):
             continue
         name, text = match.groups()
         try:
@@ -271,9 +271,9 @@ def blocks(log, names):
     return table
 
 
-def single(log, names):
+def single(log, names, pattern=FIGURE, only_named=False):
     found = {}
-    for name, value in figure_lines(log):
+    for name, value in figure_lines(log, pattern, names if only_named else None):
         if name in names:
             if name in found:
                 raise BiasError(f"{name} is printed twice")
@@ -581,25 +581,7 @@ def block_netlist(folder=WORK / "block"):
 
 def printed(log, names):
     """Figures of a block bench, each name printed once by echo or by meas."""
-    found = {}
-    for line in log.splitlines():
-        match = PRINTED.fullmatch(line.strip())
-        if match is None or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise BiasError(f"{name} is printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise BiasError(f"{name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise BiasError(f"{name} is not finite: {text!r}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BiasError("the run printed no " + ", ".join(missing))
-    return found
+    return single(log, names, PRINTED, only_named=True)
 
 
 def startup_misses(name, ramp, row):
