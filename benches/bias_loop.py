@@ -9,6 +9,11 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+# signoff runs this file as a script, so the project's root is put on the
+# path for the run settings that it shares with the sizing code
+sys.path.insert(0, str(ROOT))
+from sizing.bias import FAILURE, SPICEINIT, anchor_includes  # noqa: E402
+
 CELL = "bias_generator"
 
 # testbench of each cell
@@ -28,12 +33,6 @@ CELLS = "loop_cells.spice"
 DECK = "run.sp"
 DATA = "loop.txt"
 COLUMNS = ("frequency", f"v({DRIVE})", f"v({DRIVE})", f"v({BREAK})", f"v({BREAK})")
-
-# BSIM compatibility and quick model loading as in the kit's spinit, one
-# thread a run
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-FAILURE = re.compile(r"^\s*(?:error|fatal)\b.*$", re.IGNORECASE | re.MULTILINE)
-INCLUDE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 class LoopError(Exception):
@@ -208,16 +207,6 @@ def reroute(text, cell=CELL):
     return "\n".join(lines + twin) + "\n", instance_path(lines, path)
 
 
-def anchored(text, folder):
-    """text with its relative includes made absolute from folder.
-
-    The run deck lies in the run folder, away from the netlist, so an include
-    such as the schematics' ../sizing/sizes.spice would be lost.
-    """
-    return INCLUDE.sub(lambda match: match.group(1) + str((Path(folder) / match.group(2))
-                                                          .resolve()), text)
-
-
 def deck(header, cells, template=TEMPLATES[CELL], root=ROOT):
     try:
         title, body = Path(template).read_text().split("\n", 1)
@@ -356,7 +345,7 @@ def run(folder, header, netlist, cell=CELL):
         text = Path(netlist).read_text()
     except OSError as error:
         raise LoopError(f"cannot read the netlist: {error}") from None
-    cells, moved = reroute(anchored(text, Path(netlist).parent), cell)
+    cells, moved = reroute(anchor_includes(text, Path(netlist).parent), cell)
     (folder / CELLS).write_text(cells)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / DECK).write_text(deck(header, CELLS, TEMPLATES[cell]))

@@ -557,6 +557,16 @@ def crossings():
 
 # the block
 
+def anchor_includes(text, folder):
+    """text with its relative includes made absolute from folder.
+
+    A run deck lies away from the netlist that it copies, so an include such
+    as the schematics' ../sizing/sizes.spice would be lost.
+    """
+    return INCLUDE.sub(lambda match: match.group(1) + str((Path(folder) / match.group(2))
+                                                          .resolve()), text)
+
+
 def anchored(path, folder=None):
     """The text of a netlist with its relative includes made absolute from
     folder, by default its own."""
@@ -564,9 +574,7 @@ def anchored(path, folder=None):
         text = Path(path).read_text()
     except OSError as error:
         raise BiasError(f"cannot read {path}: {error}") from None
-    folder = Path(folder or Path(path).parent)
-    return INCLUDE.sub(lambda match: match.group(1) + str((folder / match.group(2)).resolve()),
-                       text)
+    return anchor_includes(text, folder or Path(path).parent)
 
 
 def block_netlist(folder=WORK / "block"):

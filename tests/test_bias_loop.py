@@ -372,5 +372,5 @@ def test_block_holds_its_margin(tmp_path):
 def test_includes_follow_the_netlist(tmp_path):
     # the run deck lies in another folder than the netlist it copies
     text = ".include ../sizing/sizes.spice\n.include /kit/models.spice\n"
-    assert loop.anchored(text, tmp_path / "spice") == \
+    assert loop.anchor_includes(text, tmp_path / "spice") == \
         f".include {tmp_path / 'sizing' / 'sizes.spice'}\n.include /kit/models.spice\n"
