@@ -180,8 +180,8 @@ def header(corner, kit=KIT):
 
 # one ngspice run
 
-def deck_text(bench, corner, parameters=None, kit=KIT, netlist=NETLIST):
-    path = BENCHES / f"{bench}.sp"
+def deck_text(bench, corner, parameters=None, kit=KIT, netlist=NETLIST, deck=None):
+    path = deck or BENCHES / f"{bench}.sp"
     try:
         title, body = path.read_text().split("\n", 1)
     except (OSError, ValueError) as error:
@@ -198,11 +198,12 @@ def deck_text(bench, corner, parameters=None, kit=KIT, netlist=NETLIST):
     return "\n".join(lines) + "\n" + body
 
 
-def simulate(bench, corner, folder, parameters=None, kit=KIT, netlist=NETLIST, may_fail=()):
+def simulate(bench, corner, folder, parameters=None, kit=KIT, netlist=NETLIST, may_fail=(),
+             deck=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck_text(bench, corner, parameters, kit, netlist))
+    (folder / "run.sp").write_text(deck_text(bench, corner, parameters, kit, netlist, deck))
     try:
         done = subprocess.run(
             ["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,

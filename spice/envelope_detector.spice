@@ -4,49 +4,57 @@
 .subckt envelope_detector vdd vdd_det vss rf_in env env_ref
 Xbias vdd vss vg1 sink_gate env_ref bias_generator
 
-* M1, source follower with its body on env
-Xm1_0 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_1 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_2 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_3 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_4 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_5 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_6 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_7 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_8 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_9 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xm1_10 vdd_det rf_in env env sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+* M1, source follower with its body on its source
+Xm1_0 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_1 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_2 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_3 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_4 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_5 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_6 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_7 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_8 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_9 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
+Xm1_10 vdd_det rf_in detect detect sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
 
 * M2, sink row on the filtered gate line
-Xm2_0 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_1 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_2 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_3 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_4 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_5 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_6 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_7 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_8 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_9 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
-Xm2_10 env sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_0 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_1 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_2 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_3 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_4 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_5 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_6 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_7 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_8 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_9 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
+Xm2_10 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
 
 * CF, envelope filter
-Xcf0 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf1 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf2 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf3 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf4 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf5 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf6 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf7 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf8 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf9 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf10 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf11 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf12 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf13 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf14 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf15 env vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf0 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf1 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf2 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf3 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf4 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf5 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf6 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf7 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf8 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf9 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf10 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf11 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf12 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf13 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf14 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf15 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+
+* post-filter to env
+* M1's gate capacitance couples the carrier onto the detector node, about
+* 200 uV peak on CF alone. About 11 kOhm and 0.4 pF, a pole near 37 MHz,
+* take it below the residue row, and the small capacitor keeps the
+* envelope pole within 8% of CF's.
+Xrp detect env vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=1.5
+Xcp env vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * RB, gate bias from vg1
 * Four segments, about 1.5 MOhm, put the corner of RB with the benches' 10 pF

@@ -21,7 +21,8 @@ DETECTOR = ROOT / "spice" / "envelope_detector.spice"
 GENERATOR = ROOT / "spice" / "bias_generator.spice"
 NFET = "msky130_fd_pr__nfet_01v8"
 
-# The hand figures leave out a few fF of junction capacitance on env and
+# The hand figures leave out a few fF of junction capacitance on the
+# detector node and
 # read within 0.5% at tt. A factor of 2, a swapped ratio or gm + gmbs in
 # place of gm (about 25% high) each fall far outside.
 POLE_TOLERANCE = 0.02
@@ -78,6 +79,17 @@ def mirror_ratio():
 def bank_capacitance():
     count = len(units("Xcf", DETECTOR, "cf_w", "cf_l"))
     return count * mim_capacitance(size("cf_w"), size("cf_l"))
+
+
+def post_filter_capacitance():
+    """The post-filter's MiM on env, whose size the schematic gives in um."""
+    lines = [line for line in DETECTOR.read_text().splitlines() if line.lower().startswith("xcp")]
+    if len(lines) != 1:
+        raise AssertionError(f"{DETECTOR} has {len(lines)} Xcp instances, not one")
+    found = dict(re.findall(r"\b([wl])=([\d.]+)\b", lines[0]))
+    if set(found) != {"w", "l"}:
+        raise AssertionError(f"{lines[0]!r} gives no literal w and l")
+    return mim_capacitance(float(found["w"]), float(found["l"]))
 
 
 # hand figures
@@ -174,13 +186,16 @@ def pole_parts(m1, m2, found):
 
 
 def test_bandwidth_is_gm_over_the_env_capacitance(ac_run):
-    # With the body on env, vbs stays zero and gmbs does not act, so the
-    # source presents gm, with the output conductances of M1 and M2 beside
-    # it. The whole gate capacitance of M1 lies between rf_in and env and
-    # loads env next to the bank.
+    # With the body on the source, vbs stays zero and gmbs does not act, so
+    # the source presents gm, with the output conductances of M1 and M2
+    # beside it. The whole gate capacitance of M1 lies between rf_in and the
+    # detector node and loads it next to the bank. Near the envelope pole
+    # the post-filter's resistor is a short against its capacitor, which
+    # adds to the bank.
     m1, m2, found = ac_run
     parts = pole_parts(m1, m2, found)
-    predicted = follower_pole(parts["gm"] + parts["gds"], bank_capacitance() + parts["gate"])
+    load = bank_capacitance() + post_filter_capacitance() + parts["gate"]
+    predicted = follower_pole(parts["gm"] + parts["gds"], load)
     simulated = found["bandwidth_khz"] * 1e3
     assert agrees(predicted, simulated, POLE_TOLERANCE), (predicted, simulated, parts)
 
@@ -190,7 +205,7 @@ def test_bandwidth_is_not_the_grounded_body_figure(ac_run):
     m1, m2, found = ac_run
     parts = pole_parts(m1, m2, found)
     grounded = follower_pole(parts["gm"] + parts["gmbs"] + parts["gds"],
-                             bank_capacitance() + parts["gate"])
+                             bank_capacitance() + post_filter_capacitance() + parts["gate"])
     assert not agrees(grounded, found["bandwidth_khz"] * 1e3, POLE_TOLERANCE), grounded
 
 
