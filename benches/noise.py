@@ -32,7 +32,8 @@ CELLS = "noise_cells.spice"
 LISTING_DECK = "bodies.sp"
 LISTING = "bodies.lis"
 DECK = "run.sp"
-CONTRIBUTIONS = "contributions.txt"
+# the outputs whose parts a study run writes, and their files
+CONTRIBUTIONS = {"env": "parts_env.txt", "difference": "parts_difference.txt"}
 
 # ngspice scales a behavioural source by tc1 and tc2 from 300.15 K, whatever
 # the circuit's tnom, and the restore's dtemp moves that to the model's tnom
@@ -67,7 +68,7 @@ class Injector:
 class Measurement:
     spectra: dict
     injectors: list
-    contributions: tuple | None
+    contributions: dict
 
 
 # body values
@@ -189,14 +190,14 @@ def template(path=TEMPLATE, root=ROOT):
 
 def analysis_lines(contributions=False):
     lines = ["", "* noise over the envelope band"]
-    summary = " 1" if contributions else ""
     for name, output in OUTPUTS.items():
+        summary = " 1" if contributions and name in CONTRIBUTIONS else ""
         lines += [f"noise {output} {SOURCE} dec {POINTS_PER_DECADE} {conversion.BAND_LOW:g} "
                   f"{conversion.BAND_HIGH:g}{summary}",
                   "setplot previous",
                   f"wrdata {name}.txt {' '.join(COLUMNS[1:])}"]
-        if contributions and name == "env":
-            lines.append(f"wrdata {CONTRIBUTIONS} all")
+        if contributions and name in CONTRIBUTIONS:
+            lines.append(f"wrdata {CONTRIBUTIONS[name]} all")
     return lines
 
 
@@ -252,8 +253,8 @@ def read_spectrum(path):
 
 
 def read_contributions(path):
-    """Frequencies and each noise part at env. With one scale the first
-    column is the frequency, and a second copy of it is dropped."""
+    """Frequencies and each noise part at an output. With one scale the
+    first column is the frequency, and a second copy of it is dropped."""
     names, table = read_table(path)
     if names[0] != "frequency":
         raise NoiseBenchError(f"{path} does not start with the frequency")
@@ -288,7 +289,7 @@ def measure(folder, header, netlist, temp, injectors_on=True, contributions=Fals
         raise NoiseBenchError(f"cannot read the netlist: {error}") from None
     (folder / CELLS).write_text(anchor_includes(text, Path(netlist).parent))
     (folder / ".spiceinit").write_text(SPICEINIT)
-    for name in [LISTING, CONTRIBUTIONS, *(f"{output}.txt" for output in OUTPUTS)]:
+    for name in [LISTING, *CONTRIBUTIONS.values(), *(f"{output}.txt" for output in OUTPUTS)]:
         (folder / name).unlink(missing_ok=True)
 
     # bodies
@@ -306,7 +307,8 @@ def measure(folder, header, netlist, temp, injectors_on=True, contributions=Fals
     (folder / DECK).write_text(noise_deck(header, CELLS, found, contributions))
     simulate(folder, DECK)
     spectra = {name: read_spectrum(folder / f"{name}.txt") for name in OUTPUTS}
-    parts = read_contributions(folder / CONTRIBUTIONS) if contributions else None
+    parts = {name: read_contributions(folder / path) for name, path in CONTRIBUTIONS.items()} \
+        if contributions else {}
     return Measurement(spectra, found, parts)
 
 

@@ -15,6 +15,7 @@ The detector core is sized from the kit's own device curves. One ngspice run swe
 | `python3 -m sizing.bias study` | runs the bias generator's supply, loop and start-up benches at every corner of the lock into `build/bias_work/` |
 | `python3 -m sizing.bias crossings` | runs the supply bench at sf and fs crossed with low and high resistors and capacitors |
 | `python3 -m sizing.bias block_crossings` | runs the block's dc and start-up benches at ss and sf with low resistors and capacitors at 125 C and 1.2 V, and at ff and fs with high ones at -40 C and 1.95 V, into `build/bias_work/block_crossings.txt` |
+| `python3 -m sizing.noise` | runs the block's noise bench at every corner of the lock on the schematic, with RB as built and in 2, 8 and 12 segments, into `build/noise_work/`, and writes `benches/noise_source.inc` |
 | `python3 -m sizing.bias attempts` | applies each patch of `sizing/attempts/` to a copy of `sizing/attempts/loop_study.spice`, the netlist as the loop study left it, and runs the loop, start-up and supply benches on it |
 
 A rule that fails stops the run before the sizes are written, and the report names the rule.
@@ -27,6 +28,7 @@ A rule that fails stops the run before the sizes are written, and the report nam
 | `sizing/sizes.tcl` | the dict `wake::sizes`, one entry for each of m1, m2, reference and cf |
 | `build/sizing/*_short.txt`, `*_long.txt` | the sweep tables, one for each device and length |
 | `build/sizing/report.txt` | extracted values, sizes, predictions and rules |
+| `benches/noise_source.inc` | amplitude and step of the trrandom source at the gate and of the env_ref source, from the noisiest corner |
 
 A sweep table starts with a settings line (`* DEVICE w=.. l=.. vds=.. vsb=.. temp=..`) and the column line `vgs id gm`, followed by one row of three numbers for each step. For the pfet the table holds VSG and the source current, both positive. Any other line stops the run with its line number.
 
@@ -65,3 +67,11 @@ tests/test_sizing.py compares each prediction with one run at tt and 27 C. The f
 | mirror current | reference unit on an ideal reference current, sink row drain at env | 5% |
 
 The prediction takes n at the peak of gm/ID. M1 runs slightly below that peak and its gate capacitance loads env, so the transient step reads about a tenth below the prediction and the pole a few percent below. The tests also hold the extraction against a synthetic EKV sweep in tests/cases with known n, specific current and threshold.
+
+## Noise source
+
+The noise bench (benches/noise.py) integrates the output noise of the block over the envelope band, 1 kHz to 10 MHz, and refers the noise at env to a white density of a source in series with the gate. Its weight is the in-band integral of the squared transfer from that source to env, which holds the high-pass of RB with the coupling capacitor and the pole of CF.
+
+ngspice turns each res_xhigh_po body into a behavioural source, which carries no noise in .noise. The bench therefore adds an injector across every body it finds in the expanded listing, a plain resistor of the body's restored value at the circuit temperature whose noise current a current-controlled source copies across the body.
+
+trrandom of type 2 holds a gaussian draw for each step NT, so its density is 2 NA^2 NT sinc^2(f NT). The step is 50 ns, which keeps the density within 1% up to the 1 MHz top of the bandwidth row, and NA is the gate density over the square root of 2 NT. The env_ref source of the chain bench is independent of the gate source and carries the band power by which env minus env_ref exceeds env, since the vg1 part of the noise is common to both outputs.
