@@ -76,15 +76,17 @@ class Measurement:
 def evaluate(expression):
     """Value of an ngspice expression of numbers, arithmetic and the
     functions that the kit's resistor bodies use."""
+    shown = " ".join(expression.split())
+    shown = shown if len(shown) <= 80 else shown[:77] + "..."
     try:
         tree = ast.parse(expression.strip(), mode="eval")
     except SyntaxError:
-        raise NoiseBenchError(f"cannot read the expression {expression.strip()!r}") from None
+        raise NoiseBenchError(f"cannot read the expression {shown!r}") from None
 
     def value(node):
         if isinstance(node, ast.Expression):
             return value(node.body)
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
             return float(node.value)
         if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
             return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
@@ -93,15 +95,15 @@ def evaluate(expression):
         if isinstance(node, ast.Call) and isinstance(node.func, ast.Name) \
                 and node.func.id.lower() in FUNCTIONS and not node.keywords:
             return FUNCTIONS[node.func.id.lower()](*(value(part) for part in node.args))
-        raise NoiseBenchError(f"the expression {expression.strip()!r} holds "
-                              f"{ast.dump(node)[:60]}, which the bench does not evaluate")
+        raise NoiseBenchError(f"the expression {shown!r} holds {type(node).__name__} "
+                              f"{ast.unparse(node)[:40]!r}, which the bench does not evaluate")
 
     try:
         result = value(tree)
     except (ArithmeticError, ValueError, TypeError) as error:
-        raise NoiseBenchError(f"cannot evaluate {expression.strip()!r}: {error}") from None
+        raise NoiseBenchError(f"cannot evaluate {shown!r}: {error}") from None
     if not math.isfinite(result):
-        raise NoiseBenchError(f"{expression.strip()!r} is not finite")
+        raise NoiseBenchError(f"{shown!r} is not finite")
     return result
 
 
@@ -146,6 +148,9 @@ def injectors(listing, temp):
     if set(names) != set(bodies):
         raise NoiseBenchError("the listing's bodies and their resistance lines differ: "
                               + ", ".join(sorted(set(names) ^ set(bodies))))
+    # The resistor takes the body's value at zero volts times the factor that
+    # the restore gives the behavioural source. The few tens of mV across a
+    # body move its value by far less than a percent.
     step = temp + dtemp - SOURCE_REFERENCE_C
     factor = 1 + tc1 * step + tc2 * step * step
     if factor <= 0:
