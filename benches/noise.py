@@ -30,7 +30,8 @@ COLUMNS = ("frequency", "onoise_spectrum", "inoise_spectrum")
 # files in the run folder
 CELLS = "noise_cells.spice"
 LISTING_DECK = "bodies.sp"
-LISTING = "bodies.lis"
+# the listing that the restore writes
+LISTING = "expanded.lis"
 DECK = "run.sp"
 # the outputs whose parts a study run writes, and their files
 CONTRIBUTIONS = {"env": "parts_env.txt", "difference": "parts_difference.txt"}
@@ -207,9 +208,11 @@ def analysis_lines(contributions=False):
 
 
 def listing_deck(header, cells, path=TEMPLATE):
-    title, network, _ = template(path)
-    return "\n".join([title, f".include {header}", f".include {cells}", *network,
-                      ".control", f"listing expand > {LISTING}", "quit", ".endc", ".end"]) + "\n"
+    # The restore of the template writes the expanded listing, and the run
+    # stops there.
+    title, network, control = template(path)
+    return "\n".join([title, f".include {header}", f".include {cells}", *network, *control,
+                      "quit", ".endc", ".end"]) + "\n"
 
 
 def noise_deck(header, cells, found, contributions=False, path=TEMPLATE):
@@ -281,8 +284,11 @@ def simulate(folder, deck):
     (folder / (Path(deck).stem + ".log")).write_text(log)
     failure = FAILURE.search(log)
     if done.returncode != 0 or failure:
-        said = f" ({failure.group(0).strip()})" if failure else ""
-        raise NoiseBenchError(f"ngspice failed on {folder / deck}{said}")
+        # the listing reader says why the restore found nothing to alter
+        said = [line.strip() for line in log.splitlines() if line.startswith("xhigh_bodies.py:")]
+        said += [failure.group(0).strip()] if failure else []
+        raise NoiseBenchError(f"ngspice failed on {folder / deck}"
+                              + (f" ({'; '.join(said)})" if said else ""))
 
 
 def measure(folder, header, netlist, temp, injectors_on=True, contributions=False):

@@ -402,17 +402,15 @@ def test_segment_noise_with_and_without_its_injector(tmp_path):
                "Xwith with 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50",
                "Iwithout 0 without 0 ac 1",
                "Xwithout without 0 0 sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50"]
-    run_deck(tmp_path, "bodies.sp", "\n".join(["segment bodies", *circuit, ".control",
-                                               "listing expand > bodies.lis", "quit", ".endc",
-                                               ".end"]))
-    found = [injector for injector in bench.injectors((tmp_path / "bodies.lis").read_text(), temp)
+    restore = [".control", f"setcs xhigh_bodies = {ROOT}/benches/xhigh_bodies.py",
+               f".include {ROOT}/benches/xhigh_restore.inc"]
+    run_deck(tmp_path, "bodies.sp", "\n".join(["segment bodies", *circuit, *restore, "quit",
+                                               ".endc", ".end"]))
+    found = [injector for injector in bench.injectors((tmp_path / bench.LISTING).read_text(), temp)
              if injector.body == "b.xwith.x0.brbody"]
     assert len(found) == 1
     log = run_deck(tmp_path, "noise.sp", "\n".join([
-        "segment noise", *circuit, *bench.injector_lines(found), ".control",
-        f"setcs xhigh_bodies = {ROOT}/benches/xhigh_bodies.py",
-        f".include {ROOT}/benches/xhigh_restore.inc",
-        "op", "let ohms = v(with) / 10n", 'echo "ohms = $&ohms"',
+        "segment noise", *circuit, *bench.injector_lines(found), *restore, "op", "let ohms = v(with) / 10n", 'echo "ohms = $&ohms"',
         "noise v(with) iwith lin 1 10k 10k", 'echo "with_density = $&onoise_spectrum"',
         "noise v(without) iwithout lin 1 10k 10k", 'echo "without_density = $&onoise_spectrum"',
         ".endc", ".end"]))
