@@ -424,12 +424,16 @@ def test_segment_noise_with_and_without_its_injector(tmp_path):
 
 # RB in the study
 
-def block_text():
-    return "".join(path.read_text() for path in SCHEMATICS)
+RB_CASE = ROOT / "tests" / "cases" / "rb_four_segments.spice"
+
+
+def test_rb_of_the_block_is_one_chain():
+    text = "".join(path.read_text() for path in SCHEMATICS)
+    assert noise.built_segments(noise.rb_netlist(text, 3)) == 3
 
 
 def test_rb_patch_keeps_the_ends():
-    text = block_text()
+    text = RB_CASE.read_text()
     assert noise.built_segments(text) == 4
     two = noise.rb_netlist(text, 2)
     assert noise.built_segments(two) == 2
@@ -449,7 +453,7 @@ def test_rb_patch_keeps_the_ends():
                  "Xrb3 rb_3 rf_in vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=40",
                  "differ", id="sizes-differ")])
 def test_rb_patch_needs_one_chain(old, new, message):
-    text = block_text()
+    text = RB_CASE.read_text()
     assert old in text
     with pytest.raises(noise.NoiseError, match=message):
         noise.rb_netlist(text.replace(old, new), 2)
