@@ -39,6 +39,12 @@ FLATNESS = 0.01
 # fine grid for the band share of a held source
 SHARE_POINTS = 20001
 
+# gate line of M2 without its filter capacitor
+GATE_CAPACITOR = "xcgate "
+UNFILTERED = "unfiltered"
+REFERENCE_PART = "xdut.xbias.xreference"
+GATE_RESISTOR_PART = "xdut.xbias.xrgate"
+
 # RB study
 RB_SEGMENTS = (2, 4, 8, 12)
 RB_LINE = re.compile(r"Xrb(\d+) (\S+) (\S+) (.*)", re.IGNORECASE)
@@ -454,15 +460,32 @@ def netlist_variants(work):
     return built, dict(sorted(found.items()))
 
 
+def unfiltered_netlist(text):
+    """The block's netlist without CG, so that sink_gate carries the reference
+    branch's noise to M2 unfiltered."""
+    lines = text.splitlines()
+    kept = [line for line in lines if not line.lower().startswith(GATE_CAPACITOR)]
+    if len(lines) - len(kept) != 1:
+        raise NoiseError(f"the netlist has {len(lines) - len(kept)} lines of CG "
+                         f"({GATE_CAPACITOR}*), not one")
+    return "\n".join(kept) + "\n"
+
+
 def study(work=WORK):
     bench = load_bench()
     table = bias.corners()
     built, netlists = netlist_variants(work)
+    unfiltered = work / "unfiltered" / "cells.spice"
+    unfiltered.parent.mkdir(parents=True, exist_ok=True)
+    unfiltered.write_text(unfiltered_netlist(netlists[built].read_text()))
     jobs = [(corner, segments, True) for corner in table.values() for segments in netlists]
-    jobs.append((table["tt"], built, False))
+    jobs += [(table["tt"], built, False), (table["tt"], UNFILTERED, True)]
 
     def job(entry):
         corner, segments, injectors = entry
+        if segments == UNFILTERED:
+            return corner_run(bench, corner, work / f"{corner.name}_unfiltered", unfiltered,
+                              True, True)
         folder = work / (f"{corner.name}_rb{segments}" if injectors
                          else f"{corner.name}_without_injectors")
         return corner_run(bench, corner, folder, netlists[segments], injectors, injectors)
@@ -493,6 +516,18 @@ def study(work=WORK):
               "| at the gate (nV/sqrt(Hz)) | env minus env_ref (uV) |", "|---|---|---|---|"]
     lines += [f"| {label} | {env:.1f} | {gate:.1f} | {difference:.1f} |"
               for label, env, gate, difference in parts(bench, runs["tt", built, True])]
+
+    # gate line of M2 with and without CG
+    lines += ["", "tt with and without CG on the gate line of M2, the reference branch's "
+              "parts at env", "", "| gate line | env (uV) | env minus env_ref (uV) "
+              "| reference diode (uV) | RG (uV) |", "|---|---|---|---|---|"]
+    for label, run in (("filtered", runs["tt", built, True]),
+                       ("without CG", runs["tt", UNFILTERED, True])):
+        shares = {name: env for name, env, _, _ in parts(bench, run)}
+        total = figures(run.spectra)
+        lines.append(f"| {label} | {total['env_uv']:.1f} | {total['difference_uv']:.1f} "
+                     f"| {shares.get(REFERENCE_PART, 0.0):.1f} "
+                     f"| {shares.get(GATE_RESISTOR_PART, 0.0):.1f} |")
 
     # RB study
     lines += ["", "RB at the gate against M1, each as a white density at the gate over the "

@@ -514,3 +514,19 @@ def test_bench_is_listed():
     (entry,) = [entry for entry in benches if entry["name"] == "noise"]
     assert entry == {"name": "noise", "command": "python3 benches/noise.py",
                      "cell": "envelope_detector"}
+
+
+# gate line without CG
+
+def test_unfiltered_netlist_drops_cg_alone():
+    text = "".join(path.read_text() for path in SCHEMATICS)
+    unfiltered = noise.unfiltered_netlist(text)
+    assert "Xcgate" not in unfiltered
+    assert len(text.splitlines()) - len(unfiltered.splitlines()) == 1
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_unfiltered_netlist_needs_one_cg(count):
+    line = "Xcgate sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n"
+    with pytest.raises(noise.NoiseError, match=f"{count} lines of CG"):
+        noise.unfiltered_netlist("Xother a b c\n" + line * count)
