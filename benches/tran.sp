@@ -37,9 +37,11 @@ setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
 
 * noiseless run
-* Four pairs of 8 us, carrier on first. The time step is capped at a tenth
-* of the carrier period, since ngspice's own control let it grow to 1 ns.
-tran 1n 32u 0 230p
+* Four pairs of 8 us, carrier on first. ngspice's own step control let the
+* step grow to 1 ns, so it is capped at 330 ps, 3.5 steps a carrier period.
+* A cap near 2.5 steps a period samples the carrier at two phases only, and
+* 460 ps read the envelope 10% high.
+tran 1n 32u 0 330p
 .include $ROOT/benches/tran_windows.inc
 let envelope_mv = envelope_mean * 1000
 echo "envelope_mv = $&envelope_mv"
@@ -60,7 +62,7 @@ echo "carrier_us = $&carrier_us"
 alterparam noise_on = 1
 reset
 .include $ROOT/benches/xhigh_restore.inc
-tran 1n 32u 0 230p
+tran 1n 32u 0 330p
 .include $ROOT/benches/tran_windows.inc
 let envelope_noisy_mv = envelope_mean * 1000
 echo "envelope_noisy_mv = $&envelope_noisy_mv"

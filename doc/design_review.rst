@@ -107,7 +107,16 @@ test or run that covers it and its state.
        the noise source into the tran bench in benches/.
      - Two signoff sim runs of the tran bench under one seed give equal
        figures. The noise bench prints the in-band noise at env at 125 C.
-     - open, not built yet
+     - The gate-line filter is built (R8). The tran bench, benches/tran.sp,
+       takes envelope_mv from a run with the noise source at zero, averaged
+       over four pairs, and envelope_noisy_mv from a second run with a
+       trrandom source sized by ``python3 -m sizing.noise``. ngspice's
+       trnoise does not repeat under a seed, which signoff's manual states.
+       tests/test_tran_repeat.py runs the bench's deck twice under one seed
+       in the project's own runs, with the carrier at zero to keep them
+       short, and requires equal figures. The noise bench gives 110.8 uV to
+       112.2 uV at env over the envelope band at the three 125 C corners
+       (doc/envelope_detector.rst).
    * - R5
      - The CI time did not close. One microsecond of 868 MHz carrier on an
        extracted netlist costs about 6 CPU seconds. Two chain frames at six
@@ -125,7 +134,10 @@ test or run that covers it and its state.
      - The CI budget holds the measured figures. A project test holds
        chain_step_mv within 10% of the tran bench's envelope step at each
        corner. The CI script prints its wall time.
-     - open, not built yet
+     - doc/ci_budget.rst holds the CPU seconds of every bench at every
+       corner on the schematic, from ``python3 -m sizing.budget``, and the
+       plan of the short forms for the extracted netlist. .ci/run prints its
+       wall time. The chain bench and its step test are not built yet.
    * - R6
      - With the body on env, the whole gate capacitance of M1 couples rf_in
        to env. At 440 nA it is 62 fF for W 40 and 155 fF for W 100, so on a
@@ -139,7 +151,10 @@ test or run that covers it and its state.
        into spice/envelope_detector.spice, the width study into sizing/.
      - The tran bench prints residue_uv and envelope_mv at every corner. The
        width study is kept as a short report that names its runs.
-     - open, not built yet
+     - The post-filter RP and CP is built. The tran bench prints residue_uv
+       and envelope_mv at every corner, 4.3 uV to 14.0 uV of residue and
+       1.10 mV to 1.79 mV of envelope on the schematic
+       (doc/envelope_detector.rst). The width study is not run yet.
    * - R7
      - The gate-bias branch's noise reached the gate of M1 unfiltered. Its
        40 nA mirror noise flows into 1/gm plus the 7.4 MOhm level resistor,
@@ -154,8 +169,13 @@ test or run that covers it and its state.
        block states its network at rf_in, a 50 Ohm source behind 10 pF.
      - The noise bench prints the noise at env, at env_ref and at env minus
        env_ref at every corner with the stated network.
-     - The filter and the network are built (doc/envelope_detector.rst). The
-       noise bench is not built yet.
+     - The filter and the network are built. The noise bench,
+       benches/noise.py, prints the band noise at env, at env_ref and at env
+       minus env_ref at every corner, 82.5 uV to 112.2 uV, 93.3 uV to
+       122.4 uV and 95.0 uV to 123.6 uV on the schematic
+       (doc/envelope_detector.rst). Two independent sources would give
+       124.0 uV to 166.0 uV for the difference, so the chain bench's env_ref
+       source makes up only the part by which the difference exceeds env.
    * - R8
      - The gate-line filter of M2 was planned as a few MOhm and about 1 pF,
        a corner near 50 kHz rather than below 10 kHz.
@@ -166,7 +186,9 @@ test or run that covers it and its state.
      - The noise bench shows the reference branch's noise at env with and
        without the filter.
      - The filter is built and tests/test_sizes_views.py holds the sizes
-       around it. The noise bench is not built yet.
+       around it. ``python3 -m sizing.noise`` runs the noise bench at tt
+       on the netlist and on a copy without CG. env carries 94.3 uV and
+       159.7 uV, and the reference diode's part of it 26.2 uV and 53.6 uV.
 
 Cases outside the findings
 --------------------------
@@ -217,7 +239,10 @@ built yet stands as a row of the pending list with the rule that it must keep.
        area budget. 5 pF brings the same term to about 41 uV. The noise bench
        runs on env_ref and on env minus env_ref, and the chain bench sizes
        its second source from that.
-     - CR, 4.1 pF, is built. The noise bench is not built yet.
+     - CR, 4.1 pF, is built. The noise bench gives env_ref 93.3 uV to
+       122.4 uV against env's 81.6 uV to 112.2 uV, and
+       ``python3 -m sizing.noise`` sizes the chain bench's env_ref source from
+       env minus env_ref (doc/envelope_detector.rst).
    * - 3
      - Averaging four on-off pairs leaves 25 uV to 60 uV rms of noise in
        envelope_mv, against a margin of about 100 uV. A fixed draw of +40 uV
@@ -226,7 +251,10 @@ built yet stands as a row of the pending list with the rule that it must keep.
      - envelope_mv comes from a tran run with the noise source at zero. The
        noise source stays in the chain bench and in a separately named noisy
        figure.
-     - not built yet
+     - benches/tran.sp judges the envelope row on its noiseless run and
+       prints envelope_noisy_mv apart, which no row reads. Every corner
+       draws the same sequence under signoff's seed, and the noisy figure
+       sits 58 uV to 62 uV above the noiseless one on the schematic.
 
 The figures of case 2 are hand calculations with k T at 125 C and the
 capacitances named. Those of case 3 are the normal-distribution tail for a

@@ -4,10 +4,12 @@ Envelope detector
 The envelope detector turns the 868 MHz OOK carrier at its gate into a
 baseband envelope at env. M1, eleven nfet_01v8 units in weak inversion with
 their body on their source, is a source follower from vdd_det. M2, an
-eleven-unit mirror of the bias generator's reference, sinks 440 nA from env,
-and the MiM bank CF on env removes the carrier. Because the drain current of
-M1 is exponential in its gate-source voltage while M2 holds it constant, the
-mean of env rises with the square of the carrier amplitude. The bias generator
+eleven-unit mirror of the bias generator's reference, sinks 440 nA from the
+detector node, and the MiM bank CF there removes the carrier. Because the
+drain current of M1 is exponential in its gate-source voltage while M2 holds it
+constant, the mean of the detector node rises with the square of the carrier
+amplitude. A post-filter carries it to env and takes out what is left of the
+carrier. The bias generator
 (doc/bias_generator.rst) sets the currents, the gate bias vg1 and env_ref, the
 level of env without a carrier, taken from a one-unit replica of M1. The
 netlist is spice/envelope_detector.spice, which instantiates
@@ -32,7 +34,7 @@ Ports
    * - rf_in
      - gate of M1, AC-coupled from the off-chip network, biased from vg1 through RB
    * - env
-     - envelope output
+     - envelope output, behind the post-filter
    * - env_ref
      - level of env without a carrier, from the replica
 
@@ -52,17 +54,20 @@ holds another size or count.
      - devices
      - role
    * - M1
-     - eleven nfet_01v8 units of 3.64/0.5, body and source on env, drain on vdd_det
+     - eleven nfet_01v8 units of 3.64/0.5, body and source on the detector node, drain on vdd_det
      - source follower
    * - M2
      - eleven nfet_01v8 units of 1/4 on sink_gate
      - 440 nA sink, 1:11 mirror of the reference unit
    * - CF
-     - sixteen cap_mim_m3_1 units of 11.7 x 11.7 um from env to vss
+     - sixteen cap_mim_m3_1 units of 11.7 x 11.7 um from the detector node to vss
      - envelope filter, about 4.5 pF
+   * - RP, CP
+     - one res_xhigh_po segment of 0.35 x 1.5 um to env, a 14 x 14 um MiM on env
+     - post-filter, about 11 kOhm and 0.4 pF
    * - RB
-     - four res_xhigh_po segments of 0.35 x 50 um from vg1 to rf_in
-     - gate bias, about 1.5 MOhm
+     - two res_xhigh_po segments of 0.35 x 50 um from vg1 to rf_in
+     - gate bias, about 0.73 MOhm
    * - CR
      - three cap_mim_m3_1 units of 26 x 26 um from env_ref to vss
      - filter of env_ref, about 4.1 pF
@@ -89,13 +94,22 @@ The gate-bias branch drives vg1 through the 1/gm of its M1 unit and the
 vg1, which the replica's gate sees directly and the gate of M1 through RB.
 
 RB and the coupling capacitor outside the block form a second low-pass for the
-noise of vg1 and a high-pass for the carrier's baseband. RB is four segments so
-that this corner sits near 11 kHz with a 10 pF coupling capacitor, a decade
-below the 125 kHz OOK rate, while RB's own noise, whose integral is kT over the
-coupling capacitance whatever RB is, falls mostly below that corner. A larger
-RB would move it lower still at the cost of area and a slower settling of the
-gate after start-up (RB times the coupling capacitance, 15 us here). The noise
-bench of the transient work revisits the value.
+noise of vg1 and a high-pass for the carrier's baseband, near 22 kHz with a
+10 pF coupling capacitor at tt. RB's value comes from the noise study below.
+Its own noise at the gate integrates to kT over the coupling capacitance
+whatever its value, and stays near a fifth of M1's density. A larger RB filters
+the noise of vg1 at env but not at env_ref, whose replica takes vg1 directly,
+so env minus env_ref, which the slicer sees, grows with RB. RB is therefore
+two segments. Each nA of leakage at rf_in outside the block also moves env
+against env_ref by RB times that current, 0.73 mV at tt.
+
+M1's gate capacitance couples the carrier onto the detector node, about
+200 uV peak on CF alone, twice the carrier_residue stretch row. RP and CP
+place a pole near 37 MHz between the detector node and env, which takes the
+residue far below the row, and CP adds only 0.4 pF to the 4.5 pF that sets the
+envelope pole. RP's thermal noise is the largest single part of the noise at
+env over the envelope band (see Noise). Half of RP with twice CP would lower it
+by about 30% at the cost of another 8% of bandwidth.
 
 Every bench of the block drives rf_in through the modelled off-chip network at
 baseband, a 50 Ohm source behind a 10 pF coupling capacitor, and feeds vdd_det
@@ -365,6 +379,267 @@ holds the first, at least 41.0 dB against 20 dB. The replica rejects the
 supply less well than env, and env minus env_ref falls to 16.8 dB at
 ss_hot_lowrc with -40 C and 1.95 V. No row bounds it, and the slicer will see
 it.
+
+Transient
+---------
+
+The tran bench, benches/tran.sp, drives the far side of the modelled network
+with an 868 MHz carrier of 15.9 mV peak, the 2 mV of Low-Power RFED Wake-Up
+Receiver Design, section 3.1, after 18 dB of passive gain, keyed fully on and
+off at 125 kHz. The carrier reaches the gate through the coupling capacitor,
+so the block's own bias sets the gate's DC level. The run lasts four pairs of
+a 4 us carrier-on and a 4 us carrier-off half-period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - envelope_mv
+     - mean of env over the last microsecond of each carrier-on half-period
+       less the mean over the last microsecond of the carrier-off
+       half-period after it, averaged over the four pairs, with the noise
+       source at zero
+   * - envelope_noisy_mv
+     - the same from a second run with the transient noise source in series
+       with the gate
+   * - gate_mv
+     - half the peak-to-peak swing of rf_in over the last 100 ns of the last
+       carrier-on half-period, a check of the bench's own drive
+   * - residue_uv
+     - half the peak-to-peak swing of env over the same 100 ns
+   * - carrier_us
+     - simulated time of one run, all of it under the carrier's time-step cap
+
+The time step is capped at 330 ps, 3.5 steps a carrier period, since
+ngspice's own control let it grow to 1 ns. reltol is 1e-4, a tenth of
+ngspice's default, because the default's Newton tolerance on env is about a
+fifth of the step itself. In probe runs of one pair at tt, made with the
+post-filter but before RB went to two segments, the envelope read 1.433 mV at the default reltol and 1.442 mV at 1e-4, both with a
+230 ps cap. At reltol 1e-4 it read 1.4414, 1.4423, 1.4427 and 1.4429 mV with
+caps of 330, 230, 115 and 58 ps, and 1.59 mV with 460 ps, where 2.5 steps a
+period sample the carrier at two phases only.
+``python3 -m sizing.tran step`` runs the bench's noiseless run with the cap
+and with half of it. The envelope moves by 0.086% at tt (1.4401 mV and
+1.4414 mV) and by 0.105% at ss_hot_lowrc (1.0957 mV and 1.0968 mV), within
+the 0.5% that the cap must hold. The residue, a peak of the carrier ripple,
+is less settled at 3.5 steps a period and reads about a fifth below the
+165 ps run (6.1 uV against 8.0 uV at tt), which the residue row's margin
+covers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - envelope
+     - noisy run
+     - gate
+     - residue
+   * - tt
+     - 1.441 mV
+     - 1.502 mV
+     - 15.76 mV
+     - 7.4 uV
+   * - ss_cold
+     - 1.770 mV
+     - 1.832 mV
+     - 15.76 mV
+     - 4.3 uV
+   * - ff_hot
+     - 1.100 mV
+     - 1.158 mV
+     - 15.76 mV
+     - 14.0 uV
+   * - ff_hot_low
+     - 1.098 mV
+     - 1.156 mV
+     - 15.76 mV
+     - 14.0 uV
+   * - ss_hot_lowrc
+     - 1.097 mV
+     - 1.156 mV
+     - 15.76 mV
+     - 13.9 uV
+   * - ff_cold_highrc
+     - 1.788 mV
+     - 1.849 mV
+     - 15.76 mV
+     - 4.3 uV
+
+The figures are ``python3 -m sizing.budget tran``, which runs ``signoff sim
+signoff/wake.toml tran --schematic`` at each corner. The envelope row holds
+at every corner, with 9.7% to spare at ss_hot_lowrc and 125 C. The sizing
+predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the bench reads 13% below
+both. About 2% of that is the gate's 15.76 mV against the source's 15.9 mV,
+where the coupling capacitor and the gate's capacitance to ground divide the
+carrier, and most of the rest is M1 running slightly below the peak of gm/ID
+(sizing/README.md). The residue stays below 14 uV against the 100 uV stretch
+row. At tt it reads 7.4 uV against a hand figure of 8.9 uV, the carrier's
+15.9 mV times M1's gate capacitance of about 62 fF over CF, 210 uV, divided by
+the post-filter's 24 at 868 MHz.
+
+Every corner takes the same noise source and the same seed, so the noisy run
+draws the same sequence at each, and its figure sits 58 uV to 62 uV above the
+noiseless one everywhere. That shift is one draw of the averaged noise, not a
+bias, and no row reads it. tests/test_tran_repeat.py runs the bench twice
+under one seed, with the carrier at zero to keep the runs short, and requires
+equal figures.
+
+Noise
+-----
+
+The noise bench, benches/noise.py, runs ``.noise`` at the operating point with
+the modelled network at rf_in and a source in series with the gate as its
+input. It integrates the output noise over the envelope band, 1 kHz to 10 MHz,
+at env, at env_ref and at env minus env_ref, and refers the noise at env to
+the white density of a source in series with the gate that gives the same
+band noise at env. The weight of that source is the band integral of its
+squared transfer to env, which holds the high-pass of RB with the coupling
+capacitor and the pole of CF.
+
+The kit's res_xhigh_po body is a resistor whose value depends on its own
+voltage, so ngspice turns it into a behavioural source, and a behavioural
+source has no noise. A 0.35 x 50 um segment gave 1.9 nV/sqrt(Hz) in ``.noise``
+against 78 nV/sqrt(Hz) for a plain resistor of its 368 kOhm. The bench therefore
+places a thermal-noise injector across each of the 107 bodies that the
+expanded listing holds, a plain resistor of the body's restored value whose
+noise current a current-controlled source copies across the body. It works the
+same on an extracted netlist. tests/test_noise.py holds one segment with its
+injector at 4kT/R.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - env
+     - env_ref
+     - env minus env_ref
+     - two independent sources
+     - at the gate, band
+     - at the gate, 125 kHz
+   * - tt
+     - 94.3 uV
+     - 106.0 uV
+     - 107.3 uV
+     - 141.8 uV
+     - 136.3 nV/sqrt(Hz)
+     - 84.7 nV/sqrt(Hz)
+   * - ss_cold
+     - 82.5 uV
+     - 95.5 uV
+     - 96.4 uV
+     - 126.2 uV
+     - 120.9 nV/sqrt(Hz)
+     - 69.0 nV/sqrt(Hz)
+   * - ff_hot
+     - 111.1 uV
+     - 119.9 uV
+     - 121.9 uV
+     - 163.5 uV
+     - 167.9 nV/sqrt(Hz)
+     - 110.1 nV/sqrt(Hz)
+   * - ff_hot_low
+     - 110.8 uV
+     - 119.4 uV
+     - 121.7 uV
+     - 162.9 uV
+     - 170.4 nV/sqrt(Hz)
+     - 111.3 nV/sqrt(Hz)
+   * - ss_hot_lowrc
+     - 112.2 uV
+     - 122.4 uV
+     - 123.6 uV
+     - 166.0 uV
+     - 163.5 nV/sqrt(Hz)
+     - 108.2 nV/sqrt(Hz)
+   * - ff_cold_highrc
+     - 81.6 uV
+     - 93.3 uV
+     - 95.0 uV
+     - 124.0 uV
+     - 122.0 nV/sqrt(Hz)
+     - 69.5 nV/sqrt(Hz)
+
+The figures are ``signoff sim signoff/wake.toml noise --schematic``, and
+``python3 -m sizing.noise`` gives the same on its own runs. Without the
+injectors the bench reads 75.1 uV at env and 95.6 uV at env minus env_ref at
+tt, so the model leaves out about a fifth of the noise at env. The vg1 part
+of the noise is common to env and env_ref, and env minus env_ref carries
+107.3 uV at tt where two independent sources of the two outputs' noise would
+give 141.8 uV.
+
+At tt the largest parts at env are RP (38.7 uV), M1 (37.9 uV), M2 (35.4 uV)
+and RG (35.1 uV), and at env minus env_ref the replica and its sink. The
+gate-line filter of M2 keeps the reference branch's noise low. With CG taken
+out of a copy of the netlist, env carries 159.7 uV at tt, the reference diode's
+part rises from 26.2 uV to 53.6 uV and RG's own from 35.1 uV to 99.3 uV.
+CR holds the noise of env_ref within 16% of that of env at every corner.
+
+The study of RB runs the bench on copies of the netlist with RB in 2, 4, 8 and
+12 segments at every corner. RB's noise at the gate stays between 10 and
+18 nV/sqrt(Hz) for every count against M1's 45 to 71 nV/sqrt(Hz), while env
+minus env_ref grows with RB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RB at tt
+     - RB at the gate
+     - M1 at the gate
+     - env
+     - env minus env_ref
+   * - 2 segments, 0.73 MOhm, the netlist
+     - 11.0 nV/sqrt(Hz)
+     - 54.7 nV/sqrt(Hz)
+     - 94.3 uV
+     - 107.3 uV
+   * - 4 segments, 1.47 MOhm
+     - 12.4 nV/sqrt(Hz)
+     - 53.7 nV/sqrt(Hz)
+     - 93.3 uV
+     - 119.6 uV
+   * - 8 segments, 2.93 MOhm
+     - 13.7 nV/sqrt(Hz)
+     - 53.1 nV/sqrt(Hz)
+     - 91.6 uV
+     - 141.9 uV
+   * - 12 segments, 4.40 MOhm
+     - 14.4 nV/sqrt(Hz)
+     - 52.9 nV/sqrt(Hz)
+     - 90.3 uV
+     - 157.6 uV
+
+Transient noise source
+----------------------
+
+The transient benches take their noise from trrandom sources of type 2, which
+hold a gaussian draw of amplitude NA for each step NT. Their density is
+2 NA^2 NT sinc^2(f NT), flat within 1% up to the 1 MHz top of the bandwidth
+row for the 50 ns step, and NA is the gate density over the square root of
+2 NT. ``python3 -m sizing.noise`` writes benches/noise_source.inc from the
+noisiest corner, ff_hot_low, since a deck sees only the supply and the
+temperature and two corners share both. Every corner takes that source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - NA
+     - NT
+     - sized from
+   * - in series with the gate
+     - 539.0 uV
+     - 50 ns
+     - env, 110.8 uV in band at ff_hot_low
+   * - on env_ref, independent of the first
+     - 57.2 uV
+     - 50 ns
+     - the 50.3 uV by which env minus env_ref (121.7 uV) exceeds env
+
+Through the bench's transfer the gate source gives env 109.9 uV at ff_hot_low
+against the 110.8 uV of the noise run. tests/test_noise.py holds the
+conversion against a hand calculation and the periodogram of a generated
+trrandom source against the density it was sized for.
 
 Start-up
 --------

@@ -12,7 +12,7 @@ from .targets import BUILD
 TRAN_DECK = bias.BENCHES / "tran.sp"
 CAP = re.compile(r"^tran 1n (\S+) 0 (\d+)p$", re.MULTILINE)
 NOISY_START = "* noisy run"
-STEP_CORNERS = ("tt", "ff_hot_low")
+STEP_CORNERS = ("tt", "ss_hot_lowrc")
 STEP_MOVE_MAX = 0.005
 STEP_FIGURES = ("envelope_mv", "gate_mv", "residue_uv")
 
