@@ -27,10 +27,96 @@ The runs went four or six at a time on this machine, one core each.
      - ss_hot_lowrc
      - ff_cold_highrc
      - all corners
-BUDGET_ROWS
+   * - dc
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+     - 12
+   * - dc, 40 mismatch samples
+     - 45
+     -
+     -
+     -
+     -
+     -
+     - 45
+   * - supply
+     - 41
+     - 47
+     - 35
+     - 40
+     - 41
+     - 37
+     - 241
+   * - ac
+     - 9
+     - 9
+     - 10
+     - 9
+     - 10
+     - 8
+     - 56
+   * - startup
+     - 13
+     - 12
+     - 13
+     - 13
+     - 13
+     - 12
+     - 75
+   * - loop
+     - 2
+     - 1
+     - 2
+     - 2
+     - 3
+     - 2
+     - 13
+   * - loop_block
+     - 3
+     - 2
+     - 3
+     - 3
+     - 2
+     - 3
+     - 17
+   * - noise
+     - 3
+     - 3
+     - 3
+     - 3
+     - 4
+     - 4
+     - 21
+   * - tran
+     - 671
+     - 645
+     - 686
+     - 672
+     - 723
+     - 729
+     - 4126
+   * - all benches
+     - 789
+     - 721
+     - 754
+     - 744
+     - 798
+     - 797
+     - 4606
 
 The tran bench simulates 64 us a corner under the carrier's time-step cap,
-two runs of 32 us, and no other bench carries a carrier. TRAN_SPLIT
+two runs of 32 us, and no other bench carries a carrier. Its deck runs the
+noiseless and the noisy run one after the other, so a corner costs its whole
+figure on one core. With a 230 ps cap, one pair without noise took 109 s at tt
+in a probe run, so the noiseless run took about 440 s of the 1,012 s that both
+runs took at that cap. The noisy run costs more, since its
+source sets a breakpoint every 50 ns, after each of which ngspice restarts
+with a short step. The figures above are the deck with its 330 ps cap. With a
+230 ps cap the tran bench took 958 s to 1,026 s a corner, 5,986 s in all.
 
 Whole CI
 --------
@@ -55,4 +141,41 @@ Plan for the extracted netlist
 The extracted netlist keeps the 107 bodies and adds linear resistors and
 capacitors. By the probe above, a node more costs little next to a body, so
 the plan reckons the extracted runs at 1.5 times the schematic's, to be
-measured on the first extracted netlist and entered here. EXTRACTED_PLAN
+measured on the first extracted netlist and entered here. At that factor the
+schematic's forms would need 6,900 CPU seconds, 58 minutes on two cores,
+before the chain bench, the tests and the builds. CI therefore takes these
+short forms when the extracted netlist comes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - form in CI
+     - CPU seconds, estimated on the extracted netlist
+   * - tran, noiseless run
+     - as now, four pairs at 868 MHz and every corner, since the envelope row
+       reads it
+     - 2,800 (about 310 s a corner on the schematic)
+   * - tran, noisy run
+     - leaves CI, runs with the long forms outside it, and the repeat test
+       stays in make test
+     - 0
+   * - chain
+     - rf_in driven at 100 MHz, one preamble with the near-miss and the true
+       pattern back to back, about 200 us at 3.5 steps a 10 ns period, some
+       70,000 time points a corner against the tran run's 97,000
+     - 2,000
+   * - other benches and the mismatch samples
+     - as now
+     - 700
+   * - make test, layouts, DRC, LVS and extraction
+     - as now
+     - 700
+
+That is about 6,200 CPU seconds, 52 minutes on two cores, which leaves little
+room. The largest lever is the count of resistor bodies. The bias generator's
+resistor arrays use one 0.35 x 50 um segment, and a segment of twice the
+length would halve the 104 bodies that they hold, which by the probe above
+would take about 40% off each iteration. That choice belongs to the bias
+generator's layout, which fixes the segment of its arrays, and the weights of
+its PTAT and CTAT resistors would be picked again for it.

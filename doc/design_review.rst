@@ -152,7 +152,7 @@ test or run that covers it and its state.
      - The tran bench prints residue_uv and envelope_mv at every corner. The
        width study is kept as a short report that names its runs.
      - The post-filter RP and CP is built. The tran bench prints residue_uv
-       and envelope_mv at every corner, 4.3 uV to 14.0 uV of residue and
+       and envelope_mv at every corner, 3.6 uV to 11.6 uV of residue and
        1.10 mV to 1.79 mV of envelope on the schematic
        (doc/envelope_detector.rst). The width study is not run yet.
    * - R7
@@ -254,7 +254,7 @@ built yet stands as a row of the pending list with the rule that it must keep.
      - benches/tran.sp judges the envelope row on its noiseless run and
        prints envelope_noisy_mv apart, which no row reads. Every corner
        draws the same sequence under signoff's seed, and the noisy figure
-       sits 58 uV to 62 uV above the noiseless one on the schematic.
+       sits 57 uV to 61 uV above the noiseless one on the schematic.
 
 The figures of case 2 are hand calculations with k T at 125 C and the
 capacitances named. Those of case 3 are the normal-distribution tail for a

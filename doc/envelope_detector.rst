@@ -312,34 +312,37 @@ together and prints the rejection at 125 kHz at env and at env minus env_ref.
      - 27 C, 1.2 and 1.95 V
      - 125 C, 1.2 and 1.95 V
    * - tt
-     - 466, 476 kHz
-     - 373, 382 kHz
-     - 272, 281 kHz
+     - 428, 437 kHz
+     - 343, 351 kHz
+     - 250, 258 kHz
    * - ss_cold
-     - 365, 373 kHz
-     - 295, 302 kHz
-     - 220, 227 kHz
+     - 335, 342 kHz
+     - 271, 277 kHz
+     - 202, 209 kHz
    * - ff_hot, ff_hot_low
-     - 614, 627 kHz
-     - 487, 499 kHz
-     - 347, 358 kHz
+     - 564, 576 kHz
+     - 447, 458 kHz
+     - 319, 329 kHz
    * - ss_hot_lowrc
-     - 651, 664 kHz
-     - 524, 536 kHz
-     - 384, 395 kHz
+     - 597, 610 kHz
+     - 481, 492 kHz
+     - 353, 363 kHz
    * - ff_cold_highrc
-     - 344, 351 kHz
-     - 273, 280 kHz
-     - 198, 205 kHz
+     - 316, 322 kHz
+     - 251, 257 kHz
+     - 182, 188 kHz
 
-The bandwidth stays between 198 kHz and 664 kHz against 150 kHz to 1000 kHz
-(``signoff run signoff/wake.toml``). The pole follows I/(n UT), so it falls as
-the temperature rises. With its body on env, M1 presents gm alone as its
-source conductance, and tests/test_detector_benches.py holds the bandwidth at
-tt and 27 C against (gm of M1 plus the output conductances of M1 and M2) over
-2 pi times CF plus the gate capacitance of M1. That hand figure is 380.6 kHz
-against 379.6 kHz simulated, and gm plus gmbs, the conductance with the body
-on vss, would give 473 kHz and fail the test.
+The bandwidth stays between 182 kHz and 610 kHz against 150 kHz to 1000 kHz
+(``python3 -m sizing.budget``, whose ac runs are ``signoff sim
+signoff/wake.toml ac --schematic`` at each corner). The pole follows I/(n UT),
+so it falls as the temperature rises. CP adds 0.4 pF to the 4.5 pF of CF,
+which took 8% off the bandwidth of the core without the post-filter. With its
+body on its source, M1 presents gm alone as its source conductance, and
+tests/test_detector_benches.py holds the bandwidth at tt and 27 C against
+(gm of M1 plus the output conductances of M1 and M2) over 2 pi times CF, CP
+and the gate capacitance of M1. That hand figure is 350.5 kHz against
+349.3 kHz simulated, and gm plus gmbs, the conductance with the body on vss,
+would give 436 kHz and fail the test.
 
 .. list-table::
    :header-rows: 1
@@ -349,36 +352,38 @@ on vss, would give 473 kHz and fail the test.
      - at env minus env_ref
      - least at env minus env_ref over supply and temperature
    * - tt
-     - 41.6 dB
-     - 26.8 dB
-     - 21.6 dB at -40 C, 1.95 V
+     - 48.1 dB
+     - 30.2 dB
+     - 24.4 dB at -40 C, 1.95 V
    * - ss_cold
-     - 48.3 dB
-     - 32.7 dB
-     - 25.0 dB at -40 C, 1.95 V
-   * - ff_hot
-     - 43.2 dB
-     - 32.2 dB
-     - 17.8 dB at -40 C, 1.95 V
-   * - ff_hot_low
-     - 45.4 dB
+     - 53.0 dB
      - 35.4 dB
-     - 17.8 dB at -40 C, 1.95 V
+     - 27.3 dB at -40 C, 1.95 V
+   * - ff_hot
+     - 48.4 dB
+     - 36.4 dB
+     - 21.3 dB at -40 C, 1.95 V
+   * - ff_hot_low
+     - 46.8 dB
+     - 39.8 dB
+     - 21.3 dB at -40 C, 1.95 V
    * - ss_hot_lowrc
-     - 47.3 dB
-     - 34.5 dB
-     - 16.8 dB at -40 C, 1.95 V
+     - 48.9 dB
+     - 39.1 dB
+     - 20.3 dB at -40 C, 1.95 V
    * - ff_cold_highrc
-     - 41.0 dB
-     - 25.9 dB
-     - 25.9 dB at -40 C, 1.95 V
+     - 44.1 dB
+     - 28.2 dB
+     - 28.2 dB at -40 C, 1.95 V
 
 The first two columns are at each corner's own supply and temperature, from
 ``signoff sim signoff/wake.toml ac --schematic``, and the psrr stretch row
-holds the first, at least 41.0 dB against 20 dB. The replica rejects the
-supply less well than env, and env minus env_ref falls to 16.8 dB at
+holds the first, at least 44.1 dB against 20 dB. The replica rejects the
+supply less well than env, and env minus env_ref falls to 20.3 dB at
 ss_hot_lowrc with -40 C and 1.95 V. No row bounds it, and the slicer will see
-it.
+it. The netlist before the post-filter, with RB of four segments, gave
+16.8 dB there. A shorter RB lets the gate of M1 follow more of the ripple on
+vg1, which the replica's gate takes in full.
 
 Transient
 ---------
@@ -436,50 +441,52 @@ covers.
      - gate
      - residue
    * - tt
-     - 1.441 mV
-     - 1.502 mV
+     - 1.440 mV
+     - 1.501 mV
      - 15.76 mV
-     - 7.4 uV
+     - 6.1 uV
    * - ss_cold
-     - 1.770 mV
-     - 1.832 mV
+     - 1.769 mV
+     - 1.830 mV
      - 15.76 mV
-     - 4.3 uV
+     - 3.6 uV
    * - ff_hot
      - 1.100 mV
-     - 1.158 mV
+     - 1.157 mV
      - 15.76 mV
-     - 14.0 uV
+     - 11.6 uV
    * - ff_hot_low
-     - 1.098 mV
-     - 1.156 mV
-     - 15.76 mV
-     - 14.0 uV
-   * - ss_hot_lowrc
      - 1.097 mV
-     - 1.156 mV
+     - 1.154 mV
      - 15.76 mV
-     - 13.9 uV
+     - 11.6 uV
+   * - ss_hot_lowrc
+     - 1.096 mV
+     - 1.155 mV
+     - 15.76 mV
+     - 11.5 uV
    * - ff_cold_highrc
-     - 1.788 mV
-     - 1.849 mV
+     - 1.787 mV
+     - 1.848 mV
      - 15.76 mV
-     - 4.3 uV
+     - 3.7 uV
 
 The figures are ``python3 -m sizing.budget tran``, which runs ``signoff sim
 signoff/wake.toml tran --schematic`` at each corner. The envelope row holds
-at every corner, with 9.7% to spare at ss_hot_lowrc and 125 C. The sizing
+at every corner, with 9.6% to spare at ss_hot_lowrc and 125 C. The sizing
 predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the bench reads 13% below
 both. About 2% of that is the gate's 15.76 mV against the source's 15.9 mV,
 where the coupling capacitor and the gate's capacitance to ground divide the
 carrier, and most of the rest is M1 running slightly below the peak of gm/ID
-(sizing/README.md). The residue stays below 14 uV against the 100 uV stretch
-row. At tt it reads 7.4 uV against a hand figure of 8.9 uV, the carrier's
-15.9 mV times M1's gate capacitance of about 62 fF over CF, 210 uV, divided by
-the post-filter's 24 at 868 MHz.
+(sizing/README.md). The residue stays below 12 uV against the 100 uV stretch
+row. At tt it reads 6.1 uV, and 8.0 uV with half the cap, against a hand
+figure of 9.6 uV, the carrier's 15.9 mV times M1's gate capacitance of 64 fF
+over CF's 4.49 pF, 226 uV, divided by the post-filter's 24 at 868 MHz. The
+64 fF is the sum of M1's cgg at the operating point in the probe of
+tests/test_detector_benches.py.
 
 Every corner takes the same noise source and the same seed, so the noisy run
-draws the same sequence at each, and its figure sits 58 uV to 62 uV above the
+draws the same sequence at each, and its figure sits 57 uV to 61 uV above the
 noiseless one everywhere. That shift is one draw of the averaged noise, not a
 bias, and no row reads it. tests/test_tran_repeat.py runs the bench twice
 under one seed, with the carrier at zero to keep the runs short, and requires
@@ -677,8 +684,8 @@ from step to step and moved the settling time with no change in the circuit.
 The settling bounds lie 500 us after the end of each ramp, about twice the
 slowest schematic figure, which leaves room for the extracted netlist's
 capacitance and still fails a start-up that waits on a node charged by
-leakage. The figures are ``signoff sim signoff/wake.toml startup --schematic
---at ramp=1u,1m``.
+leakage. The figures are ``signoff sim signoff/wake.toml startup --schematic``
+at each corner, run by ``python3 -m sizing.budget``.
 
 .. list-table::
    :header-rows: 1
@@ -691,33 +698,33 @@ leakage. The figures are ``signoff sim signoff/wake.toml startup --schematic
    * - tt
      - 432.3 nA
      - 685.9 nA
-     - 181 us
-     - 716 us
+     - 176 us
+     - 711 us
    * - ss_cold
      - 376.0 nA
-     - 571.3 nA
-     - 268 us
-     - 1153 us
+     - 571.4 nA
+     - 262 us
+     - 1147 us
    * - ff_hot
      - 468.6 nA
      - 813.7 nA
-     - 140 us
-     - 511 us
+     - 135 us
+     - 503 us
    * - ff_hot_low
      - 453.7 nA
      - 783.2 nA
-     - 152 us
-     - 676 us
+     - 147 us
+     - 670 us
    * - ss_hot_lowrc
      - 503.7 nA
      - 851.9 nA
-     - 149 us
-     - 739 us
+     - 145 us
+     - 734 us
    * - ff_cold_highrc
      - 358.9 nA
      - 552.3 nA
-     - 237 us
-     - 823 us
+     - 231 us
+     - 818 us
 
 Both currents end within 0.01% of the operating point at every corner and
 with both ramps. The detector current is the last to come up, because the
@@ -828,8 +835,9 @@ Open items
 ----------
 
 The layout is not drawn, so every row stands open in signoff/pending with its
-schematic figure beside it. The tran and noise benches, the post-filter and
-the final value of RB follow with the transient work. The area of the
-filters is larger than the first budget: RG and RB add 30 segments, and CG,
-CV and CR take about 4,200 um2 of MiM, which the block layout places over the
-resistor arrays.
+schematic figure beside it. The chain bench, which reads the envelope through
+a comparator model and the wake-pattern correlator, is not built, so the wake
+and no_false_wake rows have no figure yet. The width study of M1 on CF and the
+gate capacitance is not run. The area of the filters is larger than the first
+budget: RG adds 26 segments, and CG, CV and CR take about 4,200 um2 of MiM,
+which the block layout places over the resistor arrays.
