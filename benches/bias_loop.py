@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # signoff runs this file as a script, so the project's root is put on the
 # path for the run settings that it shares with the sizing code
 sys.path.insert(0, str(ROOT))
-from sizing.bias import FAILURE, SPICEINIT, anchor_includes  # noqa: E402
+from sizing.bias import FAILURE, SPICEINIT, anchor_includes, ngspice  # noqa: E402
 
 CELL = "bias_generator"
 
@@ -350,16 +349,10 @@ def run(folder, header, netlist, cell=CELL):
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / DECK).write_text(deck(header, CELLS, TEMPLATES[cell]))
     (folder / DATA).unlink(missing_ok=True)
-    try:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, errors="replace",
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise LoopError("ngspice is not on the PATH") from None
-    log = done.stdout + done.stderr
+    code, log = ngspice(folder, DECK, LoopError)
     (folder / "run.log").write_text(log)
     failure = FAILURE.search(log)
-    if done.returncode != 0 or failure:
+    if code != 0 or failure:
         said = f" ({failure.group(0).strip()})" if failure else ""
         raise LoopError(f"ngspice failed on {folder / DECK}{said}")
     return moved, margins(*read_ac(folder / DATA))

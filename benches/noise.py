@@ -2,7 +2,6 @@ import ast
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,7 +18,7 @@ sys.path.insert(0, str(HERE))
 import xhigh_bodies  # noqa: E402
 from sizing import SizingError  # noqa: E402
 from sizing import noise as conversion  # noqa: E402
-from sizing.bias import FAILURE, SPICEINIT, anchor_includes  # noqa: E402
+from sizing.bias import FAILURE, SPICEINIT, anchor_includes, ngspice  # noqa: E402
 
 TEMPLATE = HERE / "noise.sp"
 SOURCE = "vseries"
@@ -274,16 +273,10 @@ def read_contributions(path):
 # one run
 
 def simulate(folder, deck):
-    try:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, errors="replace",
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise NoiseBenchError("ngspice is not on the PATH") from None
-    log = done.stdout + done.stderr
+    code, log = ngspice(folder, deck, NoiseBenchError)
     (folder / (Path(deck).stem + ".log")).write_text(log)
     failure = FAILURE.search(log)
-    if done.returncode != 0 or failure:
+    if code != 0 or failure:
         # the listing reader says why the restore found nothing to alter
         said = [line.strip() for line in log.splitlines() if line.startswith("xhigh_bodies.py:")]
         said += [failure.group(0).strip()] if failure else []

@@ -198,23 +198,28 @@ def deck_text(bench, corner, parameters=None, kit=KIT, netlist=NETLIST, deck=Non
     return "\n".join(lines) + "\n" + body
 
 
+def ngspice(folder, deck, error=BiasError):
+    """Exit code and log of one batch run of deck in folder, one thread."""
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", deck], cwd=folder, stdin=subprocess.DEVNULL,
+            capture_output=True, text=True, errors="replace",
+            env=dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1"))
+    except FileNotFoundError:
+        raise error("ngspice is not on the PATH") from None
+    return done.returncode, done.stdout + done.stderr
+
+
 def simulate(bench, corner, folder, parameters=None, kit=KIT, netlist=NETLIST, may_fail=(),
              deck=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "run.sp").write_text(deck_text(bench, corner, parameters, kit, netlist, deck))
-    try:
-        done = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-            capture_output=True, text=True,
-            env=dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1"))
-    except FileNotFoundError:
-        raise BiasError("ngspice is not on the PATH") from None
-    log = done.stdout + done.stderr
+    code, log = ngspice(folder, "run.sp")
     (folder / "run.log").write_text(log)
     errors = failures(log, may_fail)
-    if done.returncode != 0 or errors:
+    if code != 0 or errors:
         said = f" ({errors[0]})" if errors else ""
         raise BiasError(f"ngspice failed on {folder / 'run.sp'}{said}")
     return log
