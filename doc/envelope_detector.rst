@@ -420,8 +420,8 @@ The time step is capped at 330 ps, 3.5 steps a carrier period, since
 ngspice's own control let it grow to 1 ns. reltol is 1e-4, a tenth of
 ngspice's default, because the default's Newton tolerance on env is about a
 fifth of the step itself. In probe runs of one pair at tt, made with the
-post-filter but before RB went to two segments, the envelope read 1.433 mV at the default reltol and 1.442 mV at 1e-4, both with a
-230 ps cap. At reltol 1e-4 it read 1.4414, 1.4423, 1.4427 and 1.4429 mV with
+post-filter but before RB went to two segments, the envelope read 1.433 mV at
+the default reltol and 1.442 mV at 1e-4, both with a 230 ps cap. At reltol 1e-4 it read 1.4414, 1.4423, 1.4427 and 1.4429 mV with
 caps of 330, 230, 115 and 58 ps, and 1.59 mV with 460 ps, where 2.5 steps a
 period sample the carrier at two phases only.
 ``python3 -m sizing.tran step`` runs the bench's noiseless run with the cap
@@ -487,8 +487,10 @@ tests/test_detector_benches.py.
 
 Every corner takes the same noise source and the same seed, so the noisy run
 draws the same sequence at each, and its figure sits 57 uV to 61 uV above the
-noiseless one everywhere. That shift is one draw of the averaged noise, not a
-bias, and no row reads it. tests/test_tran_repeat.py runs the bench twice
+noiseless one everywhere. Own runs of the deck at tt under seeds 2, 3 and 4
+put it 15 uV, 45 uV and 8 uV above. Four draws, all of them above, cannot
+tell a small bias of the detector on the noise from the spread of the
+average, and no row reads the figure. tests/test_tran_repeat.py runs the bench twice
 under one seed, with the carrier at zero to keep the runs short, and requires
 equal figures.
 
