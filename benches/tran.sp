@@ -2,7 +2,8 @@ envelope detector 868 MHz OOK transient
 
 * The carrier reaches rf_in from an ideal source through the modelled
 * off-chip network at baseband, a 50 Ohm source behind the 10 pF coupling
-* capacitor. Its peak is the reference's 2 mV after 18 dB of passive gain.
+* capacitor. Its peak is the 2 mV of Low-Power RFED Wake-Up Receiver Design,
+* section 3.1, after 18 dB of passive gain.
 * The noise source sits in series with the gate and stays at zero in the
 * first run.
 .param carrier_peak = 15.9m
