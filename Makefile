@@ -3,9 +3,10 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 
-PRIMITIVES = pair_interdigitated pair_common_centroid mirror_row guard_ring guard_ring_n_pfet guard_ring_n_minimum resistor_array mim_array mim_shield_tied
+PRIMITIVES = pair_interdigitated pair_common_centroid mirror_row guard_ring guard_ring_n_pfet guard_ring_n_minimum resistor_array mim_array mim_shield_tied device_off device_capacitor
+BLOCKS = bias_generator
 LIBRARY = $(wildcard tcl/wake/*.tcl)
-LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds)
+LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
 RINGED = $(patsubst layout/%.rings,%,$(wildcard layout/*.rings))
 
@@ -21,7 +22,7 @@ bias: | check-kit
 
 layouts: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl $(LIBRARY) | check-kit
+build/gds/%.gds: layout/%.tcl $(LIBRARY) sizing/sizes.tcl | check-kit
 	@rm -f $@
 	$(MAGIC) $< </dev/null > build/$*.layout.log 2>&1 || (cat build/$*.layout.log; exit 1)
 	@test -f $@ || (cat build/$*.layout.log; echo "$@ was not written"; exit 1)

@@ -18,6 +18,10 @@ namespace eval wake {
     # placement of the primitive being drawn, set by wake::at
     variable origin_max_um 10000
     variable site {caller "" origin {0 0} offset {0 0} prefix ""}
+
+    # A block turns this off while it draws its primitives, whose track and
+    # ring labels then name inner nets rather than ports of the block.
+    variable label_ports 1
 }
 
 proc wake::fail {caller message} {
@@ -424,7 +428,9 @@ proc wake::deal {counts} {
 proc wake::label_port {net layer x1 y1 x2 y2} {
     wake::paint_box $layer $x1 $y1 $x2 $y2
     label $net c $layer
-    port make [expr {[port last] + 1}]
+    if {$wake::label_ports} {
+        port make [expr {[port last] + 1}]
+    }
 }
 
 # cell set-up and output for the build scripts

@@ -180,6 +180,7 @@ proc wake::mim_draw {unit rows columns dummies top bottom shield} {
 
     return [dict create units $placed dummies [expr {$slots_x * $slots_y - $placed}] \
                 pitch [list $pitch_x $pitch_y] bank [wake::moved [list $left $lower $right $upper]] \
+                bus [wake::moved [list $left [expr {$bus_y - $half_bus}] $last_x [expr {$bus_y + $half_bus}]]] \
                 shield [wake::moved $shield_box] extent [wake::moved $shield_box] \
                 instances [lmap name $names {wake::instance_name $name}]]
 }

@@ -240,9 +240,12 @@ proc wake::draw_resistors {unit segments nets bulk dummies} {
     # tracks
     set track_left [expr {int($left)}]
     set track_right [expr {int($right)}]
+    set track_boxes {}
     foreach side {top bottom} {
         dict for {net y} [dict get $tracks $side] {
-            wake::paint_box metal2 $track_left [expr {$y - $half_track}] $track_right [expr {$y + $half_track}]
+            set box [list $track_left [expr {$y - $half_track}] $track_right [expr {$y + $half_track}]]
+            wake::paint_box metal2 {*}$box
+            lappend track_boxes $net [wake::moved $box]
         }
     }
 
@@ -262,5 +265,6 @@ proc wake::draw_resistors {unit segments nets bulk dummies} {
         lappend joint_nets $joint [dict get $nets $joint]
     }
     return [dict create pitch $pitch ring [wake::moved $ring_inner] extent [wake::moved $extent] \
-                instances [lmap name $names {wake::instance_name $name}] joints $joint_nets]
+                instances [lmap name $names {wake::instance_name $name}] joints $joint_nets \
+                tracks $track_boxes]
 }

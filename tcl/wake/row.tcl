@@ -63,7 +63,7 @@ proc wake::draw_rows {caller unit rows nets bulk well dummies} {
     foreach row $rows {
         foreach token [dict get $row order] {
             set gate [dict get $nets $token gate]
-            if {$gate ni $gate_nets} {lappend gate_nets $gate}
+            if {$gate ne $bulk && $gate ni $gate_nets} {lappend gate_nets $gate}
             foreach key {source drain} {
                 set net [dict get $nets $token $key]
                 if {$net ne $bulk && $net ni $channel_nets} {lappend channel_nets $net}
@@ -196,7 +196,7 @@ proc wake::draw_rows {caller unit rows nets bulk well dummies} {
             }
             wake::route_unit $x $y $flip $token $nets $unit $bulk \
                 [lindex $gate_tracks $row_index] [lindex $side_tracks $row_index] \
-                [expr {$flip ? $ring_bottom : $ring_top}]
+                [expr {$flip ? $ring_bottom : $ring_top}] [expr {$flip ? $ring_top : $ring_bottom}]
             incr slot
             incr index
         }
@@ -207,9 +207,12 @@ proc wake::draw_rows {caller unit rows nets bulk well dummies} {
     set track_left [expr {int($left)}]
     set track_right [expr {int($right)}]
     set half_track [expr {$track_width / 2}]
+    set track_boxes {}
     foreach tracks [concat $gate_tracks $side_tracks] {
         foreach {net y} $tracks {
-            wake::paint_box metal2 $track_left [expr {$y - $half_track}] $track_right [expr {$y + $half_track}]
+            set box [list $track_left [expr {$y - $half_track}] $track_right [expr {$y + $half_track}]]
+            wake::paint_box metal2 {*}$box
+            lappend track_boxes $net [wake::moved $box]
         }
     }
     foreach {net x ends} $columns {
@@ -234,7 +237,7 @@ proc wake::draw_rows {caller unit rows nets bulk well dummies} {
     wake::label_ring $bulk $ring_inner
 
     return [dict create pitch $pitch ring [wake::moved $ring_inner] extent [wake::moved $extent] \
-                instances [lmap name $names {wake::instance_name $name}]]
+                instances [lmap name $names {wake::instance_name $name}] tracks $track_boxes]
 }
 
 # Largest drawn diffusion height at which every diffusion of the rows lies
@@ -305,7 +308,7 @@ proc wake::latchup_height {unit rows row_y pitch slots ring_inner} {
 # Remove a refused unit unless an earlier row placed it.
 # Route one placed unit: drains and sources to their tracks or to the ring,
 # gates to the channel. A dummy's gate is tied to its own source.
-proc wake::route_unit {x y flip token nets unit bulk gate_tracks tracks ring_y} {
+proc wake::route_unit {x y flip token nets unit bulk gate_tracks tracks ring_y gate_ring_y} {
     variable via_size
     variable via_overhang
     set sign [expr {$flip ? -1 : 1}]
@@ -347,6 +350,9 @@ proc wake::route_unit {x y flip token nets unit bulk gate_tracks tracks ring_y} 
                 $centre [expr {$y + $sign * $y2}]
             wake::paint_box metal1 [expr {$x + $source_x1}] [expr {$y + $sign * $y1}] \
                 [expr {$x + $source_x2}] [expr {$y + $sign * (($source_y1 + $source_y2) / 2)}]
+        } elseif {[dict get $nets $token gate] eq $bulk} {
+            # an off device, its gate on the ring beyond the gate tracks
+            wake::paint_box metal1 [expr {$centre - $half_via}] $anchor [expr {$centre + $half_via}] $gate_ring_y
         } else {
             set track [dict get $gate_tracks [dict get $nets $token gate]]
             wake::paint_box metal1 [expr {$centre - $half_via}] $anchor [expr {$centre + $half_via}] \
