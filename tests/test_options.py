@@ -59,6 +59,17 @@ REJECTED = [
     rejected("wake::pair -drain_b source", "-drain_b source", "-source_b",
              id="pair-drain-b-on-default-source"),
 
+    # single device
+    rejected("wake::device -units 0", "-units", "1 to 64", id="device-units-below"),
+    rejected("wake::device -units 65", "-units", "1 to 64", id="device-units-above"),
+    rejected("wake::device -units three", "-units", "1 to 64", "three", id="device-units-garbled"),
+    rejected("wake::device -drain x -source x", "-drain x", "bulk net vss",
+             id="device-drain-on-source-off-bulk"),
+    rejected("wake::device -device pfet_01v8 -drain vss -source vss", "-drain vss", "bulk net vdd",
+             id="device-capacitor-on-other-bulk"),
+    rejected("wake::device -gate 1g", "-gate", "1g", NET_RULE, id="device-net-leading-digit"),
+    rejected("wake::device -w 0.415", "-w", "0.42 to 50", id="device-w-below"),
+
     # pair, garbled values
     rejected("wake::pair -w 1x", "-w", "0.42 to 50", "1x", id="pair-w-garbled"),
     rejected("wake::pair -w NaN", "-w", "0.42 to 50", id="pair-w-nan"),
@@ -172,6 +183,13 @@ ACCEPTED = [
     accepted("wake::pair -origin {-10000 10000}", 6, id="pair-origin-other-corner"),
     accepted("wake::pair -origin {0.005 -0.005}", 6, id="pair-origin-first-grid-step"),
     accepted("wake::pair -prefix m1", 6, id="pair-prefix"),
+
+    # single device, one unit and two dummies by default
+    accepted("wake::device", 3, id="device-units-minimum"),
+    accepted("wake::device -units 64", 66, id="device-units-maximum"),
+    accepted("wake::device -gate vss", 3, id="device-gate-on-bulk"),
+    accepted("wake::device -drain vss -source vss", 3, id="device-capacitor"),
+    accepted("wake::device -device pfet_01v8 -drain vdd", 3, id="device-capacitor-default-source"),
 
     # mirror row, one reference unit and one output unit by default
     accepted("wake::mirror_row -w 0.42 -l 0.15", 4, id="mirror-size-minimum"),
