@@ -41,9 +41,12 @@ set ring_middle [expr {$wake::ring_diffusion / 2}]
 
 # channel lines, left to right
 # ctat_miller comes first, because the Miller bank's bottom plate reaches it
-# on met3 and must cross no other line.
-set nets {ctat_miller vss ptat_source level ctat_top reference_gate sink_gate ctat_drive vg1
-          vdd ptat_gate ptat_bias ctat_gate startup env_ref}
+# on met3 and must cross no other line. The start-up node lies between it
+# and vss, both low while the supply rises. Beside ctat_gate and env_ref,
+# which rise with the supply, its line took up enough charge through about
+# 40 fF to hold the extracted generator dead for 900 us at ss_cold.
+set nets {ctat_miller startup vss ptat_source level ctat_top reference_gate sink_gate ctat_drive vg1
+          vdd ptat_gate ptat_bias ctat_gate env_ref}
 
 # primitive drawn at the origin of a scratch cell, for its extent and the
 # bounds of its instances
@@ -201,6 +204,7 @@ foreach {name options} $bank_nets {
     wake::paint_box metal4 $x1 $y1 $line $y2
     square metal4 $line $y $metal4_pad
     square via3 $line $y $via3_size
+    lappend feeds [list $top $y]
     lassign [dict get $bank shield] x1 y1 x2 y2
     feed vss $x2 [expr {$y1 + 200}]
 }
@@ -211,6 +215,7 @@ set miller [dict get $banks miller]
 lassign [dict get $miller bank] x1 y1 x2 y2
 set y [expr {($y1 + $y2) / 2}]
 wake::paint_box metal3 $x2 [expr {$y - 60}] [line_x ctat_miller] [expr {$y + 60}]
+lappend feeds [list ctat_miller $y]
 
 # right column, from the bottom up
 set right_edge [expr {$channel_right + $column_gap}]
@@ -300,12 +305,25 @@ place_right ctat_hold vdd [list wake::device -device pfet_01v8 -w 10 -l 10 \
 place_right startup_inject vdd [list wake::device -device pfet_01v8 -w 0.42 -l 8 \
     -gate startup -drain ptat_bias -source vdd -bulk vdd -prefix startup_inject]
 
-# channel lines over the height of both columns
+# channel lines from each net's lowest feed to its highest
 set bottom 0
 set top [expr {max($left_top, $right_top)}]
+set spans {}
+foreach placed $feeds {
+    lassign $placed net y
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    } else {
+        dict set spans $net [list $y $y]
+    }
+}
 foreach net $nets {
+    if {![dict exists $spans $net]} {error "bias_generator: the line of $net has no feed"}
+    lassign [dict get $spans $net] low high
     set x [line_x $net]
-    wake::paint_box metal3 [expr {$x - $line_width / 2}] $bottom [expr {$x + $line_width / 2}] $top
+    wake::paint_box metal3 [expr {$x - $line_width / 2}] [expr {$low - $metal2_pad / 2}] \
+        [expr {$x + $line_width / 2}] [expr {$high + $metal2_pad / 2}]
 }
 
 # vss ring round the cell, clear of every ring and well inside it
@@ -339,14 +357,15 @@ wake::paint_box metal2 [expr {$x - $metal2_pad / 2}] [expr {$ring_y - $metal2_pa
     [expr {$x + $metal2_pad / 2}] [expr {$via_y + $metal2_pad / 2}]
 square via2 $x $via_y $via2_size
 wake::paint_box metal3 [expr {$x - $line_width / 2}] [expr {$via_y - $line_width / 2}] \
-    [expr {$x + $line_width / 2}] $bottom
+    [expr {$x + $line_width / 2}] [lindex [dict get $spans vss] 0]
 
 # ports on their lines, in the schematic's order
 set wake::label_ports 1
 foreach net {vdd vss vg1 sink_gate env_ref} {
     set x [line_x $net]
-    wake::label_port $net metal3 [expr {$x - $line_width / 2}] $bottom [expr {$x + $line_width / 2}] \
-        [expr {$bottom + $line_width}]
+    set low [expr {[lindex [dict get $spans $net] 0] - $metal2_pad / 2}]
+    wake::label_port $net metal3 [expr {$x - $line_width / 2}] $low [expr {$x + $line_width / 2}] \
+        [expr {$low + $line_width}]
 }
 
 lassign [wake::grow [dict get $rings vss] $wake::ring_diffusion] a1 b1 a2 b2
