@@ -2,7 +2,7 @@
 
 amethyst-wake is a library of matched layout primitives for SKY130, written as Magic Tcl, and the always-on analog blocks built from them. The first block is the envelope detector of an 868 MHz OOK wake-up front end after Low-Power RFED Wake-Up Receiver Design, section 3.1, moved to 1.8 V SKY130 devices. Its matching network stays off-chip and is modelled as 18 dB of passive gain.
 
-The detector is a weak-inversion nfet source follower with its body on its source, biased by a mirrored 440 nA sink and filtered by a MiM capacitor. A self-biased beta multiplier with a CTAT branch sets the currents, and a one-unit replica gives the reference level for the slicer. The block has two cells, `bias_generator` and `envelope_detector`. Both schematics are designed and judged by signoff's benches on the schematic at every corner (doc/bias_generator.rst, doc/envelope_detector.rst), the detector core is sized by code (sizing/), and neither cell is drawn yet.
+The detector is a weak-inversion nfet source follower with its body on its source, biased by a mirrored 440 nA sink and filtered by a MiM capacitor. A self-biased beta multiplier with a CTAT branch sets the currents, and a one-unit replica gives the reference level for the slicer. The block has two cells, `bias_generator` and `envelope_detector`. Both schematics are designed and judged by signoff's benches on the schematic at every corner (doc/bias_generator.rst, doc/envelope_detector.rst), the detector core is sized by code (sizing/), and the bias generator is drawn from the primitives by layout/bias_generator.tcl, while the envelope detector is not drawn yet.
 
 The primitives draw into the current Magic cell with the kit's own device generators and route the result on met1 and met2. Each one checks its options before it draws anything and stops with an error that names the option and its allowed range. A primitive is drawn at its `-origin`, names its instances after its `-prefix`, and stops before it would overlap what the cell already holds or reuse an instance name, so that one cell can hold several.
 
@@ -10,6 +10,7 @@ The primitives draw into the current Magic cell with the kit's own device genera
 |---|---|---|
 | `wake::pair` | two devices, interdigitated on one row or common-centroid on two mirrored rows, dummies at both ends, a tap ring on the bulk net | `pair_interdigitated`, `pair_common_centroid` |
 | `wake::mirror_row` | a diode-connected reference and outputs of whole-number ratios on one gate line, dummies at both ends, a tap ring | `mirror_row` |
+| `wake::device` | one device of one or more units on one row, dummies at both ends, a tap ring, with its gate on the bulk net for an off device or drain and source on it for a gate capacitor | `device_off`, `device_capacitor` |
 | `wake::guard_ring` | a closed p-tap or n-tap ring around named instances, or a deep n-well pocket with both | `guard_ring`, `guard_ring_n_pfet`, `guard_ring_n_minimum` |
 | `wake::resistor_array` | straight res_xhigh_po segments joined head to head on met1, with taps between segments and dummies at both ends | `resistor_array` |
 | `wake::mim_array` | a bank of cap_mim_m3_1 units in rows and columns, top plates joined on met4 and bottom plates on one met3 sheet, a met2 shield under the bank on its own net or tied to the bottom plate, an optional dummy ring | `mim_array`, `mim_shield_tied` |
