@@ -3,10 +3,11 @@ package require wake
 source [file join [file dirname [info script]] .. sizing sizes.tcl]
 
 # The cell is two columns with a routing channel between them. The left
-# column holds the three resistor arrays, each under one 30 x 30 um MiM bank
-# whose met2 shield lies between the bank and the segments. The right column
-# stacks the transistor groups, pfets at the top, with the gate-bias unit and
-# the replica at the bottom, each in its own deep n-well pocket. Every track
+# column starts with the three resistor arrays, each under one 30 x 30 um MiM
+# bank whose met2 shield lies between the bank and the segments. The
+# transistor groups follow from the bottom up, nfets before pfets, each in
+# whichever column is lower, and the gate-bias unit and the replica come
+# first in the right column, each in its own deep n-well pocket. Every track
 # and ring of a primitive feeds on met2 into the channel, where each net has
 # one vertical met3 line. A p-tap ring on vss surrounds the whole cell, and
 # the ports are labelled on their met3 lines in the schematic's order.
@@ -217,12 +218,15 @@ set y [expr {($y1 + $y2) / 2}]
 wake::paint_box metal3 $x2 [expr {$y - 60}] [line_x ctat_miller] [expr {$y + 60}]
 lappend feeds [list ctat_miller $y]
 
-# right column, from the bottom up
+# rows from the bottom up, each in the column that is lower at the time
+# The left column takes a row above the arrays only while the row is no
+# wider than the arrays, so that the cell keeps its width.
 set right_edge [expr {$channel_right + $column_gap}]
 set right_top 0
-set right_drawn {}
-proc place_right {name bulk call {pocket ""}} {
-    global right_edge right_top row_gap pocket_gap right_drawn
+set left_width [expr {[lindex [dict get [dict get $left_drawn miller] extent] 2] - [lindex [dict get [dict get $left_drawn miller] extent] 0]}]
+set rows {}
+proc place_row {name bulk call {pocket ""}} {
+    global right_edge right_top left_edge left_top left_width row_gap pocket_gap rows
     set probe [measure $call]
     lassign [dict get $probe extent] x1 y1 x2 y2
     set rings [list [dict get $probe ring]]
@@ -242,67 +246,75 @@ proc place_right {name bulk call {pocket ""}} {
         set gap $pocket_gap
     }
     lassign $outer o1 p1 o2 p2
-    set x [expr {$right_edge - $o1}]
-    set y [expr {$right_top + $gap - $p1}]
+    if {$pocket eq "" && $left_top < $right_top && $o2 - $o1 <= $left_width} {
+        set side left
+        set x [expr {$left_edge - $o2}]
+        set y [expr {$left_top + $gap - $p1}]
+    } else {
+        set side right
+        set x [expr {$right_edge - $o1}]
+        set y [expr {$right_top + $gap - $p1}]
+    }
     set heights [feed_heights $probe $rings]
     while {[clashes $heights $y]} {incr y 20}
     set drawn [uplevel #0 [concat $call -origin [list [origin_of $x $y]]]]
-    feed_tracks $drawn right
-    feed_ring $bulk [dict get $drawn ring] right
+    feed_tracks $drawn $side
+    feed_ring $bulk [dict get $drawn ring] $side
     if {$pocket ne ""} {
         lassign $pocket net well_net
         set rings [dict get [wake::guard_ring -instances [dict get $drawn instances] -type deep \
             -net $net -well_net $well_net -clearance [um $clearance]] rings]
-        feed_ring $net [dict get $rings $net] right
-        feed_ring $well_net [dict get $rings $well_net] right
+        feed_ring $net [dict get $rings $net] $side
+        feed_ring $well_net [dict get $rings $well_net] $side
     }
-    dict set right_drawn $name $drawn
-    set right_top [expr {$y + $p2}]
+    dict set rows $name $drawn
+    if {$side eq "left"} {
+        set left_top [expr {$y + $p2}]
+    } else {
+        set right_top [expr {$y + $p2}]
+    }
     return $drawn
 }
 
 # pockets first, nearest the arrays' ground
-place_right gate_unit level [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] \
+place_row gate_unit level [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] \
     -gate vg1 -drain vg1 -source level -bulk level -prefix gate_unit] {level vdd}
-place_right replica env_ref [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] \
+place_row replica env_ref [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] \
     -gate vg1 -drain vdd -source env_ref -bulk env_ref -prefix replica] {env_ref vdd}
-set right_top [expr {$right_top + $pocket_gap - $row_gap}]
-
 # nfets on vss
-place_right reference vss [list wake::pair -device nfet_01v8 -w [dict get $reference w] -l [dict get $reference l] \
+place_row reference vss [list wake::pair -device nfet_01v8 -w [dict get $reference w] -l [dict get $reference l] \
     -units_a 1 -units_b 1 -gate_a reference_gate -drain_a reference_gate -source_a vss \
     -gate_b sink_gate -drain_b env_ref -source_b vss -bulk vss -prefix reference]
-place_right ptat vss [list wake::pair -device nfet_01v8 -w 2 -l 2 -units_a 1 -units_b 8 \
+place_row ptat vss [list wake::pair -device nfet_01v8 -w 2 -l 2 -units_a 1 -units_b 8 \
     -gate_a ptat_bias -drain_a ptat_bias -source_a vss \
     -gate_b ptat_bias -drain_b ptat_gate -source_b ptat_source -bulk vss -prefix ptat]
-place_right ctat_sense vss [list wake::device -device nfet_01v8 -w 10 -l 1 -units 8 \
+place_row ctat_sense vss [list wake::device -device nfet_01v8 -w 10 -l 1 -units 8 \
     -gate ctat_top -drain ctat_drive -source vss -bulk vss -prefix ctat_sense]
-place_right ctat_gain vss [list wake::device -device nfet_01v8 -w 1 -l 1 \
+place_row ctat_gain vss [list wake::device -device nfet_01v8 -w 1 -l 1 \
     -gate ctat_drive -drain ctat_gate -source vss -bulk vss -prefix ctat_gain]
-place_right startup_hold vss [list wake::device -device nfet_01v8 -w 5 -l 5 \
+place_row startup_hold vss [list wake::device -device nfet_01v8 -w 5 -l 5 \
     -gate startup -drain vss -source vss -bulk vss -prefix startup_hold]
-place_right startup_leak vss [list wake::device -device nfet_01v8 -w 0.42 -l 2 \
+place_row startup_leak vss [list wake::device -device nfet_01v8 -w 0.42 -l 2 \
     -gate vss -drain startup -source vss -bulk vss -prefix startup_leak]
 
-# pfets on vdd, a well apart
-set right_top [expr {$right_top + $pocket_gap - $row_gap}]
-place_right ptat_mirror vdd [list wake::mirror_row -device pfet_01v8 -w 4 -l 2 -reference 4 -ratios {1 2} \
+# pfets on vdd
+place_row ptat_mirror vdd [list wake::mirror_row -device pfet_01v8 -w 4 -l 2 -reference 4 -ratios {1 2} \
     -gate ptat_gate -drains {ptat_bias ctat_drive} -source vdd -bulk vdd -prefix ptat_mirror]
-place_right ptat_copy vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 1 -units_b 1 \
+place_row ptat_copy vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 1 -units_b 1 \
     -gate_a ptat_gate -drain_a reference_gate -source_a vdd \
     -gate_b ptat_gate -drain_b vg1 -source_b vdd -bulk vdd -prefix ptat_copy]
-place_right ctat_diode vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 4 -units_b 1 \
+place_row ctat_diode vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 4 -units_b 1 \
     -gate_a ctat_gate -drain_a ctat_gate -source_a vdd \
     -gate_b ptat_gate -drain_b startup -source_b vdd -bulk vdd -prefix ctat_diode]
-place_right sum_ctat vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
+place_row sum_ctat vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
     -gate ctat_gate -drain reference_gate -source vdd -bulk vdd -prefix sum_ctat]
-place_right gate_ctat vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
+place_row gate_ctat vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
     -gate ctat_gate -drain vg1 -source vdd -bulk vdd -prefix gate_ctat]
-place_right ctat_out vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 4 \
+place_row ctat_out vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 4 \
     -gate ctat_gate -drain ctat_top -source vdd -bulk vdd -prefix ctat_out]
-place_right ctat_hold vdd [list wake::device -device pfet_01v8 -w 10 -l 10 \
+place_row ctat_hold vdd [list wake::device -device pfet_01v8 -w 10 -l 10 \
     -gate ctat_drive -drain vdd -source vdd -bulk vdd -prefix ctat_hold]
-place_right startup_inject vdd [list wake::device -device pfet_01v8 -w 0.42 -l 8 \
+place_row startup_inject vdd [list wake::device -device pfet_01v8 -w 0.42 -l 8 \
     -gate startup -drain ptat_bias -source vdd -bulk vdd -prefix startup_inject]
 
 # channel lines from each net's lowest feed to its highest
@@ -331,7 +343,7 @@ set instances [cellname list childinst $cell]
 lassign [wake::instance_bounds $instances] x1 y1 x2 y2
 set reach [tcl::mathfunc::max [expr {$x1 - ($left_edge - 20000)}] 0]
 set extents [list [list 0 $bottom $channel_right $top]]
-foreach {name drawn} [concat $left_drawn $banks $right_drawn] {
+foreach {name drawn} [concat $left_drawn $banks $rows] {
     lappend extents [dict get $drawn extent]
 }
 lassign [lindex $extents 0] e1 f1 e2 f2
