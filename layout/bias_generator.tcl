@@ -25,6 +25,7 @@ if {[dict get $reference w] != [dict get $m2 w] || [dict get $reference l] != [d
 }
 
 # spacing, in internal units
+# The pocket gap keeps the two deep n-wells the kit's 6.3 um apart.
 set row_gap 300
 set pocket_gap 1280
 set column_gap 300
@@ -129,8 +130,8 @@ proc feed_heights {drawn rings} {
     return $heights
 }
 
-# Feeds of the two columns meet in the channel, so a feed of the right
-# column keeps clear of every feed already drawn.
+# Feeds of the two columns meet in the channel, so a row moves up until its
+# feeds keep clear of every feed already drawn.
 proc clashes {heights shift} {
     global feeds feed_spacing metal2_pad
     set reach [expr {$metal2_pad + $feed_spacing}]
@@ -276,11 +277,12 @@ proc place_row {name bulk call {pocket ""}} {
     return $drawn
 }
 
-# pockets first, nearest the arrays' ground
+# pockets first, at the foot of the right column
 place_row gate_unit level [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] \
     -gate vg1 -drain vg1 -source level -bulk level -prefix gate_unit] {level vdd}
 place_row replica env_ref [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] \
     -gate vg1 -drain vdd -source env_ref -bulk env_ref -prefix replica] {env_ref vdd}
+
 # nfets on vss
 place_row reference vss [list wake::pair -device nfet_01v8 -w [dict get $reference w] -l [dict get $reference l] \
     -units_a 1 -units_b 1 -gate_a reference_gate -drain_a reference_gate -source_a vss \
@@ -382,6 +384,18 @@ foreach net {vdd vss vg1 sink_gate env_ref} {
 
 lassign [wake::grow [dict get $rings vss] $wake::ring_diffusion] a1 b1 a2 b2
 puts "bias_generator: [um [expr {$a2 - $a1}]] x [um [expr {$b2 - $b1}]] um, [format %.1f [expr {[um [expr {$a2 - $a1}]] * [um [expr {$b2 - $b1}]]}]] um2"
+# area of the parts, for the notes
+proc area_um2 {box} {
+    lassign $box x1 y1 x2 y2
+    return [expr {[um [expr {$x2 - $x1}]] * [um [expr {$y2 - $y1}]]}]
+}
+set arrays_um2 0
+foreach {name drawn} $left_drawn {set arrays_um2 [expr {$arrays_um2 + [area_um2 [dict get $drawn extent]]}]}
+set rows_um2 0
+foreach {name drawn} $rows {set rows_um2 [expr {$rows_um2 + [area_um2 [dict get $drawn extent]]}]}
+set channel_um2 [area_um2 [list $left_edge $bottom $right_edge $top]]
+puts [format "bias_generator: arrays %.0f um2, rows inside their own rings %.0f um2, channel %.0f um2" \
+    $arrays_um2 $rows_um2 $channel_um2]
 puts "bias_generator: left column [um $left_top] um, right column [um $right_top] um high"
 wake::finish $cell
 quit -noprompt
