@@ -121,7 +121,14 @@ with a short step. The figures above are the deck with its 330 ps cap. With a
 Whole CI
 --------
 
-CI_LINE
+.ci/run on a clean clone of main at ba1e20e, pinned to two cores by taskset
+with an empty HOME, took 2,646 s. make test took 254 s, the primitives'
+sign-off about a minute, and the spec group of the block's sign-off 2,318 s,
+38.6 minutes. The table's sum, 4,606 CPU seconds, gives 38.4 minutes on two
+cores, so the measurement and the CI run agree within 1%. signoff ran the six
+tran corners two at a time in three rounds, and the cheaper benches filled
+the gaps. The noise bench does not run in ``signoff run``, since no row reads
+its figures, and make test runs it once at ss_cold.
 
 Where the transient's time goes
 -------------------------------
