@@ -134,7 +134,9 @@ Where the transient's time goes
 -------------------------------
 
 The kit's res_xhigh_po body is a behavioural source, and the block holds 107
-of them. In a probe of 0.5 us of carrier at tt, ngspice took 23.3 CPU seconds
+of them. In a probe of 0.5 us of carrier at tt, on the netlist as it stood
+before the post-filter and the change of RB, with 108 bodies, ngspice took
+23.3 CPU seconds
 with the kit's model and 3.7 s with the bodies made plain resistors in a copy
 of the model file, for the same 4,359 time points and 13,017 iterations. The
 bodies thus take about 85% of each iteration, and the cost of a run follows
@@ -162,7 +164,8 @@ short forms when the extracted netlist comes.
    * - tran, noiseless run
      - as now, four pairs at 868 MHz and every corner, since the envelope row
        reads it
-     - 2,800 (about 310 s a corner on the schematic)
+     - 2,800, from about 310 s a corner on the schematic, four times a probe
+       of one pair at 330 ps
    * - tran, noisy run
      - leaves CI, runs with the long forms outside it, and the repeat test
        stays in make test
