@@ -73,12 +73,12 @@ def measure(bench, corner, sampled=False, config=CONFIG):
         raise SizingError("signoff is not on the PATH") from None
     output = process.stdout.read()
     _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
+    code = os.waitstatus_to_exitcode(status)
     wall = time.monotonic() - started
     log = folder.with_suffix(".log")
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(output)
-    if process.returncode != 0:
+    if code != 0:
         raise SizingError(f"signoff sim of {label} at {corner} failed, see {log}")
     return Run(label, corner, usage.ru_utime + usage.ru_stime, wall)
 

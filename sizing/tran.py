@@ -6,7 +6,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 from . import SizingError
 from . import bias
-from .targets import BUILD
 
 # the tran bench's time-step cap and the run that checks it
 TRAN_DECK = bias.BENCHES / "tran.sp"
