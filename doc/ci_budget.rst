@@ -121,13 +121,22 @@ with a short step. The figures above are the deck with its 330 ps cap. With a
 Whole CI
 --------
 
-CI_LINE
+.ci/run on a clean clone of main at ba1e20e, pinned to two cores by taskset
+with an empty HOME, took 2,646 s. make test took 254 s, the primitives'
+sign-off about a minute, and the spec group of the block's sign-off 2,318 s,
+38.6 minutes. The table's sum, 4,606 CPU seconds, gives 38.4 minutes on two
+cores, so the measurement and the CI run agree within 1%. signoff ran the six
+tran corners two at a time in three rounds, and the cheaper benches filled
+the gaps. The noise bench does not run in ``signoff run``, since no row reads
+its figures, and make test runs it once at ss_cold.
 
 Where the transient's time goes
 -------------------------------
 
 The kit's res_xhigh_po body is a behavioural source, and the block holds 107
-of them. In a probe of 0.5 us of carrier at tt, ngspice took 23.3 CPU seconds
+of them. In a probe of 0.5 us of carrier at tt, on the netlist as it stood
+before the post-filter and the change of RB, with 108 bodies, ngspice took
+23.3 CPU seconds
 with the kit's model and 3.7 s with the bodies made plain resistors in a copy
 of the model file, for the same 4,359 time points and 13,017 iterations. The
 bodies thus take about 85% of each iteration, and the cost of a run follows
@@ -155,7 +164,8 @@ short forms when the extracted netlist comes.
    * - tran, noiseless run
      - as now, four pairs at 868 MHz and every corner, since the envelope row
        reads it
-     - 2,800 (about 310 s a corner on the schematic)
+     - 2,800, from about 310 s a corner on the schematic, four times a probe
+       of one pair at 330 ps
    * - tran, noisy run
      - leaves CI, runs with the long forms outside it, and the repeat test
        stays in make test
