@@ -4,7 +4,7 @@ MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 
 PRIMITIVES = pair_interdigitated pair_common_centroid mirror_row guard_ring guard_ring_n_pfet guard_ring_n_minimum resistor_array mim_array mim_shield_tied device_off device_capacitor
-BLOCKS = bias_generator
+BLOCKS = bias_generator envelope_detector
 LIBRARY = $(wildcard tcl/wake/*.tcl)
 LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
@@ -26,6 +26,9 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY) sizing/sizes.tcl | check-kit
 	@rm -f $@
 	$(MAGIC) $< </dev/null > build/$*.layout.log 2>&1 || (cat build/$*.layout.log; exit 1)
 	@test -f $@ || (cat build/$*.layout.log; echo "$@ was not written"; exit 1)
+
+# The block places the generator's built cell, read from build/mag.
+build/gds/envelope_detector.gds: build/gds/bias_generator.gds
 
 check-kit:
 	@test -n "$(PDK_ROOT)" || (echo "PDK_ROOT is not set"; exit 1)
