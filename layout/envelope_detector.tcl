@@ -24,11 +24,12 @@ set m2 [dict get $wake::sizes m2]
 set cf [dict get $wake::sizes cf]
 
 # floorplan
-# Parts of the core from the bottom of the column up. RB lies next to M1,
-# so that rf_in stays short, and Xcp next to Xrp for env.
-set core_order {m2 m1 rb rp cp cf cr}
-set cr_rows 1
-set cr_columns 3
+# Parts of the core from the bottom of the column up, a pair being a bank
+# over a part. RB lies next to M1, so that rf_in stays short, and Xcp next
+# to Xrp for env. CR stands over RB's segments.
+set core_order {m2 m1 {rb cr} rp cp cf}
+set cr_rows 3
+set cr_columns 1
 
 # spacing, in internal units
 # The pocket of M1 keeps the kit's 6.3 um from every deep n-well of the
@@ -222,11 +223,11 @@ set parts [dict create \
 set bulks {m1 detect m2 vss rb vss rp vss}
 set tops {cf detect cp env cr env_ref}
 
-# column from the bottom of the generator up
-set cursor $bias_y1
+# one part with its lower edge at bottom, its feeds and, for M1, its pocket
 set drawn_parts {}
 set outers {}
-foreach name $core_order {
+proc place_part {name bottom} {
+    global parts bulks tops column_left bias_x2 pocket_gap drawn_parts outers
     set call [dict get $parts $name]
     set probe [measure $call]
     set outer [dict get $probe extent]
@@ -244,10 +245,11 @@ foreach name $core_order {
     }
     lassign $outer o1 p1 o2 p2
     set x [expr {$left - $o1}]
-    set y [expr {$cursor + ($cursor == $bias_y1 ? 0 : $part_gap) - $p1}]
+    set y [expr {$bottom - $p1}]
     set drawn [uplevel #0 [concat $call -origin [list [list [um $x] [um $y]]]]]
     dict set drawn_parts $name $drawn
-    lappend outers [list [expr {$x + $o1}] [expr {$y + $p1}] [expr {$x + $o2}] [expr {$y + $p2}]]
+    set outer [list [expr {$x + $o1}] [expr {$y + $p1}] [expr {$x + $o2}] [expr {$y + $p2}]]
+    lappend outers $outer
     if {[dict exists $drawn tracks]} {
         feed_tracks $drawn
         feed_ring [dict get $bulks $name] [dict get $drawn ring]
@@ -261,8 +263,27 @@ foreach name $core_order {
             -net detect -well_net vdd -clearance [um $clearance]] rings]
         feed_ring detect [dict get $pocket detect]
         feed_ring vdd [dict get $pocket vdd]
+        dict set drawn_parts $name pocket $pocket
     }
-    set cursor [expr {$y + $p2}]
+    return $outer
+}
+
+# column from the bottom of the generator up
+# A bank over a part starts above the part's tracks, which all lie at its
+# foot, and claims only met2 and the layers above.
+set cursor $bias_y1
+foreach slot $core_order {
+    lassign $slot name over
+    set bottom [expr {$cursor + ($cursor == $bias_y1 ? 0 : $part_gap)}]
+    set top_edge [lindex [place_part $name $bottom] 3]
+    if {$over ne ""} {
+        set highest $bottom
+        foreach {net box} [dict get $drawn_parts $name tracks] {
+            set highest [expr {max($highest, [lindex $box 3])}]
+        }
+        set top_edge [expr {max($top_edge, [lindex [place_part $over [expr {$highest + $part_gap}]] 3])}]
+    }
+    set cursor $top_edge
 }
 set top [expr {max($cursor, $bias_y2)}]
 
