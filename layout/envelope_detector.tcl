@@ -348,6 +348,22 @@ foreach net {vdd vdd_det vss rf_in env env_ref} {
 
 lassign [wake::grow [dict get $rings vss] $wake::ring_diffusion] a1 b1 a2 b2
 puts "envelope_detector: [um [expr {$a2 - $a1}]] x [um [expr {$b2 - $b1}]] um, [format %.1f [expr {[um [expr {$a2 - $a1}]] * [um [expr {$b2 - $b1}]]}]] um2"
-puts "envelope_detector: generator [um [expr {$bias_x2 - $bias_x1}]] x [um [expr {$bias_y2 - $bias_y1}]] um, core column [um [expr {$cursor - $bias_y1}]] um high"
+puts [format "envelope_detector: generator %.2f x %.2f um, core column %.1f um high" [um [expr {$bias_x2 - $bias_x1}]] \
+    [um [expr {$bias_y2 - $bias_y1}]] [um [expr {$cursor - $bias_y1}]]]
+
+# area of the parts and length of the signal lines, for the notes
+set index 0
+foreach slot $core_order {
+    foreach name $slot {
+        lassign [lindex $outers $index] x1 y1 x2 y2
+        puts [format "envelope_detector: %s %.1f x %.1f um, %.0f um2" $name [um [expr {$x2 - $x1}]] \
+            [um [expr {$y2 - $y1}]] [expr {[um [expr {$x2 - $x1}]] * [um [expr {$y2 - $y1}]]}]]
+        incr index
+    }
+}
+foreach net {rf_in env detect env_ref} {
+    lassign [dict get $spans $net] low high
+    puts [format "envelope_detector: line of %s %.1f um" $net [um [expr {$high - $low}]]]
+}
 wake::finish $cell
 quit -noprompt

@@ -38,7 +38,7 @@ def build(folder, skip_port="", metal2_port="", obstacle_gap_um=""):
 def test_stand_in_builds(tmp_path):
     transcript, written = build(tmp_path)
     assert written, transcript
-    assert "envelope_detector: generator 20.0 x 60.0 um" in transcript, transcript
+    assert "envelope_detector: generator 20.00 x 60.00 um" in transcript, transcript
 
 
 @pytest.mark.parametrize("port", ["vdd", "env_ref"])
