@@ -58,13 +58,20 @@ def configuration(path=CONFIG):
     return benches, corners, sorted(set(sampled) & set(benches))
 
 
-def measure(bench, corner, sampled=False, config=CONFIG):
+def sim_command(bench, corner, folder, sampled=False, extracted=False, config=CONFIG):
+    """signoff's command for one bench at one corner on one core, on the
+    schematic or on the extracted netlist."""
+    return (["signoff", "sim", str(config), bench] + ([] if extracted else ["--schematic"])
+            + ["--corner", corner, "-j", "1", "--out", str(folder)]
+            + ([] if sampled else ["--samples", "0"]))
+
+
+def measure(bench, corner, sampled=False, extracted=False, config=CONFIG):
     """CPU and wall seconds of signoff's run of one bench at one corner on one
     core, with the mismatch samples of its rows or without any."""
     label = f"{bench} mismatch" if sampled else bench
-    folder = WORK / f"{label.replace(' ', '_')}_{corner}"
-    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner,
-               "-j", "1", "--out", str(folder)] + ([] if sampled else ["--samples", "0"])
+    folder = WORK / (("extracted_" if extracted else "") + f"{label.replace(' ', '_')}_{corner}")
+    command = sim_command(bench, corner, folder, sampled, extracted, config)
     started = time.monotonic()
     try:
         process = subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL,
@@ -116,7 +123,7 @@ def report_lines(runs, corners):
     return lines
 
 
-def budget(benches=None, cores=None):
+def budget(benches=None, cores=None, extracted=False):
     names, corners, sampled = configuration()
     chosen = benches or names
     unknown = [bench for bench in chosen if bench not in names]
@@ -130,9 +137,10 @@ def budget(benches=None, cores=None):
         raise SizingError(f"{CONFIG} has mismatch rows but no corner {TYPICAL}")
     jobs += [(bench, TYPICAL, True) for bench in chosen if bench in sampled]
     with ThreadPoolExecutor(max_workers=cores or os.cpu_count() or 1) as pool:
-        runs = list(pool.map(lambda job: measure(*job), jobs))
+        runs = list(pool.map(lambda job: measure(*job, extracted=extracted), jobs))
     lines = report_lines(runs, corners)
-    REPORT.write_text("\n".join(lines) + "\n")
+    report = REPORT.with_name("budget_extracted.txt") if extracted else REPORT
+    report.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 
 
@@ -140,9 +148,10 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing.budget")
     parser.add_argument("bench", nargs="*")
     parser.add_argument("-j", type=int, default=None, dest="cores")
+    parser.add_argument("--extracted", action="store_true")
     options = parser.parse_args(arguments)
     try:
-        budget(options.bench, options.cores)
+        budget(options.bench, options.cores, options.extracted)
     except SizingError as error:
         print(f"sizing.budget: {error}", file=sys.stderr)
         return 1

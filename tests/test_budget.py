@@ -8,7 +8,8 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sizing import SizingError  # noqa: E402
-from sizing.budget import CONFIG, Run, ci_minutes, configuration, report_lines, totals  # noqa: E402
+from sizing.budget import (CONFIG, Run, ci_minutes, configuration, report_lines, sim_command,  # noqa: E402
+                           totals)
 
 CASES = ROOT / "tests" / "cases"
 
@@ -83,3 +84,20 @@ def test_report_leaves_corners_without_a_run_blank():
     assert "| tran | 600 | 300 | 900 |" in lines
     assert "| dc | 2 |  | 2 |" in lines
     assert lines[-1] == "CPU seconds in all: 902, 7.5 minutes on 2 cores"
+
+
+# command of one run
+def test_schematic_run_names_the_schematic():
+    command = sim_command("ac", "tt", Path("out"))
+    assert "--schematic" in command
+    assert command[command.index("--samples") + 1] == "0"
+
+
+def test_extracted_run_leaves_the_schematic_out():
+    command = sim_command("ac", "tt", Path("out"), extracted=True)
+    assert "--schematic" not in command
+    assert command[:4] == ["signoff", "sim", str(CONFIG), "ac"]
+
+
+def test_sampled_run_keeps_its_samples():
+    assert "--samples" not in sim_command("dc", "tt", Path("out"), sampled=True, extracted=True)
