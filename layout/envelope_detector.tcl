@@ -32,12 +32,11 @@ set cr_rows 3
 set cr_columns 1
 
 # spacing, in internal units
-# The pocket of M1 keeps the kit's 6.3 um from every deep n-well of the
-# generator, which the channel alone need not give a dense generator.
+# The gaps and the channel keep M1's pocket 11.6 um from the generator's
+# edge, more than the kit's 6.3 um between deep n-wells.
 set channel_gap 400
 set column_gap 300
 set part_gap 300
-set pocket_gap 1280
 set line_pitch 180
 set line_width 88
 set feed_width 60
@@ -227,11 +226,10 @@ set tops {cf detect cp env cr env_ref}
 set drawn_parts {}
 set outers {}
 proc place_part {name bottom} {
-    global parts bulks tops column_left bias_x2 pocket_gap drawn_parts outers
+    global parts bulks tops column_left drawn_parts outers
     set call [dict get $parts $name]
     set probe [measure $call]
     set outer [dict get $probe extent]
-    set left $column_left
     if {$name eq "m1"} {
         # the pocket clears the row's own ring by half a micron
         lassign $outer x1 y1 x2 y2
@@ -241,10 +239,9 @@ proc place_part {name bottom} {
         set step [expr {$wake::ring_diffusion + $wake::pocket_tap_gap + $wake::pocket_well_margin}]
         set outer [wake::grow [dict get $probe bounds] \
             [expr {$clearance + $step + $wake::ring_diffusion + $wake::pocket_well_margin}]]
-        set left [expr {max($column_left, $bias_x2 + $pocket_gap)}]
     }
     lassign $outer o1 p1 o2 p2
-    set x [expr {$left - $o1}]
+    set x [expr {$column_left - $o1}]
     set y [expr {$bottom - $p1}]
     set drawn [uplevel #0 [concat $call -origin [list [list [um $x] [um $y]]]]]
     dict set drawn_parts $name $drawn
