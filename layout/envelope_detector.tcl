@@ -260,7 +260,6 @@ proc place_part {name bottom} {
             -net detect -well_net vdd -clearance [um $clearance]] rings]
         feed_ring detect [dict get $pocket detect]
         feed_ring vdd [dict get $pocket vdd]
-        dict set drawn_parts $name pocket $pocket
     }
     return $outer
 }
