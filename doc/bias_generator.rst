@@ -9,8 +9,8 @@ the noise of those branches out of M2 and the gate of M1. All resistors are
 0.35 x 50 um segments of res_xhigh_po_0p35 from one array, so that the ratios
 of the three resistors track. The netlist is
 spice/bias_generator.spice, and the block around it is described in
-doc/envelope_detector.rst. This page covers the schematic only, since the
-layout is not drawn.
+doc/envelope_detector.rst. The layout is drawn from the library's primitives
+and signed off alone (Layout).
 
 Ports
 -----
@@ -522,6 +522,152 @@ the pole of ctat_gate. That is why the Miller capacitor alone (attempt 2)
 fails. Attempt 4 settles but raises the bias current at ss_hot_lowrc to
 439 nA and the total there to 960 nA, against 876 nA for attempt 5.
 
+Layout
+------
+
+layout/bias_generator.tcl draws the cell from the library's primitives and
+reads the sizes of the gate-bias unit, the replica and the reference unit from
+sizing/sizes.tcl. ``make build/gds/bias_generator.gds`` builds it and prints
+its area. The cell has two columns with a channel of vertical met3 lines
+between them, one line a net, and a p-tap ring on vss around the whole.
+
+The left column holds the three resistor arrays. All of them use the 0.35 x
+50 um segment in one orientation with a dummy at each end, so that the ratios
+of the PTAT, CTAT, level and Miller resistors track. A 30 x 30 um MiM bank
+sits over each array between its end tracks, with its met2 shield on vss
+between the bank and the segments.
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - segments
+     - resistors, from first to last
+     - bank over it
+   * - miller
+     - 49
+     - Miller resistor (4) from ctat_miller to ctat_top, CTAT resistor (45)
+       from ctat_top to vss
+     - Miller capacitor, ctat_drive over ctat_miller
+   * - level
+     - 29
+     - PTAT resistor (9) from ptat_source to vss, level resistor (20) from vss
+       to level
+     - Xcvg1, vg1 over vss
+   * - gate
+     - 26
+     - sink line filter from reference_gate to sink_gate
+     - Xcgate, sink_gate over vss
+
+The Miller bank's bottom plate is the only one off vss. Its met3 sheet runs
+straight to the first line of the channel, which is ctat_miller's.
+
+The transistor groups fill the right column from the bottom up, and the left
+column above the arrays where a group is no wider than the arrays. Each group
+is one primitive inside its own tap ring. The gate-bias unit, whose body is on
+level, and the replica, whose body is on env_ref, come first, each in a deep
+n-well pocket with its n-well ring on vdd, drawn by ``wake::guard_ring -type
+deep``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - primitive
+     - devices
+   * - gate_unit, replica
+     - ``wake::device`` in a deep n-well pocket
+     - one M1 unit each
+   * - reference
+     - ``wake::pair``
+     - the reference unit and the replica's sink, nfet 1/4
+   * - ptat
+     - ``wake::pair``
+     - the beta multiplier's nfet 2/2 diode and its eight wide units
+   * - ctat_sense, ctat_gain
+     - ``wake::device``
+     - eight nfet 10/1 units, the nfet 1/1
+   * - startup_hold, startup_leak
+     - ``wake::device``
+     - the nfet 5/5 capacitor, the nfet 0.42/2 held off
+   * - ptat_mirror
+     - ``wake::mirror_row``
+     - the pfet diode and its outputs to ptat_bias and to the sense drain
+   * - ptat_copy, ctat_diode
+     - ``wake::pair``
+     - the PTAT units to reference_gate and vg1, the four-unit diode with the
+       start-up's PTAT unit
+   * - sum_ctat, gate_ctat, ctat_out
+     - ``wake::device``
+     - the 8/4 CTAT units to reference_gate, to vg1 and to the resistor
+   * - ctat_hold, startup_inject
+     - ``wake::device``
+     - the pfet 10/10 capacitor, the pfet 0.42/8 injector
+
+Every track and ring feeds on met2 into the channel, and each line spans its
+lowest feed to its highest. The start-up node's line lies between ctat_miller
+and vss, both of which stay low while the supply rises. In an earlier order
+it lay beside ctat_gate and env_ref, which rise with the supply, and took up
+enough charge through about 40 fF to hold the extracted generator dead for
+900 us at ss_cold. The ports are labelled on their lines in the schematic's
+order.
+
+layout/bias_generator.rings names 20 ring sets, the two pockets, a ring for
+each group and each array, and the vss ring around all of them. ``make
+check-rings`` passes on the cell. The fault replica_pocket_deleted of
+signoff/wake.toml removes the replica's pocket, and the check reports that
+its n-tap ring on vdd is missing.
+
+Area
+~~~~
+
+The build prints 119.56 x 194.12 um, 23,209 um2 inside the outer edge of the
+vss ring, and the area of its parts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - drawn
+     - estimate of the plan
+   * - resistor arrays
+     - 5,559 um2 for 104 segments
+     - about 4,000 um2 for 78 segments, 51 um2 a segment
+   * - MiM banks
+     - over the arrays
+     - Miller capacitor about 1,100 um2, and 4 pF of MiM with the sink line
+       filter and vg1's, over the arrays
+   * - transistor groups inside their rings
+     - 4,070 um2
+     - about 3,000 um2 for the whole block's rows, pockets, rings and routing
+   * - channel and the gaps beside it
+     - 3,150 um2
+     -
+   * - vss ring, gaps and empty space
+     - 10,430 um2
+     -
+
+The generator alone exceeds the block's area row of 15,000 um2. Nearly half
+of it is empty, because the two columns stack one group to a line and the
+banks overhang their arrays. The parts that hold devices come to about 9,600
+um2, near the plan's estimate for them, so the block's layout takes this cell
+up again with the groups packed closer and fewer rings.
+
+Extraction
+~~~~~~~~~~
+
+signoff extracts the cell with its default "c" parasitics, and the loop,
+bias_supply and bias_startup benches run on that netlist. Both of the cell's
+own decks read source currents and ports only, because the extracted netlist
+renumbers the devices, and the loop bench finds its nfet by its nets
+(Loop stability). The resistor coefficients are restored inside signoff's
+runs as on the schematic, since the restore finds every res_xhigh_po body in
+whatever netlist it is given. A copy of the configuration that sets
+``parasitics = "rc"`` on the cell gave the same figures with ``signoff sim``.
+The loop bench read 56.64 degrees at tt, in 64.6 s of CPU time against 3.7 s
+with "c", and the start-up bench 283 us and 1,211 us at ss_cold. Nanoamperes
+drop nothing across the wiring's resistance, so the cell keeps "c".
+
 Open items
 ----------
 
@@ -533,6 +679,5 @@ ramps and draws the same 354 nA at ss_hot_lowrc. Attempt 4 without it
 sweep at ss_hot_lowrc and 27 C, drawing 1.6 mA from the supply. The netlist
 keeps the pfet until the supply sweep without it has run at every corner.
 
-The resistors take 78 segments of 0.35 x 50 um, about 29 MOhm in all, and
-the Miller capacitor takes 900 um2 of MiM. Together they are a large share of
-the block's area budget.
+The drawn cell is too large for the block (Area), and the block's layout
+draws it again denser.

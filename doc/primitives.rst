@@ -38,10 +38,13 @@ outwards in the same way. Each odd count places one unit first, nearest the
 centre, and the rest go in symmetric pairs, the device with most units left
 first.
 
+``wake::device`` draws a row of units of one device, such as a current
+source, a switch or a gate capacitor, with dummies at both ends.
+
 Options
 -------
 
-Both primitives take these options.
+All three row primitives take these options.
 
 .. list-table::
    :header-rows: 1
@@ -113,14 +116,39 @@ Both primitives take these options.
      - the bulk net
      - a net name other than the gate
 
+``wake::device`` adds these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - default
+     - allowed
+   * - ``-units``
+     - 1
+     - 1 to 64
+   * - ``-gate``, ``-drain``
+     - gate, drain
+     - net names
+   * - ``-source``
+     - the bulk net
+     - a net name, equal to the drain only when both are the bulk net
+
+A gate on the bulk net draws an off device, such as a leaker held off, whose
+gate runs straight to the ring beyond the gate tracks. Drain and source both
+on the bulk net draw a gate capacitor, whose diffusions run to the ring. A
+drain on its own source off the bulk net has no track to run to and is
+refused.
+
 A bad option stops the call with a Tcl error that names the proc, the option
 and its allowed range, before anything is drawn. An option given twice is such
 an error too. Where two nets may not meet, the error names the option that is
 out of place. That is ``-bulk`` when a gate lies on the bulk net, ``-source``
 when a mirror's source is its gate, ``-drains`` when an output drains to the
 source, and ``-drain_a`` or ``-drain_b`` when a pair device's drain is its own
-source. Both procs return a dict with the unit pitch, the inner edge of the tap
-ring, the extent, the instance names and the unit order of each row.
+source. Each proc returns a dict with the unit pitch, the inner edge of the tap
+ring, the extent, the instance names, the unit order of each row and the box
+of each met2 track by net, from which a block feeds the tracks.
 
 Latch-up bound
 --------------
@@ -254,8 +282,8 @@ instead.
 Several primitives in one cell
 ------------------------------
 
-``wake::pair``, ``wake::mirror_row``, ``wake::resistor_array`` and
-``wake::mim_array`` take two more options, so that a block layout can place
+``wake::pair``, ``wake::mirror_row``, ``wake::device``,
+``wake::resistor_array`` and ``wake::mim_array`` take two more options, so that a block layout can place
 several of them in one cell.
 
 .. list-table::
@@ -293,6 +321,10 @@ under ``instances``, ready for ``wake::guard_ring -instances``, and the extent
 under ``extent``. Its boxes are in Magic's internal units of 5 nm and moved by
 the origin. ``wake::check_placement`` reads a cell of one row primitive drawn
 without a prefix.
+
+Each primitive labels its tracks and ring with their nets. A block sets
+``wake::label_ports`` to 0 while it draws them, so that those labels name
+inner nets and only the block's own labels become ports.
 
 Test cells
 ----------
@@ -366,6 +398,18 @@ SIGNOFF PASS. Device counts are those that LVS matched, with dummies dropped.
      - 2 by 2 units, ct over cb, shield tied to cb
      - 228.9 um2
      - 23.6 fF
+   * - device_off
+     - nfet_01v8, 0.42/2
+     - 1
+     - one unit, gate on the vss ring
+     - 41.3 um2
+     - 1.4 fF
+   * - device_capacitor
+     - pfet_01v8, 5/5
+     - 2
+     - two units, drain and source on the vdd ring
+     - 230.1 um2
+     - 35.0 fF
 
 The pair benches tie the two gates together, hold both drains at half the
 supply and print the drain current of A over that of B. Without mismatch the

@@ -58,13 +58,22 @@ def configuration(path=CONFIG):
     return benches, corners, sorted(set(sampled) & set(benches))
 
 
-def measure(bench, corner, sampled=False, config=CONFIG):
+def sim_command(bench, corner, folder, sampled=False, schematic=True, config=CONFIG):
+    """signoff's command for one bench at one corner on one core. Without
+    schematic, signoff takes the extracted netlist of a cell that has a
+    layout."""
+    return (["signoff", "sim", str(config), bench]
+            + (["--schematic"] if schematic else [])
+            + ["--corner", corner, "-j", "1", "--out", str(folder)]
+            + ([] if sampled else ["--samples", "0"]))
+
+
+def measure(bench, corner, sampled=False, schematic=True, config=CONFIG):
     """CPU and wall seconds of signoff's run of one bench at one corner on one
     core, with the mismatch samples of its rows or without any."""
     label = f"{bench} mismatch" if sampled else bench
     folder = WORK / f"{label.replace(' ', '_')}_{corner}"
-    command = ["signoff", "sim", str(config), bench, "--schematic", "--corner", corner,
-               "-j", "1", "--out", str(folder)] + ([] if sampled else ["--samples", "0"])
+    command = sim_command(bench, corner, folder, sampled, schematic, config)
     started = time.monotonic()
     try:
         process = subprocess.Popen(command, cwd=ROOT, stdin=subprocess.DEVNULL,
@@ -116,7 +125,7 @@ def report_lines(runs, corners):
     return lines
 
 
-def budget(benches=None, cores=None):
+def budget(benches=None, cores=None, schematic=True):
     names, corners, sampled = configuration()
     chosen = benches or names
     unknown = [bench for bench in chosen if bench not in names]
@@ -130,7 +139,7 @@ def budget(benches=None, cores=None):
         raise SizingError(f"{CONFIG} has mismatch rows but no corner {TYPICAL}")
     jobs += [(bench, TYPICAL, True) for bench in chosen if bench in sampled]
     with ThreadPoolExecutor(max_workers=cores or os.cpu_count() or 1) as pool:
-        runs = list(pool.map(lambda job: measure(*job), jobs))
+        runs = list(pool.map(lambda job: measure(*job, schematic=schematic), jobs))
     lines = report_lines(runs, corners)
     REPORT.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
@@ -140,9 +149,11 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m sizing.budget")
     parser.add_argument("bench", nargs="*")
     parser.add_argument("-j", type=int, default=None, dest="cores")
+    parser.add_argument("--extracted", action="store_true",
+                        help="time the extracted netlist of each cell that has a layout")
     options = parser.parse_args(arguments)
     try:
-        budget(options.bench, options.cores)
+        budget(options.bench, options.cores, schematic=not options.extracted)
     except SizingError as error:
         print(f"sizing.budget: {error}", file=sys.stderr)
         return 1

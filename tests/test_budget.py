@@ -8,7 +8,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sizing import SizingError  # noqa: E402
-from sizing.budget import CONFIG, Run, ci_minutes, configuration, report_lines, totals  # noqa: E402
+from sizing.budget import CONFIG, Run, ci_minutes, configuration, report_lines, sim_command, totals  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -83,3 +83,21 @@ def test_report_leaves_corners_without_a_run_blank():
     assert "| tran | 600 | 300 | 900 |" in lines
     assert "| dc | 2 |  | 2 |" in lines
     assert lines[-1] == "CPU seconds in all: 902, 7.5 minutes on 2 cores"
+
+
+# signoff's command
+def test_schematic_command_names_the_schematic():
+    command = sim_command("loop", "tt", Path("out"))
+    assert "--schematic" in command
+    assert command[command.index("--corner") + 1] == "tt"
+    assert command[-2:] == ["--samples", "0"]
+
+
+def test_extracted_command_leaves_the_schematic_out():
+    command = sim_command("loop", "ss_cold", Path("out"), schematic=False)
+    assert "--schematic" not in command
+    assert command[command.index("--corner") + 1] == "ss_cold"
+
+
+def test_sampled_command_keeps_the_samples():
+    assert "--samples" not in sim_command("dc", "tt", Path("out"), sampled=True)
