@@ -440,10 +440,8 @@ are the loop table of ``python3 -m sizing.bias study``.
      - 142 kHz
      - 17.4 dB
 
-``signoff run signoff/wake.toml`` runs the same bench on the schematic and gives
-58.74 degrees at tt up to 67.53 degrees at ss_cold. Until bias_generator has a
-layout, signoff judges the row on the schematic as the item
-loop_phase_margin/schematic, which passes, and the row itself stays open.
+signoff runs the same bench on the cell's extracted netlist, where the margin
+is 1 to 3.4 degrees lower than on the schematic (Extracted against schematic).
 
 The loop was found in the attempts below, made on the netlist as it stood
 before the 8/4 CTAT units and the filters. That netlist is kept as
@@ -668,6 +666,80 @@ The loop bench read 56.64 degrees at tt, in 64.6 s of CPU time against 3.7 s
 with "c", and the start-up bench 283 us and 1,211 us at ss_cold. Nanoamperes
 drop nothing across the wiring's resistance, so the cell keeps "c".
 
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/wake.toml loop bias_supply bias_startup -j 1`` ran the
+three benches on the extracted netlist at every corner, and the same command
+with ``--schematic`` on the schematic. Each cell gives the extracted figure
+first. The detector current is the 11-unit row's over the supply sweep at
+-40 C, 27 C and 125 C, the total is the highest over that sweep, and the
+start-up time is the bias_startup bench's settled time for each ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase margin
+     - detector current
+     - total, highest
+     - start-up, 1 us ramp
+     - start-up, 1 ms ramp
+   * - tt
+     - 56.6 / 58.7 degrees
+     - 408.8 to 433.8 / 407.7 to 433.8 nA
+     - 725.4 / 722.4 nA
+     - 140 / 135 us
+     - 714 / 675 us
+   * - ss_cold
+     - 64.2 / 67.5 degrees
+     - 373.5 to 386.3 / 364.1 to 377.3 nA
+     - 658.2 / 646.5 nA
+     - 283 / 238 us
+     - 1,211 / 1,124 us
+   * - ff_hot
+     - 58.4 / 59.4 degrees
+     - 459.3 to 501.8 / 467.6 to 511.4 nA
+     - 820.6 / 827.3 nA
+     - 88 / 84 us
+     - 511 / 544 us
+   * - ff_hot_low
+     - 59.5 / 60.7 degrees
+     - as ff_hot
+     - as ff_hot
+     - 95 / 91 us
+     - 645 / 649 us
+   * - ss_hot_lowrc
+     - 58.6 / 60.0 degrees
+     - 508.6 to 538.2 / 496.2 to 525.9 nA
+     - 888.6 / 873.9 nA
+     - 97 / 91 us
+     - 660 / 681 us
+   * - ff_cold_highrc
+     - 60.7 / 63.3 degrees
+     - 335.8 to 357.6 / 341.6 to 365.5 nA
+     - 606.1 / 610.2 nA
+     - 223 / 218 us
+     - 849 / 798 us
+
+Every row of the cell passes on both netlists. The wiring's capacitance lowers
+the phase margin by 1.0 to 3.4 degrees and slows the start-up at ss_cold by
+up to 87 us, still 289 us inside its row.
+
+The detector current moves by up to 2.6% at the ss and ff corners, and the
+cause is the kit's model bins rather than the layout. The reference unit's
+size, 1/4, lies on the corner of four bins of the nfet model. ngspice picks
+one bin for the size written as numbers, as the extracted netlist and the
+bench's 11-unit row write it, and another for the size given through a
+parameter, as the schematic takes it from sizing/sizes.spice. The two bins
+agree at tt and differ by about 1 mV of gate voltage at 40 nA at ss and ff.
+Copies of signoff's schematic deck with the sizes written as numbers matched
+the extracted figures within 1 pA, once the extracted diffusions' junctions
+were zeroed, so the extracted run, in which the reference and the row share a
+bin, is the consistent one. At tt the two netlists agree within 1 pA at -40 C
+and 27 C. At 125 C the extracted current is 0.27% higher from the leakage of
+the drawn source and drain junctions, which the schematic does not carry.
+
 Open items
 ----------
 
@@ -681,3 +753,9 @@ keeps the pfet until the supply sweep without it has run at every corner.
 
 The drawn cell is too large for the block (Area), and the block's layout
 draws it again denser.
+
+The reference unit, M2 and M1 have sizes on the edges of the kit's model
+bins, so a schematic and a netlist that write one size in different forms can
+fall in different bins (Extracted against schematic). The block's schematic
+gives M2 and the reference through the same parameters and is consistent with
+itself, but its extracted netlist will fall in the other bin at ss and ff.

@@ -108,6 +108,59 @@ The runs went four or six at a time on this machine, one core each.
      - 797
      - 4606
 
+The bias generator has its own layout, and its benches run on its extracted
+netlist in ``signoff run``. ``python3 -m sizing.budget loop bias_supply
+bias_startup --extracted -j 1`` timed them there.
+
+.. list-table:: CPU seconds on the bias generator's extracted netlist
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - ss_hot_lowrc
+     - ff_cold_highrc
+     - all corners
+   * - loop
+     - 4
+     - 4
+     - 5
+     - 5
+     - 5
+     - 5
+     - 28
+   * - bias_supply
+     - 58
+     - 51
+     - 49
+     - 39
+     - 44
+     - 44
+     - 285
+   * - bias_startup
+     - 15
+     - 16
+     - 15
+     - 16
+     - 16
+     - 14
+     - 91
+   * - all benches
+     - 77
+     - 71
+     - 69
+     - 60
+     - 65
+     - 63
+     - 405
+
+The loop bench takes about twice its schematic time there. bias_supply and
+bias_startup are new with the layout, and together the three add about 390
+CPU seconds to the 4,606 of the schematic's table, a little over three minutes
+on two cores.
+
 The tran bench simulates 64 us a corner under the carrier's time-step cap,
 two runs of 32 us, and no other bench carries a carrier. Its deck runs the
 noiseless and the noisy run one after the other, so a corner costs its whole
