@@ -1,0 +1,10 @@
+* restore tc1 and tc2 on every res_xhigh_po body
+setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
+.include $ROOT/benches/xhigh_restore.inc
+
+* four pairs of 8 us, carrier on first
+* ngspice's own step control let the step grow to 1 ns, so it is capped at
+* 330 ps, 3.5 steps a carrier period. A cap near 2.5 steps a period samples
+* the carrier at two phases only, and 460 ps read the envelope 10% high.
+tran 1n 32u 0 330p
+.include $ROOT/benches/tran_windows.inc
