@@ -7,34 +7,39 @@ from concurrent.futures import ThreadPoolExecutor
 from . import SizingError
 from . import bias
 
-# the tran bench's time-step cap and the run that checks it
+# the tran benches' shared run and its time-step cap
 TRAN_DECK = bias.BENCHES / "tran.sp"
+NOISY_DECK = bias.BENCHES / "tran_noisy.sp"
+RUN_INCLUDE = bias.BENCHES / "tran_run.inc"
+RUN_LINE = ".include $ROOT/benches/tran_run.inc"
 CAP = re.compile(r"^tran 1n (\S+) 0 (\d+)p$", re.MULTILINE)
-NOISY_START = "* noisy run"
 STEP_CORNERS = ("tt", "ss_hot_lowrc")
 STEP_MOVE_MAX = 0.005
 STEP_FIGURES = ("envelope_mv", "gate_mv", "residue_uv")
 
 
 def tran_cap(text):
-    """The stop time and the one cap in ps of the tran bench's runs."""
+    """The stop time and the cap in ps of the one transient of the tran run."""
     found = CAP.findall(text)
     if not found:
-        raise SizingError("the tran bench has no line 'tran 1n STOP 0 CAPp'")
-    if len(set(found)) != 1:
-        raise SizingError(f"the tran bench's runs differ in stop time or cap: {sorted(set(found))}")
+        raise SizingError("the tran run has no line 'tran 1n STOP 0 CAPp'")
+    if len(found) > 1:
+        raise SizingError(f"the tran run holds {len(found)} transients, not one")
     return found[0][0], int(found[0][1])
 
 
-def noiseless_deck(text, cap_ps):
-    """The tran bench without its noisy run, its time step capped at cap_ps."""
-    stop, _ = tran_cap(text)
-    start = text.find(NOISY_START)
-    end = text.find("\n.endc")
-    if start < 0 or end < start:
-        raise SizingError(f"the tran bench has no '{NOISY_START}' ahead of .endc")
-    text = text[:start] + text[end + 1:]
-    return CAP.sub(f"tran 1n {stop} 0 {cap_ps}p", text)
+def capped_deck(deck_text, run_text, folder, cap_ps, name="tran.sp"):
+    """A tran deck written into folder with its own copy of the shared run,
+    the time step of that copy capped at cap_ps."""
+    if deck_text.count(RUN_LINE) != 1:
+        raise SizingError(f"the deck does not include the shared run once with '{RUN_LINE}'")
+    stop, _ = tran_cap(run_text)
+    folder.mkdir(parents=True, exist_ok=True)
+    run = folder / RUN_INCLUDE.name
+    run.write_text(CAP.sub(f"tran 1n {stop} 0 {cap_ps}p", run_text))
+    deck = folder / name
+    deck.write_text(deck_text.replace(RUN_LINE, f".include {run}"))
+    return deck
 
 
 def step_move(coarse, fine):
@@ -44,18 +49,16 @@ def step_move(coarse, fine):
     return abs(coarse / fine - 1)
 
 
-def step_run(corner, cap_ps, text):
+def step_run(corner, cap_ps, run_text):
     folder = bias.WORK / "tran_step" / f"{corner.name}_{cap_ps}p"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "tran.sp"
-    deck.write_text(noiseless_deck(text, cap_ps))
+    deck = capped_deck(TRAN_DECK.read_text(), run_text, folder, cap_ps)
     log = bias.simulate("tran", corner, folder / "run", deck=deck,
                         netlist=bias.block_netlist(folder / "block"))
     return corner.name, cap_ps, bias.single(log, STEP_FIGURES)
 
 
 def step():
-    text = TRAN_DECK.read_text()
+    text = RUN_INCLUDE.read_text()
     _, cap = tran_cap(text)
     table = bias.corners()
     jobs = [(table[name], ps) for name in STEP_CORNERS for ps in (cap, cap // 2)]

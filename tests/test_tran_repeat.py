@@ -11,44 +11,46 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sizing import bias  # noqa: E402
-from sizing.tran import CAP, TRAN_DECK, tran_cap  # noqa: E402
+from sizing.tran import NOISY_DECK, RUN_INCLUDE, TRAN_DECK, capped_deck  # noqa: E402
 
-FIGURES = ("envelope_mv", "envelope_noisy_mv")
+CIRCUIT_LINE = ".include $ROOT/benches/tran_circuit.inc"
 
 # The repeat is a property of the noise source under its seed, not of the
-# carrier, so the bench runs here with the carrier at zero and its time step
-# left to the noise source's own breakpoints. That takes seconds where the
-# 868 MHz run takes many minutes.
+# carrier, so the benches run here with the carrier at zero and their time
+# step left to the noise source's own breakpoints. That takes seconds where
+# the 868 MHz run takes many minutes.
 QUIET_CAP_PS = 5000
 
 
-def quiet_deck(folder, seed):
-    text = TRAN_DECK.read_text()
-    stop, _ = tran_cap(text)
-    text = CAP.sub(f"tran 1n {stop} 0 {QUIET_CAP_PS}p", text)
+def quiet_deck(folder, deck, seed):
+    # The carrier's parameters stand in the shared circuit, so the zero goes
+    # after its include, since ngspice takes the last .param of a name.
+    text = deck.read_text()
+    assert text.count(CIRCUIT_LINE) == 1, f"{deck.name} does not include the shared circuit once"
+    text = text.replace(CIRCUIT_LINE, f"{CIRCUIT_LINE}\n.param carrier_peak = 0")
     title, body = text.split("\n", 1)
-    deck = folder / f"tran_seed_{seed}.sp"
-    deck.write_text(f"{title}\n.option seed={seed}\n{body}")
-    return deck
+    return capped_deck(f"{title}\n.option seed={seed}\n{body}", RUN_INCLUDE.read_text(),
+                       folder / f"deck_{deck.stem}_{seed}", QUIET_CAP_PS, deck.name)
 
 
-def run(folder, seed, name):
+def run(folder, deck, seed, name, figure):
     if shutil.which("ngspice") is None or not os.environ.get("PDK_ROOT"):
         pytest.fail("the repeat runs need ngspice and PDK_ROOT", pytrace=False)
-    deck = quiet_deck(folder, seed)
-    log = bias.simulate("tran", bias.corners()["tt"], folder / name, deck=deck,
-                        parameters={"carrier_peak": "0"},
+    log = bias.simulate("tran", bias.corners()["tt"], folder / name,
+                        deck=quiet_deck(folder / name, deck, seed),
                         netlist=bias.block_netlist(folder / f"block_{name}"))
-    return bias.single(log, FIGURES)
+    return bias.single(log, (figure,))[figure]
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("repeat")
-    jobs = [(7, "first"), (7, "second")]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    jobs = [(NOISY_DECK, 7, "first", "envelope_noisy_mv"),
+            (NOISY_DECK, 7, "second", "envelope_noisy_mv"),
+            (TRAN_DECK, 7, "noiseless", "envelope_mv")]
+    with ThreadPoolExecutor(max_workers=2) as pool:
         found = list(pool.map(lambda job: run(folder, *job), jobs))
-    return dict(zip(("first", "second"), found))
+    return dict(zip(("first", "second", "noiseless"), found))
 
 
 def test_one_seed_gives_equal_figures(runs):
@@ -56,7 +58,7 @@ def test_one_seed_gives_equal_figures(runs):
 
 
 def test_noise_reaches_env(runs):
-    # Without a carrier the noiseless run has no step, and the noisy one
+    # Without a carrier the noiseless bench has no step, and the noisy one
     # carries only the noise left after averaging four pairs.
-    assert abs(runs["first"]["envelope_mv"]) < 1e-3
-    assert runs["first"]["envelope_noisy_mv"] != runs["first"]["envelope_mv"]
+    assert abs(runs["noiseless"]) < 1e-3
+    assert runs["first"] != runs["noiseless"]

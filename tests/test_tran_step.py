@@ -8,51 +8,66 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sizing import SizingError  # noqa: E402
-from sizing.tran import STEP_MOVE_MAX, TRAN_DECK, noiseless_deck, step_move, tran_cap  # noqa: E402
+from sizing.tran import (NOISY_DECK, RUN_INCLUDE, RUN_LINE, STEP_MOVE_MAX, TRAN_DECK,  # noqa: E402
+                         capped_deck, step_move, tran_cap)
 
-CASE = """tran case
+RUN = """setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
+tran 1n 32u 0 230p
+.include $ROOT/benches/tran_windows.inc
+"""
+
+DECK = f"""tran case
+.param noise_on = 0
 .control
-tran 1n 32u 0 230p
+{RUN_LINE}
 echo "envelope_mv = 1"
-* noisy run
-alterparam noise_on = 1
-reset
-tran 1n 32u 0 230p
-echo "envelope_noisy_mv = 1"
 .endc
 .end
 """
 
 
-# the bench's cap
+# the benches' cap
 
-def test_bench_has_one_cap():
-    stop, cap = tran_cap(TRAN_DECK.read_text())
+def test_run_has_one_cap():
+    stop, cap = tran_cap(RUN_INCLUDE.read_text())
     assert stop == "32u" and 0 < cap < 1152 // 2
 
 
+@pytest.mark.parametrize("deck", [TRAN_DECK, NOISY_DECK], ids=["tran", "tran_noisy"])
+def test_both_decks_take_the_shared_circuit_and_run(deck):
+    # A transient of the deck's own could take another cap than the shared run's.
+    text = deck.read_text()
+    assert text.count(RUN_LINE) == 1
+    assert text.count(".include $ROOT/benches/tran_circuit.inc") == 1
+    with pytest.raises(SizingError, match="no line"):
+        tran_cap(text)
+
+
 def test_cap_of_the_case():
-    assert tran_cap(CASE) == ("32u", 230)
+    assert tran_cap(RUN) == ("32u", 230)
 
 
-def test_noiseless_deck_halves_the_cap_and_drops_the_noisy_run():
-    text = noiseless_deck(CASE, 115)
-    assert "tran 1n 32u 0 115p" in text
-    assert "230p" not in text and "noise_on" not in text and "envelope_noisy_mv" not in text
-    assert text.rstrip().endswith(".endc\n.end")
+def test_capped_deck_halves_the_cap_in_its_own_copy(tmp_path):
+    deck = capped_deck(DECK, RUN, tmp_path, 115)
+    run = tmp_path / RUN_INCLUDE.name
+    assert deck.read_text() == DECK.replace(RUN_LINE, f".include {run}")
+    text = run.read_text()
+    assert "tran 1n 32u 0 115p" in text and "230p" not in text
+    assert text == RUN.replace("230p", "115p")
 
 
-@pytest.mark.parametrize(("text", "said"), [
-    pytest.param(CASE.replace("tran 1n 32u 0 230p", "tran 1n 32u"), "no line", id="no-cap"),
-    pytest.param(CASE.replace("tran 1n 32u 0 230p\necho \"envelope_noisy",
-                              "tran 1n 32u 0 115p\necho \"envelope_noisy"), "differ",
-                 id="caps-differ"),
-    pytest.param(CASE.replace("* noisy run", "* second run"), "noisy run", id="no-noisy-marker"),
-    pytest.param("", "no line", id="empty"),
+@pytest.mark.parametrize(("deck", "run", "said"), [
+    pytest.param(DECK, RUN.replace("tran 1n 32u 0 230p", "tran 1n 32u"), "no line", id="no-cap"),
+    pytest.param(DECK, RUN + "tran 1n 32u 0 115p\n", "2 transients", id="two-transients"),
+    pytest.param(DECK, "", "no line", id="empty-run"),
+    pytest.param(DECK.replace(RUN_LINE, "tran 1n 32u 0 230p"), RUN, "shared run", id="no-include"),
+    pytest.param(DECK.replace(RUN_LINE, RUN_LINE + "\n" + RUN_LINE), RUN, "shared run",
+                 id="included-twice"),
+    pytest.param("", RUN, "shared run", id="empty-deck"),
 ])
-def test_garbled_deck_fails(text, said):
+def test_garbled_deck_or_run_fails(tmp_path, deck, run, said):
     with pytest.raises(SizingError, match=said):
-        noiseless_deck(text, 115)
+        capped_deck(deck, run, tmp_path, 115)
 
 
 # the move when the cap is halved
