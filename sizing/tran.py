@@ -17,6 +17,12 @@ STEP_CORNERS = ("tt", "ss_hot_lowrc")
 STEP_MOVE_MAX = 0.005
 STEP_FIGURES = ("envelope_mv", "gate_mv", "residue_uv")
 
+# draws of the noisy bench at tt
+# Seed 1 is the one that signoff sets, so its run checks this one against
+# signoff's.
+SEEDS = (1, 2, 3, 4)
+SEED_CORNER = "tt"
+
 
 def tran_cap(text):
     """The stop time and the cap in ps of the one transient of the tran run."""
@@ -40,6 +46,16 @@ def capped_deck(deck_text, run_text, folder, cap_ps, name="tran.sp"):
     deck = folder / name
     deck.write_text(deck_text.replace(RUN_LINE, f".include {run}"))
     return deck
+
+
+def seeded_deck(deck_text, seed):
+    """The deck with ngspice's seed set below its title."""
+    title, newline, body = deck_text.partition("\n")
+    if not newline or not title.strip() or title.startswith((".", "*")):
+        raise SizingError("the deck has no title line")
+    if re.search(r"^\.option.*\bseed\b", body, re.MULTILINE | re.IGNORECASE):
+        raise SizingError("the deck sets a seed of its own")
+    return f"{title}\n.option seed={seed}\n{body}"
 
 
 def step_move(coarse, fine):
@@ -82,7 +98,37 @@ def step():
         raise SizingError("; ".join(misses))
 
 
-TASKS = {"step": step}
+def seed_run(corner, seed):
+    folder = bias.WORK / "tran_seeds" / f"seed_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / NOISY_DECK.name
+    deck.write_text(seeded_deck(NOISY_DECK.read_text(), seed))
+    log = bias.simulate("tran_noisy", corner, folder / "run", deck=deck,
+                        netlist=bias.block_netlist(folder / "block"))
+    return seed, bias.single(log, ("envelope_noisy_mv",))["envelope_noisy_mv"]
+
+
+def noiseless_run(corner):
+    folder = bias.WORK / "tran_seeds" / "noiseless"
+    log = bias.simulate("tran", corner, folder / "run", deck=TRAN_DECK,
+                        netlist=bias.block_netlist(folder / "block"))
+    return bias.single(log, ("envelope_mv",))["envelope_mv"]
+
+
+def seeds():
+    corner = bias.corners()[SEED_CORNER]
+    with ThreadPoolExecutor(max_workers=min(len(SEEDS) + 1, os.cpu_count() or 1)) as pool:
+        noiseless = pool.submit(noiseless_run, corner)
+        draws = list(pool.map(lambda seed: seed_run(corner, seed), SEEDS))
+        envelope = noiseless.result()
+
+    lines = [f"noiseless envelope at {SEED_CORNER}: {envelope:.4f} mV", "",
+             "| seed | noisy envelope (mV) | above the noiseless (uV) |", "|---|---|---|"]
+    lines += [f"| {seed} | {noisy:.4f} | {(noisy - envelope) * 1000:.1f} |" for seed, noisy in draws]
+    bias.write_report("tran_seeds.txt", lines, [])
+
+
+TASKS = {"step": step, "seeds": seeds}
 
 
 def main(arguments=None):

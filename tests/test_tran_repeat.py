@@ -11,7 +11,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from sizing import bias  # noqa: E402
-from sizing.tran import NOISY_DECK, RUN_INCLUDE, TRAN_DECK, capped_deck  # noqa: E402
+from sizing.tran import NOISY_DECK, RUN_INCLUDE, TRAN_DECK, capped_deck, seeded_deck  # noqa: E402
 
 CIRCUIT_LINE = ".include $ROOT/benches/tran_circuit.inc"
 
@@ -28,8 +28,7 @@ def quiet_deck(folder, deck, seed):
     text = deck.read_text()
     assert text.count(CIRCUIT_LINE) == 1, f"{deck.name} does not include the shared circuit once"
     text = text.replace(CIRCUIT_LINE, f"{CIRCUIT_LINE}\n.param carrier_peak = 0")
-    title, body = text.split("\n", 1)
-    return capped_deck(f"{title}\n.option seed={seed}\n{body}", RUN_INCLUDE.read_text(),
+    return capped_deck(seeded_deck(text, seed), RUN_INCLUDE.read_text(),
                        folder / f"deck_{deck.stem}_{seed}", QUIET_CAP_PS, deck.name)
 
 
