@@ -161,15 +161,21 @@ bias_startup are new with the layout, and together the three add about 390
 CPU seconds to the 4,606 of the schematic's table, a little over three minutes
 on two cores.
 
-The tran bench simulates 64 us a corner under the carrier's time-step cap,
-two runs of 32 us, and no other bench carries a carrier. Its deck runs the
-noiseless and the noisy run one after the other, so a corner costs its whole
-figure on one core. With a 230 ps cap, one pair without noise took 109 s at tt
+The table's tran row was timed before the noisy run became a bench of its
+own, so each of its corners holds a noiseless and a noisy run of 32 us one
+after the other, 64 us under the carrier's time-step cap. No other bench
+carries a carrier. With a 230 ps cap, one pair without noise took 109 s at tt
 in a probe run, so the noiseless run took about 440 s of the 1,012 s that both
 runs took at that cap. The noisy run costs more, since its
 source sets a breakpoint every 50 ns, after each of which ngspice restarts
 with a short step. The figures above are the deck with its 330 ps cap. With a
 230 ps cap the tran bench took 958 s to 1,026 s a corner, 5,986 s in all.
+
+The tran bench now holds the noiseless run alone and the tran_noisy bench
+the noisy one. ``python3 -m sizing.budget tran -j 1`` timed the tran bench
+at 294 s to 306 s a corner, 299 s at tt and 1,800 s in all, with
+one run at a time. ``signoff sim signoff/wake.toml tran_noisy --corner tt
+--schematic -j 1`` took 310 CPU seconds at tt.
 
 Whole CI
 --------
@@ -180,8 +186,11 @@ sign-off about a minute, and the spec group of the block's sign-off 2,318 s,
 38.6 minutes. The table's sum, 4,606 CPU seconds, gives 38.4 minutes on two
 cores, so the measurement and the CI run agree within 1%. signoff ran the six
 tran corners two at a time in three rounds, and the cheaper benches filled
-the gaps. The noise bench does not run in ``signoff run``, since no row reads
-its figures, and make test runs it once at ss_cold.
+the gaps. That run also came before the noisy run left the tran bench. The
+noise and tran_noisy benches do not run in ``signoff run``, since no row
+reads their figures. make test runs the noise bench once at ss_cold, and its
+repeat test runs the tran_noisy deck twice under one seed with the carrier at
+zero.
 
 Where the transient's time goes
 -------------------------------
@@ -214,14 +223,14 @@ short forms when the extracted netlist comes.
    * - part
      - form in CI
      - CPU seconds, estimated on the extracted netlist
-   * - tran, noiseless run
+   * - tran
      - as now, four pairs at 868 MHz and every corner, since the envelope row
        reads it
      - 2,800, from about 310 s a corner on the schematic, four times a probe
        of one pair at 330 ps
-   * - tran, noisy run
-     - leaves CI, runs with the long forms outside it, and the repeat test
-       stays in make test
+   * - tran_noisy
+     - out of ``signoff run`` already, since no row reads it. It runs with
+       the long forms outside CI, and the repeat test stays in make test
      - 0
    * - chain
      - rf_in driven at 100 MHz, one preamble with the near-miss and the true
