@@ -109,12 +109,13 @@ test or run that covers it and its state.
        figures. The noise bench prints the in-band noise at env at 125 C.
      - The gate-line filter is built (R8). The tran bench, benches/tran.sp,
        takes envelope_mv from a run with the noise source at zero, averaged
-       over four pairs, and envelope_noisy_mv from a second run with a
-       trrandom source sized by ``python3 -m sizing.noise``. ngspice's
-       trnoise does not repeat under a seed, which signoff's manual states.
-       tests/test_tran_repeat.py runs the bench's deck twice under one seed
-       in the project's own runs, with the carrier at zero to keep them
-       short, and requires equal figures. The noise bench gives 110.8 uV to
+       over four pairs, and the tran_noisy bench, benches/tran_noisy.sp,
+       takes envelope_noisy_mv from the same run with a trrandom source sized
+       by ``python3 -m sizing.noise``. ngspice's trnoise does not repeat
+       under a seed, which signoff's manual states. tests/test_tran_repeat.py
+       runs the tran_noisy deck twice under one seed in the project's own
+       runs, with the carrier at zero to keep them short, and requires equal
+       figures. The noise bench gives 110.8 uV to
        112.2 uV at env over the envelope band at the three 125 C corners
        (doc/envelope_detector.rst).
    * - R5
@@ -251,10 +252,11 @@ built yet stands as a row of the pending list with the rule that it must keep.
      - envelope_mv comes from a tran run with the noise source at zero. The
        noise source stays in the chain bench and in a separately named noisy
        figure.
-     - benches/tran.sp judges the envelope row on its noiseless run and
-       prints envelope_noisy_mv apart, which no row reads. Every corner
-       draws the same sequence under signoff's seed, and the noisy figure
-       sits 57 uV to 61 uV above the noiseless one on the schematic.
+     - benches/tran.sp judges the envelope row with the noise source at
+       zero, and benches/tran_noisy.sp prints envelope_noisy_mv apart, which
+       no row reads. Every corner draws the same sequence under signoff's
+       seed, and the noisy figure sits 56 uV to 60 uV above the noiseless one
+       on the schematic.
 
 The figures of case 2 are hand calculations with k T at 125 C and the
 capacitances named. Those of case 3 are the normal-distribution tail for a

@@ -393,7 +393,11 @@ with an 868 MHz carrier of 15.9 mV peak, the 2 mV of Low-Power RFED Wake-Up
 Receiver Design, section 3.1, after 18 dB of passive gain, keyed fully on and
 off at 125 kHz. The carrier reaches the gate through the coupling capacitor,
 so the block's own bias sets the gate's DC level. The run lasts four pairs of
-a 4 us carrier-on and a 4 us carrier-off half-period.
+a 4 us carrier-on and a 4 us carrier-off half-period. The tran_noisy bench,
+benches/tran_noisy.sp, repeats the run with the transient noise source in
+series with the gate. Both decks take the circuit from
+benches/tran_circuit.inc and the run from benches/tran_run.inc, so they share
+the carrier, the time-step cap and the averaging windows.
 
 .. list-table::
    :header-rows: 1
@@ -406,8 +410,7 @@ a 4 us carrier-on and a 4 us carrier-off half-period.
        half-period after it, averaged over the four pairs, with the noise
        source at zero
    * - envelope_noisy_mv
-     - the same from a second run with the transient noise source in series
-       with the gate
+     - the same from the tran_noisy bench
    * - gate_mv
      - half the peak-to-peak swing of rf_in over the last 100 ns of the last
        carrier-on half-period, a check of the bench's own drive
@@ -424,8 +427,8 @@ post-filter but before RB went to two segments, the envelope read 1.433 mV at
 the default reltol and 1.442 mV at 1e-4, both with a 230 ps cap. At reltol 1e-4 it read 1.4414, 1.4423, 1.4427 and 1.4429 mV with
 caps of 330, 230, 115 and 58 ps, and 1.59 mV with 460 ps, where 2.5 steps a
 period sample the carrier at two phases only.
-``python3 -m sizing.tran step`` runs the bench's noiseless run with the cap
-and with half of it. The envelope moves by 0.086% at tt (1.4401 mV and
+``python3 -m sizing.tran step`` runs the tran bench with the cap and with
+half of it. The envelope moves by 0.086% at tt (1.4401 mV and
 1.4414 mV) and by 0.105% at ss_hot_lowrc (1.0957 mV and 1.0968 mV), within
 the 0.5% that the cap must hold. The residue, a peak of the carrier ripple,
 is less settled at 3.5 steps a period and reads about a fifth below the
@@ -437,43 +440,44 @@ covers.
 
    * - corner
      - envelope
-     - noisy run
+     - tran_noisy
      - gate
      - residue
    * - tt
      - 1.440 mV
-     - 1.501 mV
+     - 1.499 mV
      - 15.76 mV
      - 6.1 uV
    * - ss_cold
      - 1.769 mV
-     - 1.830 mV
+     - 1.829 mV
      - 15.76 mV
      - 3.6 uV
    * - ff_hot
      - 1.100 mV
-     - 1.157 mV
+     - 1.156 mV
      - 15.76 mV
      - 11.6 uV
    * - ff_hot_low
      - 1.097 mV
-     - 1.154 mV
+     - 1.153 mV
      - 15.76 mV
      - 11.6 uV
    * - ss_hot_lowrc
      - 1.096 mV
-     - 1.155 mV
+     - 1.153 mV
      - 15.76 mV
      - 11.5 uV
    * - ff_cold_highrc
      - 1.787 mV
-     - 1.848 mV
+     - 1.847 mV
      - 15.76 mV
      - 3.7 uV
 
 The figures are ``python3 -m sizing.budget tran``, which runs ``signoff sim
-signoff/wake.toml tran --schematic`` at each corner. The envelope row holds
-at every corner, with 9.6% to spare at ss_hot_lowrc and 125 C. The sizing
+signoff/wake.toml tran --schematic`` at each corner, and ``signoff sim
+signoff/wake.toml tran_noisy --schematic`` for the tran_noisy column. The
+envelope row holds at every corner, with 9.6% to spare at ss_hot_lowrc and 125 C. The sizing
 predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the bench reads 13% below
 both. About 2% of that is the gate's 15.76 mV against the source's 15.9 mV,
 where the coupling capacitor and the gate's capacitance to ground divide the
@@ -485,14 +489,16 @@ over CF's 4.49 pF, 226 uV, divided by the post-filter's 24 at 868 MHz. The
 64 fF is the sum of M1's cgg at the operating point in the probe of
 tests/test_detector_benches.py.
 
-Every corner takes the same noise source and the same seed, so the noisy run
-draws the same sequence at each, and its figure sits 57 uV to 61 uV above the
-noiseless one everywhere. Own runs of the deck at tt under seeds 2, 3 and 4
-put it 15 uV, 45 uV and 8 uV above. Four draws, all of them above, cannot
-tell a small bias of the detector on the noise from the spread of the
-average, and no row reads the figure. tests/test_tran_repeat.py runs the bench twice
-under one seed, with the carrier at zero to keep the runs short, and requires
-equal figures.
+Every corner takes the same noise source and the same seed, so the
+tran_noisy bench draws the same sequence at each, and its figure sits 56 uV
+to 60 uV above the noiseless one everywhere. ``python3 -m sizing.tran seeds``
+runs the bench at tt under seeds 1 to 4. Seed 1 is signoff's and gives the
+table's figure, and seeds 2, 3 and 4 put the figure 12.9 uV and 39.8 uV above
+the noiseless one and 5.0 uV below it. Four draws cannot tell a small bias of
+the detector on the noise from the spread of the average, and no row reads
+the figure. tests/test_tran_repeat.py runs the tran_noisy deck twice under one
+seed, with the carrier at zero to keep the runs short, and requires equal
+figures.
 
 Noise
 -----
