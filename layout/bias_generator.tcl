@@ -2,15 +2,16 @@ lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl
 package require wake
 source [file join [file dirname [info script]] .. sizing sizes.tcl]
 
-# The cell is two columns with a routing channel between them. The left
-# column starts with the three resistor arrays, each under one 30 x 30 um MiM
-# bank whose met2 shield lies between the bank and the segments. The
-# transistor groups follow from the bottom up, nfets before pfets, each in
-# whichever column is lower, and the gate-bias unit and the replica come
-# first in the right column, each in its own deep n-well pocket. Every track
-# and ring of a primitive feeds on met2 into the channel, where each net has
-# one vertical met3 line. A p-tap ring on vss surrounds the whole cell, and
-# the ports are labelled on their met3 lines in the schematic's order.
+# The three resistor arrays stand side by side along the top of the cell,
+# with the three 30 x 30 um MiM banks over their upper part and the met2
+# shields between. The transistor groups fill shelves below the arrays, and
+# the two deep n-well pockets of the gate-bias unit and the replica share one
+# deep n-well at the foot of the cell. Every net has one horizontal met4 line
+# in a band over the lower part of the arrays, below the banks. Each track,
+# ring, bus and shield reaches its line on a vertical met3 stub, which may
+# cross any row, since the rows use met2 and below. A p-tap ring on vss
+# surrounds the whole cell, and the ports are labelled on their met4 lines
+# in the schematic's order.
 
 set cell bias_generator
 set wake::label_ports 0
@@ -25,30 +26,40 @@ if {[dict get $reference w] != [dict get $m2 w] || [dict get $reference l] != [d
 }
 
 # spacing, in internal units
-# The pocket gap keeps the two deep n-wells the kit's 6.3 um apart.
-set row_gap 300
-set pocket_gap 1280
-set column_gap 300
-set line_pitch 180
-set line_width 88
-set feed_width 60
+# The arrays stand wider apart than the rules need, because the banks over
+# them are wider together than the arrays, with room between the last two
+# for the level stub, 1.2 um clear of each bottom plate.
+set array_gap 420
+set bank_gap 60
+set level_gap 460
+set bottom_plate_spacing 240
+set stub_width 88
+set stub_pitch 150
+set line_pitch 150
 set via1_size 52
 set via2_size 56
 set via3_size 64
 set metal1_pad 80
 set metal2_pad 92
 set metal4_pad 80
-set feed_spacing 120
+set metal2_spacing 120
+set metal3_spacing 62
 set ring_middle [expr {$wake::ring_diffusion / 2}]
 
-# channel lines, left to right
-# ctat_miller comes first, because the Miller bank's bottom plate reaches it
-# on met3 and must cross no other line. The start-up node lies between it
-# and vss, both low while the supply rises. Beside ctat_gate and env_ref,
-# which rise with the supply, its line took up enough charge through about
-# 40 fF to hold the extracted generator dead for 900 us at ss_cold.
-set nets {ctat_miller startup vss ptat_source level ctat_top reference_gate sink_gate ctat_drive vg1
-          vdd ptat_gate ptat_bias ctat_gate env_ref}
+# Spacing between the extents of two neighbours, by the kind of each: p for
+# p-tap rings, n for n-tap rings in their n-well, d for a deep n-well
+# pocket. N-wells keep the kit's 1.27 um apart, and a deep n-well keeps
+# 4.5 um from any other n-well, which the pocket's own band reaches to
+# within 0.45 um.
+set spacing {p,p 60 p,n 60 n,p 60 n,n 260 d,p 60 p,d 60 d,n 840 n,d 840 d,d 1100}
+
+# band lines, top to bottom
+# The start-up node keeps to the lower edge of the band beside vss, both low
+# while the supply rises. Beside lines that rise with the supply, a start-up
+# line took up enough charge through about 40 fF to hold the extracted
+# generator dead for 900 us at ss_cold.
+set nets {env_ref ctat_gate ptat_bias ptat_gate vdd vg1 ctat_drive sink_gate reference_gate
+          ctat_top level ptat_source vss startup}
 
 # primitive drawn at the origin of a scratch cell, for its extent and the
 # bounds of its instances
@@ -72,282 +83,270 @@ proc origin_of {x y} {
     return [list [um $x] [um $y]]
 }
 
-proc line_x {net} {
-    global nets channel_left line_pitch
-    set index [lsearch -exact $nets $net]
-    if {$index < 0} {error "bias_generator: no channel line for $net"}
-    return [expr {$channel_left + $line_pitch / 2 + $index * $line_pitch}]
-}
-
 proc square {layer x y size} {
     set half [expr {$size / 2}]
     wake::paint_box $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# met2 from x at height y to the net's line, with via2 onto the line
-set feeds {}
-proc feed {net x y} {
-    global feed_width metal2_pad via2_size feeds
-    set line [line_x $net]
-    set half [expr {$feed_width / 2}]
-    wake::paint_box metal2 $x [expr {$y - $half}] $line [expr {$y + $half}]
-    square metal2 $line $y $metal2_pad
-    square via2 $line $y $via2_size
-    lappend feeds [list $net $y]
+proc area_um2 {box} {
+    lassign $box x1 y1 x2 y2
+    return [expr {[um [expr {$x2 - $x1}]] * [um [expr {$y2 - $y1}]]}]
 }
 
-# the end of each track nearest the channel
-proc feed_tracks {drawn side} {
-    foreach {net box} [dict get $drawn tracks] {
-        lassign $box x1 y1 x2 y2
-        feed $net [expr {$side eq "left" ? $x2 : $x1}] [expr {($y1 + $y2) / 2}]
-    }
-}
-
-# via1 on the ring's lower corner nearest the channel, then a feed
-proc feed_ring {net inner side} {
-    global ring_middle metal1_pad metal2_pad via1_size
-    lassign $inner x1 y1 x2 y2
-    set x [expr {$side eq "left" ? $x2 + $ring_middle : $x1 - $ring_middle}]
-    set y [expr {$y1 - $ring_middle}]
-    square metal1 $x $y $metal1_pad
-    square metal2 $x $y $metal2_pad
-    square via1 $x $y $via1_size
-    feed $net $x $y
-}
-
-# heights at which a primitive's feeds would run, before its move
-proc feed_heights {drawn rings} {
-    global ring_middle
-    set heights {}
-    foreach {net box} [dict get $drawn tracks] {
-        lassign $box x1 y1 x2 y2
-        lappend heights [expr {($y1 + $y2) / 2}]
-    }
-    foreach inner $rings {
-        lappend heights [expr {[lindex $inner 1] - $ring_middle}]
-    }
-    return $heights
-}
-
-# Feeds of the two columns meet in the channel, so a row moves up until its
-# feeds keep clear of every feed already drawn.
-proc clashes {heights shift} {
-    global feeds feed_spacing metal2_pad
-    set reach [expr {$metal2_pad + $feed_spacing}]
-    foreach height $heights {
-        foreach placed $feeds {
-            if {abs($height + $shift - [lindex $placed 1]) < $reach} {return 1}
-        }
-    }
-    return 0
-}
-
-# left column, arrays from the bottom up, right edges on the channel
-set left_edge 0
-set cursor 0
+# arrays, left to right, bottoms level
 set arrays {
     miller {-first ctat_miller -taps {4 ctat_top} -last vss -segments 49}
     level {-first ptat_source -taps {9 vss} -last level -segments 29}
     gate {-first reference_gate -last sink_gate -segments 26}
 }
+set array_drawn {}
+set x 0
+foreach {name options} $arrays {
+    set call [concat wake::resistor_array -width 0.35 -length 50 -bulk vss -dummies 1 -prefix r$name $options]
+    lassign [dict get [measure $call] extent] x1 y1 x2 y2
+    dict set array_drawn $name [uplevel #0 [concat $call -origin [list [origin_of [expr {$x - $x1}] [expr {-$y1}]]]]]
+    set x [expr {$x + $x2 - $x1 + $array_gap}]
+}
+set arrays_right [expr {$x - $array_gap}]
+
+# Room for the banks lies between the tracks of each array. A bank's met2
+# shield keeps the feed spacing from every track.
+set bank_low -1e9
+set bank_high 1e9
+dict for {name array} $array_drawn {
+    lassign [dict get $array extent] ax1 ay1 ax2 ay2
+    set middle [expr {($ay1 + $ay2) / 2}]
+    set low $ay1
+    set high $ay2
+    foreach {net box} [dict get $array tracks] {
+        lassign $box x1 y1 x2 y2
+        if {$y1 < $middle} {set low [expr {max($low, $y2)}]} else {set high [expr {min($high, $y1)}]}
+    }
+    set bank_low [expr {max($bank_low, $low)}]
+    set bank_high [expr {min($bank_high, $high)}]
+}
+set bank_high [expr {int($bank_high - $metal2_spacing)}]
+set bank_low [expr {int($bank_low + $metal2_spacing)}]
+
+# banks, left to right, tops under the top tracks
+# The miller bank stands over its own array, where its bottom plate drops
+# straight onto the array's first track.
 set bank_nets {
     miller {-top ctat_drive -bottom ctat_miller -shield vss}
     level {-top vg1 -bottom vss -shield vss}
     gate {-top sink_gate -bottom vss -shield vss}
 }
-set left_drawn {}
-foreach {name options} $arrays {
-    set call [concat wake::resistor_array -width 0.35 -length 50 -bulk vss -dummies 1 -prefix r$name $options]
-    lassign [dict get [measure $call] extent] x1 y1 x2 y2
-    set x [expr {$left_edge - $x2}]
-    set y [expr {$cursor - $y1}]
-    dict set left_drawn $name [uplevel #0 [concat $call -origin [list [origin_of $x $y]]]]
-    set cursor [expr {$cursor + $y2 - $y1 + $row_gap}]
-}
-set left_top [expr {$cursor - $row_gap}]
-set channel_left [expr {$left_edge + $column_gap}]
-set channel_right [expr {$channel_left + [llength $nets] * $line_pitch}]
-
-# banks over the arrays, between their tracks, right edges on the arrays'
 set banks {}
+set x 0
+set index 0
 foreach {name options} $bank_nets {
-    set array [dict get $left_drawn $name]
-    lassign [dict get $array extent] ax1 ay1 ax2 ay2
-    set low $ay1
-    set high $ay2
-    set middle [expr {($ay1 + $ay2) / 2}]
-    foreach {net box} [dict get $array tracks] {
-        lassign $box x1 y1 x2 y2
-        if {$y1 < $middle} {set low [expr {max($low, $y2)}]} else {set high [expr {min($high, $y1)}]}
-    }
     set call [concat wake::mim_array -w 30 -l 30 -rows 1 -columns 1 -prefix c$name $options]
     lassign [dict get [measure $call] extent] x1 y1 x2 y2
-    if {$y2 - $y1 > $high - $low - 2 * $feed_spacing} {
-        error "bias_generator: bank $name does not fit between the tracks of its array"
-    }
-    set x [expr {$ax2 - 200 - $x2}]
-    set y [expr {($low + $high) / 2 - ($y1 + $y2) / 2}]
-    dict set banks $name [uplevel #0 [concat $call -origin [list [origin_of $x $y]]]]
+    if {$index == 2} {incr x [expr {$level_gap - $bank_gap}]}
+    dict set banks $name [uplevel #0 [concat $call -origin [list [origin_of [expr {$x - $x1}] [expr {$bank_high - $y2}]]]]]
+    set x [expr {$x + $x2 - $x1 + $bank_gap}]
+    incr index
+}
+set banks_right [expr {$x - $bank_gap}]
+if {$banks_right > $arrays_right} {
+    error "bias_generator: the banks reach [um [expr {$banks_right - $arrays_right}]] um past the arrays"
+}
+lassign [dict get [dict get $banks miller] extent] - bank_bottom
+if {$bank_bottom < $bank_low} {
+    error "bias_generator: the banks do not fit between the tracks of the arrays"
 }
 
-# feeds of the left column
-foreach {name options} $arrays {
-    set array [dict get $left_drawn $name]
-    feed_tracks $array left
-    feed_ring vss [dict get $array ring] left
-}
-foreach {name options} $bank_nets {
-    set bank [dict get $banks $name]
-    set top [dict get $options -top]
-    lassign [dict get $bank bus] x1 y1 x2 y2
-    set y [expr {($y1 + $y2) / 2}]
-    set line [line_x $top]
-    wake::paint_box metal4 $x1 $y1 $line $y2
-    square metal4 $line $y $metal4_pad
-    square via3 $line $y $via3_size
-    lappend feeds [list $top $y]
-    lassign [dict get $bank shield] x1 y1 x2 y2
-    feed vss $x2 [expr {$y1 + 200}]
+# Shelves below the arrays. A shelf places its members side by side and a
+# stack places them one over the other, each as close to the ones before as
+# the spacing of its kind allows.
+set m1_call [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] -gate vg1]
+set groups [dict create \
+    reference [list p vss [list wake::pair -device nfet_01v8 -w [dict get $reference w] -l [dict get $reference l] \
+        -units_a 1 -units_b 1 -gate_a reference_gate -drain_a reference_gate -source_a vss \
+        -gate_b sink_gate -drain_b env_ref -source_b vss -bulk vss -prefix reference]] \
+    ptat [list p vss [list wake::pair -device nfet_01v8 -w 2 -l 2 -units_a 1 -units_b 8 \
+        -gate_a ptat_bias -drain_a ptat_bias -source_a vss \
+        -gate_b ptat_bias -drain_b ptat_gate -source_b ptat_source -bulk vss -prefix ptat]] \
+    ctat_sense [list p vss [list wake::device -device nfet_01v8 -w 10 -l 1 -units 8 \
+        -gate ctat_top -drain ctat_drive -source vss -bulk vss -prefix ctat_sense]] \
+    ctat_gain [list p vss [list wake::device -device nfet_01v8 -w 1 -l 1 \
+        -gate ctat_drive -drain ctat_gate -source vss -bulk vss -prefix ctat_gain]] \
+    startup_hold [list p vss [list wake::device -device nfet_01v8 -w 5 -l 5 \
+        -gate startup -drain vss -source vss -bulk vss -prefix startup_hold]] \
+    startup_leak [list p vss [list wake::device -device nfet_01v8 -w 0.42 -l 2 \
+        -gate vss -drain startup -source vss -bulk vss -prefix startup_leak]] \
+    ptat_mirror [list n vdd [list wake::mirror_row -device pfet_01v8 -w 4 -l 2 -reference 4 -ratios {1 2} \
+        -gate ptat_gate -drains {ptat_bias ctat_drive} -source vdd -bulk vdd -prefix ptat_mirror]] \
+    ptat_copy [list n vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 1 -units_b 1 \
+        -gate_a ptat_gate -drain_a reference_gate -source_a vdd \
+        -gate_b ptat_gate -drain_b vg1 -source_b vdd -bulk vdd -prefix ptat_copy]] \
+    ctat_diode [list n vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 4 -units_b 1 \
+        -gate_a ctat_gate -drain_a ctat_gate -source_a vdd \
+        -gate_b ptat_gate -drain_b startup -source_b vdd -bulk vdd -prefix ctat_diode]] \
+    sum_ctat [list n vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
+        -gate ctat_gate -drain reference_gate -source vdd -bulk vdd -prefix sum_ctat]] \
+    gate_ctat [list n vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
+        -gate ctat_gate -drain vg1 -source vdd -bulk vdd -prefix gate_ctat]] \
+    ctat_out [list n vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 4 \
+        -gate ctat_gate -drain ctat_top -source vdd -bulk vdd -prefix ctat_out]] \
+    ctat_hold [list n vdd [list wake::device -device pfet_01v8 -w 10 -l 10 \
+        -gate ctat_drive -drain vdd -source vdd -bulk vdd -prefix ctat_hold]] \
+    startup_inject [list n vdd [list wake::device -device pfet_01v8 -w 0.42 -l 8 \
+        -gate startup -drain ptat_bias -source vdd -bulk vdd -prefix startup_inject]] \
+    gate_unit [list d level [concat $m1_call -drain vg1 -source level -bulk level -prefix gate_unit] {level vdd}] \
+    replica [list d env_ref [concat $m1_call -drain vdd -source env_ref -bulk env_ref -prefix replica] {env_ref vdd}]]
+
+set floorplan {
+    stack
+    {shelf sum_ctat gate_ctat}
+    {shelf ctat_out ctat_hold {stack startup_inject {shelf startup_hold ctat_gain}}}
+    {shelf ptat_mirror ctat_diode ptat_copy}
+    {shelf pockets ctat_sense {stack ptat reference} startup_leak}
 }
 
-# The Miller bank's bottom plate is the only one off vss, and its sheet runs
-# on met3 straight to the first line.
-set miller [dict get $banks miller]
-lassign [dict get $miller bank] x1 y1 x2 y2
-set y [expr {($y1 + $y2) / 2}]
-wake::paint_box metal3 $x2 [expr {$y - 60}] [line_x ctat_miller] [expr {$y + 60}]
-lappend feeds [list ctat_miller $y]
+# extents of the groups before their move
+set probes {}
+foreach {name group} $groups {
+    dict set probes $name [measure [lindex $group 2]]
+}
 
-# rows from the bottom up, each in the column that is lower at the time
-# The left column takes a row above the arrays only while the row is no
-# wider than the arrays, so that the cell keeps its width.
-set right_edge [expr {$channel_right + $column_gap}]
-set right_top 0
-set left_width [expr {[lindex [dict get [dict get $left_drawn miller] extent] 2] - [lindex [dict get [dict get $left_drawn miller] extent] 0]}]
-set rows {}
-proc place_row {name bulk call {pocket ""}} {
-    global right_edge right_top left_edge left_top left_width row_gap pocket_gap rows
-    set probe [measure $call]
+# A pocket clears its row's own ring by half a micron, and the two pockets
+# share the n-tap side between them, so that their deep n-wells merge.
+proc pocket_rings {probe} {
     lassign [dict get $probe extent] x1 y1 x2 y2
-    set rings [list [dict get $probe ring]]
-    if {$pocket eq ""} {
-        set outer [dict get $probe extent]
-        set gap $row_gap
+    lassign [dict get $probe bounds] b1 c1 b2 c2
+    set reach [tcl::mathfunc::max [expr {$b1 - $x1}] [expr {$c1 - $y1}] [expr {$x2 - $b2}] [expr {$y2 - $c2}]]
+    set clearance [expr {$reach + 100}]
+    set inner [wake::grow [dict get $probe bounds] $clearance]
+    set step [expr {$wake::ring_diffusion + $wake::pocket_tap_gap + $wake::pocket_well_margin}]
+    set well_inner [wake::grow $inner $step]
+    set outer [wake::grow $well_inner [expr {$wake::ring_diffusion + $wake::pocket_well_margin}]]
+    return [list clearance $clearance well_inner $well_inner outer $outer]
+}
+set pocket_names {gate_unit replica}
+set pocket_shapes {}
+set pocket_extents {}
+set previous ""
+foreach name $pocket_names {
+    set shape [pocket_rings [dict get $probes $name]]
+    lassign [dict get $shape outer] o1 p1 o2 p2
+    lassign [dict get $shape well_inner] w1 - w2
+    if {$previous eq ""} {
+        set shift [expr {-$o1}]
     } else {
-        # the pocket clears the row's own ring by half a micron
-        lassign [dict get $probe bounds] b1 c1 b2 c2
-        set reach [tcl::mathfunc::max [expr {$b1 - $x1}] [expr {$c1 - $y1}] [expr {$x2 - $b2}] [expr {$y2 - $c2}]]
-        set clearance [expr {$reach + 100}]
-        set inner [wake::grow [dict get $probe bounds] $clearance]
-        set step [expr {$wake::ring_diffusion + $wake::pocket_tap_gap + $wake::pocket_well_margin}]
-        set well_inner [wake::grow $inner $step]
-        set outer [wake::grow $well_inner [expr {$wake::ring_diffusion + $wake::pocket_well_margin}]]
-        lappend rings $inner $well_inner
-        set gap $pocket_gap
+        set shift [expr {$previous + $wake::ring_diffusion - $w1}]
     }
-    lassign $outer o1 p1 o2 p2
-    if {$pocket eq "" && $left_top < $right_top && $o2 - $o1 <= $left_width} {
-        set side left
-        set x [expr {$left_edge - $o2}]
-        set y [expr {$left_top + $gap - $p1}]
+    dict set shape shift $shift
+    dict set pocket_shapes $name $shape
+    lappend pocket_extents [list [expr {$o1 + $shift}] $p1 [expr {$o2 + $shift}] $p2]
+    set previous [expr {$w2 + $shift}]
+}
+lassign [lindex $pocket_extents 0] e1 f1
+lassign [lindex $pocket_extents end] - - e2 f2
+dict set probes pockets [dict create extent [list $e1 $f1 $e2 $f2]]
+
+# leaves of a floorplan node, each as {name kind x1 y1 x2 y2} with the
+# node's upper left corner at 0 0
+proc kind_of {name} {
+    global groups
+    if {$name eq "pockets"} {return d}
+    return [lindex [dict get $groups $name] 0]
+}
+proc pack {node} {
+    global probes spacing
+    if {[llength $node] == 1} {
+        lassign [dict get [dict get $probes $node] extent] x1 y1 x2 y2
+        return [list [list $node [kind_of $node] 0 [expr {$y1 - $y2}] [expr {$x2 - $x1}] 0]]
+    }
+    set leaves {}
+    foreach child [lrange $node 1 end] {
+        set added [pack $child]
+        set shift 0
+        foreach a $leaves {
+            lassign $a - kind_a ax1 ay1 ax2 ay2
+            foreach b $added {
+                lassign $b - kind_b bx1 by1 bx2 by2
+                set gap [dict get $spacing $kind_a,$kind_b]
+                if {[lindex $node 0] eq "shelf"} {
+                    if {$ay1 < $by2 + $gap && $by1 < $ay2 + $gap} {
+                        set shift [expr {max($shift, $ax2 + $gap - $bx1)}]
+                    }
+                } elseif {$ax1 < $bx2 + $gap && $bx1 < $ax2 + $gap} {
+                    set shift [expr {min($shift, $ay1 - $gap - $by2)}]
+                }
+            }
+        }
+        foreach b $added {
+            lassign $b name kind bx1 by1 bx2 by2
+            if {[lindex $node 0] eq "shelf"} {
+                lappend leaves [list $name $kind [expr {$bx1 + $shift}] $by1 [expr {$bx2 + $shift}] $by2]
+            } else {
+                lappend leaves [list $name $kind $bx1 [expr {$by1 + $shift}] $bx2 [expr {$by2 + $shift}]]
+            }
+        }
+    }
+    return $leaves
+}
+
+# The shelves hang below the arrays, as close as their kinds allow.
+set array_leaves {}
+dict for {name array} $array_drawn {
+    lappend array_leaves [concat r$name p [dict get $array extent]]
+}
+set top 1e9
+foreach leaf [pack $floorplan] {
+    lassign $leaf - kind x1 y1 x2 y2
+    foreach array $array_leaves {
+        lassign $array - - ax1 ay1 ax2 ay2
+        set gap [dict get $spacing p,$kind]
+        if {$ax1 < $x2 + $gap && $x1 < $ax2 + $gap} {
+            set top [expr {min($top, $ay1 - $gap - $y2)}]
+        }
+    }
+}
+set placed {}
+foreach leaf [pack $floorplan] {
+    lassign $leaf name kind x1 y1 x2 y2
+    dict set placed $name [list [expr {int($x1)}] [expr {int($y1 + $top)}]]
+}
+
+# groups at their places
+set rows {}
+set pockets {}
+dict for {name group} $groups {
+    lassign $group kind bulk call pocket
+    set probe [dict get $probes $name]
+    lassign [dict get $probe extent] x1 y1
+    if {$kind eq "d"} {
+        lassign [dict get $placed pockets] px py
+        set shape [dict get $pocket_shapes $name]
+        lassign [dict get [dict get $probes pockets] extent] - f1
+        set x [expr {$px + [dict get $shape shift]}]
+        set y [expr {$py - $f1}]
     } else {
-        set side right
-        set x [expr {$right_edge - $o1}]
-        set y [expr {$right_top + $gap - $p1}]
+        lassign [dict get $placed $name] px py
+        set x [expr {$px - $x1}]
+        set y [expr {$py - $y1}]
     }
-    set heights [feed_heights $probe $rings]
-    while {[clashes $heights $y]} {incr y 20}
     set drawn [uplevel #0 [concat $call -origin [list [origin_of $x $y]]]]
-    feed_tracks $drawn $side
-    feed_ring $bulk [dict get $drawn ring] $side
+    dict set drawn bulk $bulk
+    dict set rows $name $drawn
     if {$pocket ne ""} {
         lassign $pocket net well_net
-        set rings [dict get [wake::guard_ring -instances [dict get $drawn instances] -type deep \
+        set clearance [dict get [dict get $pocket_shapes $name] clearance]
+        dict set pockets $name [dict get [wake::guard_ring -instances [dict get $drawn instances] -type deep \
             -net $net -well_net $well_net -clearance [um $clearance]] rings]
-        feed_ring $net [dict get $rings $net] $side
-        feed_ring $well_net [dict get $rings $well_net] $side
     }
-    dict set rows $name $drawn
-    if {$side eq "left"} {
-        set left_top [expr {$y + $p2}]
-    } else {
-        set right_top [expr {$y + $p2}]
-    }
-    return $drawn
-}
-
-# pockets first, at the foot of the right column
-place_row gate_unit level [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] \
-    -gate vg1 -drain vg1 -source level -bulk level -prefix gate_unit] {level vdd}
-place_row replica env_ref [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] \
-    -gate vg1 -drain vdd -source env_ref -bulk env_ref -prefix replica] {env_ref vdd}
-
-# nfets on vss
-place_row reference vss [list wake::pair -device nfet_01v8 -w [dict get $reference w] -l [dict get $reference l] \
-    -units_a 1 -units_b 1 -gate_a reference_gate -drain_a reference_gate -source_a vss \
-    -gate_b sink_gate -drain_b env_ref -source_b vss -bulk vss -prefix reference]
-place_row ptat vss [list wake::pair -device nfet_01v8 -w 2 -l 2 -units_a 1 -units_b 8 \
-    -gate_a ptat_bias -drain_a ptat_bias -source_a vss \
-    -gate_b ptat_bias -drain_b ptat_gate -source_b ptat_source -bulk vss -prefix ptat]
-place_row ctat_sense vss [list wake::device -device nfet_01v8 -w 10 -l 1 -units 8 \
-    -gate ctat_top -drain ctat_drive -source vss -bulk vss -prefix ctat_sense]
-place_row ctat_gain vss [list wake::device -device nfet_01v8 -w 1 -l 1 \
-    -gate ctat_drive -drain ctat_gate -source vss -bulk vss -prefix ctat_gain]
-place_row startup_hold vss [list wake::device -device nfet_01v8 -w 5 -l 5 \
-    -gate startup -drain vss -source vss -bulk vss -prefix startup_hold]
-place_row startup_leak vss [list wake::device -device nfet_01v8 -w 0.42 -l 2 \
-    -gate vss -drain startup -source vss -bulk vss -prefix startup_leak]
-
-# pfets on vdd
-place_row ptat_mirror vdd [list wake::mirror_row -device pfet_01v8 -w 4 -l 2 -reference 4 -ratios {1 2} \
-    -gate ptat_gate -drains {ptat_bias ctat_drive} -source vdd -bulk vdd -prefix ptat_mirror]
-place_row ptat_copy vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 1 -units_b 1 \
-    -gate_a ptat_gate -drain_a reference_gate -source_a vdd \
-    -gate_b ptat_gate -drain_b vg1 -source_b vdd -bulk vdd -prefix ptat_copy]
-place_row ctat_diode vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 4 -units_b 1 \
-    -gate_a ctat_gate -drain_a ctat_gate -source_a vdd \
-    -gate_b ptat_gate -drain_b startup -source_b vdd -bulk vdd -prefix ctat_diode]
-place_row sum_ctat vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
-    -gate ctat_gate -drain reference_gate -source vdd -bulk vdd -prefix sum_ctat]
-place_row gate_ctat vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
-    -gate ctat_gate -drain vg1 -source vdd -bulk vdd -prefix gate_ctat]
-place_row ctat_out vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 4 \
-    -gate ctat_gate -drain ctat_top -source vdd -bulk vdd -prefix ctat_out]
-place_row ctat_hold vdd [list wake::device -device pfet_01v8 -w 10 -l 10 \
-    -gate ctat_drive -drain vdd -source vdd -bulk vdd -prefix ctat_hold]
-place_row startup_inject vdd [list wake::device -device pfet_01v8 -w 0.42 -l 8 \
-    -gate startup -drain ptat_bias -source vdd -bulk vdd -prefix startup_inject]
-
-# channel lines from each net's lowest feed to its highest
-set bottom 0
-set top [expr {max($left_top, $right_top)}]
-set spans {}
-foreach placed $feeds {
-    lassign $placed net y
-    if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] low high
-        dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set spans $net [list $y $y]
-    }
-}
-foreach net $nets {
-    if {![dict exists $spans $net]} {error "bias_generator: the line of $net has no feed"}
-    lassign [dict get $spans $net] low high
-    set x [line_x $net]
-    wake::paint_box metal3 [expr {$x - $line_width / 2}] [expr {$low - $metal2_pad / 2}] \
-        [expr {$x + $line_width / 2}] [expr {$high + $metal2_pad / 2}]
 }
 
 # vss ring round the cell, clear of every ring and well inside it
 set instances [cellname list childinst $cell]
 lassign [wake::instance_bounds $instances] x1 y1 x2 y2
-set reach [tcl::mathfunc::max [expr {$x1 - ($left_edge - 20000)}] 0]
-set extents [list [list 0 $bottom $channel_right $top]]
-foreach {name drawn} [concat $left_drawn $banks $rows] {
+set extents {}
+foreach {name drawn} [concat $array_drawn $banks $rows] {
     lappend extents [dict get $drawn extent]
 }
+lappend extents {*}$pocket_extents
 lassign [lindex $extents 0] e1 f1 e2 f2
 foreach extent $extents {
     lassign $extent a1 b1 a2 b2
@@ -358,44 +357,266 @@ foreach extent $extents {
 }
 set reach [tcl::mathfunc::max [expr {$x1 - $e1}] [expr {$y1 - $f1}] [expr {$e2 - $x2}] [expr {$f2 - $y2}]]
 set clearance [expr {$reach + 200}]
-set rings [dict get [wake::guard_ring -instances $instances -type p -net vss -clearance [um $clearance]] rings]
-lassign [dict get $rings vss] r1 r2 r3 r4
+set cell_rings [dict get [wake::guard_ring -instances $instances -type p -net vss -clearance [um $clearance]] rings]
+set cell_ring [dict get $cell_rings vss]
 
-# the vss line down onto the ring
-set x [line_x vss]
-set ring_y [expr {$r2 - $ring_middle}]
-set via_y [expr {$ring_y + 150}]
-square metal1 $x $ring_y $metal1_pad
-square via1 $x $ring_y $via1_size
-wake::paint_box metal2 [expr {$x - $metal2_pad / 2}] [expr {$ring_y - $metal2_pad / 2}] \
-    [expr {$x + $metal2_pad / 2}] [expr {$via_y + $metal2_pad / 2}]
-square via2 $x $via_y $via2_size
-wake::paint_box metal3 [expr {$x - $line_width / 2}] [expr {$via_y - $line_width / 2}] \
-    [expr {$x + $line_width / 2}] [lindex [dict get $spans vss] 0]
+# Nothing of another net comes within 1.2 um of a bottom plate on met3, so
+# each bus comes down on a met4 strap from the middle of its top plate to a
+# landing that far below the plate, and its stub starts there. The band
+# keeps the met4 spacing below the landings.
+lassign [dict get [dict get $banks miller] bank] - plate_bottom
+set landing [expr {$plate_bottom - $bottom_plate_spacing - $stub_width / 2 - 6}]
+set line_y {}
+set y [expr {$landing - $metal4_pad / 2 - 60 - $stub_width / 2}]
+foreach net $nets {
+    dict set line_y $net $y
+    set y [expr {$y - $line_pitch}]
+}
+set band_bottom [expr {$y + $line_pitch}]
+if {$band_bottom - $stub_width < $bank_low} {
+    error "bias_generator: the band reaches [um [expr {$bank_low - $band_bottom + $stub_width}]] um into the tracks of the arrays"
+}
+
+# met3 already drawn, as boxes, each bottom plate with its shield tie grown
+# by the spacing that the plates need beyond the usual
+set metal3 {}
+set tie [wake::internal [expr {$wake::mim_tie_clearance_um + $wake::mim_tie_width_um + $wake::mim_tie_overlap_um}]]
+set plate_margin [expr {$bottom_plate_spacing - $metal3_spacing}]
+dict for {name bank} $banks {
+    lassign [dict get $bank bank] k1 k2 k3 k4
+    lappend metal3 [wake::grow [list [expr {$k1 - $tie}] $k2 $k3 $k4] $plate_margin]
+}
+
+set stubs {}
+proc stub {net x y1 y2} {
+    global stubs metal3 stub_width
+    set half [expr {$stub_width / 2}]
+    set box [list [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]]
+    wake::paint_box metal3 {*}$box
+    lappend metal3 $box
+    lappend stubs [list $net $x]
+}
+
+# buses down their straps
+set strap_half [expr {[wake::internal $wake::mim_strap_width_um] / 2}]
+dict for {name bank} $banks {
+    set net [dict get $bank_nets $name -top]
+    lassign [dict get $bank bank] k1 k2 k3 k4
+    lassign [dict get $bank bus] b1 b2 b3 b4
+    set x [expr {$b3 - $strap_half}]
+    wake::paint_box metal4 [expr {$x - $strap_half}] [expr {$landing - $metal4_pad / 2}] \
+        [expr {$x + $strap_half}] [expr {($k2 + $k4) / 2}]
+    square via3 $x $landing $via3_size
+    stub $net $x $landing [dict get $line_y $net]
+}
+
+# the level track's stub, between the last two banks
+set level_track ""
+foreach {net box} [dict get [dict get $array_drawn level] tracks] {
+    if {$net eq "level"} {set level_track $box}
+}
+lassign $level_track t1 t2 t3 t4
+lassign [dict get [dict get $banks level] bank] - - k3
+set x [expr {$k3 + $bottom_plate_spacing + $stub_width / 2}]
+if {$x < $t1 + $metal2_pad || $x > $t3 - $metal2_pad} {
+    error "bias_generator: the level stub at [um $x] um misses the level track"
+}
+set y [expr {($t2 + $t4) / 2}]
+square metal2 $x $y $metal2_pad
+square via2 $x $y $via2_size
+stub level $x $y [dict get $line_y level]
+
+# The miller bank's bottom plate runs on met3 straight down onto its track,
+# and keeps the other stubs as far off as the plate itself.
+set miller [dict get $array_drawn miller]
+foreach {net box} [dict get $miller tracks] {
+    if {$net eq "ctat_miller"} {set miller_track $box}
+}
+lassign [dict get [dict get $banks miller] bank] k1 k2 k3 k4
+lassign $miller_track t1 t2 t3 t4
+set x [expr {min($k3, $t3) - 400}]
+set y [expr {($t2 + $t4) / 2}]
+square metal2 $x $y $metal2_pad
+square via2 $x $y $via2_size
+set half [expr {$stub_width / 2}]
+set box [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $k2]
+wake::paint_box metal3 {*}$box
+lappend metal3 [wake::grow $box $plate_margin]
+
+# connections to the lines, each a net, the span its stub may stand on, a
+# height and the layers to climb there
+set joins {}
+proc join_track {net box} {
+    global joins
+    lassign $box x1 y1 x2 y2
+    lappend joins [list $net [expr {$x1 + 120}] [expr {$x2 - 120}] [expr {($y1 + $y2) / 2}] metal2]
+}
+proc join_ring {net inner {side top}} {
+    global joins ring_middle
+    lassign $inner x1 y1 x2 y2
+    set y [expr {$side eq "top" ? $y2 + $ring_middle : $y1 - $ring_middle}]
+    lappend joins [list $net [expr {$x1 - $ring_middle}] [expr {$x2 + $ring_middle}] $y metal1]
+}
+
+# tracks of the arrays, but the ones the bank stubs serve
+dict for {name array} $array_drawn {
+    foreach {net box} [dict get $array tracks] {
+        if {$net in {level ctat_miller}} continue
+        join_track $net $box
+    }
+    join_ring vss [dict get $array ring] bottom
+}
+
+# shields, on a met2 tab down to the landings
+dict for {name bank} $banks {
+    lassign [dict get $bank shield] s1 s2 s3 s4
+    lappend joins [list vss [expr {$s1 + 600}] [expr {$s3 - 600}] $landing shield]
+}
+
+# one track a net of each row, the highest, and its rings
+dict for {name drawn} $rows {
+    set highest {}
+    foreach {net box} [dict get $drawn tracks] {
+        if {![dict exists $highest $net] || [lindex $box 1] > [lindex [dict get $highest $net] 1]} {
+            dict set highest $net $box
+        }
+    }
+    dict for {net box} $highest {join_track $net $box}
+    join_ring [dict get $drawn bulk] [dict get $drawn ring]
+    if {[dict exists $pockets $name]} {
+        foreach {net inner} [dict get $pockets $name] {join_ring $net $inner}
+    }
+}
+
+# Each join takes the place nearest the middle of its span where its stub
+# keeps the met3 spacing from every stub and plate already placed. The
+# joins with the narrowest spans choose first, and among them the longest
+# stubs.
+proc clear {box} {
+    global metal3 metal3_spacing
+    lassign $box x1 y1 x2 y2
+    foreach other $metal3 {
+        lassign $other a1 b1 a2 b2
+        if {$x1 < $a2 + $metal3_spacing && $a1 < $x2 + $metal3_spacing &&
+            $y1 < $b2 + $metal3_spacing && $b1 < $y2 + $metal3_spacing} {
+            return 0
+        }
+    }
+    return 1
+}
+# A via on a ring keeps clear of the met1 that meets the ring from inside,
+# where its pad would leave a notch narrower than the met1 spacing. The
+# corners, where the sides meet, always qualify.
+proc ring_clear {x y x1 x2} {
+    if {$x == $x1 || $x == $x2} {return 1}
+    set reach [expr {$::metal1_pad / 2 + 28}]
+    set side [expr {$wake::ring_metal / 2 + 1}]
+    foreach {low high} [list [expr {$y - $reach}] [expr {$y - $side}] [expr {$y + $side}] [expr {$y + $reach}]] {
+        if {[wake::occupied [list [expr {$x - $reach}] $low [expr {$x + $reach}] $high] metal1] ne ""} {
+            return 0
+        }
+    }
+    return 1
+}
+set ordered {}
+foreach join $joins {
+    lassign $join net x1 x2 y
+    lappend ordered [list [expr {$x2 - $x1}] [expr {abs($y - [dict get $line_y $net])}] $join]
+}
+set half [expr {$stub_width / 2}]
+foreach entry [lsort -real -index 0 [lsort -real -decreasing -index 1 $ordered]] {
+    lassign [lindex $entry 2] net x1 x2 y layer
+    set target [dict get $line_y $net]
+    set low [expr {min($y, $target) - $half}]
+    set high [expr {max($y, $target) + $half}]
+    set middle [expr {(($x1 + $x2) / 2) / 10 * 10}]
+    set found ""
+    for {set step 0} {$middle - $step >= $x1 || $middle + $step <= $x2} {incr step 10} {
+        foreach x [list [expr {$middle - $step}] [expr {$middle + $step}]] {
+            if {$layer eq "metal1"} {
+                set x [expr {max($x1, min($x2, $x))}]
+            } elseif {$x < $x1 || $x > $x2} continue
+            if {[clear [list [expr {$x - $half}] $low [expr {$x + $half}] $high]] &&
+                ($layer ne "metal1" || [ring_clear $x $y $x1 $x2])} {
+                set found $x
+                break
+            }
+        }
+        if {$found ne ""} break
+    }
+    if {$found eq ""} {
+        error "bias_generator: no room for the stub of $net at [um $y] um between [um $x1] and [um $x2] um"
+    }
+    set x $found
+    switch $layer {
+        metal1 {
+            square metal1 $x $y $metal1_pad
+            square via1 $x $y $via1_size
+            square metal2 $x $y $metal2_pad
+        }
+        metal2 {
+            square metal2 $x $y $metal2_pad
+        }
+        shield {
+            wake::paint_box metal2 [expr {$x - $metal2_pad / 2}] [expr {$y - $metal2_pad / 2}] \
+                [expr {$x + $metal2_pad / 2}] [expr {$plate_bottom - 50}]
+        }
+    }
+    square via2 $x $y $via2_size
+    stub $net $x $y $target
+}
+
+# The vss line runs on to the cell ring's left side, where a stack of vias
+# meets the ring.
+lassign $cell_ring r1 r2 r3 r4
+set ring_x [expr {$r1 - $ring_middle}]
+set y [dict get $line_y vss]
+square metal1 $ring_x $y $metal1_pad
+square via1 $ring_x $y $via1_size
+square metal2 $ring_x $y $metal2_pad
+square via2 $ring_x $y $via2_size
+square metal3 $ring_x $y 100
+lappend stubs [list vss $ring_x]
+
+# lines from each net's leftmost stub to its rightmost, a via3 on each stub
+set spans {}
+foreach entry $stubs {
+    lassign $entry net x
+    square via3 $x [dict get $line_y $net] $via3_size
+    square metal4 $x [dict get $line_y $net] $metal4_pad
+    if {[dict exists $spans $net]} {
+        lassign [dict get $spans $net] low high
+        dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set spans $net [list $x $x]
+    }
+}
+foreach net $nets {
+    if {![dict exists $spans $net]} {error "bias_generator: the line of $net has no stub"}
+    lassign [dict get $spans $net] low high
+    set y [dict get $line_y $net]
+    wake::paint_box metal4 [expr {$low - $half}] [expr {$y - $half}] [expr {$high + $half}] [expr {$y + $half}]
+}
 
 # ports on their lines, in the schematic's order
 set wake::label_ports 1
 foreach net {vdd vss vg1 sink_gate env_ref} {
-    set x [line_x $net]
-    set low [expr {[lindex [dict get $spans $net] 0] - $metal2_pad / 2}]
-    wake::label_port $net metal3 [expr {$x - $line_width / 2}] $low [expr {$x + $line_width / 2}] \
-        [expr {$low + $line_width}]
+    set low [expr {[lindex [dict get $spans $net] 0] - $half}]
+    set y [dict get $line_y $net]
+    wake::label_port $net metal4 $low [expr {$y - $half}] [expr {$low + $stub_width}] [expr {$y + $half}]
 }
 
-lassign [wake::grow [dict get $rings vss] $wake::ring_diffusion] a1 b1 a2 b2
-puts "bias_generator: [um [expr {$a2 - $a1}]] x [um [expr {$b2 - $b1}]] um, [format %.1f [expr {[um [expr {$a2 - $a1}]] * [um [expr {$b2 - $b1}]]}]] um2"
-# area of the parts, for the notes
-proc area_um2 {box} {
-    lassign $box x1 y1 x2 y2
-    return [expr {[um [expr {$x2 - $x1}]] * [um [expr {$y2 - $y1}]]}]
-}
+# area of the cell and of its parts, for the notes
+lassign [wake::grow $cell_ring $wake::ring_diffusion] a1 b1 a2 b2
+puts "bias_generator: [um [expr {$a2 - $a1}]] x [um [expr {$b2 - $b1}]] um, [format %.1f [area_um2 [list $a1 $b1 $a2 $b2]]] um2"
 set arrays_um2 0
-foreach {name drawn} $left_drawn {set arrays_um2 [expr {$arrays_um2 + [area_um2 [dict get $drawn extent]]}]}
+dict for {name drawn} $array_drawn {set arrays_um2 [expr {$arrays_um2 + [area_um2 [dict get $drawn extent]]}]}
 set rows_um2 0
-foreach {name drawn} $rows {set rows_um2 [expr {$rows_um2 + [area_um2 [dict get $drawn extent]]}]}
-set channel_um2 [area_um2 [list $left_edge $bottom $right_edge $top]]
-puts [format "bias_generator: arrays %.0f um2, rows inside their own rings %.0f um2, channel %.0f um2" \
-    $arrays_um2 $rows_um2 $channel_um2]
-puts "bias_generator: left column [um $left_top] um, right column [um $right_top] um high"
+dict for {name drawn} $rows {
+    if {![dict exists $pockets $name]} {set rows_um2 [expr {$rows_um2 + [area_um2 [dict get $drawn extent]]}]}
+}
+set pockets_um2 [area_um2 [dict get [dict get $probes pockets] extent]]
+puts [format "bias_generator: arrays %.0f um2, rows inside their own rings %.0f um2, pockets %.0f um2" \
+    $arrays_um2 $rows_um2 $pockets_um2]
 wake::finish $cell
 quit -noprompt
