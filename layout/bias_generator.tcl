@@ -339,26 +339,21 @@ dict for {name group} $groups {
     }
 }
 
-# vss ring round the cell, clear of every ring and well inside it
-set instances [cellname list childinst $cell]
-lassign [wake::instance_bounds $instances] x1 y1 x2 y2
-set extents {}
+# The vss ring round the cell keeps the tap spacing from every ring and well
+# inside it.
+lassign [dict get $placed pockets] px py
+lassign [dict get [dict get $probes pockets] extent] e1 f1 e2 f2
+set extents [list [list $px $py [expr {$px + $e2 - $e1}] [expr {$py + $f2 - $f1}]]]
 foreach {name drawn} [concat $array_drawn $banks $rows] {
     lappend extents [dict get $drawn extent]
 }
-lappend extents {*}$pocket_extents
-lassign [lindex $extents 0] e1 f1 e2 f2
+set cell_ring [lindex $extents 0]
 foreach extent $extents {
-    lassign $extent a1 b1 a2 b2
-    set e1 [expr {min($e1, $a1)}]
-    set f1 [expr {min($f1, $b1)}]
-    set e2 [expr {max($e2, $a2)}]
-    set f2 [expr {max($f2, $b2)}]
+    set cell_ring [wake::union $cell_ring $extent]
 }
-set reach [tcl::mathfunc::max [expr {$x1 - $e1}] [expr {$y1 - $f1}] [expr {$e2 - $x2}] [expr {$f2 - $y2}]]
-set clearance [expr {$reach + 200}]
-set cell_rings [dict get [wake::guard_ring -instances $instances -type p -net vss -clearance [um $clearance]] rings]
-set cell_ring [dict get $cell_rings vss]
+set cell_ring [wake::grow $cell_ring [dict get $spacing p,p]]
+wake::ring $cell_ring none vss
+wake::label_ring vss $cell_ring
 
 # Nothing of another net comes within 1.2 um of a bottom plate on met3, so
 # each bus comes down on a met4 strap from the middle of its top plate to a
@@ -615,7 +610,7 @@ set rows_um2 0
 dict for {name drawn} $rows {
     if {![dict exists $pockets $name]} {set rows_um2 [expr {$rows_um2 + [area_um2 [dict get $drawn extent]]}]}
 }
-set pockets_um2 [area_um2 [dict get [dict get $probes pockets] extent]]
+set pockets_um2 [area_um2 [lindex $extents 0]]
 puts [format "bias_generator: arrays %.0f um2, rows inside their own rings %.0f um2, pockets %.0f um2" \
     $arrays_um2 $rows_um2 $pockets_um2]
 wake::finish $cell
