@@ -69,6 +69,18 @@ REJECTED = [
              id="device-capacitor-on-other-bulk"),
     rejected("wake::device -gate 1g", "-gate", "1g", NET_RULE, id="device-net-leading-digit"),
     rejected("wake::device -w 0.415", "-w", "0.42 to 50", id="device-w-below"),
+    rejected("wake::device -dummies 0", "-dummies", "1 to 4", "gate capacitor",
+             id="device-dummies-zero-off-capacitor"),
+    rejected("wake::device -dummies 0 -source vss", "-dummies", "gate capacitor",
+             id="device-dummies-zero-drain-off-bulk"),
+    rejected("wake::device -dummies 0 -drain vss -source x", "-dummies", "gate capacitor",
+             id="device-dummies-zero-source-off-bulk"),
+    rejected("wake::device -dummies -1 -drain vss -source vss", "-dummies", "1 to 4",
+             id="device-dummies-below-zero"),
+    rejected("wake::device -dummies 0.0 -drain vss -source vss", "-dummies", "1 to 4", "0.0",
+             id="device-dummies-zero-garbled"),
+    rejected("wake::device -dummies 5 -drain vss -source vss", "-dummies", "1 to 4",
+             id="device-dummies-above"),
 
     # pair, garbled values
     rejected("wake::pair -w 1x", "-w", "0.42 to 50", "1x", id="pair-w-garbled"),
@@ -190,6 +202,9 @@ ACCEPTED = [
     accepted("wake::device -gate vss", 3, id="device-gate-on-bulk"),
     accepted("wake::device -drain vss -source vss", 3, id="device-capacitor"),
     accepted("wake::device -device pfet_01v8 -drain vdd", 3, id="device-capacitor-default-source"),
+    accepted("wake::device -dummies 0 -drain vss -source vss", 1, id="device-capacitor-bare"),
+    accepted("wake::device -device pfet_01v8 -units 2 -dummies 0 -drain vdd", 2,
+             id="device-capacitor-bare-default-source"),
 
     # mirror row, one reference unit and one output unit by default
     accepted("wake::mirror_row -w 0.42 -l 0.15", 4, id="mirror-size-minimum"),

@@ -6,6 +6,9 @@ proc wake::device {args} {
     } $args]
 
     # checks before anything is drawn
+    # A gate capacitor matches nothing, so it may go without dummies.
+    set bare [expr {[dict get $settings -dummies] eq "0"}]
+    if {$bare} {dict set settings -dummies 1}
     set settings [wake::check_size $caller $settings]
     set site [wake::check_site $caller $settings]
     set units [dict get $settings -units]
@@ -23,6 +26,10 @@ proc wake::device {args} {
     if {$drain eq $source && $drain ne $bulk} {
         wake::fail $caller "-drain $drain may be the source net only when both are the bulk net $bulk"
     }
+    if {$bare && ($drain ne $bulk || $source ne $bulk)} {
+        wake::fail $caller "-dummies must be from 1 to 4, or 0 for a gate capacitor with -drain and -source on the bulk net $bulk, got 0"
+    }
+    if {$bare} {dict set settings -dummies 0}
 
     set nets [dict create D [dict create gate $gate drain $drain source $source]]
     set order [lrepeat $units D]
