@@ -441,10 +441,13 @@ lappend metal3 [wake::grow $box $plate_margin]
 # connections to the lines, each a net, the span its stub may stand on, a
 # height and the layers to climb there
 set joins {}
-proc join_track {net box} {
+# A track may run on past its end, up to the limit given, where its row
+# leaves room.
+proc join_track {net box {limit ""}} {
     global joins
     lassign $box x1 y1 x2 y2
-    lappend joins [list $net [expr {$x1 + 120}] [expr {$x2 - 120}] [expr {($y1 + $y2) / 2}] metal2]
+    if {$limit ne ""} {lassign $limit x1 - x2}
+    lappend joins [list $net [expr {$x1 + 120}] [expr {$x2 - 120}] [expr {($y1 + $y2) / 2}] metal2 $box]
 }
 proc join_ring {net inner {side top}} {
     global joins ring_middle
@@ -476,7 +479,12 @@ dict for {name drawn} $rows {
             dict set highest $net $box
         }
     }
-    dict for {net box} $highest {join_track $net $box}
+    # inside the extent, or inside the pocket's n-tap ring
+    set limit [wake::grow [dict get $drawn extent] -50]
+    if {[dict exists $pockets $name]} {
+        set limit [wake::grow [lindex [dict get $pockets $name] 3] -50]
+    }
+    dict for {net box} $highest {join_track $net $box $limit}
     join_ring [dict get $drawn bulk] [dict get $drawn ring]
     if {[dict exists $pockets $name]} {
         foreach {net inner} [dict get $pockets $name] {join_ring $net $inner}
@@ -520,7 +528,7 @@ foreach join $joins {
 }
 set half [expr {$stub_width / 2}]
 foreach entry [lsort -real -index 0 [lsort -real -decreasing -index 1 $ordered]] {
-    lassign [lindex $entry 2] net x1 x2 y layer
+    lassign [lindex $entry 2] net x1 x2 y layer track
     set target [dict get $line_y $net]
     set low [expr {min($y, $target) - $half}]
     set high [expr {max($y, $target) + $half}]
@@ -551,6 +559,9 @@ foreach entry [lsort -real -index 0 [lsort -real -decreasing -index 1 $ordered]]
         }
         metal2 {
             square metal2 $x $y $metal2_pad
+            lassign $track t1 t2 t3 t4
+            if {$x < $t1} {wake::paint_box metal2 $x $t2 $t1 $t4}
+            if {$x > $t3} {wake::paint_box metal2 $t3 $t2 $x $t4}
         }
         shield {
             wake::paint_box metal2 [expr {$x - $metal2_pad / 2}] [expr {$y - $metal2_pad / 2}] \
