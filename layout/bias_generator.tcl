@@ -171,7 +171,7 @@ set groups [dict create \
         -gate ctat_top -drain ctat_drive -source vss -bulk vss -prefix ctat_sense]] \
     ctat_gain [list p vss [list wake::device -device nfet_01v8 -w 1 -l 1 \
         -gate ctat_drive -drain ctat_gate -source vss -bulk vss -prefix ctat_gain]] \
-    startup_hold [list p vss [list wake::device -device nfet_01v8 -w 5 -l 5 \
+    startup_hold [list p vss [list wake::device -device nfet_01v8 -w 5 -l 5 -dummies 0 \
         -gate startup -drain vss -source vss -bulk vss -prefix startup_hold]] \
     startup_leak [list p vss [list wake::device -device nfet_01v8 -w 0.42 -l 2 \
         -gate vss -drain startup -source vss -bulk vss -prefix startup_leak]] \
@@ -189,7 +189,7 @@ set groups [dict create \
         -gate ctat_gate -drain vg1 -source vdd -bulk vdd -prefix gate_ctat]] \
     ctat_out [list n vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 4 \
         -gate ctat_gate -drain ctat_top -source vdd -bulk vdd -prefix ctat_out]] \
-    ctat_hold [list n vdd [list wake::device -device pfet_01v8 -w 10 -l 10 \
+    ctat_hold [list n vdd [list wake::device -device pfet_01v8 -w 10 -l 10 -dummies 0 \
         -gate ctat_drive -drain vdd -source vdd -bulk vdd -prefix ctat_hold]] \
     startup_inject [list n vdd [list wake::device -device pfet_01v8 -w 0.42 -l 8 \
         -gate startup -drain ptat_bias -source vdd -bulk vdd -prefix startup_inject]] \
@@ -198,10 +198,10 @@ set groups [dict create \
 
 set floorplan {
     stack
-    {shelf sum_ctat gate_ctat}
-    {shelf ctat_out ctat_hold {stack startup_inject {shelf startup_hold ctat_gain}}}
-    {shelf ptat_mirror ctat_diode ptat_copy}
-    {shelf pockets ctat_sense {stack ptat reference} startup_leak}
+    {shelf ctat_out ctat_sense ctat_hold {stack startup_hold ctat_gain} {stack pockets reference ctat_diode}}
+    {shelf startup_inject startup_leak ptat}
+    {shelf ptat_mirror ptat_copy}
+    {shelf gate_ctat sum_ctat}
 }
 
 # extents of the groups before their move
