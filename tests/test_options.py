@@ -165,6 +165,23 @@ REJECTED = [
              id="mirror-ratios-repeated"),
     rejected("wake::mirror_row -origin {0 0 0}", "-origin", "x and y", id="mirror-origin-three"),
     rejected("wake::mirror_row -prefix {m 1}", "-prefix", "m 1", id="mirror-prefix-space"),
+
+    # mirror row, outputs by unit count
+    rejected("wake::mirror_row -counts {2} -ratios {2}", "-counts", "-ratios", "exclude",
+             id="mirror-counts-with-ratios"),
+    rejected("wake::mirror_row -counts {65}", "-counts", "1 to 64", id="mirror-counts-above"),
+    rejected("wake::mirror_row -counts {0}", "-counts", "1 to 64", id="mirror-counts-below"),
+    rejected("wake::mirror_row -counts {}", "-counts", "1 to 8", id="mirror-counts-empty"),
+    rejected("wake::mirror_row -counts {1 1 1 1 1 1 1 1 1} -drains {a b c d e f g h i}",
+             "-counts", "1 to 8", id="mirror-counts-too-many"),
+    rejected("wake::mirror_row -counts {2 x} -drains {a b}", "-counts", "1 to 64", "x",
+             id="mirror-counts-garbled"),
+    rejected("wake::mirror_row -counts {2 3}", "-drains", "2 nets", "each count",
+             id="mirror-counts-drains-short"),
+    rejected("wake::mirror_row -counts {2} -reference -1", "-reference", "0 to 16",
+             id="mirror-counts-reference-below"),
+    rejected("wake::mirror_row -counts {2} -reference 17", "-reference", "0 to 16",
+             id="mirror-counts-reference-above"),
 ]
 
 # instances are the units plus the dummies at both ends of every row
@@ -213,6 +230,13 @@ ACCEPTED = [
              id="mirror-ratios-most"),
     accepted("wake::mirror_row -reference 16", 34, id="mirror-reference-maximum"),
     accepted("wake::mirror_row -source src -drains {vss}", 4, id="mirror-drain-on-bulk-apart"),
+    accepted("wake::mirror_row -reference 0 -counts {1}", 3, id="mirror-counts-minimum"),
+    accepted("wake::mirror_row -reference 0 -counts {64}", 66, id="mirror-counts-maximum"),
+    accepted("wake::mirror_row -reference 0 -counts {1 1 1 1 1 1 1 1} -drains {a b c d e f g h}",
+             10, id="mirror-counts-most"),
+    accepted("wake::mirror_row -reference 2 -counts {3 1} -drains {a b}", 8,
+             id="mirror-counts-with-reference"),
+    accepted("wake::mirror_row -reference 16 -counts {2}", 20, id="mirror-counts-reference-maximum"),
 ]
 
 

@@ -174,6 +174,21 @@ def test_mirror_row(magic, build):
     assert parse_placement(outcome.message) == ([order], None)
 
 
+# outputs by unit count and no reference, dealt from the centre
+def test_mirror_row_counts(magic, build):
+    built = build("mirror_row_counts")
+    [order] = built.orders
+    tokens = re.findall(r"REFERENCE|OUTPUT\d+", order)
+    assert "".join(tokens) == order
+    assert Counter(tokens) == Counter(OUTPUT1=4, OUTPUT2=7, OUTPUT3=7)
+    assert tokens[:9].count("OUTPUT1") == tokens[9:].count("OUTPUT1") == 2
+    assert row_orders(read_units(built.layout)) == [order]
+
+    outcome = check(magic, built.layout, "interdigitated", order)
+    assert not outcome.raised, outcome.message
+    assert parse_placement(outcome.message) == ([order], None)
+
+
 @pytest.mark.parametrize(("style", "units_a", "units_b"), [
     ("interdigitated", 2, 4),
     ("interdigitated", 4, 2),

@@ -9,7 +9,7 @@ The primitives draw into the current Magic cell with the kit's own device genera
 | proc | draws | test cell |
 |---|---|---|
 | `wake::pair` | two devices, interdigitated on one row or common-centroid on two mirrored rows, dummies at both ends, a tap ring on the bulk net | `pair_interdigitated`, `pair_common_centroid` |
-| `wake::mirror_row` | a diode-connected reference and outputs of whole-number ratios on one gate line, dummies at both ends, a tap ring | `mirror_row` |
+| `wake::mirror_row` | a diode-connected reference and outputs of whole-number ratios on one gate line, or outputs of given unit counts with or without a reference, dummies at both ends, a tap ring | `mirror_row`, `mirror_row_counts` |
 | `wake::device` | one device of one or more units on one row, dummies at both ends, a tap ring, with its gate on the bulk net for an off device or drain and source on it for a gate capacitor, which may go without dummies | `device_off`, `device_capacitor`, `device_capacitor_bare` |
 | `wake::guard_ring` | a closed p-tap or n-tap ring around named instances, or a deep n-well pocket with both | `guard_ring`, `guard_ring_n_pfet`, `guard_ring_n_minimum` |
 | `wake::resistor_array` | straight res_xhigh_po segments joined head to head on met1, with taps between segments and dummies at both ends | `resistor_array` |
