@@ -183,12 +183,8 @@ set groups [dict create \
     ctat_diode [list n vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 4 -units_b 1 \
         -gate_a ctat_gate -drain_a ctat_gate -source_a vdd \
         -gate_b ptat_gate -drain_b startup -source_b vdd -bulk vdd -prefix ctat_diode]] \
-    sum_ctat [list n vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
-        -gate ctat_gate -drain reference_gate -source vdd -bulk vdd -prefix sum_ctat]] \
-    gate_ctat [list n vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 7 \
-        -gate ctat_gate -drain vg1 -source vdd -bulk vdd -prefix gate_ctat]] \
-    ctat_out [list n vdd [list wake::device -device pfet_01v8 -w 8 -l 4 -units 4 \
-        -gate ctat_gate -drain ctat_top -source vdd -bulk vdd -prefix ctat_out]] \
+    ctat_outputs [list n vdd [list wake::mirror_row -device pfet_01v8 -w 8 -l 4 -reference 0 -counts {4 7 7} \
+        -gate ctat_gate -drains {ctat_top reference_gate vg1} -source vdd -bulk vdd -prefix ctat_outputs]] \
     ctat_hold [list n vdd [list wake::device -device pfet_01v8 -w 10 -l 10 -dummies 0 \
         -gate ctat_drive -drain vdd -source vdd -bulk vdd -prefix ctat_hold]] \
     startup_inject [list n vdd [list wake::device -device pfet_01v8 -w 0.42 -l 8 \
@@ -198,10 +194,8 @@ set groups [dict create \
 
 set floorplan {
     stack
-    {shelf ctat_out ctat_sense ctat_hold {stack startup_hold ctat_gain} {stack pockets reference ctat_diode}}
-    {shelf startup_inject startup_leak ptat}
-    {shelf ptat_mirror ptat_copy}
-    {shelf gate_ctat sum_ctat}
+    {shelf pockets ctat_sense {stack ctat_diode reference ptat_mirror} ctat_hold {stack ptat_copy ctat_gain}}
+    {shelf {stack ptat startup_inject ctat_outputs} {stack startup_hold startup_leak}}
 }
 
 # extents of the groups before their move
@@ -379,7 +373,7 @@ set tie [wake::internal [expr {$wake::mim_tie_clearance_um + $wake::mim_tie_widt
 set plate_margin [expr {$bottom_plate_spacing - $metal3_spacing}]
 dict for {name bank} $banks {
     lassign [dict get $bank bank] k1 k2 k3 k4
-    lappend metal3 [wake::grow [list [expr {$k1 - $tie}] $k2 $k3 $k4] $plate_margin]
+    lappend metal3 [list [wake::grow [list [expr {$k1 - $tie}] $k2 $k3 $k4] $plate_margin] ""]
 }
 
 set stubs {}
@@ -388,7 +382,7 @@ proc stub {net x y1 y2} {
     set half [expr {$stub_width / 2}]
     set box [list [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]]
     wake::paint_box metal3 {*}$box
-    lappend metal3 $box
+    lappend metal3 [list $box $net]
     lappend stubs [list $net $x]
 }
 
@@ -436,7 +430,7 @@ square via2 $x $y $via2_size
 set half [expr {$stub_width / 2}]
 set box [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $k2]
 wake::paint_box metal3 {*}$box
-lappend metal3 [wake::grow $box $plate_margin]
+lappend metal3 [list [wake::grow $box $plate_margin] ""]
 
 # connections to the lines, each a net, the span its stub may stand on, a
 # height and the layers to climb there
@@ -494,14 +488,21 @@ dict for {name drawn} $rows {
 # Each join takes the place nearest the middle of its span where its stub
 # keeps the met3 spacing from every stub and plate already placed. The
 # joins with the narrowest spans choose first, and among them the longest
-# stubs.
-proc clear {box} {
-    global metal3 metal3_spacing
+# stubs. A start-up stub keeps 1 um from the stubs of other nets but vss,
+# which rise with the supply or follow nodes that do.
+set quiet_spacing 200
+proc clear {box net} {
+    global metal3 metal3_spacing quiet_spacing
     lassign $box x1 y1 x2 y2
     foreach other $metal3 {
-        lassign $other a1 b1 a2 b2
-        if {$x1 < $a2 + $metal3_spacing && $a1 < $x2 + $metal3_spacing &&
-            $y1 < $b2 + $metal3_spacing && $b1 < $y2 + $metal3_spacing} {
+        lassign $other placed other_net
+        lassign $placed a1 b1 a2 b2
+        set gap $metal3_spacing
+        if {$other_net ne "" && $other_net ne $net && "vss" ni [list $net $other_net] &&
+            "startup" in [list $net $other_net]} {
+            set gap $quiet_spacing
+        }
+        if {$x1 < $a2 + $gap && $a1 < $x2 + $gap && $y1 < $b2 + $gap && $b1 < $y2 + $gap} {
             return 0
         }
     }
@@ -539,7 +540,7 @@ foreach entry [lsort -real -index 0 [lsort -real -decreasing -index 1 $ordered]]
             if {$layer eq "metal1"} {
                 set x [expr {max($x1, min($x2, $x))}]
             } elseif {$x < $x1 || $x > $x2} continue
-            if {[clear [list [expr {$x - $half}] $low [expr {$x + $half}] $high]] &&
+            if {[clear [list [expr {$x - $half}] $low [expr {$x + $half}] $high] $net] &&
                 ($layer ne "metal1" || [ring_clear $x $y $x1 $x2])} {
                 set found $x
                 break
