@@ -6,7 +6,7 @@ source [file join [file dirname [info script]] .. sizing sizes.tcl]
 # with the three 30 x 30 um MiM banks over their upper part and the met2
 # shields between. The transistor groups fill shelves below the arrays, and
 # the two deep n-well pockets of the gate-bias unit and the replica share one
-# deep n-well at the foot of the cell. Every net has one horizontal met4 line
+# deep n-well. Every net has one horizontal met4 line
 # in a band over the lower part of the arrays, below the banks. Each track,
 # ring, bus and shield reaches its line on a vertical met3 stub, which may
 # cross any row, since the rows use met2 and below. A p-tap ring on vss
@@ -27,14 +27,12 @@ if {[dict get $reference w] != [dict get $m2 w] || [dict get $reference l] != [d
 
 # spacing, in internal units
 # The arrays stand wider apart than the rules need, because the banks over
-# them are wider together than the arrays, with room between the last two
-# for the level stub, 1.2 um clear of each bottom plate.
-set array_gap 420
+# them are wider together than the arrays, with room right of the last one
+# for the level stub, 1.2 um clear of its bottom plate.
+set array_gap 340
 set bank_gap 60
-set level_gap 460
 set bottom_plate_spacing 240
 set stub_width 88
-set stub_pitch 150
 set line_pitch 150
 set via1_size 52
 set via2_size 56
@@ -44,6 +42,7 @@ set metal2_pad 92
 set metal4_pad 80
 set metal2_spacing 120
 set metal3_spacing 62
+set metal4_spacing 60
 set ring_middle [expr {$wake::ring_diffusion / 2}]
 
 # Spacing between the extents of two neighbours, by the kind of each: p for
@@ -55,9 +54,9 @@ set spacing {p,p 60 p,n 60 n,p 60 n,n 260 d,p 60 p,d 60 d,n 840 n,d 840 d,d 1100
 
 # band lines, top to bottom
 # The start-up node keeps to the lower edge of the band beside vss, both low
-# while the supply rises. Beside lines that rise with the supply, a start-up
-# line took up enough charge through about 40 fF to hold the extracted
-# generator dead for 900 us at ss_cold.
+# while the supply rises. In an earlier floorplan a start-up line beside
+# lines that rise with the supply took up enough charge through about 40 fF
+# to hold the extracted generator dead for 900 us at ss_cold.
 set nets {env_ref ctat_gate ptat_bias ptat_gate vdd vg1 ctat_drive sink_gate reference_gate
           ctat_top level ptat_source vss startup}
 
@@ -94,10 +93,12 @@ proc area_um2 {box} {
 }
 
 # arrays, left to right, bottoms level
+# The level array comes last, since its last joint lies at the top, where
+# its stub passes right of the banks.
 set arrays {
     miller {-first ctat_miller -taps {4 ctat_top} -last vss -segments 49}
-    level {-first ptat_source -taps {9 vss} -last level -segments 29}
     gate {-first reference_gate -last sink_gate -segments 26}
+    level {-first ptat_source -taps {9 vss} -last level -segments 29}
 }
 set array_drawn {}
 set x 0
@@ -110,7 +111,7 @@ foreach {name options} $arrays {
 set arrays_right [expr {$x - $array_gap}]
 
 # Room for the banks lies between the tracks of each array. A bank's met2
-# shield keeps the feed spacing from every track.
+# shield keeps clear of every track.
 set bank_low -1e9
 set bank_high 1e9
 dict for {name array} $array_drawn {
@@ -138,14 +139,11 @@ set bank_nets {
 }
 set banks {}
 set x 0
-set index 0
 foreach {name options} $bank_nets {
     set call [concat wake::mim_array -w 30 -l 30 -rows 1 -columns 1 -prefix c$name $options]
     lassign [dict get [measure $call] extent] x1 y1 x2 y2
-    if {$index == 2} {incr x [expr {$level_gap - $bank_gap}]}
     dict set banks $name [uplevel #0 [concat $call -origin [list [origin_of [expr {$x - $x1}] [expr {$bank_high - $y2}]]]]]
     set x [expr {$x + $x2 - $x1 + $bank_gap}]
-    incr index
 }
 set banks_right [expr {$x - $bank_gap}]
 if {$banks_right > $arrays_right} {
@@ -354,9 +352,9 @@ wake::label_ring vss $cell_ring
 # landing that far below the plate, and its stub starts there. The band
 # keeps the met4 spacing below the landings.
 lassign [dict get [dict get $banks miller] bank] - plate_bottom
-set landing [expr {$plate_bottom - $bottom_plate_spacing - $stub_width / 2 - 6}]
+set landing [expr {$plate_bottom - $bottom_plate_spacing - $stub_width / 2 - 10}]
 set line_y {}
-set y [expr {$landing - $metal4_pad / 2 - 60 - $stub_width / 2}]
+set y [expr {$landing - $metal4_pad / 2 - $metal4_spacing - $stub_width / 2}]
 foreach net $nets {
     dict set line_y $net $y
     set y [expr {$y - $line_pitch}]
@@ -399,19 +397,22 @@ dict for {name bank} $banks {
     stub $net $x $landing [dict get $line_y $net]
 }
 
-# the level track's stub, between the last two banks
+# the level track's stub, right of the last bank
 set level_track ""
 foreach {net box} [dict get [dict get $array_drawn level] tracks] {
     if {$net eq "level"} {set level_track $box}
 }
 lassign $level_track t1 t2 t3 t4
-lassign [dict get [dict get $banks level] bank] - - k3
+lassign [dict get [lindex [dict values $banks] end] bank] - - k3
 set x [expr {$k3 + $bottom_plate_spacing + $stub_width / 2}]
-if {$x < $t1 + $metal2_pad || $x > $t3 - $metal2_pad} {
-    error "bias_generator: the level stub at [um $x] um misses the level track"
+lassign [dict get [dict get $array_drawn level] extent] - - level_right
+if {$x + $metal2_pad / 2 > $level_right} {
+    error "bias_generator: the level stub at [um $x] um stands past the level array"
 }
 set y [expr {($t2 + $t4) / 2}]
 square metal2 $x $y $metal2_pad
+# the track runs on over its array's ring to the stub
+wake::paint_box metal2 $t3 $t2 $x $t4
 square via2 $x $y $via2_size
 stub level $x $y [dict get $line_y level]
 
@@ -488,8 +489,9 @@ dict for {name drawn} $rows {
 # Each join takes the place nearest the middle of its span where its stub
 # keeps the met3 spacing from every stub and plate already placed. The
 # joins with the narrowest spans choose first, and among them the longest
-# stubs. A start-up stub keeps 1 um from the stubs of other nets but vss,
-# which rise with the supply or follow nodes that do.
+# stubs. A start-up stub keeps 1 um from the stubs of every other net but
+# vss, since most of them rise with the supply while the start-up node must
+# stay low.
 set quiet_spacing 200
 proc clear {box net} {
     global metal3 metal3_spacing quiet_spacing
@@ -623,7 +625,11 @@ dict for {name drawn} $rows {
     if {![dict exists $pockets $name]} {set rows_um2 [expr {$rows_um2 + [area_um2 [dict get $drawn extent]]}]}
 }
 set pockets_um2 [area_um2 [lindex $extents 0]]
-puts [format "bias_generator: arrays %.0f um2, rows inside their own rings %.0f um2, pockets %.0f um2" \
-    $arrays_um2 $rows_um2 $pockets_um2]
+set shelves [lindex $extents 0]
+dict for {name drawn} $rows {set shelves [wake::union $shelves [dict get $drawn extent]]}
+set arrays_box [dict get [lindex [dict values $array_drawn] 0] extent]
+dict for {name drawn} $array_drawn {set arrays_box [wake::union $arrays_box [dict get $drawn extent]]}
+puts [format "bias_generator: arrays %.0f um2 in a block of %.0f um2, rows inside their own rings %.0f um2 and pockets %.0f um2 in shelves of %.0f um2" \
+    $arrays_um2 [area_um2 $arrays_box] $rows_um2 $pockets_um2 [area_um2 $shelves]]
 wake::finish $cell
 quit -noprompt
