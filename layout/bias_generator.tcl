@@ -5,13 +5,12 @@ source [file join [file dirname [info script]] .. sizing sizes.tcl]
 # The three resistor arrays stand side by side along the top of the cell,
 # with the three 30 x 30 um MiM banks over their upper part and the met2
 # shields between. The transistor groups fill shelves below the arrays, and
-# the two deep n-well pockets of the gate-bias unit and the replica share one
-# deep n-well. Every net has one horizontal met4 line
-# in a band over the lower part of the arrays, below the banks. Each track,
-# ring, bus and shield reaches its line on a vertical met3 stub, which may
-# cross any row, since the rows use met2 and below. A p-tap ring on vss
-# surrounds the whole cell, and the ports are labelled on their met4 lines
-# in the schematic's order.
+# the pockets of the gate-bias unit and the replica share one deep n-well.
+# Every net has one horizontal met4 line in a band over the lower part of
+# the arrays, below the banks. Each track, ring, bus and shield reaches its
+# line on a vertical met3 stub, which may cross any row, since the rows use
+# met2 and below. A p-tap ring on vss surrounds the whole cell, and the
+# ports are labelled on their met4 lines in the schematic's order.
 
 set cell bias_generator
 set wake::label_ports 0
