@@ -441,7 +441,7 @@ are the loop table of ``python3 -m sizing.bias study``.
      - 17.4 dB
 
 signoff runs the same bench on the cell's extracted netlist, where the margin
-is 1 to 3.4 degrees lower than on the schematic (Extracted against schematic).
+is 0.9 to 3.2 degrees lower than on the schematic (Extracted against schematic).
 
 The loop was found in the attempts below, made on the netlist as it stood
 before the 8/4 CTAT units and the filters. That netlist is kept as
@@ -526,14 +526,14 @@ Layout
 layout/bias_generator.tcl draws the cell from the library's primitives and
 reads the sizes of the gate-bias unit, the replica and the reference unit from
 sizing/sizes.tcl. ``make build/gds/bias_generator.gds`` builds it and prints
-its area. The cell has two columns with a channel of vertical met3 lines
-between them, one line a net, and a p-tap ring on vss around the whole.
+its area and that of its parts. The resistor arrays stand side by side along
+the top of the cell with the MiM banks over them, the transistor groups fill
+two shelves below, and a p-tap ring on vss surrounds the whole.
 
-The left column holds the three resistor arrays. All of them use the 0.35 x
-50 um segment in one orientation with a dummy at each end, so that the ratios
-of the PTAT, CTAT, level and Miller resistors track. A 30 x 30 um MiM bank
-sits over each array between its end tracks, with its met2 shield on vss
-between the bank and the segments.
+The three arrays use the 0.35 x 50 um segment in one orientation with a
+dummy at each end, so that the ratios of the PTAT, CTAT, level and Miller
+resistors track. The three 30 x 30 um banks stand side by side over the upper
+part of the arrays, each with its met2 shield on vss beneath it.
 
 .. list-table::
    :header-rows: 1
@@ -547,25 +547,41 @@ between the bank and the segments.
      - Miller resistor (4) from ctat_miller to ctat_top, CTAT resistor (45)
        from ctat_top to vss
      - Miller capacitor, ctat_drive over ctat_miller
+   * - gate
+     - 26
+     - sink line filter from reference_gate to sink_gate
+     - Xcgate, sink_gate over vss
    * - level
      - 29
      - PTAT resistor (9) from ptat_source to vss, level resistor (20) from vss
        to level
      - Xcvg1, vg1 over vss
-   * - gate
-     - 26
-     - sink line filter from reference_gate to sink_gate
-     - Xcgate, sink_gate over vss
 
-The Miller bank's bottom plate is the only one off vss. Its met3 sheet runs
-straight to the first line of the channel, which is ctat_miller's.
+The Miller bank's bottom plate is the only one off vss, and it drops on met3
+straight onto the ctat_miller track of its own array.
 
-The transistor groups fill the right column from the bottom up, and the left
-column above the arrays where a group is no wider than the arrays. Each group
-is one primitive inside its own tap ring. The gate-bias unit, whose body is on
-level, and the replica, whose body is on env_ref, come first, each in a deep
-n-well pocket with its n-well ring on vdd, drawn by ``wake::guard_ring -type
-deep``.
+Below the banks, over the lower part of the arrays, a band of horizontal met4
+lines carries every net, one line a net. Each track, ring, shield and bus
+reaches its line on a vertical met3 stub, which may cross any row, since the
+rows use met2 and below. A bank's bus comes down on a met4 strap from its own
+top plate and turns to met3 only 1.2 um below the bottom plate, the kit's
+spacing from a bottom plate to other met3. The ports are labelled on their
+met4 lines in the schematic's order.
+
+The start-up node's line lies at the band's lower edge beside vss, and its
+stubs keep 1 um from those of every other net but vss. In an earlier shelf
+floorplan its stubs ran beside ctat_gate's, the extracted coupling to
+ctat_gate was 9.1 fF, and the extracted generator took 369 us to settle after
+the 1 us ramp at ss_cold. The 1 um brings that coupling to 2.1 fF.
+
+The transistor groups sit each inside its own tap ring. A packer in the
+script places them on the two shelves, each group as close to its neighbours
+as their kinds allow: 0.3 um between p-tap rings or a p-tap ring and an
+n-well, 1.3 um between n-wells and 4.2 um from a deep n-well pocket to an
+n-well. The gate-bias unit, whose body is on level, and the replica, whose
+body is on env_ref, each sit in a deep n-well pocket drawn by
+``wake::guard_ring -type deep`` with its n-well ring on vdd. The two pockets
+share their middle n-tap side, so their deep n-wells merge.
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +603,7 @@ deep``.
      - eight nfet 10/1 units, the nfet 1/1
    * - startup_hold, startup_leak
      - ``wake::device``
-     - the nfet 5/5 capacitor, the nfet 0.42/2 held off
+     - the nfet 5/5 capacitor without dummies, the nfet 0.42/2 held off
    * - ptat_mirror
      - ``wake::mirror_row``
      - the pfet diode and its outputs to ptat_bias and to the sense drain
@@ -595,22 +611,14 @@ deep``.
      - ``wake::pair``
      - the PTAT units to reference_gate and vg1, the four-unit diode with the
        start-up's PTAT unit
-   * - sum_ctat, gate_ctat, ctat_out
-     - ``wake::device``
-     - the 8/4 CTAT units to reference_gate, to vg1 and to the resistor
+   * - ctat_outputs
+     - ``wake::mirror_row -reference 0 -counts {4 7 7}``
+     - the eighteen 8/4 CTAT units to ctat_top, reference_gate and vg1
    * - ctat_hold, startup_inject
      - ``wake::device``
-     - the pfet 10/10 capacitor, the pfet 0.42/8 injector
+     - the pfet 10/10 capacitor without dummies, the pfet 0.42/8 injector
 
-Every track and ring feeds on met2 into the channel, and each line spans its
-lowest feed to its highest. The start-up node's line lies between ctat_miller
-and vss, both of which stay low while the supply rises. In an earlier order
-it lay beside ctat_gate and env_ref, which rise with the supply, and took up
-enough charge through about 40 fF to hold the extracted generator dead for
-900 us at ss_cold. The ports are labelled on their lines in the schematic's
-order.
-
-layout/bias_generator.rings names 20 ring sets, the two pockets, a ring for
+layout/bias_generator.rings names 22 ring sets, the two pockets, a ring for
 each group and each array, and the vss ring around all of them. ``make
 check-rings`` passes on the cell. The fault replica_pocket_deleted of
 signoff/wake.toml removes the replica's pocket, and the check reports that
@@ -619,8 +627,8 @@ its n-tap ring on vdd is missing.
 Area
 ~~~~
 
-The build prints 119.56 x 194.12 um, 23,209 um2 inside the outer edge of the
-vss ring, and the area of its parts.
+The build prints 101.97 x 100.50 um, 10,248 um2 inside the outer edge of the
+vss ring. signoff's LVS reports 10,299 um2, the bounding box of the GDS.
 
 .. list-table::
    :header-rows: 1
@@ -629,27 +637,26 @@ vss ring, and the area of its parts.
      - drawn
      - estimate of the plan
    * - resistor arrays
-     - 5,559 um2 for 104 segments
-     - about 4,000 um2 for 78 segments, 51 um2 a segment
-   * - MiM banks
+     - 5,559 um2 for 104 segments inside their rings, 5,761 um2 with the gaps
+       that the banks' width needs
+     - about 5,300 um2 at the plan's 51 um2 a segment
+   * - MiM banks and the met4 band
      - over the arrays
-     - Miller capacitor about 1,100 um2, and 4 pF of MiM with the sink line
-       filter and vg1's, over the arrays
-   * - transistor groups inside their rings
-     - 4,070 um2
+     - over the arrays
+   * - transistor groups and pockets
+     - 3,385 um2 and 336 um2 inside their rings, on shelves of 4,163 um2
      - about 3,000 um2 for the whole block's rows, pockets, rings and routing
-   * - channel and the gaps beside it
-     - 3,150 um2
-     -
-   * - vss ring, gaps and empty space
-     - 10,430 um2
+   * - vss ring and its spacing
+     - 324 um2
      -
 
-The generator alone exceeds the block's area row of 15,000 um2. Nearly half
-of it is empty, because the two columns stack one group to a line and the
-banks overhang their arrays. The parts that hold devices come to about 9,600
-um2, near the plan's estimate for them, so the block's layout takes this cell
-up again with the groups packed closer and fewer rings.
+The plan's estimate for the generator's parts comes to about 8,300 um2, and
+the cell exceeds it by 1,950 um2. The arrays and the groups inside their own
+rings already take 9,482 um2, so no packing of the present groups brings the
+cell near 9,000 um2. That would need rows that share a ring side, or a closer
+ring inside each row, both options that the library does not have. For the
+block's area row of 15,000 um2 the cell leaves 4,752 um2 to the detector core,
+in which CF alone takes 3,245 um2.
 
 Extraction
 ~~~~~~~~~~
@@ -662,14 +669,15 @@ renumbers the devices, and the loop bench finds its nfet by its nets
 runs as on the schematic, since the restore finds every res_xhigh_po body in
 whatever netlist it is given. A copy of the configuration that sets
 ``parasitics = "rc"`` on the cell gave the same figures with ``signoff sim``.
-The loop bench read 56.64 degrees at tt, in 64.6 s of CPU time against 3.7 s
-with "c", and the start-up bench 283 us and 1,211 us at ss_cold. Nanoamperes
+The loop bench read 56.90 degrees at tt against 56.89 degrees with "c", in
+32 s against 4 s, and the start-up bench 296 us and 1,228 us at ss_cold with
+either, in 92 s against 10 s. Nanoamperes
 drop nothing across the wiring's resistance, so the cell keeps "c".
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/wake.toml loop bias_supply bias_startup -j 1`` ran the
+``signoff sim signoff/wake.toml loop bias_supply bias_startup -j 3`` ran the
 three benches on the extracted netlist at every corner, and the same command
 with ``--schematic`` on the schematic. Each cell gives the extracted figure
 first. The detector current is the 11-unit row's over the supply sweep at
@@ -686,45 +694,47 @@ start-up time is the bias_startup bench's settled time for each ramp.
      - start-up, 1 us ramp
      - start-up, 1 ms ramp
    * - tt
-     - 56.6 / 58.7 degrees
+     - 56.9 / 58.7 degrees
      - 408.8 to 433.8 / 407.7 to 433.8 nA
      - 725.4 / 722.4 nA
-     - 140 / 135 us
-     - 714 / 675 us
+     - 141 / 135 us
+     - 720 / 675 us
    * - ss_cold
-     - 64.2 / 67.5 degrees
+     - 64.3 / 67.5 degrees
      - 373.5 to 386.3 / 364.1 to 377.3 nA
      - 658.2 / 646.5 nA
-     - 283 / 238 us
-     - 1,211 / 1,124 us
+     - 296 / 238 us
+     - 1,228 / 1,124 us
    * - ff_hot
-     - 58.4 / 59.4 degrees
+     - 58.5 / 59.4 degrees
      - 459.3 to 501.8 / 467.6 to 511.4 nA
      - 820.6 / 827.3 nA
      - 88 / 84 us
-     - 511 / 544 us
+     - 507 / 544 us
    * - ff_hot_low
-     - 59.5 / 60.7 degrees
+     - 59.7 / 60.7 degrees
      - as ff_hot
      - as ff_hot
-     - 95 / 91 us
+     - 96 / 91 us
      - 645 / 649 us
    * - ss_hot_lowrc
-     - 58.6 / 60.0 degrees
+     - 58.8 / 60.0 degrees
      - 508.6 to 538.2 / 496.2 to 525.9 nA
      - 888.6 / 873.9 nA
      - 97 / 91 us
-     - 660 / 681 us
+     - 659 / 681 us
    * - ff_cold_highrc
-     - 60.7 / 63.3 degrees
+     - 60.9 / 63.3 degrees
      - 335.8 to 357.6 / 341.6 to 365.5 nA
      - 606.1 / 610.2 nA
-     - 223 / 218 us
-     - 849 / 798 us
+     - 222 / 218 us
+     - 855 / 798 us
 
 Every row of the cell passes on both netlists. The wiring's capacitance lowers
-the phase margin by 1.0 to 3.4 degrees and slows the start-up at ss_cold by
-up to 87 us, still 289 us inside its row.
+the phase margin by 0.9 to 3.2 degrees and slows the start-up at ss_cold by
+up to 104 us, still 204 us inside its row. The first drawn floorplan, with
+the channel beside two columns, gave the same supply figures to the last
+digit.
 
 The detector current moves by up to 2.6% at the ss and ff corners, and the
 cause is the kit's model bins rather than the layout. The reference unit's
@@ -751,8 +761,7 @@ ramps and draws the same 354 nA at ss_hot_lowrc. Attempt 4 without it
 sweep at ss_hot_lowrc and 27 C, drawing 1.6 mA from the supply. The netlist
 keeps the pfet until the supply sweep without it has run at every corner.
 
-The drawn cell is too large for the block (Area), and the block's layout
-draws it again denser.
+The cell leaves little of the block's area row to the detector core (Area).
 
 The reference unit, M2 and M1 have sizes on the edges of the kit's model
 bins, so a schematic and a netlist that write one size in different forms can

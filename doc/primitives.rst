@@ -115,6 +115,13 @@ All three row primitives take these options.
    * - ``-source``
      - the bulk net
      - a net name other than the gate
+   * - ``-counts``
+     - none
+     - in place of ``-ratios``, 1 to 8 whole numbers from 1 to 32, the units
+       of each output, with ``-reference`` from 0
+
+With ``-counts`` and ``-reference 0`` the row is a bank of outputs on a gate
+line that a diode elsewhere drives.
 
 ``wake::device`` adds these.
 
@@ -133,6 +140,9 @@ All three row primitives take these options.
    * - ``-source``
      - the bulk net
      - a net name, equal to the drain only when both are the bulk net
+   * - ``-dummies``
+     - 1
+     - 0 to 4 for a gate capacitor, 1 to 4 otherwise
 
 A gate on the bulk net draws an off device, such as a leaker held off, whose
 gate runs straight to the ring beyond the gate tracks. Drain and source both
@@ -410,6 +420,18 @@ SIGNOFF PASS. Device counts are those that LVS matched, with dummies dropped.
      - two units, drain and source on the vdd ring
      - 230.1 um2
      - 35.0 fF
+   * - device_capacitor_bare
+     - pfet_01v8, 5/5
+     - 2
+     - two units without dummies, drain and source on the vdd ring
+     - 127.6 um2
+     - 22.3 fF
+   * - mirror_row_counts
+     - pfet_01v8, 2/1
+     - 6
+     - outputs of 2, 3 and 1 units, no reference
+     - 135.9 um2
+     - 33.2 fF
 
 The pair benches tie the two gates together, hold both drains at half the
 supply and print the drain current of A over that of B. Without mismatch the
