@@ -9,8 +9,8 @@ the noise of those branches out of M2 and the gate of M1. All resistors are
 0.35 x 50 um segments of res_xhigh_po_0p35 from one array, so that the ratios
 of the three resistors track. The netlist is
 spice/bias_generator.spice, and the block around it is described in
-doc/envelope_detector.rst. This page covers the schematic only, since the
-layout is not drawn.
+doc/envelope_detector.rst. The layout is drawn from the library's primitives
+and signed off alone (Layout).
 
 Ports
 -----
@@ -440,10 +440,8 @@ are the loop table of ``python3 -m sizing.bias study``.
      - 142 kHz
      - 17.4 dB
 
-``signoff run signoff/wake.toml`` runs the same bench on the schematic and gives
-58.74 degrees at tt up to 67.53 degrees at ss_cold. Until bias_generator has a
-layout, signoff judges the row on the schematic as the item
-loop_phase_margin/schematic, which passes, and the row itself stays open.
+signoff runs the same bench on the cell's extracted netlist, where the margin
+is 0.9 to 3.2 degrees lower than on the schematic (Extracted against schematic).
 
 The loop was found in the attempts below, made on the netlist as it stood
 before the 8/4 CTAT units and the filters. That netlist is kept as
@@ -522,6 +520,236 @@ the pole of ctat_gate. That is why the Miller capacitor alone (attempt 2)
 fails. Attempt 4 settles but raises the bias current at ss_hot_lowrc to
 439 nA and the total there to 960 nA, against 876 nA for attempt 5.
 
+Layout
+------
+
+layout/bias_generator.tcl draws the cell from the library's primitives and
+reads the sizes of the gate-bias unit, the replica and the reference unit from
+sizing/sizes.tcl. ``make build/gds/bias_generator.gds`` builds it and prints
+its area and that of its parts. The resistor arrays stand side by side along
+the top of the cell with the MiM banks over them, the transistor groups fill
+two shelves below, and a p-tap ring on vss surrounds the whole.
+
+The three arrays use the 0.35 x 50 um segment in one orientation with a
+dummy at each end, so that the ratios of the PTAT, CTAT, level and Miller
+resistors track. The three 30 x 30 um banks stand side by side over the upper
+part of the arrays, each with its met2 shield on vss beneath it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - array
+     - segments
+     - resistors, from first to last
+     - bank over it
+   * - miller
+     - 49
+     - Miller resistor (4) from ctat_miller to ctat_top, CTAT resistor (45)
+       from ctat_top to vss
+     - Miller capacitor, ctat_drive over ctat_miller
+   * - gate
+     - 26
+     - sink line filter from reference_gate to sink_gate
+     - Xcgate, sink_gate over vss
+   * - level
+     - 29
+     - PTAT resistor (9) from ptat_source to vss, level resistor (20) from vss
+       to level
+     - Xcvg1, vg1 over vss
+
+The Miller bank's bottom plate is the only one off vss, and it drops on met3
+straight onto the ctat_miller track of its own array.
+
+Below the banks, over the lower part of the arrays, a band of horizontal met4
+lines carries every net, one line a net. Each track, ring, shield and bus
+reaches its line on a vertical met3 stub, which may cross any row, since the
+rows use met2 and below. A bank's bus comes down on a met4 strap from its own
+top plate and turns to met3 only 1.2 um below the bottom plate, the kit's
+spacing from a bottom plate to other met3. The ports are labelled on their
+met4 lines in the schematic's order.
+
+The start-up node's line lies at the band's lower edge beside vss, and its
+stubs keep 1 um from those of every other net but vss. In an earlier shelf
+floorplan its stubs ran beside ctat_gate's, the extracted coupling to
+ctat_gate was 9.1 fF, and the extracted generator took 369 us to settle after
+the 1 us ramp at ss_cold. The 1 um brings that coupling to 2.1 fF.
+
+The transistor groups sit each inside its own tap ring. A packer in the
+script places them on the two shelves, each group as close to its neighbours
+as their kinds allow: 0.3 um between p-tap rings or a p-tap ring and an
+n-well, 1.3 um between n-wells and 4.2 um from a deep n-well pocket to an
+n-well. The gate-bias unit, whose body is on level, and the replica, whose
+body is on env_ref, each sit in a deep n-well pocket drawn by
+``wake::guard_ring -type deep`` with its n-well ring on vdd. The two pockets
+share their middle n-tap side, so their deep n-wells merge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - primitive
+     - devices
+   * - gate_unit, replica
+     - ``wake::device`` in a deep n-well pocket
+     - one M1 unit each
+   * - reference
+     - ``wake::pair``
+     - the reference unit and the replica's sink, nfet 1/4
+   * - ptat
+     - ``wake::pair``
+     - the beta multiplier's nfet 2/2 diode and its eight wide units
+   * - ctat_sense, ctat_gain
+     - ``wake::device``
+     - eight nfet 10/1 units, the nfet 1/1
+   * - startup_hold, startup_leak
+     - ``wake::device``
+     - the nfet 5/5 capacitor without dummies, the nfet 0.42/2 held off
+   * - ptat_mirror
+     - ``wake::mirror_row``
+     - the pfet diode and its outputs to ptat_bias and to the sense drain
+   * - ptat_copy, ctat_diode
+     - ``wake::pair``
+     - the PTAT units to reference_gate and vg1, the four-unit diode with the
+       start-up's PTAT unit
+   * - ctat_outputs
+     - ``wake::mirror_row -reference 0 -counts {4 7 7}``
+     - the eighteen 8/4 CTAT units to ctat_top, reference_gate and vg1
+   * - ctat_hold, startup_inject
+     - ``wake::device``
+     - the pfet 10/10 capacitor without dummies, the pfet 0.42/8 injector
+
+layout/bias_generator.rings names 22 ring sets, the two pockets, a ring for
+each group and each array, and the vss ring around all of them. ``make
+check-rings`` passes on the cell. The fault replica_pocket_deleted of
+signoff/wake.toml removes the replica's pocket, and the check reports that
+its n-tap ring on vdd is missing.
+
+Area
+~~~~
+
+The build prints 101.97 x 100.50 um, 10,248 um2 inside the outer edge of the
+vss ring. signoff's LVS reports 10,299 um2, the bounding box of the GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - drawn
+     - estimate of the plan
+   * - resistor arrays
+     - 5,559 um2 for 104 segments inside their rings, 5,761 um2 with the gaps
+       that the banks' width needs
+     - about 5,300 um2 at the plan's 51 um2 a segment
+   * - MiM banks and the met4 band
+     - over the arrays
+     - over the arrays
+   * - transistor groups and pockets
+     - 3,385 um2 and 336 um2 inside their rings, on shelves of 4,163 um2
+     - about 3,000 um2 for the whole block's rows, pockets, rings and routing
+   * - vss ring and its spacing
+     - 324 um2
+     -
+
+The plan's estimate for the generator's parts comes to about 8,300 um2, and
+the cell exceeds it by 1,950 um2. The arrays and the groups inside their own
+rings already take 9,482 um2, so no packing of the present groups brings the
+cell near 9,000 um2. That would need rows that share a ring side, or a closer
+ring inside each row, both options that the library does not have. For the
+block's area row of 15,000 um2 the cell leaves 4,752 um2 to the detector core,
+in which CF alone takes 3,245 um2.
+
+Extraction
+~~~~~~~~~~
+
+signoff extracts the cell with its default "c" parasitics, and the loop,
+bias_supply and bias_startup benches run on that netlist. Both of the cell's
+own decks read source currents and ports only, because the extracted netlist
+renumbers the devices, and the loop bench finds its nfet by its nets
+(Loop stability). The resistor coefficients are restored inside signoff's
+runs as on the schematic, since the restore finds every res_xhigh_po body in
+whatever netlist it is given. A copy of the configuration that sets
+``parasitics = "rc"`` on the cell gave the same figures with ``signoff sim``.
+The loop bench read 56.90 degrees at tt against 56.89 degrees with "c", in
+32 s against 4 s, and the start-up bench 296 us and 1,228 us at ss_cold with
+either, in 92 s against 10 s. Nanoamperes
+drop nothing across the wiring's resistance, so the cell keeps "c".
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/wake.toml loop bias_supply bias_startup -j 3`` ran the
+three benches on the extracted netlist at every corner, and the same command
+with ``--schematic`` on the schematic. Each cell gives the extracted figure
+first. The detector current is the 11-unit row's over the supply sweep at
+-40 C, 27 C and 125 C, the total is the highest over that sweep, and the
+start-up time is the bias_startup bench's settled time for each ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - phase margin
+     - detector current
+     - total, highest
+     - start-up, 1 us ramp
+     - start-up, 1 ms ramp
+   * - tt
+     - 56.9 / 58.7 degrees
+     - 408.8 to 433.8 / 407.7 to 433.8 nA
+     - 725.4 / 722.4 nA
+     - 141 / 135 us
+     - 720 / 675 us
+   * - ss_cold
+     - 64.3 / 67.5 degrees
+     - 373.5 to 386.3 / 364.1 to 377.3 nA
+     - 658.2 / 646.5 nA
+     - 296 / 238 us
+     - 1,228 / 1,124 us
+   * - ff_hot
+     - 58.5 / 59.4 degrees
+     - 459.3 to 501.8 / 467.6 to 511.4 nA
+     - 820.6 / 827.3 nA
+     - 88 / 84 us
+     - 507 / 544 us
+   * - ff_hot_low
+     - 59.7 / 60.7 degrees
+     - as ff_hot
+     - as ff_hot
+     - 96 / 91 us
+     - 645 / 649 us
+   * - ss_hot_lowrc
+     - 58.8 / 60.0 degrees
+     - 508.6 to 538.2 / 496.2 to 525.9 nA
+     - 888.6 / 873.9 nA
+     - 97 / 91 us
+     - 659 / 681 us
+   * - ff_cold_highrc
+     - 60.9 / 63.3 degrees
+     - 335.8 to 357.6 / 341.6 to 365.5 nA
+     - 606.1 / 610.2 nA
+     - 222 / 218 us
+     - 855 / 798 us
+
+Every row of the cell passes on both netlists. The wiring's capacitance lowers
+the phase margin by 0.9 to 3.2 degrees and slows the start-up at ss_cold by
+up to 104 us, still 204 us inside its row. The first drawn floorplan, with
+the channel beside two columns, gave the same supply figures to the last
+digit.
+
+The detector current moves by up to 2.6% at the ss and ff corners, and the
+cause is the kit's model bins rather than the layout. The reference unit's
+size, 1/4, lies on the corner of four bins of the nfet model. ngspice picks
+one bin for the size written as numbers, as the extracted netlist and the
+bench's 11-unit row write it, and another for the size given through a
+parameter, as the schematic takes it from sizing/sizes.spice. The two bins
+agree at tt and differ by about 1 mV of gate voltage at 40 nA at ss and ff.
+Copies of signoff's schematic deck with the sizes written as numbers matched
+the extracted figures within 1 pA, once the extracted diffusions' junctions
+were zeroed, so the extracted run, in which the reference and the row share a
+bin, is the consistent one. At tt the two netlists agree within 1 pA at -40 C
+and 27 C. At 125 C the extracted current is 0.27% higher from the leakage of
+the drawn source and drain junctions, which the schematic does not carry.
+
 Open items
 ----------
 
@@ -533,6 +761,10 @@ ramps and draws the same 354 nA at ss_hot_lowrc. Attempt 4 without it
 sweep at ss_hot_lowrc and 27 C, drawing 1.6 mA from the supply. The netlist
 keeps the pfet until the supply sweep without it has run at every corner.
 
-The resistors take 78 segments of 0.35 x 50 um, about 29 MOhm in all, and
-the Miller capacitor takes 900 um2 of MiM. Together they are a large share of
-the block's area budget.
+The cell leaves little of the block's area row to the detector core (Area).
+
+The reference unit, M2 and M1 have sizes on the edges of the kit's model
+bins, so a schematic and a netlist that write one size in different forms can
+fall in different bins (Extracted against schematic). The block's schematic
+gives M2 and the reference through the same parameters and is consistent with
+itself, but its extracted netlist will fall in the other bin at ss and ff.
