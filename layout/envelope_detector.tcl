@@ -2,14 +2,15 @@ lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl
 package require wake
 source [file join [file dirname [info script]] .. sizing sizes.tcl]
 
-# The bias generator stands at the left as an instance of its built cell,
-# placed from its own bounding box and port labels only. The core is one
-# column to its right, with a channel of vertical met3 lines between the
-# two. Each port of the generator runs right on met4 to its line, and every
-# track, ring and shield of the core feeds left on met2 into the channel.
-# The rows come first, low in the column where the generator's ports run
-# across, and the MiM banks follow above them. A p-tap ring on vss
-# surrounds the block, and the ports are labelled on their lines.
+# The bias generator stands at the lower left as an instance of its built
+# cell, placed from its own bounding box and port labels only. A channel of
+# vertical met3 lines runs up its right side. The core has two parts: a
+# column right of the channel for M1, RB with CR over it, Xrp and Xcp, and
+# a shelf over the generator for the sink row and CF, which face the channel
+# from its left. Each port of the generator runs right on its own met4 band
+# line to the channel, and every track, ring, bus and shield of the core
+# feeds sideways on met2 or met4 into it. A p-tap ring on vss surrounds the
+# block, and the ports are labelled on their lines.
 
 set cell envelope_detector
 set generator bias_generator
@@ -24,10 +25,12 @@ set m2 [dict get $wake::sizes m2]
 set cf [dict get $wake::sizes cf]
 
 # floorplan
-# Parts of the core from the bottom of the column up, a pair being a bank
-# over a part. RB lies next to M1, so that rf_in stays short, and Xcp next
-# to Xrp for env. CR stands over RB's segments.
-set core_order {m2 m1 {rb cr} rp cp cf}
+# Parts of the column from the bottom up, a pair being a bank over a part,
+# then the parts of the shelf over the generator. RB lies next to M1, so
+# that rf_in stays short, and Xcp next to Xrp for env. CR stands over RB's
+# segments, and CF has nothing beneath it but its shield.
+set column_order {m1 {rb cr} rp cp}
+set shelf_order {m2 cf}
 set cr_rows 3
 set cr_columns 1
 
@@ -47,6 +50,7 @@ set via2_size 56
 set via3_size 64
 set metal1_pad 80
 set metal2_pad 92
+set metal2_spacing 28
 set metal4_pad 80
 set ring_middle [expr {$wake::ring_diffusion / 2}]
 
@@ -125,14 +129,15 @@ foreach net {vdd vss vg1 sink_gate env_ref} {
         error "envelope_detector: $generator has no port $net"
     }
     lassign [dict get $generator_ports $net] layer box
-    if {$layer ne "metal3"} {
-        error "envelope_detector: port $net of $generator is on $layer, the runs start on metal3"
+    if {$layer ne "metal4"} {
+        error "envelope_detector: port $net of $generator is on $layer, the runs go on along its met4 line"
     }
 }
 
 set channel_left [expr {$bias_x2 + $channel_gap}]
 set channel_right [expr {$channel_left + [llength $nets] * $line_pitch}]
 set column_left [expr {$channel_right + $column_gap}]
+set shelf_right [expr {$channel_left - $column_gap}]
 
 proc line_x {net} {
     global nets channel_left line_pitch
@@ -153,18 +158,20 @@ proc feed {net x y} {
     lappend feeds [list $net $y]
 }
 
-proc feed_tracks {drawn} {
+# A part of the column feeds from the left ends of its tracks and rings, a
+# part of the shelf from their right ends.
+proc feed_tracks {drawn side} {
     foreach {net box} [dict get $drawn tracks] {
         lassign $box x1 y1 x2 y2
-        feed $net $x1 [expr {($y1 + $y2) / 2}]
+        feed $net [expr {$side eq "column" ? $x1 : $x2}] [expr {($y1 + $y2) / 2}]
     }
 }
 
-# via1 on the ring's lower left corner, then a feed
-proc feed_ring {net inner} {
+# via1 on a lower corner of the ring, then a feed
+proc feed_ring {net inner side} {
     global ring_middle metal1_pad metal2_pad via1_size
     lassign $inner x1 y1 x2 y2
-    set x [expr {$x1 - $ring_middle}]
+    set x [expr {$side eq "column" ? $x1 - $ring_middle : $x2 + $ring_middle}]
     set y [expr {$y1 - $ring_middle}]
     square metal1 $x $y $metal1_pad
     square metal2 $x $y $metal2_pad
@@ -172,40 +179,50 @@ proc feed_ring {net inner} {
     feed $net $x $y
 }
 
-# met4 from the bank's top bus to its line
-proc feed_bus {net bus} {
+# met4 from the near end of the bank's top bus to its line
+proc feed_bus {net bus side} {
     global metal4_pad via3_size feeds metal4_spacing
     lassign $bus x1 y1 x2 y2
     set y [expr {($y1 + $y2) / 2}]
     set line [line_x $net]
     set half [expr {$metal4_pad / 2}]
-    clear_of "the bus of $net" [list [expr {$line - $half - $metal4_spacing}] [expr {$y1 - $metal4_spacing}] \
-        [expr {$x1 - 1}] [expr {$y2 + $metal4_spacing}]] {metal4 via3}
-    wake::paint_box metal4 $line $y1 $x1 $y2
+    if {$side eq "column"} {
+        set end $x1
+        set free [list [expr {$line - $half - $metal4_spacing}] [expr {$y1 - $metal4_spacing}] \
+            [expr {$x1 - 1}] [expr {$y2 + $metal4_spacing}]]
+    } else {
+        set end $x2
+        set free [list [expr {$x2 + 1}] [expr {$y1 - $metal4_spacing}] \
+            [expr {$line + $half + $metal4_spacing}] [expr {$y2 + $metal4_spacing}]]
+    }
+    clear_of "the bus of $net" $free {metal4 via3}
+    wake::paint_box metal4 $line $y1 $end $y2
     square metal4 $line $y $metal4_pad
     square via3 $line $y $via3_size
     lappend feeds [list $net $y]
 }
 
-# generator ports, each on met4 to the right onto its line
+# generator ports, each on along its band line to the channel
+# The run has the line's own width and lies on the line inside the
+# generator, so only the strips above and below it must be free of met4.
 foreach net {vdd vss vg1 sink_gate env_ref} {
     lassign [dict get $generator_ports $net] layer box
     lassign $box x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2}]
-    set y [expr {($y1 + $y2) / 2}]
     set line [line_x $net]
-    set half [expr {$run_width / 2}]
     set pad [expr {$metal4_pad / 2}]
-    clear_of "the run of $net" [list [expr {$x - $pad - $metal4_spacing}] [expr {$y - $pad - $metal4_spacing}] \
-        [expr {$line + $pad + $metal4_spacing}] [expr {$y + $pad + $metal4_spacing}]] {metal4 via3}
-    square metal4 $x $y $metal4_pad
-    square via3 $x $y $via3_size
-    wake::paint_box metal4 $x [expr {$y - $half}] $line [expr {$y + $half}]
+    set right [expr {$line + $pad}]
+    clear_of "the run of $net" [list $x1 [expr {$y2 + 1}] [expr {$right + $metal4_spacing}] \
+        [expr {$y2 + $metal4_spacing}]] {metal4 via3}
+    clear_of "the run of $net" [list $x1 [expr {$y1 - $metal4_spacing}] [expr {$right + $metal4_spacing}] \
+        [expr {$y1 - 1}]] {metal4 via3}
+    clear_of "the run of $net" [list [expr {$bias_x2 + 1}] [expr {$y1 - $metal4_spacing}] \
+        [expr {$right + $metal4_spacing}] [expr {$y2 + $metal4_spacing}]] {metal4 via3}
+    wake::paint_box metal4 $x1 $y1 $right $y2
+    set y [expr {($y1 + $y2) / 2}]
     square metal4 $line $y $metal4_pad
     square via3 $line $y $via3_size
     lappend feeds [list $net $y]
 }
-
 # parts of the core
 set parts [dict create \
     m1 [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] -units [dict get $m1 units] \
@@ -223,10 +240,12 @@ set bulks {m1 detect m2 vss rb vss rp vss}
 set tops {cf detect cp env cr env_ref}
 
 # one part with its lower edge at bottom, its feeds and, for M1, its pocket
+# A part of the column has its left edge at the column's, a part of the
+# shelf its right edge at the shelf's.
 set drawn_parts {}
 set outers {}
-proc place_part {name bottom} {
-    global parts bulks tops column_left drawn_parts outers
+proc place_part {name bottom side} {
+    global parts bulks tops column_left shelf_right drawn_parts outers
     set call [dict get $parts $name]
     set probe [measure $call]
     set outer [dict get $probe extent]
@@ -241,47 +260,54 @@ proc place_part {name bottom} {
             [expr {$clearance + $step + $wake::ring_diffusion + $wake::pocket_well_margin}]]
     }
     lassign $outer o1 p1 o2 p2
-    set x [expr {$column_left - $o1}]
+    set x [expr {$side eq "column" ? $column_left - $o1 : $shelf_right - $o2}]
     set y [expr {$bottom - $p1}]
     set drawn [uplevel #0 [concat $call -origin [list [list [um $x] [um $y]]]]]
     dict set drawn_parts $name $drawn
     set outer [list [expr {$x + $o1}] [expr {$y + $p1}] [expr {$x + $o2}] [expr {$y + $p2}]]
-    lappend outers $outer
+    lappend outers $name $outer
     if {[dict exists $drawn tracks]} {
-        feed_tracks $drawn
-        feed_ring [dict get $bulks $name] [dict get $drawn ring]
+        feed_tracks $drawn $side
+        feed_ring [dict get $bulks $name] [dict get $drawn ring] $side
     } else {
-        feed_bus [dict get $tops $name] [dict get $drawn bus]
+        feed_bus [dict get $tops $name] [dict get $drawn bus] $side
         lassign [dict get $drawn shield] s1 t1 s2 t2
-        feed vss $s1 [expr {$t1 + 200}]
+        feed vss [expr {$side eq "column" ? $s1 : $s2}] [expr {$t1 + 200}]
     }
     if {$name eq "m1"} {
         set pocket [dict get [wake::guard_ring -instances [dict get $drawn instances] -type deep \
             -net detect -well_net vdd -clearance [um $clearance]] rings]
-        feed_ring detect [dict get $pocket detect]
-        feed_ring vdd [dict get $pocket vdd]
+        feed_ring detect [dict get $pocket detect] $side
+        feed_ring vdd [dict get $pocket vdd] $side
     }
     return $outer
 }
 
-# column from the bottom of the generator up
+# parts stacked from a lower edge up
 # A bank over a part starts above the part's tracks, which all lie at its
 # foot, and claims only met2 and the layers above.
-set cursor $bias_y1
-foreach slot $core_order {
-    lassign $slot name over
-    set bottom [expr {$cursor + ($cursor == $bias_y1 ? 0 : $part_gap)}]
-    set top_edge [lindex [place_part $name $bottom] 3]
-    if {$over ne ""} {
-        set highest $bottom
-        foreach {net box} [dict get $drawn_parts $name tracks] {
-            set highest [expr {max($highest, [lindex $box 3])}]
+proc stack {order start side} {
+    global part_gap drawn_parts
+    set cursor $start
+    foreach slot $order {
+        lassign $slot name over
+        set bottom [expr {$cursor + ($cursor == $start ? 0 : $part_gap)}]
+        set top_edge [lindex [place_part $name $bottom $side] 3]
+        if {$over ne ""} {
+            set highest $bottom
+            foreach {net box} [dict get $drawn_parts $name tracks] {
+                set highest [expr {max($highest, [lindex $box 3])}]
+            }
+            set top_edge [expr {max($top_edge, [lindex [place_part $over [expr {$highest + $part_gap}] $side] 3])}]
         }
-        set top_edge [expr {max($top_edge, [lindex [place_part $over [expr {$highest + $part_gap}]] 3])}]
+        set cursor $top_edge
     }
-    set cursor $top_edge
+    return $cursor
 }
-set top [expr {max($cursor, $bias_y2)}]
+
+set column_top [stack $column_order $bias_y1 column]
+set shelf_top [stack $shelf_order [expr {$bias_y2 + $part_gap}] shelf]
+set top [tcl::mathfunc::max $column_top $shelf_top $bias_y2]
 
 # channel lines from each net's lowest feed to its highest
 set spans {}
@@ -294,6 +320,22 @@ foreach placed $feeds {
         dict set spans $net [list $y $y]
     }
 }
+# Two pads of one net closer than the kit's met2 spacing are joined along
+# their line.
+foreach net $nets {
+    set heights [lsort -integer [lmap placed $feeds {
+        lassign $placed name y
+        if {$name ne $net} continue
+        set y
+    }]]
+    set x [line_x $net]
+    foreach low [lrange $heights 0 end-1] high [lrange $heights 1 end] {
+        if {$high - $low < $metal2_pad + $metal2_spacing} {
+            wake::paint_box metal2 [expr {$x - $metal2_pad / 2}] $low [expr {$x + $metal2_pad / 2}] $high
+        }
+    }
+}
+
 # A line with one feed grows to the kit's 0.24 um2 of met3.
 set line_length_min 120
 foreach net $nets {
@@ -309,7 +351,7 @@ foreach net $nets {
 set instances [cellname list childinst $cell]
 lassign [wake::instance_bounds $instances] x1 y1 x2 y2
 lassign [list $bias_x1 $bias_y1 $channel_right $top] e1 f1 e2 f2
-foreach outer $outers {
+foreach {name outer} $outers {
     lassign $outer a1 b1 a2 b2
     set e1 [expr {min($e1, $a1)}]
     set f1 [expr {min($f1, $b1)}]
@@ -343,19 +385,16 @@ foreach net {vdd vdd_det vss rf_in env env_ref} {
 }
 
 lassign [wake::grow [dict get $rings vss] $wake::ring_diffusion] a1 b1 a2 b2
-puts "envelope_detector: [um [expr {$a2 - $a1}]] x [um [expr {$b2 - $b1}]] um, [format %.1f [expr {[um [expr {$a2 - $a1}]] * [um [expr {$b2 - $b1}]]}]] um2"
-puts [format "envelope_detector: generator %.2f x %.2f um, core column %.1f um high" [um [expr {$bias_x2 - $bias_x1}]] \
-    [um [expr {$bias_y2 - $bias_y1}]] [um [expr {$cursor - $bias_y1}]]]
+puts [format "envelope_detector: %.2f x %.2f um, %.1f um2" [um [expr {$a2 - $a1}]] [um [expr {$b2 - $b1}]] [expr {[um [expr {$a2 - $a1}]] * [um [expr {$b2 - $b1}]]}]]
+puts [format "envelope_detector: generator %.2f x %.2f um, column %.1f um and shelf %.1f um high" \
+    [um [expr {$bias_x2 - $bias_x1}]] [um [expr {$bias_y2 - $bias_y1}]] [um [expr {$column_top - $bias_y1}]] \
+    [um [expr {$shelf_top - $bias_y2}]]]
 
 # area of the parts and length of the signal lines, for the notes
-set index 0
-foreach slot $core_order {
-    foreach name $slot {
-        lassign [lindex $outers $index] x1 y1 x2 y2
-        puts [format "envelope_detector: %s %.1f x %.1f um, %.0f um2" $name [um [expr {$x2 - $x1}]] \
-            [um [expr {$y2 - $y1}]] [expr {[um [expr {$x2 - $x1}]] * [um [expr {$y2 - $y1}]]}]]
-        incr index
-    }
+foreach {name outer} $outers {
+    lassign $outer x1 y1 x2 y2
+    puts [format "envelope_detector: %s %.1f x %.1f um, %.0f um2" $name [um [expr {$x2 - $x1}]] \
+        [um [expr {$y2 - $y1}]] [expr {[um [expr {$x2 - $x1}]] * [um [expr {$y2 - $y1}]]}]]
 }
 foreach net {rf_in env detect env_ref} {
     lassign [dict get $spans $net] low high

@@ -18,13 +18,13 @@ def magic(folder, script):
 
 
 # the block built in its own folder around a stand-in generator
-def build(folder, skip_port="", metal2_port="", obstacle_gap_um=""):
+def build(folder, skip_port="", metal3_port="", obstacle_gap_um=""):
     script = folder / "stand_in.tcl"
     script.write_text("\n".join([
         f"lappend auto_path {tcl_word(ROOT / 'tcl')}",
         "package require wake",
         f"set skip_port {tcl_word(skip_port)}",
-        f"set metal2_port {tcl_word(metal2_port)}",
+        f"set metal3_port {tcl_word(metal3_port)}",
         f"set obstacle_gap_um {tcl_word(obstacle_gap_um)}",
         f"source {tcl_word(CASES / 'generator_stand_in.tcl')}",
         "quit -noprompt",
@@ -48,10 +48,10 @@ def test_missing_port_fails(tmp_path, port):
     assert f"envelope_detector: bias_generator has no port {port}" in transcript, transcript
 
 
-def test_port_off_metal3_fails(tmp_path):
-    transcript, written = build(tmp_path, metal2_port="vg1")
+def test_port_off_metal4_fails(tmp_path):
+    transcript, written = build(tmp_path, metal3_port="vg1")
     assert not written, transcript
-    assert "port vg1 of bias_generator is on metal2" in transcript, transcript
+    assert "port vg1 of bias_generator is on metal3" in transcript, transcript
 
 
 # The run keeps the kit's 0.3 um of met4 spacing from the bar.
