@@ -2,7 +2,7 @@
 
 amethyst-wake is a library of matched layout primitives for SKY130, written as Magic Tcl, and the always-on analog blocks built from them. The first block is the envelope detector of an 868 MHz OOK wake-up front end after Low-Power RFED Wake-Up Receiver Design, section 3.1, moved to 1.8 V SKY130 devices. Its matching network stays off-chip and is modelled as 18 dB of passive gain.
 
-The detector is a weak-inversion nfet source follower with its body on its source, biased by a mirrored 440 nA sink and filtered by a MiM capacitor. A self-biased beta multiplier with a CTAT branch sets the currents, and a one-unit replica gives the reference level for the slicer. The block has two cells, `bias_generator` and `envelope_detector`. Both schematics are designed and judged by signoff's benches on the schematic at every corner (doc/bias_generator.rst, doc/envelope_detector.rst), the detector core is sized by code (sizing/), and the bias generator is drawn from the primitives by layout/bias_generator.tcl. layout/envelope_detector.tcl places the generator's built cell beside the detector core, which it draws from the same primitives.
+The detector is a weak-inversion nfet source follower with its body on its source, biased by a mirrored 440 nA sink and filtered by a MiM capacitor. A self-biased beta multiplier with a CTAT branch sets the currents, and a one-unit replica gives the reference level for the slicer. The block has two cells, `bias_generator` and `envelope_detector`. The detector core is sized by code (sizing/). layout/bias_generator.tcl draws the bias generator from the primitives, and layout/envelope_detector.tcl places the generator's built cell and draws the detector core around it from the same primitives. signoff judges both cells on their extracted netlists at every corner (doc/bias_generator.rst, doc/envelope_detector.rst).
 
 The primitives draw into the current Magic cell with the kit's own device generators and route the result on met1 and met2. Each one checks its options before it draws anything and stops with an error that names the option and its allowed range. A primitive is drawn at its `-origin`, names its instances after its `-prefix`, and stops before it would overlap what the cell already holds or reuse an instance name, so that one cell can hold several.
 
