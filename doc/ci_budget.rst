@@ -4,8 +4,8 @@ CI budget
 CI runs .ci/run on a machine of two cores and must end within 60 minutes.
 Nearly all of that time goes to signoff's runs of the block's benches, and
 most of it to the 868 MHz transient. This page gives the CPU time of each
-bench at each corner on the schematic and plans the forms that CI runs once
-the extracted netlist takes the schematic's place.
+bench at each corner on the schematic and on the extracted netlist, which
+signoff has judged since the block was drawn.
 
 Measurement
 -----------
@@ -177,6 +177,131 @@ at 294 s to 306 s a corner, 299 s at tt and 1,800 s in all, with
 one run at a time. ``signoff sim signoff/wake.toml tran_noisy --corner tt
 --schematic -j 1`` took 310 CPU seconds at tt.
 
+Extracted netlist
+-----------------
+
+``python3 -m sizing.budget --extracted -j 4`` at 415befb ran every bench of
+signoff/wake.toml on the extracted netlists, four at a time, one core each.
+tran and tran_noisy each carry 32 us of 868 MHz carrier a corner, four on-off
+pairs of 8 us, and no other bench carries one.
+
+.. list-table:: CPU seconds on the extracted netlists
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_low
+     - ss_hot_lowrc
+     - ff_cold_highrc
+     - all corners
+   * - dc
+     - 8
+     - 7
+     - 7
+     - 8
+     - 8
+     - 8
+     - 45
+   * - dc, 40 mismatch samples
+     - 36
+     -
+     -
+     -
+     -
+     -
+     - 36
+   * - supply
+     - 99
+     - 97
+     - 90
+     - 89
+     - 97
+     - 90
+     - 562
+   * - ac
+     - 20
+     - 19
+     - 18
+     - 18
+     - 19
+     - 19
+     - 112
+   * - startup
+     - 36
+     - 36
+     - 37
+     - 37
+     - 36
+     - 38
+     - 220
+   * - loop
+     - 7
+     - 6
+     - 7
+     - 7
+     - 7
+     - 8
+     - 43
+   * - loop_block
+     - 9
+     - 8
+     - 9
+     - 9
+     - 9
+     - 10
+     - 55
+   * - bias_supply
+     - 47
+     - 46
+     - 35
+     - 34
+     - 42
+     - 38
+     - 242
+   * - bias_startup
+     - 16
+     - 16
+     - 20
+     - 17
+     - 14
+     - 13
+     - 96
+   * - tran
+     - 965
+     - 975
+     - 939
+     - 975
+     - 526
+     - 530
+     - 4,911
+   * - tran_noisy
+     - 544
+     - 561
+     - 550
+     - 609
+     - 599
+     - 622
+     - 3,484
+   * - noise
+     - 10
+     - 9
+     - 9
+     - 10
+     - 10
+     - 8
+     - 57
+
+The table sums to 9,864 CPU seconds. ``signoff run`` leaves out tran_noisy
+and noise, since no row reads them, so its benches take 6,323 CPU seconds,
+52.7 minutes on two cores. tran costs 16 to 30 CPU seconds a microsecond of
+carrier, against about 9.4 on the schematic one run at a time. Its first four
+corners ran beside one another and took nearly twice as long as the last
+two, and tran_noisy, which ran later, took 544 s to 622 s at every corner.
+The cause of that spread was not looked into, so the table gives each
+figure as measured.
+
 Whole CI
 --------
 
@@ -206,48 +331,19 @@ the number of time points far more than the number of nodes. The probe is a
 measurement only, since every bench loads the kit's own model. KLU in place
 of ngspice's sparse solver made no difference (116 s against 109 s for 8 us).
 
-Plan for the extracted netlist
-------------------------------
+Room for the chain bench
+------------------------
 
-The extracted netlist keeps the 107 bodies and adds linear resistors and
-capacitors. By the probe above, a node more costs little next to a body, so
-the plan reckons the extracted runs at 1.5 times the schematic's, to be
-measured on the first extracted netlist and entered here. At that factor the
-schematic's forms would need 6,900 CPU seconds, 58 minutes on two cores,
-before the chain bench, the tests and the builds. CI therefore takes these
-short forms when the extracted netlist comes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - part
-     - form in CI
-     - CPU seconds, estimated on the extracted netlist
-   * - tran
-     - as now, four pairs at 868 MHz and every corner, since the envelope row
-       reads it
-     - 2,800, from about 310 s a corner on the schematic, four times a probe
-       of one pair at 330 ps
-   * - tran_noisy
-     - out of ``signoff run`` already, since no row reads it. It runs with
-       the long forms outside CI, and the repeat test stays in make test
-     - 0
-   * - chain
-     - rf_in driven at 100 MHz, one preamble with the near-miss and the true
-       pattern back to back, about 200 us at 3.5 steps a 10 ns period, some
-       70,000 time points a corner against the tran run's 97,000
-     - 2,000
-   * - other benches and the mismatch samples
-     - as now
-     - 700
-   * - make test, layouts, DRC, LVS and extraction
-     - as now
-     - 700
-
-That is about 6,200 CPU seconds, 52 minutes on two cores, which leaves little
-room. The largest lever is the count of resistor bodies. The bias generator's
-resistor arrays use one 0.35 x 50 um segment, and a segment of twice the
-length would halve the 104 bodies that they hold, which by the probe above
-would take about 40% off each iteration. That choice belongs to the bias
-generator's layout, which fixes the segment of its arrays, and the weights of
-its PTAT and CTAT resistors would be picked again for it.
+The extracted benches already fill most of the 60 minutes (Whole CI), and the
+chain bench is not built yet. Its CI form, as the plan has it, drives rf_in at
+100 MHz and sends one preamble with the near-miss and the true pattern back to
+back, about 200 us at 3.5 steps a 10 ns period, some 70,000 time points a
+corner against the tran run's 97,000. By the tran bench's measured cost on
+the extracted netlist that is about 2,300 to 4,200 CPU seconds over the six
+corners, which CI has no room for. The largest lever is the count of resistor
+bodies. The bias generator's arrays use one 0.35 x 50 um segment, and a
+segment of twice the length would halve the 104 bodies that they hold, which
+by the probe above would take about 40% off each iteration. That choice
+belongs to the bias generator's layout, which fixes the segment of its
+arrays, and the weights of its PTAT and CTAT resistors would be picked again
+for it.

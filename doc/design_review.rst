@@ -34,11 +34,12 @@ test or run that covers it and its state.
      - The supply bench prints det_min_na and det_max_na on the extracted
        netlist at tt. The fault m2_width_doubled must fail
        detector_current_high.
-     - benches/supply.sp reads the current of vdd_det and gives 403.8 nA to
-       435.0 nA at tt on the schematic in ``signoff run
-       signoff/wake.toml``, whose faults group catches m2_width_doubled on
-       detector_current_high at 1008.8 nA. The extracted run waits for the
-       layout.
+     - benches/supply.sp reads the current of vdd_det and gives 405.1 nA to
+       435.0 nA at tt on the extracted netlist in ``signoff run
+       signoff/wake.toml`` at 415befb, whose faults group rebuilds the
+       block's layout with the doubled M2 and catches m2_width_doubled on
+       detector_current_high at 1008.8 nA (doc/envelope_detector.rst,
+       Extracted against schematic).
    * - R2
      - A replica run at one eleventh of M1's current density sat 73 mV to
        121 mV away from env between -40 C and 125 C and drifted by 48 mV over
@@ -116,8 +117,9 @@ test or run that covers it and its state.
        runs the tran_noisy deck twice under one seed in the project's own
        runs, with the carrier at zero to keep them short, and requires equal
        figures. The noise bench gives 110.8 uV to
-       112.2 uV at env over the envelope band at the three 125 C corners
-       (doc/envelope_detector.rst).
+       112.2 uV at env over the envelope band at the three 125 C corners on
+       the schematic and 108.0 uV to 109.4 uV on the extracted netlist in
+       ``python3 -m sizing.budget --extracted`` (doc/envelope_detector.rst).
    * - R5
      - The CI time did not close. One microsecond of 868 MHz carrier on an
        extracted netlist costs about 6 CPU seconds. Two chain frames at six
@@ -136,9 +138,10 @@ test or run that covers it and its state.
        chain_step_mv within 10% of the tran bench's envelope step at each
        corner. The CI script prints its wall time.
      - doc/ci_budget.rst holds the CPU seconds of every bench at every
-       corner on the schematic, from ``python3 -m sizing.budget``, and the
-       plan of the short forms for the extracted netlist. .ci/run prints its
-       wall time. The chain bench and its step test are not built yet.
+       corner on the schematic and on the extracted netlist, from
+       ``python3 -m sizing.budget`` and its ``--extracted`` run at 415befb,
+       16 to 30 CPU seconds a microsecond of carrier for tran. .ci/run prints
+       its wall time. The chain bench and its step test are not built yet.
    * - R6
      - With the body on env, the whole gate capacitance of M1 couples rf_in
        to env. At 440 nA it is 62 fF for W 40 and 155 fF for W 100, so on a
@@ -154,8 +157,10 @@ test or run that covers it and its state.
        width study is kept as a short report that names its runs.
      - The post-filter RP and CP is built. The tran bench prints residue_uv
        and envelope_mv at every corner, 3.6 uV to 11.6 uV of residue and
-       1.10 mV to 1.79 mV of envelope on the schematic
-       (doc/envelope_detector.rst). The width study is not run yet.
+       1.10 mV to 1.79 mV of envelope on the schematic, and 3.6 uV to
+       11.0 uV and 1.09 mV to 1.77 mV on the extracted netlist in ``signoff
+       run signoff/wake.toml`` at 415befb (doc/envelope_detector.rst). The
+       width study is not run yet.
    * - R7
      - The gate-bias branch's noise reached the gate of M1 unfiltered. Its
        40 nA mirror noise flows into 1/gm plus the 7.4 MOhm level resistor,
@@ -173,8 +178,9 @@ test or run that covers it and its state.
      - The filter and the network are built. The noise bench,
        benches/noise.py, prints the band noise at env, at env_ref and at env
        minus env_ref at every corner, 82.5 uV to 112.2 uV, 93.3 uV to
-       122.4 uV and 95.0 uV to 123.6 uV on the schematic
-       (doc/envelope_detector.rst). Two independent sources would give
+       122.4 uV and 95.0 uV to 123.6 uV on the schematic, and 80.5 uV to
+       109.4 uV, 91.6 uV to 119.4 uV and 93.2 uV to 120.4 uV on the extracted
+       netlist (doc/envelope_detector.rst). Two independent sources would give
        124.0 uV to 166.0 uV for the difference, so the chain bench's env_ref
        source makes up only the part by which the difference exceeds env.
    * - R8
@@ -227,8 +233,9 @@ built yet stands as a row of the pending list with the rule that it must keep.
        dc bench within 5% inside a stated time, and a missing figure fails.
      - benches/startup.sp and the rows startup_detector, startup_total,
        startup_settle_fast and startup_settle_slow of signoff/wake.toml pass
-       on the schematic at every corner in ``signoff run signoff/wake.toml``,
-       within 0.01% and at most 268 us after a 1 us ramp.
+       on the extracted netlist at every corner in ``signoff run
+       signoff/wake.toml`` at 415befb, within 0.03% and at most 308 us after
+       a 1 us ramp.
        tests/test_startup.py fails a block that stays dead.
    * - 2
      - env_ref has no filter capacitor. With 0.2 pF of wiring and slicer
@@ -240,8 +247,10 @@ built yet stands as a row of the pending list with the rule that it must keep.
        area budget. 5 pF brings the same term to about 41 uV. The noise bench
        runs on env_ref and on env minus env_ref, and the chain bench sizes
        its second source from that.
-     - CR, 4.1 pF, is built. The noise bench gives env_ref 93.3 uV to
-       122.4 uV against env's 81.6 uV to 112.2 uV, and
+     - CR, 4.1 pF, is built and drawn over RB. The noise bench gives env_ref
+       93.3 uV to 122.4 uV against env's 81.6 uV to 112.2 uV on the
+       schematic, and 91.6 uV to 119.4 uV against 80.5 uV to 109.4 uV on the
+       extracted netlist, and
        ``python3 -m sizing.noise`` sizes the chain bench's env_ref source from
        env minus env_ref (doc/envelope_detector.rst).
    * - 3
@@ -255,8 +264,8 @@ built yet stands as a row of the pending list with the rule that it must keep.
      - benches/tran.sp judges the envelope row with the noise source at
        zero, and benches/tran_noisy.sp prints envelope_noisy_mv apart, which
        no row reads. Every corner draws the same sequence under signoff's
-       seed, and the noisy figure sits 56 uV to 60 uV above the noiseless one
-       on the schematic.
+       seed. The noisy figure sits 56 uV to 60 uV above the noiseless one on
+       the schematic and 39 uV to 45 uV below it on the extracted netlist.
 
 The figures of case 2 are hand calculations with k T at 125 C and the
 capacitances named. Those of case 3 are the normal-distribution tail for a

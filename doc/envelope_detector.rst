@@ -13,8 +13,8 @@ carrier. The bias generator
 (doc/bias_generator.rst) sets the currents, the gate bias vg1 and env_ref, the
 level of env without a carrier, taken from a one-unit replica of M1. The
 netlist is spice/envelope_detector.spice, which instantiates
-spice/bias_generator.spice. This page covers the schematic, since the layout is
-not drawn.
+spice/bias_generator.spice, and layout/envelope_detector.tcl draws the block
+(Layout).
 
 Ports
 -----
@@ -792,6 +792,231 @@ The figures are ``signoff sim signoff/wake.toml loop_block --schematic``. The
 core moves the margin by less than 0.1 degree from the generator's own loop
 bench.
 
+Layout
+------
+
+layout/envelope_detector.tcl places the bias generator's built cell and draws
+the core from the library's primitives, with the sizes of M1, M2 and CF read
+from sizing/sizes.tcl. ``make build/gds/envelope_detector.gds`` builds it and
+prints its area, the area of each part and the length of the rf_in, env,
+detect and env_ref lines. The script reads the generator from build/mag by its
+bounding box and its port labels only, and stops with an error that names the
+port when one of vdd, vss, vg1, sink_gate or env_ref is missing or lies on
+another layer than met4.
+
+Floorplan
+~~~~~~~~~
+
+The generator stands at the lower left. A channel of vertical met3 lines, one
+for each net, runs up its right side, with the generator's nets nearest to it
+and rf_in and env farthest away. Each port of the generator runs on along its
+own met4 band line to the channel, and every track, ring, bus and shield of
+the core feeds sideways into it on met2, or on met4 for a bank's top bus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - region
+     - parts, from the bottom up
+     - feeds
+   * - column, right of the channel
+     - M1 in its deep n-well pocket, RB with CR over it, Xrp, Xcp
+     - from the left ends of tracks and rings
+   * - shelf, over the generator
+     - the sink row of M2, CF
+     - from the right ends of tracks and rings
+
+M1 sits at the foot of the column next to RB, so that the rf_in line is
+12.0 um long, and Xcp stands next to Xrp, so that the env line is 18.3 um
+long. Both lines lie on the far side of the channel from the generator, whose
+resistor arrays fill its upper half. M1's eleven units lie in one row with a
+dummy at each end, inside a pocket drawn by ``wake::guard_ring -type deep``
+with its inner p-tap ring on detect and its n-tap ring on vdd. The sink row of
+M2 is one ``wake::device`` row of eleven 1/4 units with a dummy at each end.
+CR's three 26 x 26 um
+units stand over RB's two segments, with the bank's met2 shield on vss
+between them. CF, sixteen units of 11.7 um in four rows, has nothing beneath
+it but its own met2 shield on vss. A p-tap ring on vss surrounds the block,
+and the ports are labelled on their channel lines in the schematic's order.
+
+layout/envelope_detector.rings names five ring sets, the pocket with its two
+rings, the rings of M2, RB and Xrp, and the vss ring around the whole block. ``make
+check-rings`` passes on the block. signoff's DRC on the kit's full deck and
+its LVS with sizes pass on the block as built.
+
+Area
+~~~~
+
+The build prints 147.80 x 167.27 um, 24,722 um2 inside the outer edge of the
+vss ring, and signoff reports 24,800 um2, the bounding box of the GDS. The
+area row of the specification is 15,000 um2, so the row stays open in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - drawn, inside its own ring
+   * - bias generator
+     - 102.02 x 100.50 um, 10,253 um2
+   * - CF
+     - 59.4 x 54.6 um, 3,245 um2
+   * - CR, over RB
+     - 28.9 x 84.0 um, 2,424 um2
+   * - M1 with its pocket
+     - 26.6 x 13.5 um, 360 um2
+   * - M2
+     - 65.2 x 4.9 um, 316 um2
+   * - RB
+     - 5.2 x 57.3 um, 299 um2
+   * - Xcp
+     - 16.9 x 16.4 um, 277 um2
+   * - Xrp
+     - 4.4 x 8.9 um, 39 um2
+
+No floorplan of these parts meets the row. The generator and CF alone take
+13,498 um2, since nothing may lie beneath CF. M1, M2, RB and Xrp add 1,014 um2
+on their own ground, and CR and Xcp add 2,363 um2 more where they do not stand
+over an array. That is 16,875 um2 before any spacing, channel or ring.
+A block inside the row needs a generator near 8,000 um2, or banks that stand
+over transistor rows, which cap_mim_m3_2 between met4 and met5 could do and
+the library does not draw yet. The plan's aim of 11,000 um2 or less assumed
+that every bank but CF stands over the generator's arrays, which the three
+banks of the generator already fill.
+
+Three floorplans were built. The first is the script at cc8f522 with the
+generator of that commit, the second the present script with all seven parts
+in its column order and none on the shelf, the third the script as it stands,
+each with ``make build/gds/envelope_detector.gds``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - floorplan
+     - block, inside the vss ring
+   * - one column right of a channel, beside the first generator of 23,209 um2
+     - 200.33 x 199.35 um, 39,935 um2
+   * - the same column beside the present generator
+     - 183.41 x 197.52 um, 36,226 um2
+   * - the column and the shelf over the generator, as drawn
+     - 147.80 x 167.27 um, 24,722 um2
+
+Extraction
+~~~~~~~~~~
+
+signoff extracts the block with its default "c" parasitics, 2,042 fF of
+wiring capacitance in all, and every bench of the block runs on that netlist.
+The gate and env nets carry nanoamperes into picofarads, and the one fast
+path, the 868 MHz carrier from the 50 Ohm source through the coupling
+capacitor onto M1's gates, sees a few tens of ohms of gate poly against about
+60 fF, a pole far above the carrier. The wiring's resistance therefore moves
+no figure that a row reads, and the block keeps "c".
+A copy of the configuration that sets ``parasitics = "rc"`` on the block,
+with about 32,000 resistors in its netlist, ran the ac and supply benches at
+tt with ``signoff sim``. The bandwidth read 398.60 kHz against 398.95 kHz
+with "c" at -40 C and 1.2 V and 319.11 kHz against 319.34 kHz at 27 C and
+1.2 V, and the highest total at 125 C 722.21 nA against 722.31 nA, all
+within 0.1%.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/wake.toml`` at 415befb judged every row on the extracted
+netlist, and ``signoff sim signoff/wake.toml dc supply ac tran startup
+loop_block --schematic -j 4`` ran the same benches on the schematic. Each cell
+gives the extracted figure first. The bandwidth is the range over the
+temperature and supply sweep of the ac bench, the total is the highest over the
+supply bench's sweep, and the start-up times are the startup bench's settled
+times after the 1 us and the 1 ms ramps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bandwidth, kHz
+     - envelope, mV
+     - residue, uV
+     - total, highest, nA
+     - start-up, us
+     - loop margin, degrees
+   * - tt
+     - 233.2 to 407.6 / 249.9 to 437.3
+     - 1.433 / 1.440
+     - 5.96 / 6.14
+     - 722.3 / 719.1
+     - 176, 752 / 176, 711
+     - 56.6 / 58.7
+   * - ss_cold
+     - 190.6 to 322.0 / 202.4 to 342.2
+     - 1.764 / 1.769
+     - 3.58 / 3.62
+     - 655.7 / 652.3
+     - 308, 1,240 / 262, 1,147
+     - 64.2 / 67.5
+   * - ff_hot
+     - 294.6 to 531.2 / 318.9 to 575.9
+     - 1.092 / 1.099
+     - 11.05 / 11.58
+     - 816.8 / 813.7
+     - 134, 472 / 135, 503
+     - 58.2 / 59.3
+   * - ff_hot_low
+     - as ff_hot
+     - 1.089 / 1.097
+     - 11.05 / 11.59
+     - as ff_hot
+     - 147, 654 / 147, 670
+     - 59.4 / 60.6
+   * - ss_hot_lowrc
+     - 326.0 to 564.0 / 352.6 to 610.0
+     - 1.092 / 1.096
+     - 11.01 / 11.50
+     - 885.8 / 882.4
+     - 146, 663 / 145, 734
+     - 58.4 / 59.9
+   * - ff_cold_highrc
+     - 171.3 to 302.7 / 182.2 to 322.5
+     - 1.774 / 1.787
+     - 3.60 / 3.66
+     - 602.7 / 599.6
+     - 232, 868 / 231, 818
+     - 60.7 / 63.2
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - extracted
+     - schematic
+   * - detector current at tt, -40 C to 125 C
+     - 405.1 to 435.0 nA
+     - 403.8 to 435.0 nA
+   * - output sigma, 40 samples at tt
+     - 5.31 mV
+     - 5.70 mV
+   * - supply rejection, least
+     - 43.1 dB at ff_cold_highrc
+     - 44.1 dB at ff_cold_highrc
+   * - generator loop margin, least
+     - 56.9 degrees at tt
+     - 58.7 degrees at tt (Bias generator, Extracted against schematic)
+
+Every row but area passes on the extracted netlist at every corner. The
+wiring adds capacitance to the detector node, the bank's sheet over its
+shield among it, so the bandwidth falls by 6% to 8% and keeps 21 kHz above
+its lower bound at ff_cold_highrc. The envelope falls by at most 0.8%, and
+its least figure, 1.089 mV at ff_hot_low, keeps 89 uV above the row. The
+start-up after the 1 us ramp at ss_cold is 46 us slower, still 192 us inside
+its row, and the slowest settling after the 1 ms ramp, 1,240 us, keeps
+260 us.
+
+The noise and tran_noisy benches, which no row reads, ran on the extracted
+netlist at every corner in ``python3 -m sizing.budget --extracted -j 4``.
+The band noise at env is 80.5 uV to 109.4 uV and at env minus env_ref
+93.2 uV to 120.4 uV, against 82.5 uV to 112.2 uV and 95.0 uV to 123.6 uV on
+the schematic (Noise). The noisy envelope is 1.049 mV to 1.729 mV, 1.391 mV
+at tt.
+
 Crossings
 ---------
 
@@ -842,10 +1067,8 @@ above the 148 mV that M2 needs to saturate at 125 C in the report of
 Open items
 ----------
 
-The layout is not drawn, so every row stands open in signoff/pending with its
-schematic figure beside it. The chain bench, which reads the envelope through
-a comparator model and the wake-pattern correlator, is not built, so the wake
-and no_false_wake rows have no figure yet. The width study of M1 on CF and the
-gate capacitance is not run. The area of the filters is larger than the first
-budget: RG adds 26 segments, and CG, CV and CR take about 4,200 um2 of MiM,
-which the block layout places over the resistor arrays.
+The area row stays open, since no floorplan of the present parts fits it
+(Area). The chain bench, which reads the envelope through a comparator model
+and the wake-pattern correlator, is not built, so the wake and no_false_wake
+rows have no figure yet. The width study of M1 on CF and the gate capacitance
+is not run.
