@@ -294,28 +294,31 @@ pairs of 8 us, and no other bench carries one.
      - 57
 
 The table sums to 9,864 CPU seconds. ``signoff run`` leaves out tran_noisy
-and noise, since no row reads them, so its benches take 6,323 CPU seconds,
-52.7 minutes on two cores. tran costs 16 to 30 CPU seconds a microsecond of
-carrier, against about 9.4 on the schematic one run at a time. Its first four
-corners ran beside one another and took nearly twice as long as the last
-two, and tran_noisy, which ran later, took 544 s to 622 s at every corner.
-The cause of that spread was not looked into, so the table gives each
-figure as measured.
+and noise, since no row reads them, and its benches take 6,323 CPU seconds
+in the table. tran's first four corners ran beside one another and took
+nearly twice as long as the last two, and tran_noisy, which ran later, took
+544 s to 622 s at every corner. The cause of that spread was not looked into,
+and the CI run below shows that the table as a whole runs high.
 
 Whole CI
 --------
 
-.ci/run on a clean clone of main at ba1e20e, pinned to two cores by taskset
-with an empty HOME, took 2,646 s. make test took 254 s, the primitives'
-sign-off about a minute, and the spec group of the block's sign-off 2,318 s,
-38.6 minutes. The table's sum, 4,606 CPU seconds, gives 38.4 minutes on two
-cores, so the measurement and the CI run agree within 1%. signoff ran the six
-tran corners two at a time in three rounds, and the cheaper benches filled
-the gaps. That run also came before the noisy run left the tran bench. The
-noise and tran_noisy benches do not run in ``signoff run``, since no row
-reads their figures. make test runs the noise bench once at ss_cold, and its
-repeat test runs the tran_noisy deck twice under one seed with the carrier at
-zero.
+.ci/run on a clean clone of main at 415befb, pinned to two cores by taskset
+with an empty HOME, took 1,887 s, 31.5 minutes, with every bench of the block
+on the extracted netlist. make test took 202 s, the primitives' sign-off
+about a minute, and the spec group of the block's sign-off 1,534 s. The
+whole run used 3,512 CPU seconds, user and system, which is less than the
+6,323 CPU seconds that the extracted table gives for the spec group's benches
+alone. The table's runs, four at a time, thus took nearly twice the CPU time
+that the same benches take two at a time in CI, and the table overstates
+each bench by about that factor. The noise and tran_noisy benches do not run
+in ``signoff run``, since no row reads their figures. make test runs the
+noise bench once at ss_cold, and its repeat test runs the tran_noisy deck
+twice under one seed with the carrier at zero.
+
+An earlier run at ba1e20e, on the schematic and before the noisy run left the
+tran bench, took 2,646 s, and its spec group 2,318 s against the 4,606 CPU
+seconds of the schematic's table on two cores, within 1%.
 
 Where the transient's time goes
 -------------------------------
@@ -334,16 +337,18 @@ of ngspice's sparse solver made no difference (116 s against 109 s for 8 us).
 Room for the chain bench
 ------------------------
 
-The extracted benches already fill most of the 60 minutes (Whole CI), and the
-chain bench is not built yet. Its CI form, as the plan has it, drives rf_in at
-100 MHz and sends one preamble with the near-miss and the true pattern back to
-back, about 200 us at 3.5 steps a 10 ns period, some 70,000 time points a
-corner against the tran run's 97,000. By the tran bench's measured cost on
-the extracted netlist that is about 2,300 to 4,200 CPU seconds over the six
-corners, which CI has no room for. The largest lever is the count of resistor
-bodies. The bias generator's arrays use one 0.35 x 50 um segment, and a
-segment of twice the length would halve the 104 bodies that they hold, which
-by the probe above would take about 40% off each iteration. That choice
-belongs to the bias generator's layout, which fixes the segment of its
-arrays, and the weights of its PTAT and CTAT resistors would be picked again
-for it.
+The extracted benches leave CI about 28 minutes of its 60, and the chain
+bench is not built yet. Its CI form, as the plan has it, drives rf_in at
+100 MHz and sends one preamble with the near-miss and the true pattern back
+to back, about 200 us at 3.5 steps a 10 ns period, some 70,000 time points a
+corner against the tran run's 97,000. If its cost follows the time points,
+it takes about 0.7 of the tran bench's share of CI. tran holds 78% of the
+spec group's CPU time in the extracted table, which puts it near 20 minutes
+of the group's 25.6 in CI, and the chain bench near 14 minutes more. That
+fits, with little room left. The largest lever is the
+count of resistor bodies. The bias generator's arrays use one 0.35 x 50 um
+segment, and a segment of twice the length would halve the 104 bodies that
+they hold, which by the probe above would take about 40% off each iteration.
+That choice belongs to the bias generator's layout, which fixes the segment
+of its arrays, and the weights of its PTAT and CTAT resistors would be picked
+again for it.

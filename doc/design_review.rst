@@ -139,9 +139,9 @@ test or run that covers it and its state.
        corner. The CI script prints its wall time.
      - doc/ci_budget.rst holds the CPU seconds of every bench at every
        corner on the schematic and on the extracted netlist, from
-       ``python3 -m sizing.budget`` and its ``--extracted`` run at 415befb,
-       16 to 30 CPU seconds a microsecond of carrier for tran. .ci/run prints
-       its wall time. The chain bench and its step test are not built yet.
+       ``python3 -m sizing.budget`` and its ``--extracted`` run at 415befb.
+       .ci/run prints its wall time, 1,887 s on two cores at 415befb with
+       every bench on the extracted netlist. The chain bench and its step test are not built yet.
    * - R6
      - With the body on env, the whole gate capacitance of M1 couples rf_in
        to env. At 440 nA it is 62 fF for W 40 and 155 fF for W 100, so on a
