@@ -59,20 +59,6 @@ set spacing {p,p 60 p,n 60 n,p 60 n,n 260 d,p 60 p,d 60 d,n 840 n,d 840 d,d 1100
 set nets {env_ref ctat_gate ptat_bias ptat_gate vdd vg1 ctat_drive sink_gate reference_gate
           ctat_top level ptat_source vss startup}
 
-# primitive drawn at the origin of a scratch cell, for its extent and the
-# bounds of its instances
-proc measure {call} {
-    global cell
-    wake::begin bias_probe
-    set drawn [uplevel #0 [concat $call -origin {{0 0}}]]
-    if {[dict exists $drawn instances]} {
-        dict set drawn bounds [wake::instance_bounds [dict get $drawn instances]]
-    }
-    load $cell
-    cellname delete bias_probe
-    return $drawn
-}
-
 proc um {value} {
     return [expr {$value * $wake::grid_um}]
 }
@@ -103,7 +89,7 @@ set array_drawn {}
 set x 0
 foreach {name options} $arrays {
     set call [concat wake::resistor_array -width 0.35 -length 50 -bulk vss -dummies 1 -prefix r$name $options]
-    lassign [dict get [measure $call] extent] x1 y1 x2 y2
+    lassign [dict get [wake::measure $call $::cell] extent] x1 y1 x2 y2
     dict set array_drawn $name [uplevel #0 [concat $call -origin [list [origin_of [expr {$x - $x1}] [expr {-$y1}]]]]]
     set x [expr {$x + $x2 - $x1 + $array_gap}]
 }
@@ -140,7 +126,7 @@ set banks {}
 set x 0
 foreach {name options} $bank_nets {
     set call [concat wake::mim_array -w 30 -l 30 -rows 1 -columns 1 -prefix c$name $options]
-    lassign [dict get [measure $call] extent] x1 y1 x2 y2
+    lassign [dict get [wake::measure $call $::cell] extent] x1 y1 x2 y2
     dict set banks $name [uplevel #0 [concat $call -origin [list [origin_of [expr {$x - $x1}] [expr {$bank_high - $y2}]]]]]
     set x [expr {$x + $x2 - $x1 + $bank_gap}]
 }
@@ -198,7 +184,7 @@ set floorplan {
 # extents of the groups before their move
 set probes {}
 foreach {name group} $groups {
-    dict set probes $name [measure [lindex $group 2]]
+    dict set probes $name [wake::measure [lindex $group 2] $::cell]
 }
 
 # A pocket clears its row's own ring by half a micron, and the two pockets

@@ -96,19 +96,6 @@ proc cell_ports {path} {
     return $ports
 }
 
-# primitive drawn at the origin of a scratch cell, for its extent
-proc measure {call} {
-    global cell
-    wake::begin core_probe
-    set drawn [uplevel #0 [concat $call -origin {{0 0}}]]
-    if {[dict exists $drawn instances]} {
-        dict set drawn bounds [wake::instance_bounds [dict get $drawn instances]]
-    }
-    load $cell
-    cellname delete core_probe
-    return $drawn
-}
-
 # stop before painting over the given layers of the cell or its instances
 proc clear_of {what box layers} {
     set found [wake::occupied $box $layers]
@@ -247,7 +234,7 @@ set outers {}
 proc place_part {name bottom side} {
     global parts bulks tops column_left shelf_right drawn_parts outers
     set call [dict get $parts $name]
-    set probe [measure $call]
+    set probe [wake::measure $call $::cell]
     set outer [dict get $probe extent]
     if {$name eq "m1"} {
         # the pocket clears the row's own ring by half a micron

@@ -442,6 +442,19 @@ proc wake::begin {name} {
     box values 0 0 0 0
 }
 
+# primitive drawn at the origin of a scratch cell, for its extent and the
+# bounds of its instances, before the given cell is loaded again
+proc wake::measure {call cell} {
+    wake::begin wake_probe
+    set drawn [uplevel #0 [concat $call -origin {{0 0}}]]
+    if {[dict exists $drawn instances]} {
+        dict set drawn bounds [wake::instance_bounds [dict get $drawn instances]]
+    }
+    load $cell
+    cellname delete wake_probe
+    return $drawn
+}
+
 proc wake::finish {name} {
     set magic_folder [file join build mag]
     set gds_folder [file join build gds]
