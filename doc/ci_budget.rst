@@ -316,6 +316,12 @@ in ``signoff run``, since no row reads their figures. make test runs the
 noise bench once at ss_cold, and its repeat test runs the tran_noisy deck
 twice under one seed with the carrier at zero.
 
+A second run on a clean clone at 438e59f, whose benches and layouts are
+those of 415befb, took 2,787 s, 46.5 minutes, and 5,180 CPU seconds. Its
+make test took 356 s and its spec group 2,289 s. The same work thus cost
+about 1.5 times as much CPU time in the second run, and the budget reckons
+with the slower figure.
+
 An earlier run at ba1e20e, on the schematic and before the noisy run left the
 tran bench, took 2,646 s, and its spec group 2,318 s against the 4,606 CPU
 seconds of the schematic's table on two cores, within 1%.
@@ -337,16 +343,17 @@ of ngspice's sparse solver made no difference (116 s against 109 s for 8 us).
 Room for the chain bench
 ------------------------
 
-The extracted benches leave CI about 28 minutes of its 60, and the chain
-bench is not built yet. Its CI form, as the plan has it, drives rf_in at
-100 MHz and sends one preamble with the near-miss and the true pattern back
-to back, about 200 us at 3.5 steps a 10 ns period, some 70,000 time points a
-corner against the tran run's 97,000. If its cost follows the time points,
-it takes about 0.7 of the tran bench's share of CI. tran holds 78% of the
-spec group's CPU time in the extracted table, which puts it near 20 minutes
-of the group's 25.6 in CI, and the chain bench near 14 minutes more. That
-fits, with little room left. The largest lever is the
-count of resistor bodies. The bias generator's arrays use one 0.35 x 50 um
+The extracted benches leave CI between 13.5 and 28.5 minutes of its 60,
+by the two runs above, and the chain bench is not built yet. Its CI form, as
+the plan has it, drives rf_in at 100 MHz and sends one preamble with the
+near-miss and the true pattern back to back, about 200 us at 3.5 steps a
+10 ns period, some 70,000 time points a corner against the tran run's 97,000.
+If its cost follows the time points, it takes about 0.7 of the tran bench's
+share of CI. tran holds 78% of the spec group's CPU time in the extracted
+table, which puts the chain bench near 14 minutes in the faster run and 21 in
+the slower one. In the slower run CI would then pass 60 minutes, so the
+chain bench needs a cheaper netlist or a shorter form before it joins CI.
+The largest lever is the count of resistor bodies. The bias generator's arrays use one 0.35 x 50 um
 segment, and a segment of twice the length would halve the 104 bodies that
 they hold, which by the probe above would take about 40% off each iteration.
 That choice belongs to the bias generator's layout, which fixes the segment
