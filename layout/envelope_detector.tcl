@@ -43,7 +43,6 @@ set part_gap 300
 set line_pitch 180
 set line_width 88
 set feed_width 60
-set run_width 80
 set metal4_spacing 60
 set via1_size 52
 set via2_size 56
@@ -210,6 +209,7 @@ foreach net {vdd vss vg1 sink_gate env_ref} {
     square via3 $line $y $via3_size
     lappend feeds [list $net $y]
 }
+
 # parts of the core
 set parts [dict create \
     m1 [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] -units [dict get $m1 units] \
@@ -297,24 +297,16 @@ set shelf_top [stack $shelf_order [expr {$bias_y2 + $part_gap}] shelf]
 set top [tcl::mathfunc::max $column_top $shelf_top $bias_y2]
 
 # channel lines from each net's lowest feed to its highest
-set spans {}
-foreach placed $feeds {
-    lassign $placed net y
-    if {[dict exists $spans $net]} {
-        lassign [dict get $spans $net] low high
-        dict set spans $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set spans $net [list $y $y]
-    }
-}
 # Two pads of one net closer than the kit's met2 spacing are joined along
 # their line.
+set spans {}
 foreach net $nets {
     set heights [lsort -integer [lmap placed $feeds {
         lassign $placed name y
         if {$name ne $net} continue
         set y
     }]]
+    if {$heights ne ""} {dict set spans $net [list [lindex $heights 0] [lindex $heights end]]}
     set x [line_x $net]
     foreach low [lrange $heights 0 end-1] high [lrange $heights 1 end] {
         if {$high - $low < $metal2_pad + $metal2_spacing} {
