@@ -213,7 +213,8 @@ a p-tap ring on ``-net``, the ground of what it encloses. With ``-type n`` it
 is an n-tap ring on ``-net`` in an n-well band. With ``-type deep`` it draws
 the pocket that the M1 units need: an inner p-tap ring on ``-net``, the body
 net, and an n-tap ring on ``-well_net`` in an n-well band that overlaps the
-edge of a deep n-well under the whole pocket. Every ring carries contacts
+edge of a deep n-well under the whole pocket. ``-well_net`` is vdd unless
+given, and the other types refuse it. Every ring carries contacts
 along all four sides and a labelled met1 ring on its net. The ring encloses
 the instances only, so wiring of the edit cell that lies beyond them needs a
 larger clearance or must cross on met2.
@@ -237,7 +238,9 @@ the tap and its overlaps are narrower. Its inner edge thus lies 0.2 um inside
 the ring, and n-diffusion at the edge of the instances must keep 0.34 um from
 it, which sets the least clearance of an n-type ring. The band also cuts the
 substrate inside it off from taps outside, so nfets within an n-type ring need
-a p-tap of their own inside it to meet the latch-up rule.
+a p-tap of their own inside it to meet the latch-up rule LU.2. A call whose
+instances hold n-diffusion with no contacted p-tap already drawn inside the
+ring is refused with an error that names the instance and the rule.
 
 ``wake::check_guard_rings -layout CELL.mag -sets SETS`` is the project's check
 that a built layout still has its rings, which RC extraction cannot see. Each

@@ -544,8 +544,18 @@ def cell_counts(line):
     return {key: int(value) for key, value in zip(words[::2], words[1::2])}
 
 
-def rejected(options, *fragments, id):
-    return pytest.param(f"wake::guard_ring {options}", fragments, id=id)
+# cells that a call is tried on
+NFET_PAIR = "wake::pair -units_a 1 -units_b 1"
+PFET_PAIR = "wake::pair -device pfet_01v8 -units_a 1 -units_b 1"
+LONE_NFET = f"source {tcl_word(CASES / 'guard_ring_lone_nfet.tcl')}"
+
+
+def rejected(options, *fragments, id, cell=NFET_PAIR):
+    return pytest.param(cell, f"wake::guard_ring {options}", fragments, id=id)
+
+
+def accepted(options, id, cell=NFET_PAIR):
+    return pytest.param(cell, f"wake::guard_ring {options}", id=id)
 
 
 REJECTED = [
@@ -589,6 +599,17 @@ REJECTED = [
              NET_RULE, id="well-net-leading-underscore"),
     rejected("-instances {a_0 b_0} -type deep -net body -well_net body", "-well_net", "-net body",
              "deep", id="well-net-on-net"),
+    rejected("-instances {a_0 b_0} -net vss -well_net x", "-well_net", "'x'", "-type deep only",
+             id="p-well-net"),
+    rejected("-instances {a_0 b_0} -net vss -well_net", "-well_net", "-type deep only",
+             id="p-well-net-without-value"),
+    rejected("-instances {a_0 b_0} -type n -net vdd -well_net vdd", "-well_net", "-type deep only",
+             id="n-well-net", cell=PFET_PAIR),
+
+    # n-diffusion in an n-tap ring with no p-tap inside
+    rejected("-instances nfet_0 -type n -net vdd", "LU.2", "nfet_0", "no p-tap",
+             id="n-lone-nfet", cell=LONE_NFET),
+    rejected("-instances {a_0 b_0} -type n -net vdd", "LU.2", "a_0", "no p-tap", id="n-nfet-pair"),
 
     # option list
     rejected("-instances {a_0 b_0} -net vss -margin 1", "-margin", "-clearance",
@@ -597,34 +618,42 @@ REJECTED = [
 ]
 
 
-ACCEPTED = {
-    "p-clearance-minimum": "wake::guard_ring -instances {a_0 b_0} -net vss -clearance 0.34",
-    "p-clearance-maximum": "wake::guard_ring -instances {a_0 b_0} -net vss -clearance 20",
-    "deep-clearance-minimum":
-        "wake::guard_ring -instances {a_0 b_0} -type deep -net body -well_net vdd -clearance 0.34",
-    "n-clearance-minimum": "wake::guard_ring -instances {a_0 b_0} -type n -net vdd -clearance 0.54",
-    "n-clearance-default": "wake::guard_ring -instances {a_0 b_0} -type n -net vdd",
-}
+ACCEPTED = [
+    accepted("-instances {a_0 b_0} -net vss", id="p-default"),
+    accepted("-instances {a_0 b_0} -net vss -clearance 0.34", id="p-clearance-minimum"),
+    accepted("-instances {a_0 b_0} -net vss -clearance 20", id="p-clearance-maximum"),
+    accepted("-instances {a_0 b_0} -type deep -net body", id="deep-default"),
+    accepted("-instances {a_0 b_0} -type deep -net body -well_net vdd -clearance 0.34",
+             id="deep-clearance-minimum"),
+    accepted("-instances nfet_0 -type deep -net body -well_net vdd", id="deep-lone-nfet",
+             cell=LONE_NFET),
+    accepted("-instances {a_0 b_0} -type n -net vdd -clearance 0.54", id="n-clearance-minimum",
+             cell=PFET_PAIR),
+    accepted("-instances {a_0 b_0} -type n -net vdd", id="n-clearance-default", cell=PFET_PAIR),
+
+    # the nfet pair's own p-tap ring lies inside
+    accepted("-instances {a_0 b_0} -type n -net vdd -clearance 3.84", id="n-nfet-pair-tapped"),
+]
 
 
-# every call on its own pair cell, in one Magic run
+# every call on its own cell, in one Magic run
 @pytest.fixture(scope="module")
 def attempts(tmp_path_factory):
-    calls = [param.values[0] for param in REJECTED] + list(ACCEPTED.values())
+    tries = [tuple(param.values[:2]) for param in REJECTED + ACCEPTED]
     lines = []
-    for index, call in enumerate(calls):
-        lines += [f"wake::begin probe_{index}", "wake::pair -units_a 1 -units_b 1",
+    for index, (cell, call) in enumerate(tries):
+        lines += [f"wake::begin probe_{index}", cell,
                   f"report_cell probe_{index}", f"report {{{call}}}", f"report_cell probe_{index}"]
     outcome = run_script("\n".join(lines), tmp_path_factory.mktemp("attempts"))
     counts = [cell_counts(line) for line in outcome.stdout.splitlines() if line.startswith("CELL ")]
-    assert len(outcome.results) == len(calls) and len(counts) == 2 * len(calls), outcome.stdout
-    return {call: Attempt(raised, message, counts[2 * index], counts[2 * index + 1])
-            for index, (call, (raised, message)) in enumerate(zip(calls, outcome.results))}
+    assert len(outcome.results) == len(tries) and len(counts) == 2 * len(tries), outcome.stdout
+    return {attempt: Attempt(raised, message, counts[2 * index], counts[2 * index + 1])
+            for index, (attempt, (raised, message)) in enumerate(zip(tries, outcome.results))}
 
 
-@pytest.mark.parametrize(("call", "fragments"), REJECTED)
-def test_rejected_before_drawing(attempts, call, fragments):
-    attempt = attempts[call]
+@pytest.mark.parametrize(("cell", "call", "fragments"), REJECTED)
+def test_rejected_before_drawing(attempts, cell, call, fragments):
+    attempt = attempts[cell, call]
     assert attempt.raised, f"{call} was accepted: {attempt.message}"
     assert attempt.message.startswith(DRAWER), attempt.message
     for fragment in fragments:
@@ -633,9 +662,9 @@ def test_rejected_before_drawing(attempts, call, fragments):
         f"{call} drew before it failed: {attempt.before} then {attempt.after}"
 
 
-@pytest.mark.parametrize("call", ACCEPTED.values(), ids=ACCEPTED.keys())
-def test_accepted_at_limit(attempts, call):
-    attempt = attempts[call]
+@pytest.mark.parametrize(("cell", "call"), ACCEPTED)
+def test_accepted_at_limit(attempts, cell, call):
+    attempt = attempts[cell, call]
     assert not attempt.raised, attempt.message
     assert attempt.after["paint"] > attempt.before["paint"], (attempt.before, attempt.after)
     assert attempt.after["labels"] > attempt.before["labels"], (attempt.before, attempt.after)

@@ -13,7 +13,7 @@ namespace eval wake {
 proc wake::guard_ring {args} {
     set caller wake::guard_ring
     set settings [wake::options $caller {
-        -instances "" -type p -net "" -well_net vdd -clearance auto
+        -instances "" -type p -net "" -well_net auto -clearance auto
     } $args]
 
     # checks before anything is drawn
@@ -22,9 +22,16 @@ proc wake::guard_ring {args} {
     set net [dict get $settings -net]
     wake::check_net $caller -net $net
     set well_net [dict get $settings -well_net]
-    wake::check_net $caller -well_net $well_net
-    if {$type eq "deep" && $well_net eq $net} {
-        wake::fail $caller "-well_net must differ from -net $net for -type deep"
+    if {$type ne "deep"} {
+        if {$well_net ne "auto"} {
+            wake::fail $caller "-well_net applies to -type deep only, got '$well_net' for -type $type"
+        }
+    } else {
+        if {$well_net eq "auto"} {set well_net vdd}
+        wake::check_net $caller -well_net $well_net
+        if {$well_net eq $net} {
+            wake::fail $caller "-well_net must differ from -net $net for -type deep"
+        }
     }
     set clearance [dict get $settings -clearance]
     set minimum [wake::ring_clearance_minimum $type]
@@ -47,6 +54,9 @@ proc wake::guard_ring {args} {
     set margin [wake::internal $clearance]
     lassign $bounds x1 y1 x2 y2
     set inner [list [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+    if {$type eq "n"} {
+        wake::check_inner_tap $caller $instances $inner
+    }
     switch $type {
         p {
             wake::ring $inner none $net
@@ -75,6 +85,21 @@ proc wake::ring_clearance_minimum {type} {
     }
     set margin [expr {$wake::well_overlap + [wake::internal $wake::diffusion_well_spacing]}]
     return [expr {max($wake::ring_clearance_min_um, $margin * $wake::grid_um)}]
+}
+
+# The n-well band of an n-tap ring cuts the substrate inside it off from
+# taps outside, so n-diffusion that the ring encloses needs a contacted p-tap
+# within the band, drawn before the ring, to meet the latch-up rule LU.2.
+# Whether that tap lies within the rule's 15 um is left to Magic's rules.
+proc wake::check_inner_tap {caller instances inner} {
+    if {[wake::occupied [wake::grow $inner -$wake::well_overlap] {psc mvpsc}] ne ""} {
+        return
+    }
+    foreach instance $instances {
+        if {[wake::occupied [wake::instance_bounds $instance] allnactivenontap] ne ""} {
+            wake::fail $caller "-type n would enclose the n-diffusion of $instance with no p-tap inside the ring, against the latch-up rule LU.2; draw a p-tap inside first or use -type deep"
+        }
+    }
 }
 
 # Deep n-well pocket: an inner p-tap ring on the body net, an n-tap ring on
