@@ -24,10 +24,10 @@ Xdetector detector_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=11
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
-save vsupply#branch vdetector#branch
+setcs rails = $ROOT/benches/rails.py
 
 * operating point at the full supply
-op
+.include $ROOT/benches/operating_point.inc
 let dc_det_na = -i(vdetector) * 1e9
 let dc_bias_na = -i(vsupply) * 1e9
 echo "dc_det_na = $&dc_det_na"
@@ -42,6 +42,7 @@ let stop = ramp + settle
 let from = stop - settle / 10
 set stop = $&stop
 set from = $&from
+save vsupply#branch vdetector#branch
 tran 1u $stop uic
 let det = -i(vdetector) * 1e9
 let bias = -i(vsupply) * 1e9

@@ -25,9 +25,10 @@ Xtwin gate_copy ctat_drive vss vss loop_twin
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
+setcs rails = $ROOT/benches/rails.py
 
 * loop gain
-op
+.include $ROOT/benches/operating_point.inc
 ac dec 50 0.1 1g
 set wr_singlescale
 set wr_vecnames

@@ -15,10 +15,11 @@ Xdetector detector_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=11
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
+setcs rails = $ROOT/benches/rails.py
 save all @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup_inject.msky130_fd_pr__pfet_01v8[id]
 
 * operating point at the full supply
-op
+.include $ROOT/benches/operating_point.inc
 let dc_reference_na = @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] * 1e9
 let dc_detector_na = -i(vdetector) * 1e9
 let dc_bias_na = -i(vsupply) * 1e9

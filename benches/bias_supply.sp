@@ -13,12 +13,17 @@ Xdetector detector_drain sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=11
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
+setcs rails = $ROOT/benches/rails.py
+
+* operating point
+.include $ROOT/benches/operating_point.inc
 
 * sweep at each temperature
 save all @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup_inject.msky130_fd_pr__pfet_01v8[id] @m.xdut.xptat_unit.msky130_fd_pr__nfet_01v8[id] @m.xdut.xctat_out0.msky130_fd_pr__pfet_01v8[id] @m.xdut.xctat_sense0.msky130_fd_pr__nfet_01v8[gm]
 foreach celsius -40 27 125
   set temp = $celsius
   dc vsupply 1.2 1.95 0.01
+  .include $ROOT/benches/rails.inc
   let reference = @m.xdut.xreference.msky130_fd_pr__nfet_01v8[id] * 1e9
   let detector = -i(vdetector) * 1e9
   let bias = -i(vsupply) * 1e9

@@ -14,9 +14,10 @@ Xdut vdd vdd_det vss rf_in env env_ref envelope_detector
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
+setcs rails = $ROOT/benches/rails.py
 
 * operating point
-op
+.include $ROOT/benches/operating_point.inc
 let env_mv = v(env) * 1000
 let env_ref_mv = v(env_ref) * 1000
 let offset_mv = env_mv - env_ref_mv

@@ -16,6 +16,10 @@ Xdut vdd vdd_det vss rf_in env env_ref envelope_detector
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
+setcs rails = $ROOT/benches/rails.py
+
+* operating point
+.include $ROOT/benches/operating_point.inc
 
 * spectra as frequency, output and input density
 set wr_singlescale

@@ -29,10 +29,10 @@ Xdut vdd vdd_det vss rf_in env env_ref envelope_detector
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
-save vsupply#branch vdetector#branch
+setcs rails = $ROOT/benches/rails.py
 
 * operating point at the full supply
-op
+.include $ROOT/benches/operating_point.inc
 let dc_det_na = i(vdetector) * 1e9
 let dc_total_na = -i(vsupply) * 1e9
 echo "dc_det_na = $&dc_det_na"
@@ -49,6 +49,7 @@ let stop = ramp + settle
 let from = stop - settle / 10
 set stop = $&stop
 set from = $&from
+save vsupply#branch vdetector#branch
 tran 1u $stop uic
 let det = i(vdetector) * 1e9
 let total = -i(vsupply) * 1e9

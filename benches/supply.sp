@@ -14,11 +14,16 @@ Xdut vdd vdd_det vss rf_in env env_ref envelope_detector
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
+setcs rails = $ROOT/benches/rails.py
+
+* operating point
+.include $ROOT/benches/operating_point.inc
 
 * supply sweep
 * Vdetector hangs from vdd, so vsupply carries the detector current too and
 * its own current is the total at each point. signoff sets the temperature.
 dc vsupply 1.2 1.95 0.01
+.include $ROOT/benches/rails.inc
 let total = -i(vsupply) * 1e9
 let detector = i(vdetector) * 1e9
 let total_max_na = vecmax(total)

@@ -1,6 +1,10 @@
 * restore tc1 and tc2 on every res_xhigh_po body
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
+setcs rails = $ROOT/benches/rails.py
+
+* operating point
+.include $ROOT/benches/operating_point.inc
 
 * four pairs of 8 us, carrier on first
 * ngspice's own step control let the step grow to 1 ns, so it is capped at
