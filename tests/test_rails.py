@@ -165,14 +165,15 @@ def test_include_stops_a_run_outside_the_rails(tmp_path, volts, passes):
         assert f"rails.py: node forced at {volts:g} V" in log
 
 
-def test_include_turns_off_the_transient_fallback():
-    # ngspice's transient operating point ends in a state that is no DC
-    # solution, so a failed source stepping must fail the run.
+def test_include_skips_the_direct_try_and_the_transient_fallback():
+    # The direct try found the false solutions, and ngspice's transient
+    # operating point ends in a state that is no DC solution, so a failed
+    # search must fail the run.
     lines = [line.split() for line in OPERATING_POINT.read_text().splitlines()
              if line.startswith("optran")]
     assert len(lines) == 1
     noopiter, gmin_steps, source_steps, step = lines[0][1:5]
-    assert (noopiter, gmin_steps, source_steps, step) == ("0", "0", "1", "0")
+    assert (noopiter, gmin_steps, source_steps, step) == ("0", "1", "1", "0")
 
 
 # every DC-started deck takes it
