@@ -175,6 +175,38 @@ Without mismatch env and env_ref agree within 1 uV at every corner, since the
 replica runs at the density of an M1 unit with the same drain and body
 voltages.
 
+Every bench of the block that starts from a DC solution takes it through
+benches/operating_point.inc. ngspice's default search first tries Newton's
+method from every node at 0 V, and for a few mismatch samples that try ends
+on a solution of the model equations that the block never reaches from a dead
+supply (Bias generator, Start-up). The include skips that try and starts with
+gmin stepping, which ties every node to ground and loosens the ties step by
+step, with node damping against a Newton step that overflows a resistor
+body's expression. Source stepping is the fallback. ngspice's transient
+fallback is turned off, since its end state is no DC solution, so a sample
+whose search fails fails its run. benches/rails.inc then ends the run when
+any node of the solution, or of any point of a supply sweep, lies below
+-0.3 V or above vdd + 0.3 V, and benches/rails.py names the nodes furthest
+out. signoff voids a run that ngspice ends this way rather than judging it.
+
+The choice was held against the start-up bench on the five seeds at which
+the default search had failed at tt, three on the schematic and two on the
+extracted block. With the include each operating point agrees with the end
+of a 1 us ramp from 0 V within 0.002% in both currents, and the totals are
+660.8, 688.9 and 664.0 nA on the schematic and 707.5 and 672.6 nA on the
+extracted netlist. The figures are the startup bench's det_error_pct and
+total_error_pct under those seeds, rerun from the sample decks of ``signoff
+sim signoff/wake.toml startup --corner tt --at ramp=1u --samples 2`` with
+``python3 -m sizing.seeds``. tests/test_seeds.py keeps all five seeds as
+cases of the dc bench.
+
+Source stepping was tried first and dropped. ngspice leaves gmin on every
+node after it, for every later analysis of the deck, and the start-up bench's
+transient then settled 0.47% below its operating point at tt and 0.82% below
+at ss_cold. Without the direct try the figures of the table above and the
+40-sample spread of the Mismatch section are the same as before at their
+rounding.
+
 Mismatch
 --------
 
@@ -243,6 +275,35 @@ signoff/wake.toml`` gives 5.74 mV against the 10 mV limit. The spread of env
 minus env_ref, 3.7 mV, is the replica's threshold mismatch against M1 and is
 left to the slicer's offset handling. The detector current spreads by 5.5%,
 mostly from the one reference unit against the eleven of M2.
+
+A wider run took the dc bench at tt through 300 further seeds, 70001 to
+70300, which the project uses nowhere else. No sample lies outside 250 mV to
+360 mV, and none failed its search or the rails check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - env, mean and sigma
+     - env, least and greatest
+     - env minus env_ref, sigma
+     - total current
+   * - schematic
+     - 303.4 mV, 5.99 mV
+     - 285.6 mV to 321.1 mV
+     - 3.44 mV
+     - 617.4 nA to 751.7 nA
+   * - extracted
+     - 303.4 mV, 5.39 mV
+     - 289.0 mV to 318.6 mV
+     - 3.84 mV
+     - 609.9 nA to 766.6 nA
+
+Each line is ``python3 -m sizing.seeds SAMPLE --seeds 70001-70300`` on the
+first sample deck of ``signoff sim signoff/wake.toml dc --corner tt --samples
+2``, with ``--schematic`` for the first. The tool sets the seed line of
+signoff's mismatch header and reruns the deck, so each seed draws as a
+signoff sample would.
 
 Supply current
 --------------
