@@ -270,3 +270,41 @@ built yet stands as a row of the pending list with the rule that it must keep.
 The figures of case 2 are hand calculations with k T at 125 C and the
 capacitances named. Those of case 3 are the normal-distribution tail for a
 +40 uV draw at the two ends of the noise range.
+
+Cases found by mismatch runs
+----------------------------
+
+A run of the dc bench at tt under 300 seeds that the project uses nowhere
+else raised one more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 40 16
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - State
+   * - 4
+     - Under seeds 70039 and 70069 the dc bench read env near 1.000 V and a
+       total of 1.73 mA on the schematic, and under seed 70279 env 57 mV and
+       -1.30 mA. Seeds 70008 and 70157 did the same on the extracted block.
+       ngspice's first try, Newton's method from every node at 0 V, had
+       ended on solutions with the CTAT string thousands of volts below vss,
+       where the resistor bodies mean nothing, while the start-up bench
+       settles at the normal point under each of these seeds. Every bench
+       started from such a solution, so a sample like these would decide
+       output_sigma, or any row that gains samples, by a simulator artefact.
+     - Every bench that starts from a DC solution takes the one that the
+       block reaches from a dead state, and a solution with a node below
+       -0.3 V or above vdd + 0.3 V fails its run with the node named.
+     - benches/operating_point.inc skips the first try and takes gmin
+       stepping with node damping, and benches/rails.inc with
+       benches/rails.py ends a run outside the rails. tests/test_rails.py
+       holds the bounds and requires the include first in every DC-started
+       deck, and tests/test_seeds.py runs the five seeds at tt. Under seeds
+       70001 to 70300 env stays within 285.6 mV to 321.1 mV on the
+       schematic and 289.0 mV to 318.6 mV on the extracted netlist
+       (Envelope detector, Mismatch). Source stepping, tried first, left
+       gmin on every node and moved later transients by up to 0.8%, so it
+       is only the fallback.
