@@ -800,6 +800,61 @@ with both ramps. The detector current is the last to come up, because the
 gate of M1 charges through RB and the coupling capacitor and sink_gate through
 RG and CG.
 
+The start-up rows run without mismatch. A study outside CI ran the bench with
+40 fixed-seed mismatch samples at ss_cold and ff_hot on the extracted
+netlist, at both ramps, and at ss_cold on the schematic. Every sample came up
+and met all four rows, and the detector current settled last in each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - netlist
+     - ramp
+     - largest error, detector and total
+     - settling time, least and greatest
+   * - ss_cold
+     - extracted
+     - 1 us
+     - 0.018%, 0.031%
+     - 299 us to 319 us
+   * - ss_cold
+     - extracted
+     - 1 ms
+     - 0.013%, 0.020%
+     - 1229 us to 1253 us
+   * - ff_hot
+     - extracted
+     - 1 us
+     - 0.0003%, 0.0002%
+     - 129 us to 139 us
+   * - ff_hot
+     - extracted
+     - 1 ms
+     - 0.0003%, 0.0002%
+     - 465 us to 478 us
+   * - ss_cold
+     - schematic
+     - 1 us
+     - 0.0029%, 0.014%
+     - 255 us to 273 us
+   * - ss_cold
+     - schematic
+     - 1 ms
+     - 0.0032%, 0.0076%
+     - 1137 us to 1166 us
+
+The runs are ``signoff sim signoff/wake.toml startup --corner ss_cold,ff_hot
+--at ramp=1u,1m --samples 40`` and the same at ss_cold with ``--schematic``,
+each sample's figures read from its run log, since signoff sim judges the
+rows on the run without mismatch only. The settling times spread by no more
+than 30 us at a corner and ramp, and the closest approach to a limit is
+1253 us against 1500 us. The extracted runs, 164 in all, took about 1,360
+CPU seconds when the same commands ran before the operating point took gmin
+stepping, about 11 minutes of CI's two cores, which CI cannot spare while the
+chain bench still needs its room (CI budget, Room for the chain bench), so
+the start-up rows keep no samples.
+
 Loop inside the block
 ---------------------
 
