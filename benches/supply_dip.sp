@@ -1,11 +1,13 @@
 envelope detector recovery from a supply dip
 
 * level is the supply's floor during the dip and width the time spent there
+* A dip to 0 V at ss_cold leaves the start-up node near 0.5 V, so the block
+* can take more than 1.5 ms to start again, and the run lasts 5 ms after it.
 .param level = 0
 .param width = 10u
 .param start = 20u
 .param edge = 1u
-.param settle = 1.5m
+.param settle = 5m
 .param band = 0.05
 .csparam start = {start}
 .csparam edge = {edge}
@@ -72,7 +74,7 @@ echo "env_end_mv = $&env_end_mv"
 * fail the run, so the last time outside is read from the vectors instead.
 let det_outside = abs(det / $dc_det - 1) gt band
 let total_outside = abs(total / $dc_total - 1) gt band
-let last_out = vecmax(time * (det_outside + total_outside))
+let last_out = vecmax(time * ((det_outside + total_outside) gt 0))
 let recovered_us = (last_out - $back) * 1e6
 if recovered_us < 0
   let recovered_us = 0

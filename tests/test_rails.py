@@ -165,6 +165,19 @@ def test_include_stops_a_run_outside_the_rails(tmp_path, volts, passes):
         assert f"rails.py: node forced at {volts:g} V" in log
 
 
+def test_include_solves_a_node_without_a_dc_path(tmp_path):
+    # A plate cut off by a layout fault hangs on capacitors alone, which left
+    # the matrix singular before the shunt.
+    needs_ngspice()
+    (tmp_path / "run.sp").write_text(forced_deck(0.9).replace(
+        "Rload forced vdd 1meg\n", "Rload forced vdd 1meg\nCplate plate forced 1p\n"))
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    assert done.returncode == 0 and "reached = 1" in log, log[-2000:]
+    assert "singular matrix" not in log
+
+
 def test_include_skips_the_direct_try_and_the_transient_fallback():
     # The direct try found the false solutions, and ngspice's transient
     # operating point ends in a state that is no DC solution, so a failed
