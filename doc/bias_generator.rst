@@ -520,6 +520,171 @@ the pole of ctat_gate. That is why the Miller capacitor alone (attempt 2)
 fails. Attempt 4 settles but raises the bias current at ss_hot_lowrc to
 439 nA and the total there to 960 nA, against 876 nA for attempt 5.
 
+Start-up
+--------
+
+From a dead supply the core has one way up, through the injector (Circuit),
+and the start-up rows of the block hold both ramps at every corner. The
+benches take their operating point from the dead state as well (envelope
+detector notes, Operating point), because ngspice's default search found
+other solutions of the model equations for a few mismatch samples. This
+section shows what those solutions hold and how the running block comes back
+from a dip of its supply.
+
+False operating points
+~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are seed 70039 on the schematic at tt, the dc bench's
+sample deck from ``signoff sim signoff/wake.toml dc --schematic --corner tt
+--samples 2`` with its seed set to 70039, the two lines of
+benches/operating_point.inc that set the search removed, the rails check
+left to print without ending the run, and ``print all`` and ``show m`` added
+after the operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node or branch
+     - false point
+   * - ctat_top
+     - -2,010.6 V
+   * - rctat_35, rctat_36
+     - -10,915.6 V, +2,236.0 V
+   * - ctat_gate, ctat_drive
+     - 0.308 V, 1.800 V
+   * - reference_gate, sink_gate
+     - 1.730 V
+   * - vg1, env
+     - 1.7996 V, 999.8 mV
+   * - CTAT output units, four
+     - 688.8 uA at a drain-source voltage of 2,012 V
+   * - M1 and M2, eleven units each
+     - 333.1 uA
+   * - CTAT diode and gain branch
+     - 61.8 uA
+   * - reference branch
+     - 31.2 uA
+   * - replica
+     - 30.3 uA
+   * - total supply current
+     - 1,734.6 uA
+
+The kit's res_xhigh_po body scales a segment's resistance by
+1.1228 - 0.1228 sqrt(1 + (V / 54.7 V)^2) for a 0.35 x 50 um segment, where V
+is the voltage across the body, and that factor turns negative above 497 V. Segment Xrctat35 holds 13,152 V and carries the string's current from
+its lower end to its higher one. The point does not balance ctat_top either.
+By its expression at the 252.5 V across it the first segment's body carries
+1.27 mA, and the drop across its head resistor agrees within the digits that
+``print all`` gives, while the output units bring 0.69 mA and nothing else on
+the node carries direct current. ngspice accepted the point because its
+convergence test weighs each node's change against the node's own voltage
+and does not sum the currents at a node. The difference, 0.58 mA,
+matches the 0.59 mA of the total that the branches of the table leave out.
+The point has no counterpart in silicon.
+benches/rails.inc now ends any run whose solution holds a node like these.
+
+Supply dips
+~~~~~~~~~~~
+
+benches/supply_dip.sp starts from the operating point, lets the supply fall
+in 1 us to a floor, holds it there for a width, brings it back in 1 us and
+runs 5 ms more. It prints the detector and total currents over the last
+0.5 ms against the operating point, and the time after the supply's return
+at which both currents last left a band of 5% around it. No row reads the
+bench. The table below holds floors of 0 V, 0.3 V, 0.6 V and 0.9 V and widths
+of 10 us and 100 us at ss_cold (1.2 V, -40 C) and ff_hot (1.95 V, 125 C),
+under seeds 70039, 70069 and 70279 on the schematic and 70008 and 70157 on
+the extracted block. Each figure is the range over those seeds. The sample
+decks came from ``signoff sim signoff/wake.toml supply_dip --corner
+ss_cold,ff_hot --at level=0,0.3,0.6,0.9 --at width=10u,100u --samples 2``,
+with and without ``--schematic``, and each seed from ``python3 -m
+sizing.seeds`` on the first sample's deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - floor
+     - width
+     - ss_cold, schematic
+     - ss_cold, extracted
+     - ff_hot, schematic
+     - ff_hot, extracted
+   * - 0 V
+     - 10 us
+     - 531 to 537 us
+     - 1,760 to 1,963 us
+     - 70 to 72 us
+     - 66 to 67 us
+   * - 0 V
+     - 100 us
+     - 360 to 365 us
+     - 2,795 to 3,054 us
+     - 83 to 86 us
+     - 100 to 102 us
+   * - 0.3 V
+     - 10 us
+     - 668 to 824 us
+     - 371 to 399 us
+     - 57 to 59 us
+     - 61 to 62 us
+   * - 0.3 V
+     - 100 us
+     - 1,115 to 1,337 us
+     - 540 to 608 us
+     - 70 to 71 us
+     - 71 to 72 us
+   * - 0.6 V
+     - 10 us
+     - 165 to 172 us
+     - 148 to 153 us
+     - 47 to 48 us
+     - 57 to 59 us
+   * - 0.6 V
+     - 100 us
+     - 257 to 276 us
+     - 180 to 186 us
+     - 31 to 32 us
+     - 44 to 46 us
+   * - 0.9 V
+     - 10 us
+     - 45 to 46 us
+     - 45 to 46 us
+     - 40 to 41 us
+     - 55 to 56 us
+   * - 0.9 V
+     - 100 us
+     - 108 to 109 us
+     - 113 to 115 us
+     - 31 to 32 us
+     - 39 to 41 us
+
+Every run ends with both currents within 0.0034% of the operating point, so
+none of these samples holds a state inside the rails with a wrong current.
+The false points above have no counterpart that a dip can reach.
+
+Recovery is slow at ss_cold after a deep dip, and slowest on the extracted
+block. While the supply is down the start-up node's hold capacitor drains
+through the charging pfet toward the dead supply only to a few hundred
+millivolts, and the supply's return couples the node up again. The injector
+then sees a source-gate voltage near its threshold at ss and -40 C, and the
+core creeps up for hundreds of microseconds before it takes over. Under seed
+70039 on the schematic the node was at 0.27 V at the end of a 10 us dip to
+0 V and at 0.41 V after the return, and under seed 70008 on the extracted
+block at 0.40 V and 0.58 V, where the wiring adds coupling to vdd. These
+figures are the same decks run for 3 ms and 20 ms with the node saved. The
+leak that clears the node draws next to nothing at -40 C. No row of the
+specification judges a dip, and the start-up rows start from a dead supply.
+
+The recovery figure was held at these two points against the saved
+waveforms, where the last sample outside the band fell at 535.9 us and
+1,758.5 us after the return against the bench's 536.9 us and 1,759.5 us,
+one time step apart.
+
+The runs took the operating point before the include gained its shunt to
+ground. Seed 70008 on the extracted block, 10 us at 0 V at ss_cold, run again
+with the shunt, gave 389.628 nA and 591.564 nA at the operating point against
+389.631 nA and 591.567 nA, and 1,760.1 us against 1,759.5 us to recover.
+
 Layout
 ------
 
@@ -768,3 +933,9 @@ bins, so a schematic and a netlist that write one size in different forms can
 fall in different bins (Extracted against schematic). The block's schematic
 gives M2 and the reference through the same parameters and is consistent with
 itself, but its extracted netlist will fall in the other bin at ss and ff.
+
+After a dip of the supply to 0 V at ss_cold the extracted block takes up to
+3.05 ms to run again (Start-up, Supply dips), against 308 us from a dead
+supply, because the start-up node keeps about half a volt. A path that empties
+that node while the supply is down would shorten it. No row of the
+specification asks for it, and the generator is unchanged.

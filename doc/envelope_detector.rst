@@ -182,7 +182,12 @@ on a solution of the model equations that the block never reaches from a dead
 supply (Bias generator, Start-up). The include skips that try and starts with
 gmin stepping, which ties every node to ground and loosens the ties step by
 step, with node damping against a Newton step that overflows a resistor
-body's expression. Source stepping is the fallback. ngspice's transient
+body's expression. A shunt of 1e15 Ohm from every node to ground gives a node
+without a DC path a level, as the fault mim_top_open needs for the plate that
+it cuts off, and carries at most 2 fA inside the rails. Without it every ac
+run of that fault ended on a singular matrix once gmin stepping was over, so
+the fault's bandwidth row gave no value instead of failing. Source stepping
+is the fallback. ngspice's transient
 fallback is turned off, since its end state is no DC solution, so a sample
 whose search fails fails its run. benches/rails.inc then ends the run when
 any node of the solution, or of any point of a supply sweep, lies below
@@ -197,8 +202,9 @@ of a 1 us ramp from 0 V within 0.002% in both currents, and the totals are
 extracted netlist. The figures are the startup bench's det_error_pct and
 total_error_pct under those seeds, rerun from the sample decks of ``signoff
 sim signoff/wake.toml startup --corner tt --at ramp=1u --samples 2`` with
-``python3 -m sizing.seeds``. tests/test_seeds.py keeps all five seeds as
-cases of the dc bench.
+``python3 -m sizing.seeds``. The three schematic seeds were run again once
+the include had gained its shunt, with the same totals and errors below
+0.002%. tests/test_seeds.py keeps all five seeds as cases of the dc bench.
 
 Source stepping was tried first and dropped. ngspice leaves gmin on every
 node after it, for every later analysis of the deck, and the start-up bench's
@@ -303,7 +309,10 @@ Each line is ``python3 -m sizing.seeds SAMPLE --seeds 70001-70300`` on the
 first sample deck of ``signoff sim signoff/wake.toml dc --corner tt --samples
 2``, with ``--schematic`` for the first. The tool sets the seed line of
 signoff's mismatch header and reruns the deck, so each seed draws as a
-signoff sample would.
+signoff sample would. The schematic line was run again once the operating
+point's include had gained its shunt to ground and gave the same figures at
+their rounding. The extracted line ran before the shunt and was not run
+again.
 
 Supply current
 --------------
