@@ -17,6 +17,15 @@ setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
 .include $ROOT/benches/xhigh_restore.inc
 setcs rails = $ROOT/benches/rails.py
 
+* shunt on every node
+* A MiM plate that a layout fault cuts off has no DC path, which leaves the
+* matrix singular once gmin stepping ends, so the bandwidth row would give no
+* value instead of failing. A shunt of 1e15 Ohm from every node to ground gives
+* such a node a level and carries at most 2 fA inside the rails. The sweeps
+* of the supply benches do without it, since it moved one point of the sweep
+* at ss_cold onto a false solution.
+option rshunt = 1e15
+
 * operating point
 .include $ROOT/benches/operating_point.inc
 

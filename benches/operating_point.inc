@@ -10,12 +10,7 @@
 * 0.5%. A step of 0 turns off the transient fallback, whose end state is no
 * DC solution, so a failed search fails the run. The settings hold for every
 * later analysis of the deck.
-* A node without a DC path, such as a MiM plate that a layout fault cuts off,
-* leaves the matrix singular once gmin stepping ends. A shunt of 1e15 Ohm
-* from every node to ground gives it a level and carries at most 2 fA inside
-* the rails, below a millionth of a 5 nA mirror unit.
 option nodedamping
-option rshunt = 1e15
 optran 0 1 1 0 1m 0
 op
 .include $ROOT/benches/rails.inc

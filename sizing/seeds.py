@@ -18,6 +18,7 @@ SEED_LINE = re.compile(r"^\.option seed=\d+\s*$", re.MULTILINE)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 DECK = "run.sp"
 CELLS = "cells.spice"
+INIT = ".spiceinit"
 
 
 class SeedError(SizingError):
@@ -47,17 +48,25 @@ def figures(log):
 def run(sample, seed, folder):
     """Figures of sample's deck under seed, run in folder; an error names why."""
     sample, folder = Path(sample), Path(folder)
+
+    # signoff's own ngspice settings
+    # They sit beside the run's spec folder and set the compatibility mode,
+    # under which a supply sweep at ss_cold once took a false point that the
+    # default mode did not, so a seed run without them is no signoff sample.
+    init = sample.parent.parent.parent / "spice" / INIT
     try:
         text = (sample / DECK).read_text()
+        settings = init.read_text()
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(sample / CELLS, folder / CELLS)
     except OSError as error:
-        raise SeedError(f"cannot read the sample folder {sample}: {error}") from None
+        raise SeedError(f"cannot read the sample folder {sample} or signoff's {init}: {error}") from None
     (folder / DECK).write_text(seeded(text, seed))
+    (folder / INIT).write_text(settings)
     try:
         done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True, errors="replace",
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+                              env=dict(os.environ, HOME=str(folder), OMP_NUM_THREADS="1"))
     except FileNotFoundError:
         raise SeedError("ngspice is not on the PATH") from None
     log = done.stdout + done.stderr

@@ -165,17 +165,41 @@ def test_include_stops_a_run_outside_the_rails(tmp_path, volts, passes):
         assert f"rails.py: node forced at {volts:g} V" in log
 
 
-def test_include_solves_a_node_without_a_dc_path(tmp_path):
-    # A plate cut off by a layout fault hangs on capacitors alone, which left
-    # the matrix singular before the shunt.
-    needs_ngspice()
-    (tmp_path / "run.sp").write_text(forced_deck(0.9).replace(
-        "Rload forced vdd 1meg\n", "Rload forced vdd 1meg\nCplate plate forced 1p\n"))
+def floating_deck(shunt):
+    # A plate cut off by a layout fault hangs on capacitors alone.
+    deck = forced_deck(0.9).replace("Rload forced vdd 1meg\n", "Rload forced vdd 1meg\nCplate plate forced 1p\n")
+    return deck.replace(OPERATING_POINT_LINE, shunt + "\n" + OPERATING_POINT_LINE)
+
+
+def ac_shunt_line():
+    lines = [line for line in (ROOT / "benches" / "ac.sp").read_text().splitlines()
+             if line.startswith("option rshunt")]
+    assert len(lines) == 1, "the ac bench sets no single shunt"
+    return lines[0]
+
+
+def run_deck(tmp_path, text):
+    (tmp_path / "run.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
                           env=dict(os.environ, ROOT=str(ROOT), OMP_NUM_THREADS="1"))
-    log = done.stdout + done.stderr
-    assert done.returncode == 0 and "reached = 1" in log, log[-2000:]
-    assert "singular matrix" not in log
+    return done.returncode, done.stdout + done.stderr
+
+
+def test_ac_shunt_gives_a_floating_node_a_level(tmp_path):
+    needs_ngspice()
+    code, log = run_deck(tmp_path, floating_deck(ac_shunt_line()))
+    assert code == 0 and "reached = 1" in log, log[-2000:]
+
+
+def test_floating_node_without_the_shunt_fails_the_run(tmp_path):
+    needs_ngspice()
+    code, log = run_deck(tmp_path, floating_deck(""))
+    assert code != 0 and "reached = 1" not in log, log[-2000:]
+
+
+def test_ac_shunt_comes_before_the_operating_point():
+    lines = [line.strip() for line in (ROOT / "benches" / "ac.sp").read_text().splitlines()]
+    assert lines.index(ac_shunt_line()) < lines.index(OPERATING_POINT_LINE)
 
 
 def test_include_skips_the_direct_try_and_the_transient_fallback():

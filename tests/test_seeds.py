@@ -63,6 +63,15 @@ def test_missing_sample_folder_fails(tmp_path):
         seeds.run(tmp_path / "none", 1, tmp_path / "run")
 
 
+def test_sample_without_signoff_settings_fails(tmp_path):
+    sample = tmp_path / "signoff" / "spec" / "dc" / "tt_sample_1"
+    sample.mkdir(parents=True)
+    (sample / "run.sp").write_text("case\n.option seed=1\n.end\n")
+    (sample / "cells.spice").write_text("")
+    with pytest.raises(seeds.SeedError, match="spiceinit"):
+        seeds.run(sample, 2, tmp_path / "run")
+
+
 # summary
 
 def results(*values):
@@ -122,8 +131,10 @@ def sample_folder(tmp_path, schematic):
 
 
 def held(tmp_path, sample, chosen):
+    settings = (sample.parent.parent.parent / "spice" / ".spiceinit").read_text()
     for seed, found in seeds.run_all(sample, chosen, tmp_path / "seeds", jobs=2):
         assert not isinstance(found, str), found
+        assert (tmp_path / "seeds" / f"seed_{seed}" / ".spiceinit").read_text() == settings
         assert ENV_LOW_MV <= found["env_mv"] <= ENV_HIGH_MV, f"seed {seed}: env {found['env_mv']} mV"
         assert found["total_na"] < TOTAL_MAX_NA, f"seed {seed}: total {found['total_na']} nA"
 
