@@ -534,9 +534,10 @@ from a dip of its supply.
 False operating points
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The figures below are seed 70039 on the schematic at tt, the dc bench's
-sample deck from ``signoff sim signoff/wake.toml dc --schematic --corner tt
---samples 2`` with its seed set to 70039, the two lines of
+The figures below are seed 70039 on the schematic at tt in ngspice's default
+mode, where the seed was found. They come from the dc bench's sample deck of
+``signoff sim signoff/wake.toml dc --schematic --corner tt --samples 2``
+with its seed set to 70039, the two lines of
 benches/operating_point.inc that set the search removed, the rails check
 left to print without ending the run, and ``print all`` and ``show m`` added
 after the operating point.
@@ -598,7 +599,7 @@ the extracted block. Each figure is the range over those seeds. The sample
 decks came from ``signoff sim signoff/wake.toml supply_dip --corner
 ss_cold,ff_hot --at level=0,0.3,0.6,0.9 --at width=10u,100u --samples 2``,
 with and without ``--schematic``, and each seed from ``python3 -m
-sizing.seeds`` on the first sample's deck.
+sizing.seeds`` on the first sample's deck in signoff's settings.
 
 .. list-table::
    :header-rows: 1
@@ -611,52 +612,52 @@ sizing.seeds`` on the first sample's deck.
      - ff_hot, extracted
    * - 0 V
      - 10 us
-     - 531 to 537 us
-     - 1,760 to 1,963 us
-     - 70 to 72 us
+     - 471 to 511 us
+     - 1,800 to 1,920 us
+     - 71 to 72 us
      - 66 to 67 us
    * - 0 V
      - 100 us
-     - 360 to 365 us
-     - 2,795 to 3,054 us
-     - 83 to 86 us
-     - 100 to 102 us
+     - 333 to 353 us
+     - 2,852 to 2,998 us
+     - 85 us
+     - 101 us
    * - 0.3 V
      - 10 us
-     - 668 to 824 us
-     - 371 to 399 us
-     - 57 to 59 us
-     - 61 to 62 us
+     - 570 to 652 us
+     - 376 to 392 us
+     - 58 to 59 us
+     - 62 us
    * - 0.3 V
      - 100 us
-     - 1,115 to 1,337 us
-     - 540 to 608 us
-     - 70 to 71 us
+     - 952 to 1,068 us
+     - 547 to 582 us
+     - 71 us
      - 71 to 72 us
    * - 0.6 V
      - 10 us
-     - 165 to 172 us
-     - 148 to 153 us
-     - 47 to 48 us
-     - 57 to 59 us
+     - 157 to 164 us
+     - 149 to 150 us
+     - 48 us
+     - 57 us
    * - 0.6 V
      - 100 us
-     - 257 to 276 us
-     - 180 to 186 us
+     - 243 to 256 us
+     - 181 to 182 us
      - 31 to 32 us
-     - 44 to 46 us
+     - 45 to 46 us
    * - 0.9 V
      - 10 us
-     - 45 to 46 us
-     - 45 to 46 us
-     - 40 to 41 us
-     - 55 to 56 us
+     - 46 us
+     - 45 us
+     - 40 us
+     - 55 us
    * - 0.9 V
      - 100 us
-     - 108 to 109 us
-     - 113 to 115 us
-     - 31 to 32 us
-     - 39 to 41 us
+     - 109 us
+     - 114 to 115 us
+     - 30 to 31 us
+     - 39 to 40 us
 
 Every run ends with both currents within 0.0034% of the operating point, so
 none of these samples holds a state inside the rails with a wrong current.
@@ -671,19 +672,15 @@ core creeps up for hundreds of microseconds before it takes over. Under seed
 70039 on the schematic the node was at 0.27 V at the end of a 10 us dip to
 0 V and at 0.41 V after the return, and under seed 70008 on the extracted
 block at 0.40 V and 0.58 V, where the wiring adds coupling to vdd. These
-figures are the same decks run for 3 ms and 20 ms with the node saved. The
+figures are the same decks run for 3 ms and 20 ms with the node saved, in
+ngspice's default mode. The
 leak that clears the node draws next to nothing at -40 C. No row of the
 specification judges a dip, and the start-up rows start from a dead supply.
 
 The recovery figure was held at these two points against the saved
 waveforms, where the last sample outside the band fell at 535.9 us and
-1,758.5 us after the return against the bench's 536.9 us and 1,759.5 us,
-one time step apart.
-
-The runs took the operating point before the include gained its shunt to
-ground. Seed 70008 on the extracted block, 10 us at 0 V at ss_cold, run again
-with the shunt, gave 389.628 nA and 591.564 nA at the operating point against
-389.631 nA and 591.567 nA, and 1,760.1 us against 1,759.5 us to recover.
+1,758.5 us after the return against 536.9 us and 1,759.5 us that the bench
+printed for the same decks in the same mode, one time step apart.
 
 Layout
 ------
@@ -935,7 +932,7 @@ gives M2 and the reference through the same parameters and is consistent with
 itself, but its extracted netlist will fall in the other bin at ss and ff.
 
 After a dip of the supply to 0 V at ss_cold the extracted block takes up to
-3.05 ms to run again (Start-up, Supply dips), against 308 us from a dead
+3.0 ms to run again (Start-up, Supply dips), against 308 us from a dead
 supply, because the start-up node keeps about half a volt. A path that empties
 that node while the supply is down would shorten it. No row of the
 specification asks for it, and the generator is unchanged.

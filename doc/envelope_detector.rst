@@ -182,29 +182,66 @@ on a solution of the model equations that the block never reaches from a dead
 supply (Bias generator, Start-up). The include skips that try and starts with
 gmin stepping, which ties every node to ground and loosens the ties step by
 step, with node damping against a Newton step that overflows a resistor
-body's expression. A shunt of 1e15 Ohm from every node to ground gives a node
-without a DC path a level, as the fault mim_top_open needs for the plate that
-it cuts off, and carries at most 2 fA inside the rails. Without it every ac
-run of that fault ended on a singular matrix once gmin stepping was over, so
-the fault's bandwidth row gave no value instead of failing. Source stepping
-is the fallback. ngspice's transient
+body's expression. Source stepping is the fallback. ngspice's transient
 fallback is turned off, since its end state is no DC solution, so a sample
 whose search fails fails its run. benches/rails.inc then ends the run when
 any node of the solution, or of any point of a supply sweep, lies below
 -0.3 V or above vdd + 0.3 V, and benches/rails.py names the nodes furthest
 out. signoff voids a run that ngspice ends this way rather than judging it.
 
+The ac bench adds a shunt of 1e15 Ohm from every node to ground, which gives
+a node without a DC path a level and carries at most 2 fA inside the rails.
+The fault mim_top_open cuts CF's top plate off, and without the shunt every ac
+run of that fault ended on a singular matrix once gmin stepping was over, so
+its bandwidth row gave no value instead of failing. The supply sweeps do
+without the shunt. With it, under signoff's ngspice settings, the supply and
+bias_supply sweeps of the extracted netlist at ss_cold reached a point at
+1.23 V with nodes near 6e11 V, which the rails check stopped.
+
 The choice was held against the start-up bench on the five seeds at which
 the default search had failed at tt, three on the schematic and two on the
-extracted block. With the include each operating point agrees with the end
-of a 1 us ramp from 0 V within 0.002% in both currents, and the totals are
-660.8, 688.9 and 664.0 nA on the schematic and 707.5 and 672.6 nA on the
-extracted netlist. The figures are the startup bench's det_error_pct and
+extracted block. Those seeds were found in ngspice's default mode. signoff
+runs ngspice with settings of its own, among them a compatibility mode, and
+under those settings the same seed draws other mismatch. The table gives the
+total current at the operating point for each seed in both modes. In every
+run the end of a 1 us ramp from 0 V agrees with the operating point within
+0.0022% in both currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - seed
+     - default mode
+     - signoff's settings
+   * - schematic
+     - 70039
+     - 660.8 nA
+     - 666.8 nA
+   * - schematic
+     - 70069
+     - 688.9 nA
+     - 708.4 nA
+   * - schematic
+     - 70279
+     - 664.0 nA
+     - 696.3 nA
+   * - extracted
+     - 70008
+     - 707.5 nA
+     - 691.1 nA
+   * - extracted
+     - 70157
+     - 672.6 nA
+     - 671.2 nA
+
+The figures are the startup bench's dc_total_na, det_error_pct and
 total_error_pct under those seeds, rerun from the sample decks of ``signoff
-sim signoff/wake.toml startup --corner tt --at ramp=1u --samples 2`` with
-``python3 -m sizing.seeds``. The three schematic seeds were run again once
-the include had gained its shunt, with the same totals and errors below
-0.002%. tests/test_seeds.py keeps all five seeds as cases of the dc bench.
+sim signoff/wake.toml startup --corner tt --at ramp=1u --samples 2``, with and
+without ``--schematic``, by ``python3 -m sizing.seeds`` with and without
+``--ngspice-defaults``. Under signoff's settings plain Newton's method finds
+the normal point at all five seeds as well. tests/test_seeds.py keeps all
+five seeds as cases of the dc bench and runs each in both modes.
 
 Source stepping was tried first and dropped. ngspice leaves gmin on every
 node after it, for every later analysis of the deck, and the start-up bench's
@@ -283,23 +320,40 @@ left to the slicer's offset handling. The detector current spreads by 5.5%,
 mostly from the one reference unit against the eleven of M2.
 
 A wider run took the dc bench at tt through 300 further seeds, 70001 to
-70300, which the project uses nowhere else. No sample lies outside 250 mV to
-360 mV, and none failed its search or the rails check.
+70300, which the project uses nowhere else, in signoff's settings and in
+ngspice's default mode, which draws other mismatch for each seed (Operating
+point). No sample lies outside 250 mV to 360 mV, and none failed its search
+or the rails check.
 
 .. list-table::
    :header-rows: 1
 
    * - netlist
+     - mode
      - env, mean and sigma
      - env, least and greatest
      - env minus env_ref, sigma
      - total current
    * - schematic
+     - signoff's settings
+     - 303.4 mV, 5.64 mV
+     - 290.1 mV to 323.6 mV
+     - 3.61 mV
+     - 611.2 nA to 771.6 nA
+   * - extracted
+     - signoff's settings
+     - 303.6 mV, 5.69 mV
+     - 288.5 mV to 321.4 mV
+     - 3.69 mV
+     - 615.8 nA to 753.0 nA
+   * - schematic
+     - default
      - 303.4 mV, 5.99 mV
      - 285.6 mV to 321.1 mV
      - 3.44 mV
      - 617.4 nA to 751.7 nA
    * - extracted
+     - default
      - 303.4 mV, 5.39 mV
      - 289.0 mV to 318.6 mV
      - 3.84 mV
@@ -307,12 +361,10 @@ A wider run took the dc bench at tt through 300 further seeds, 70001 to
 
 Each line is ``python3 -m sizing.seeds SAMPLE --seeds 70001-70300`` on the
 first sample deck of ``signoff sim signoff/wake.toml dc --corner tt --samples
-2``, with ``--schematic`` for the first. The tool sets the seed line of
-signoff's mismatch header and reruns the deck, so each seed draws as a
-signoff sample would. The schematic line was run again once the operating
-point's include had gained its shunt to ground and gave the same figures at
-their rounding. The extracted line ran before the shunt and was not run
-again.
+2``, with ``--schematic`` for the schematic lines and ``--ngspice-defaults``
+for the default lines. The tool sets the seed line of signoff's mismatch
+header and reruns the deck, so each seed draws as a signoff sample would in
+the mode chosen.
 
 Supply current
 --------------

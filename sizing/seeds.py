@@ -45,24 +45,28 @@ def figures(log):
     return found
 
 
-def run(sample, seed, folder):
-    """Figures of sample's deck under seed, run in folder; an error names why."""
+def run(sample, seed, folder, settings=True):
+    """Figures of sample's deck under seed, run in folder; an error names why.
+    Without settings ngspice runs in its default mode."""
     sample, folder = Path(sample), Path(folder)
 
     # signoff's own ngspice settings
     # They sit beside the run's spec folder and set the compatibility mode,
-    # under which a supply sweep at ss_cold once took a false point that the
-    # default mode did not, so a seed run without them is no signoff sample.
+    # which draws other mismatch for a seed than the default mode does, so a
+    # seed run without them is no signoff sample.
     init = sample.parent.parent.parent / "spice" / INIT
     try:
         text = (sample / DECK).read_text()
-        settings = init.read_text()
+        lines = init.read_text() if settings else None
         folder.mkdir(parents=True, exist_ok=True)
         shutil.copy(sample / CELLS, folder / CELLS)
     except OSError as error:
         raise SeedError(f"cannot read the sample folder {sample} or signoff's {init}: {error}") from None
     (folder / DECK).write_text(seeded(text, seed))
-    (folder / INIT).write_text(settings)
+    if settings:
+        (folder / INIT).write_text(lines)
+    else:
+        (folder / INIT).unlink(missing_ok=True)
     try:
         done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdin=subprocess.DEVNULL,
                               capture_output=True, text=True, errors="replace",
@@ -78,11 +82,11 @@ def run(sample, seed, folder):
     return figures(log)
 
 
-def run_all(sample, seeds, work, jobs=1):
+def run_all(sample, seeds, work, jobs=1, settings=True):
     """Figures or the error of each seed, in the order given."""
     def one(seed):
         try:
-            return seed, run(sample, seed, Path(work) / f"seed_{seed}")
+            return seed, run(sample, seed, Path(work) / f"seed_{seed}", settings)
         except SeedError as error:
             return seed, str(error)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -126,9 +130,12 @@ def main(arguments=None):
     parser.add_argument("--window", type=float, nargs=2, default=(250.0, 360.0), metavar=("LOW", "HIGH"))
     parser.add_argument("-j", "--jobs", type=int, default=1)
     parser.add_argument("--out", type=Path, default=WORK)
+    parser.add_argument("--ngspice-defaults", action="store_true",
+                        help="run in ngspice's default mode instead of signoff's settings")
     options = parser.parse_args(arguments)
 
-    results = run_all(options.sample, options.seeds, options.out, options.jobs)
+    results = run_all(options.sample, options.seeds, options.out, options.jobs,
+                      settings=not options.ngspice_defaults)
     options.out.mkdir(parents=True, exist_ok=True)
     names = sorted({name for _, found in results if isinstance(found, dict) for name in found})
     lines = ["seed " + " ".join(names)]

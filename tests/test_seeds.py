@@ -131,12 +131,17 @@ def sample_folder(tmp_path, schematic):
 
 
 def held(tmp_path, sample, chosen):
+    # The seeds were found in ngspice's default mode, which draws other
+    # mismatch than signoff's settings, so each runs in both.
     settings = (sample.parent.parent.parent / "spice" / ".spiceinit").read_text()
-    for seed, found in seeds.run_all(sample, chosen, tmp_path / "seeds", jobs=2):
-        assert not isinstance(found, str), found
-        assert (tmp_path / "seeds" / f"seed_{seed}" / ".spiceinit").read_text() == settings
-        assert ENV_LOW_MV <= found["env_mv"] <= ENV_HIGH_MV, f"seed {seed}: env {found['env_mv']} mV"
-        assert found["total_na"] < TOTAL_MAX_NA, f"seed {seed}: total {found['total_na']} nA"
+    for mode in (True, False):
+        work = tmp_path / f"seeds_{mode}"
+        for seed, found in seeds.run_all(sample, chosen, work, jobs=2, settings=mode):
+            assert not isinstance(found, str), found
+            init = work / f"seed_{seed}" / ".spiceinit"
+            assert (init.read_text() == settings) if mode else not init.exists()
+            assert ENV_LOW_MV <= found["env_mv"] <= ENV_HIGH_MV, f"seed {seed}: env {found['env_mv']} mV"
+            assert found["total_na"] < TOTAL_MAX_NA, f"seed {seed}: total {found['total_na']} nA"
 
 
 def test_schematic_seeds_start_normally(tmp_path):
