@@ -303,8 +303,9 @@ else raised one more case.
        benches/rails.py ends a run outside the rails. tests/test_rails.py
        holds the bounds and requires the include first in every DC-started
        deck, and tests/test_seeds.py runs the five seeds at tt. Under seeds
-       70001 to 70300 env stays within 285.6 mV to 321.1 mV on the
-       schematic and 289.0 mV to 318.6 mV on the extracted netlist
-       (Envelope detector, Mismatch). Source stepping, tried first, left
+       70001 to 70300 env stays within 285.6 mV to 323.6 mV on the
+       schematic and 288.5 mV to 321.4 mV on the extracted netlist, in
+       signoff's settings and in ngspice's default mode (Envelope
+       detector, Mismatch). Source stepping, tried first, left
        gmin on every node and moved later transients by up to 0.8%, so it
        is only the fallback.
