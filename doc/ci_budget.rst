@@ -322,6 +322,16 @@ make test took 356 s and its spec group 2,289 s. The same work thus cost
 about 1.5 times as much CPU time in the second run, and the budget reckons
 with the slower figure.
 
+A clean-clone run at e33e3ff, after the benches began to take their
+operating point by gmin stepping with node damping, ran on all eight cores
+with an empty HOME and took 1,984 s and 10,212 CPU seconds. Its make test took
+485 s and its spec group 1,344 s. A clean-clone run at 6f7774e on eight cores
+had taken 1,200 s. Node damping holds for every later analysis of a deck, and
+in a probe of the first 4 us of the tran bench at tt on the extracted netlist,
+one run at a time, it took 170 CPU seconds against 160 without it. It thus
+accounts for about 6% of a transient's cost and not for the whole difference.
+Neither run was timed on two cores.
+
 An earlier run at ba1e20e, on the schematic and before the noisy run left the
 tran bench, took 2,646 s, and its spec group 2,318 s against the 4,606 CPU
 seconds of the schematic's table on two cores, within 1%.
