@@ -3,7 +3,7 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC = magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON ?= python3
 
-PRIMITIVES = pair_interdigitated pair_common_centroid mirror_row mirror_row_counts guard_ring guard_ring_n_pfet guard_ring_n_minimum resistor_array mim_array mim_shield_tied device_off device_capacitor device_capacitor_bare
+PRIMITIVES = pair_interdigitated pair_common_centroid mirror_row mirror_row_counts guard_ring guard_ring_n_pfet guard_ring_n_minimum resistor_array mim_array mim_shield_tied mim_m3_2 mim_stacked device_off device_capacitor device_capacitor_bare
 BLOCKS = bias_generator envelope_detector
 LIBRARY = $(wildcard tcl/wake/*.tcl)
 LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
