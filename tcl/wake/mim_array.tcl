@@ -46,12 +46,12 @@ namespace eval wake {
 
     # edge tie of the stacked bank, met3 up to the met5 sheet
     # The island stays 1.34 um from every capm2 (cap2m.11 in Magic's deck).
+    # Its vias stand 0.3 um inside it, more than met5's 0.12 um overlap of via4.
     variable stack_island_space_um 0.5
-    variable stack_island_width_um 2.2
     variable stack_via3_width_um 0.32
     variable stack_via4_width_um 1.18
-    variable stack_via_inset_um 0.1
-    variable stack_via_gap_um 0.5
+    variable stack_via_inset_um 0.3
+    variable stack_via_gap_um 0.3
 }
 
 proc wake::mim_array {args} {
@@ -420,11 +420,11 @@ proc wake::stack_draw {unit rows columns top bottom} {
     set label [wake::internal $wake::mim_label_um]
     set surround [wake::internal $wake::stack_surround_um]
     set island_space [wake::internal $wake::stack_island_space_um]
-    set island_width [wake::internal $wake::stack_island_width_um]
     set via3_width [wake::internal $wake::stack_via3_width_um]
     set via4_width [wake::internal $wake::stack_via4_width_um]
     set via_inset [wake::internal $wake::stack_via_inset_um]
     set via_gap [wake::internal $wake::stack_via_gap_um]
+    set island_width [expr {2 * $via_inset + $via3_width + $via_gap + $via4_width}]
     lassign [dict get $unit bbox] bx1 by1 bx2 by2
     set width [expr {$bx2 - $bx1 - 2 * $surround}]
     set length [expr {$by2 - $by1 - 2 * $surround}]
