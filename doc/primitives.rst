@@ -270,9 +270,9 @@ body that Magic's rules accept, to 100 um.
 MiM banks
 ---------
 
-``wake::mim_array`` places cap_mim_m3_1 units from the kit's generator in
-``-rows`` by ``-columns`` (1 to 16 each) with sides ``-w`` and ``-l`` from 2 to
-30 um on a 0.01 um grid. The top plates join on met4 and the bottom plates on
+With its default ``-kind m3_1``, ``wake::mim_array`` places cap_mim_m3_1
+units from the kit's generator in ``-rows`` by ``-columns`` (1 to 16 each) with
+sides ``-w`` and ``-l`` from 2 to 30 um on a 0.01 um grid. The top plates join on met4 and the bottom plates on
 one met3 sheet, and ``-top`` and ``-bottom`` choose their nets. A met2 plane
 on ``-shield`` lies under the whole bank, and no other layer or net runs
 beneath it. ``-dummies 1`` adds a ring of dummy units whose plates sit on the
@@ -291,6 +291,186 @@ capacitor with the spread of the metal stack rather than the MiM's, and the
 shield's own coupling to the substrate would land on the top plate. A bank
 whose screen belongs on the net of the top plate takes that net as ``-bottom``
 instead.
+
+MiM banks of m3_2 and stacked units
+-----------------------------------
+
+``-kind`` chooses the capacitor of a bank. The default ``m3_1`` draws the bank
+described above. ``m3_2`` draws units of the kit's second MiM, cap_mim_m3_2,
+between met4 and met5. ``stacked`` draws at each site an m3_1 unit under an
+m3_2 unit, in parallel, with ``-top`` on the middle met4 plate and ``-bottom``
+on met3 and met5. It holds about twice the capacitance of an m3_1 bank on the
+same footprint, and its outer plates screen the middle plate from both sides.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - m3_1
+     - m3_2
+     - stacked
+   * - met2
+     - shield plane
+     -
+     -
+   * - met3
+     - bottom plates, one sheet
+     - shield plane, optional
+     - bottom plates, one sheet
+   * - capm
+     - capacitor
+     -
+     - lower capacitor
+   * - met4
+     - top plates, straps and bus
+     - bottom plates, one sheet
+     - middle plate on the top net, one sheet, and the edge tie
+   * - capm2
+     -
+     - capacitor
+     - upper capacitor
+   * - met5
+     -
+     - top plates, straps and bus
+     - bottom plates, one sheet
+   * - claimed
+     - met2 and above
+     - met3 and above
+     - met3 and above
+
+An m3_2 or stacked bank claims met3 and the layers above it, so it may stand
+over rows and resistor arrays whose wiring stays on met1 and met2. Such rows
+are drawn first, as for an m3_1 bank.
+
+The limits come from the defaults of the kit's generators. ``-w`` and ``-l``
+of an m3_2 unit run from 2 to 30 um on a 0.01 um grid, and ``-rows`` and
+``-columns`` from 1 to 16 for every kind. Only an m3_1 bank has a dummy ring,
+so ``-dummies`` must be 0 for the other kinds. The call stops before drawing,
+with an error that names the option, for an unknown kind, a size or count out
+of range, a shield on the top net, or any ``-shield`` with ``stacked``.
+
+m3_2 banks
+~~~~~~~~~~
+
+The units come from the kit's cap_mim_m3_2 generator and stand 1.6 um apart.
+Each unit reaches its bottom plate through a via4 column and a met5 pad beside
+it, and the gap keeps that pad at the met5 spacing from the next unit's top
+plate and from the pads of the next row. The bottom plates join on one met4
+sheet. The top plates join on met5 straps through the column centres and a met5
+bus that runs 1.6 um above the bank, clear of the pads.
+
+The met3 shield under the bank and its bus is on ``-shield``, a net of its own
+or the bottom net. On the bottom net, a via3 column left of the met4 sheet ties
+the two. ``-shield none`` leaves the plane out, which only an m3_2 bank allows.
+
+Stacked banks
+~~~~~~~~~~~~~
+
+The kit's two generators cannot be overlaid. At w = l = 12.1 um the m3_1 cell
+takes its met3 plate up to met4 through a via3 column 6.56 to 6.88 um from its
+centre, and the m3_2 cell's met4 plate covers that column out to 7.795 um.
+Magic then extracts the lower unit with both plates on one net. DRC passes and
+LVS reports only the m3_1 as missing. The generators also centre capm and capm2
+differently. The library therefore draws the stacked unit itself, as a cell of
+its own for each size.
+
+In a stacked unit, capm is ``-w`` by ``-l``. Its contacts to the middle plate lie
+in two strips 0.32 um wide, 0.2 um inside its left and right edges. capm2 is
+centred on capm, as long and 1.64 um narrower, so that 0.3 um of met4 parts it
+from each strip. ``-w`` therefore runs from 3.64 to 30 um, which keeps the
+upper unit at the kit's 2 um or more, and ``-l`` from 2 to 30 um. Sites stand
+1.2 um apart.
+
+One met4 sheet joins the middle plates, and met3 and met5 sheets on the bottom
+net cover the bank. The met3 sheet reaches met5 only at the bank's left edge,
+through a met4 island 0.5 um from the middle plate that carries a via3 column
+and a via4 column, each 0.3 um inside the island. No contact stands under the
+middle plate. The bottom net's port is on met5 at the island and the top net's
+on met4 at the plate's lower left corner.
+
+The drawing meets the kit's capm and cap2m rules as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - how the stacked unit meets it
+   * - capm.3, cap2m.3, met3 and met4 around capm and capm2 by 0.14 um
+     - The met3 sheet and the middle plate reach 0.14 um beyond the outer
+       capm edges, and capm2 lies inside capm.
+   * - capm.4, capm.5, capm around and away from via3 by 0.14 um
+     - The contact strips sit 0.2 um inside capm, and the edge tie's via3 is
+       more than 1 um outside it.
+   * - cap2m.8, capm contacts and capm2
+     - Magic keeps the capm contacts and capm2 on one plane, so the strips
+       stand beside capm2 with 0.3 um of met4 between them.
+   * - cap2m.11, met4 that is not the plate, 1.34 um from capm2 in Magic's
+       deck and 0.5 um in KLayout's
+     - The island stands 1.46 um from the nearest capm2.
+   * - cap2m.4, cap2m.5, capm2 around and away from via4
+     - The capm2 contacts sit 0.2 um inside capm2, and the only other via4 is
+       the island's.
+   * - capm.2a, cap2m.2a, 0.84 um between capacitors
+     - Sites stand 1.2 um apart.
+   * - capm.2b, cap2m.2b, 1.2 um between bottom plates
+     - Each plate layer is one sheet over the whole bank.
+
+Neither generator's bottom contact is drawn, so no via4 or met5 pad of the
+upper unit comes near the met5 sheet. Outside the bank, met4 of another net
+keeps 1.34 um from capm2, which lies 0.14 um inside the middle plate at the
+bank's top and bottom edges and 0.96 um inside it at the right edge.
+
+Capacitance
+~~~~~~~~~~~
+
+The kit gives both MiMs the same model, 2.0 fF/um2 times (w + 0.15) by
+(l + 0.15). A site of the mim_stacked test cell, a 12 x 12 um m3_1 under a
+10.36 x 12 um m3_2, then holds 295.25 fF and 255.39 fF. Of these, the area
+terms are 288.0 fF and 248.64 fF and the perimeter and corner terms 7.25 fF
+and 6.75 fF.
+Four sites make 2202.6 fF. Magic adds the middle plate's met4 over the met3
+sheet and the met5 sheet over the middle plate as wiring, at 84.03 and 68.33
+aF/um2, although the models hold that field. Over the 649.2 um2 middle plate
+that is 98.9 fF, and the hand figure is 2301.5 fF. The mim_stacked bench of
+``signoff run signoff/primitives.toml`` drives the middle plate at 100 kHz and
+reads 2305.0 fF at tt on the extracted cell, 0.15% above the hand figure.
+The rest is edge field, which the hand figure leaves out. Without the wiring
+term the hand figure would be 4.4% low. ``tests/test_mim_stacked.py`` holds
+the schematic within 1% and the extracted cell within 2% of these figures.
+
+The figures below are the extracted capacitance at tt over the bounding box of
+each test cell in the same run, which holds its contacts, buses, edge tie and
+shield margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - test cell
+     - capacitance
+     - footprint
+     - per um2
+   * - m3_1
+     - mim_array, 16 units of 11.7 x 11.7 um
+     - 4723.6 fF
+     - 3245.4 um2
+     - 1.46 fF/um2
+   * - m3_2
+     - mim_m3_2, 4 units of 10 x 10 um
+     - 864.5 fF
+     - 817.1 um2
+     - 1.06 fF/um2
+   * - stacked
+     - mim_stacked, 4 sites of 12 x 12 um
+     - 2305.0 fF
+     - 723.1 um2
+     - 3.19 fF/um2
+
+The m3_2 cell is small, and its bus and the met5 pads of the bottom contacts
+take a large share of it. A stacked bank gains as it grows, because its edge
+tie is one column 2.9 um wide at one side. Counting the met4 keep-out beyond
+the plate, 1.2 um at the top and bottom and 0.38 um at the right, the stacked
+test cell reaches 2.87 fF/um2.
 
 Several primitives in one cell
 ------------------------------
@@ -315,10 +495,11 @@ several of them in one cell.
 The primitive draws as it would at 0 0, moved by ``-origin``. Before it draws
 anything, it works out its extent, which is the outer edge of the tap ring for
 a row or a resistor array, of the ring's n-well for a pfet row, and the shield
-for a MiM bank. The call stops with an error that names ``-origin`` when the
-extent overlaps or touches anything that the edit cell or its subcells already
-hold. A row or a resistor array checks every layer. A bank checks met2 and the
-layers above it only, so that it may stand over rows and resistor arrays whose
+for a MiM bank, which for a stacked bank also holds its edge tie. The call
+stops with an error that names ``-origin`` when the extent overlaps or touches
+anything that the edit cell or its subcells already hold. A row or a resistor
+array checks every layer. An m3_1 bank checks met2 and the layers above it
+only, so that it may stand over rows and resistor arrays whose
 met2 tracks lie outside its shield, as the block's floorplan sets the banks
 over the resistor arrays. Such an array has to be drawn before the bank,
 because the array checks every layer and stops under a bank. The check keeps
@@ -411,6 +592,18 @@ SIGNOFF PASS. Device counts are those that LVS matched, with dummies dropped.
      - 2 by 2 units, ct over cb, shield tied to cb
      - 228.9 um2
      - 23.6 fF
+   * - mim_m3_2
+     - cap_mim_m3_2, 10 x 10
+     - 4
+     - 2 by 2 units, ct over cb, met3 shield on its own net
+     - 817.1 um2
+     - 125.1 fF
+   * - mim_stacked
+     - cap_mim_m3_1, 12 x 12, under cap_mim_m3_2, 10.36 x 12
+     - 8
+     - 2 by 2 sites, ct on the middle plate, cb on met3 and met5
+     - 723.1 um2
+     - 123.9 fF
    * - device_off
      - nfet_01v8, 0.42/2
      - 1

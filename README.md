@@ -13,7 +13,7 @@ The primitives draw into the current Magic cell with the kit's own device genera
 | `wake::device` | one device of one or more units on one row, dummies at both ends, a tap ring, with its gate on the bulk net for an off device or drain and source on it for a gate capacitor, which may go without dummies | `device_off`, `device_capacitor`, `device_capacitor_bare` |
 | `wake::guard_ring` | a closed p-tap or n-tap ring around named instances, or a deep n-well pocket with both | `guard_ring`, `guard_ring_n_pfet`, `guard_ring_n_minimum` |
 | `wake::resistor_array` | straight res_xhigh_po segments joined head to head on met1, with taps between segments and dummies at both ends | `resistor_array` |
-| `wake::mim_array` | a bank of cap_mim_m3_1 units in rows and columns, top plates joined on met4 and bottom plates on one met3 sheet, a met2 shield under the bank on its own net or tied to the bottom plate, an optional dummy ring | `mim_array`, `mim_shield_tied` |
+| `wake::mim_array` | a bank of cap_mim_m3_1 units in rows and columns, top plates joined on met4 and bottom plates on one met3 sheet, a met2 shield under the bank on its own net or tied to the bottom plate, an optional dummy ring; with `-kind m3_2` a bank of cap_mim_m3_2 units over an optional met3 shield, with `-kind stacked` an m3_1 unit under an m3_2 unit at each site, the top net on the middle met4 plate between bottom plates on met3 and met5 | `mim_array`, `mim_shield_tied`, `mim_m3_2`, `mim_stacked` |
 | `wake::check_placement` | nothing; reads a built row cell and checks its order, pitch, dummies and common centroid | |
 | `wake::check_guard_rings` | nothing; reads a built layout and checks that each named set of instances has its closed ring on its net | |
 
