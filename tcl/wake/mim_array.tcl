@@ -260,6 +260,28 @@ proc wake::mim_draw {unit rows columns dummies top bottom shield} {
                 instances [lmap name $names {wake::instance_name $name}]]
 }
 
+# units of an m3_2 or stacked bank
+# The extent is claimed on the upper layers before the first unit is placed.
+proc wake::mim_place_units {cell extent rows columns pitch_x pitch_y x y} {
+    set names {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            lappend names unit_$row\_$column
+        }
+    }
+    wake::claim $extent $wake::mim_upper_layers $names $cell
+
+    set index 0
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            wake::place $cell [expr {$column * $pitch_x + $x}] [expr {$row * $pitch_y + $y}] \
+                [lindex $names $index]
+            incr index
+        }
+    }
+    return $names
+}
+
 # m3_2 unit from the kit's generator, with its plates read back
 proc wake::mim2_unit {w l} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_2 \
@@ -304,24 +326,8 @@ proc wake::mim2_draw {unit rows columns top bottom shield} {
             [expr {$right + $margin}] [expr {$bus_y + $half_bus + $margin}]]
     }
 
-    set names {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            lappend names unit_$row\_$column
-        }
-    }
-    set cell [dict get $unit cell]
-    wake::claim $extent $wake::mim_upper_layers $names $cell
-
-    # units
-    set index 0
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            wake::place $cell [expr {$column * $pitch_x + $bx1}] [expr {$row * $pitch_y + $by1}] \
-                [lindex $names $index]
-            incr index
-        }
-    }
+    set names [wake::mim_place_units [dict get $unit cell] $extent $rows $columns \
+        $pitch_x $pitch_y $bx1 $by1]
 
     # bottom plates as one met4 sheet
     wake::paint_box metal4 $left $lower $right $upper
@@ -440,24 +446,8 @@ proc wake::stack_draw {unit rows columns top bottom} {
     set island_left [expr {$island_right - $island_width}]
     set extent [list $island_left $lower $right $upper]
 
-    set names {}
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            lappend names unit_$row\_$column
-        }
-    }
-    set cell [dict get $unit cell]
-    wake::claim $extent $wake::mim_upper_layers $names $cell
-
-    # units
-    set index 0
-    for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            wake::place $cell [expr {$column * $pitch_x + $bx1}] [expr {$row * $pitch_y + $by1}] \
-                [lindex $names $index]
-            incr index
-        }
-    }
+    set names [wake::mim_place_units [dict get $unit cell] $extent $rows $columns \
+        $pitch_x $pitch_y $bx1 $by1]
 
     # bottom plates as met3 and met5 sheets, the middle plate on met4
     wake::paint_box metal3 {*}$extent
