@@ -2,15 +2,16 @@ lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl
 package require wake
 source [file join [file dirname [info script]] .. sizing sizes.tcl]
 
-# The three resistor arrays stand side by side along the top of the cell,
-# with the three 30 x 30 um MiM banks over their upper part and the met2
-# shields between. The transistor groups fill shelves below the arrays, and
-# the pockets of the gate-bias unit and the replica share one deep n-well.
-# Every net has one horizontal met4 line in a band over the lower part of
-# the arrays, below the banks. Each track, ring, bus and shield reaches its
-# line on a vertical met3 stub, which may cross any row, since the rows use
-# met2 and below. A p-tap ring on vss surrounds the whole cell, and the
-# ports are labelled on their met4 lines in the schematic's order.
+# The three resistor arrays stand side by side at the left of the cell, all
+# of their joints at the lower edge, and the transistor groups fill a column
+# of shelves right of them. A band of horizontal met4 lines, one line a net,
+# crosses the lower part of the arrays and the column. Each track, ring, bus
+# and shield reaches its line on a vertical met3 stub, which may cross any
+# row, since the rows use met2 and below. Over the arrays, above the band,
+# CG and CV stand as stacked banks side by side and the Miller bank above
+# them, and the rest is left free on met3 to met5 for the block's banks. A
+# p-tap ring on vss surrounds the whole cell, and the ports are labelled on
+# their met4 lines in the schematic's order.
 
 set cell bias_generator
 set wake::label_ports 0
@@ -25,11 +26,8 @@ if {[dict get $reference w] != [dict get $m2 w] || [dict get $reference l] != [d
 }
 
 # spacing, in internal units
-# The arrays stand wider apart than the rules need, because the banks over
-# them are wider together than the arrays, with room right of the last one
-# for the level stub, 1.2 um clear of its bottom plate.
-set array_gap 340
-set bank_gap 60
+set array_gap 60
+set bank_gap 240
 set bottom_plate_spacing 240
 set stub_width 88
 set line_pitch 150
@@ -42,6 +40,7 @@ set metal4_pad 80
 set metal2_spacing 120
 set metal3_spacing 62
 set metal4_spacing 60
+set metal5_spacing 320
 set ring_middle [expr {$wake::ring_diffusion / 2}]
 
 # Spacing between the extents of two neighbours, by the kind of each: p for
@@ -49,7 +48,7 @@ set ring_middle [expr {$wake::ring_diffusion / 2}]
 # pocket. N-wells keep the kit's 1.27 um apart, and a deep n-well keeps
 # 4.5 um from any other n-well, which the pocket's own band reaches to
 # within 0.45 um.
-set spacing {p,p 60 p,n 60 n,p 60 n,n 260 d,p 60 p,d 60 d,n 840 n,d 840 d,d 1100}
+set spacing {p,p 60 p,n 60 n,p 60 n,n 2 d,p 60 p,d 60 d,n 840 n,d 840 d,d 1100}
 
 # band lines, top to bottom
 # The start-up node keeps to the lower edge of the band beside vss, both low
@@ -78,70 +77,91 @@ proc area_um2 {box} {
 }
 
 # arrays, left to right, bottoms level
-# The level array comes last, since its last joint lies at the top, where
-# its stub passes right of the banks.
+# Every string has an even count of segments between its joints, so that
+# all joints lie at the lower edge, next to the band.
 set arrays {
-    miller {-first ctat_miller -taps {4 ctat_top} -last vss -segments 49}
-    gate {-first reference_gate -last sink_gate -segments 26}
-    level {-first ptat_source -taps {9 vss} -last level -segments 29}
+    miller {-first ctat_miller -taps {2 ctat_top} -last vss -segments 24}
+    gate {-first reference_gate -last sink_gate -segments 8}
+    level {-first level -taps {10 vss} -last ptat_source -segments 14}
 }
 set array_drawn {}
 set x 0
 foreach {name options} $arrays {
-    set call [concat wake::resistor_array -width 0.35 -length 50 -bulk vss -dummies 1 -prefix r$name $options]
+    set call [concat wake::resistor_array -width 0.35 -length 100 -bulk vss -dummies 1 -prefix r$name $options]
     lassign [dict get [wake::measure $call $::cell] extent] x1 y1 x2 y2
     dict set array_drawn $name [uplevel #0 [concat $call -origin [list [origin_of [expr {$x - $x1}] [expr {-$y1}]]]]]
     set x [expr {$x + $x2 - $x1 + $array_gap}]
 }
 set arrays_right [expr {$x - $array_gap}]
+set arrays_box [dict get [lindex [dict values $array_drawn] 0] extent]
+dict for {name array} $array_drawn {set arrays_box [wake::union $arrays_box [dict get $array extent]]}
+lassign $arrays_box arrays_left - - arrays_top
 
-# Room for the banks lies between the tracks of each array. A bank's met2
-# shield keeps clear of every track.
-set bank_low -1e9
-set bank_high 1e9
+# The band starts above the highest track of any array.
+set tracks_top -1e9
 dict for {name array} $array_drawn {
-    lassign [dict get $array extent] ax1 ay1 ax2 ay2
-    set middle [expr {($ay1 + $ay2) / 2}]
-    set low $ay1
-    set high $ay2
     foreach {net box} [dict get $array tracks] {
-        lassign $box x1 y1 x2 y2
-        if {$y1 < $middle} {set low [expr {max($low, $y2)}]} else {set high [expr {min($high, $y1)}]}
+        set tracks_top [expr {max($tracks_top, [lindex $box 3])}]
     }
-    set bank_low [expr {max($bank_low, $low)}]
-    set bank_high [expr {min($bank_high, $high)}]
 }
-set bank_high [expr {int($bank_high - $metal2_spacing)}]
-set bank_low [expr {int($bank_low + $metal2_spacing)}]
+set band_bottom [expr {int($tracks_top + $metal2_spacing + $stub_width / 2)}]
 
-# banks, left to right, tops under the top tracks
-# The miller bank stands over its own array, where its bottom plate drops
-# straight onto the array's first track.
+# band lines, bottom up, and the landings of the bank straps above them
+set line_y {}
+set y $band_bottom
+foreach net [lreverse $nets] {
+    dict set line_y $net $y
+    set y [expr {$y + $line_pitch}]
+}
+set band_top [expr {$y - $line_pitch}]
+set landing [expr {$band_top + $stub_width / 2 + $metal4_spacing + $metal4_pad / 2}]
+
+# Nothing of another net comes within 1.2 um of a bottom plate on met3, so
+# a bank's lowest met3 keeps that far above the landings.
+set row_bottom [expr {$landing + $stub_width / 2 + 10 + $bottom_plate_spacing}]
+
+# banks over the arrays, bottom up from above the landings
+# The Miller bank stands lowest at the left, so that its bottom plate drops
+# straight onto its track. CG, stacked, stands over it at the left, and CV,
+# stacked, over CG at the right. The straps of CG and CV come down on met4
+# right of the Miller bank.
 set bank_nets {
     miller {-top ctat_drive -bottom ctat_miller -shield vss}
-    level {-top vg1 -bottom vss -shield vss}
-    gate {-top sink_gate -bottom vss -shield vss}
+    gate {-top sink_gate -bottom vss}
+    vg1 {-top vg1 -bottom vss}
+}
+set bank_sizes {
+    miller {-w 30 -l 30 -rows 1 -columns 1}
+    gate {-kind stacked -w 19.5 -l 18 -rows 1 -columns 2}
+    vg1 {-kind stacked -w 19.5 -l 23.8 -rows 1 -columns 1}
+}
+proc bank_call {name} {
+    global bank_nets bank_sizes
+    return [concat wake::mim_array [dict get $bank_sizes $name] -prefix c$name \
+        [dict get $bank_nets $name]]
 }
 set banks {}
-set x 0
-foreach {name options} $bank_nets {
-    set call [concat wake::mim_array -w 30 -l 30 -rows 1 -columns 1 -prefix c$name $options]
-    lassign [dict get [wake::measure $call $::cell] extent] x1 y1 x2 y2
-    dict set banks $name [uplevel #0 [concat $call -origin [list [origin_of [expr {$x - $x1}] [expr {$bank_high - $y2}]]]]]
-    set x [expr {$x + $x2 - $x1 + $bank_gap}]
+set bottom $row_bottom
+foreach {name side gap} [list miller left 0 gate left 0 vg1 right [expr {$metal5_spacing - $bank_gap}]] {
+    set bottom [expr {$bottom + $gap}]
+    lassign [dict get [wake::measure [bank_call $name] $::cell] extent] x1 y1 x2 y2
+    set x [expr {$side eq "left" ? $arrays_left - $x1 : $arrays_right - $x2}]
+    dict set banks $name [uplevel #0 [concat [bank_call $name] -origin [list [origin_of $x [expr {$bottom - $y1}]]]]]
+    lassign [dict get [dict get $banks $name] extent] e1 e2 e3 e4
+    if {$e3 > $arrays_right || $e4 > $arrays_top} {
+        error "bias_generator: bank $name reaches past the arrays"
+    }
+    set bottom [expr {$e4 + $bank_gap}]
 }
-set banks_right [expr {$x - $bank_gap}]
-if {$banks_right > $arrays_right} {
-    error "bias_generator: the banks reach [um [expr {$banks_right - $arrays_right}]] um past the arrays"
-}
-lassign [dict get [dict get $banks miller] extent] - bank_bottom
-if {$bank_bottom < $bank_low} {
-    error "bias_generator: the banks do not fit between the tracks of the arrays"
-}
+lassign [dict get [dict get $banks miller] extent] miller_left miller_bottom miller_right miller_top
+lassign [dict get [dict get $banks gate] extent] gate_left gate_bottom gate_right gate_top
+lassign [dict get [dict get $banks vg1] extent] vg1_left vg1_bottom vg1_right vg1_top
 
-# Shelves below the arrays. A shelf places its members side by side and a
-# stack places them one over the other, each as close to the ones before as
-# the spacing of its kind allows.
+# Shelves in a column right of the arrays. A shelf places its members side
+# by side and a stack places them one over the other, each as close to the
+# ones before as the spacing of its kind allows. The PTAT mirror and the
+# CTAT outputs each take two or three rows on one gate line, so that the
+# column stays narrow.
 set m1_call [list wake::device -device nfet_01v8 -w [dict get $m1 w] -l [dict get $m1 l] -gate vg1]
 set groups [dict create \
     reference [list p vss [list wake::pair -device nfet_01v8 -w [dict get $reference w] -l [dict get $reference l] \
@@ -158,16 +178,22 @@ set groups [dict create \
         -gate startup -drain vss -source vss -bulk vss -prefix startup_hold]] \
     startup_leak [list p vss [list wake::device -device nfet_01v8 -w 0.42 -l 2 \
         -gate vss -drain startup -source vss -bulk vss -prefix startup_leak]] \
-    ptat_mirror [list n vdd [list wake::mirror_row -device pfet_01v8 -w 4 -l 2 -reference 4 -ratios {1 2} \
-        -gate ptat_gate -drains {ptat_bias ctat_drive} -source vdd -bulk vdd -prefix ptat_mirror]] \
+    ptat_mirror_a [list n vdd [list wake::mirror_row -device pfet_01v8 -w 4 -l 2 -reference 2 -ratios {1 2} \
+        -gate ptat_gate -drains {ptat_bias ctat_drive} -source vdd -bulk vdd -prefix ptat_mirror_a]] \
+    ptat_mirror_b [list n vdd [list wake::mirror_row -device pfet_01v8 -w 4 -l 2 -reference 2 -ratios {1 2} \
+        -gate ptat_gate -drains {ptat_bias ctat_drive} -source vdd -bulk vdd -prefix ptat_mirror_b]] \
     ptat_copy [list n vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 1 -units_b 1 \
         -gate_a ptat_gate -drain_a reference_gate -source_a vdd \
         -gate_b ptat_gate -drain_b vg1 -source_b vdd -bulk vdd -prefix ptat_copy]] \
     ctat_diode [list n vdd [list wake::pair -device pfet_01v8 -w 4 -l 2 -units_a 4 -units_b 1 \
         -gate_a ctat_gate -drain_a ctat_gate -source_a vdd \
         -gate_b ptat_gate -drain_b startup -source_b vdd -bulk vdd -prefix ctat_diode]] \
-    ctat_outputs [list n vdd [list wake::mirror_row -device pfet_01v8 -w 8 -l 4 -reference 0 -counts {4 7 7} \
-        -gate ctat_gate -drains {ctat_top reference_gate vg1} -source vdd -bulk vdd -prefix ctat_outputs]] \
+    ctat_outputs_a [list n vdd [list wake::mirror_row -device pfet_01v8 -w 8 -l 4 -reference 0 -counts {2 2 2} \
+        -gate ctat_gate -drains {ctat_top reference_gate vg1} -source vdd -bulk vdd -prefix ctat_outputs_a]] \
+    ctat_outputs_b [list n vdd [list wake::mirror_row -device pfet_01v8 -w 8 -l 4 -reference 0 -counts {1 3 2} \
+        -gate ctat_gate -drains {ctat_top reference_gate vg1} -source vdd -bulk vdd -prefix ctat_outputs_b]] \
+    ctat_outputs_c [list n vdd [list wake::mirror_row -device pfet_01v8 -w 8 -l 4 -reference 0 -counts {1 2 3} \
+        -gate ctat_gate -drains {ctat_top reference_gate vg1} -source vdd -bulk vdd -prefix ctat_outputs_c]] \
     ctat_hold [list n vdd [list wake::device -device pfet_01v8 -w 10 -l 10 -dummies 0 \
         -gate ctat_drive -drain vdd -source vdd -bulk vdd -prefix ctat_hold]] \
     startup_inject [list n vdd [list wake::device -device pfet_01v8 -w 0.42 -l 8 \
@@ -175,10 +201,25 @@ set groups [dict create \
     gate_unit [list d level [concat $m1_call -drain vg1 -source level -bulk level -prefix gate_unit] {level vdd}] \
     replica [list d env_ref [concat $m1_call -drain vdd -source env_ref -bulk env_ref -prefix replica] {env_ref vdd}]]
 
-set floorplan {
+# The column's shelves, top down. The last member of a shelf of several
+# stands at the column's right edge, so that the stubs of the first members
+# run down its left edge and those of the last down its right edge, and the
+# middle of the column stays free from met3 up.
+set column_shelves {
+    ctat_outputs_a
+    ctat_outputs_b
+    ctat_outputs_c
+    {shelf ptat_mirror_a startup_hold}
+    {shelf ptat_mirror_b ctat_gain}
+    {shelf ctat_diode ptat_copy}
+    {shelf startup_inject}
+    {shelf ctat_sense ctat_hold}
+    {shelf pockets startup_leak}
+    {shelf ptat}
+}
+set floorplan_below {
     stack
-    {shelf pockets ctat_sense {stack ctat_diode reference ptat_mirror} ctat_hold {stack ptat_copy ctat_gain}}
-    {shelf {stack ptat startup_inject ctat_outputs} {stack startup_hold startup_leak}}
+    {shelf reference}
 }
 
 # extents of the groups before their move
@@ -265,26 +306,77 @@ proc pack {node} {
     return $leaves
 }
 
-# The shelves hang below the arrays, as close as their kinds allow.
-set array_leaves {}
-dict for {name array} $array_drawn {
-    lappend array_leaves [concat r$name p [dict get $array extent]]
-}
-set top 1e9
-foreach leaf [pack $floorplan] {
-    lassign $leaf - kind x1 y1 x2 y2
-    foreach array $array_leaves {
-        lassign $array - - ax1 ay1 ax2 ay2
-        set gap [dict get $spacing p,$kind]
-        if {$ax1 < $x2 + $gap && $x1 < $ax2 + $gap} {
-            set top [expr {min($top, $ay1 - $gap - $y2)}]
+# The column stands right of the arrays, its top level with theirs.
+proc column {shelves} {
+    global spacing
+    set packed {}
+    set width 0
+    foreach node $shelves {
+        if {[llength $node] == 1} {set node [list shelf $node]}
+        set children [lrange $node 1 end]
+        set parts {}
+        foreach child $children {lappend parts [pack $child]}
+        set leaves [pack $node]
+        foreach leaf $leaves {set width [expr {max($width, [lindex $leaf 4])}]}
+        lappend packed [list $children $leaves]
+    }
+    set placed {}
+    set top 0
+    foreach entry $packed {
+        lassign $entry children leaves
+        set last [lindex $children end]
+        set last_names [lmap leaf [pack $last] {lindex $leaf 0}]
+        set right -1e9
+        foreach leaf $leaves {
+            if {[lindex $leaf 0] in $last_names} {set right [expr {max($right, [lindex $leaf 4])}]}
+        }
+        set moved {}
+        foreach leaf $leaves {
+            lassign $leaf name kind x1 y1 x2 y2
+            set side left
+            if {[llength $children] > 1 && $name in $last_names} {
+                set x1 [expr {$x1 + $width - $right}]
+                set x2 [expr {$x2 + $width - $right}]
+                set side right
+            }
+            lappend moved [list $name $kind $x1 $y1 $x2 $y2 $side]
+        }
+        set shift 0
+        foreach a $placed {
+            lassign $a - kind_a ax1 ay1 ax2 ay2
+            foreach b $moved {
+                lassign $b - kind_b bx1 by1 bx2 by2
+                set gap [dict get $spacing $kind_a,$kind_b]
+                if {$ax1 < $bx2 + $gap && $bx1 < $ax2 + $gap} {
+                    set shift [expr {min($shift, $ay1 - $gap - $by2)}]
+                }
+            }
+        }
+        if {$placed eq ""} {set shift 0}
+        foreach b $moved {
+            lassign $b name kind bx1 by1 bx2 by2 side
+            lappend placed [list $name $kind $bx1 [expr {$by1 + $shift}] $bx2 [expr {$by2 + $shift}] $side]
         }
     }
+    return $placed
 }
+set left [expr {$arrays_right + [dict get $spacing p,p]}]
 set placed {}
-foreach leaf [pack $floorplan] {
+set sides {}
+set column_leaves [column $column_shelves]
+foreach leaf $column_leaves {
+    lassign $leaf name kind x1 y1 x2 y2 side
+    dict set placed $name [list [expr {int($x1 + $left)}] [expr {int($y1 + $arrays_top)}]]
+    dict set sides $name $side
+}
+set column_right $left
+foreach leaf $column_leaves {set column_right [expr {max($column_right, int([lindex $leaf 4] + $left))}]}
+
+# shelves below the arrays
+set below [expr {[lindex $arrays_box 1] - [dict get $spacing p,n]}]
+foreach leaf [pack $floorplan_below] {
     lassign $leaf name kind x1 y1 x2 y2
-    dict set placed $name [list [expr {int($x1)}] [expr {int($y1 + $top)}]]
+    dict set placed $name [list [expr {int($x1 + $arrays_left)}] [expr {int($y1 + $below)}]]
 }
 
 # groups at their places
@@ -316,6 +408,33 @@ dict for {name group} $groups {
     }
 }
 
+# N-wells on vdd closer than the kit's 1.27 um merge through a strip of
+# n-well over the span that they share. The rows stand 0.01 um apart,
+# since a primitive will not touch what the cell holds.
+set well_spacing 254
+set wells {}
+dict for {name drawn} $rows {
+    if {[lindex [dict get $groups $name] 0] eq "n"} {lappend wells [dict get $drawn extent]}
+}
+foreach a $wells {
+    lassign $a ax1 ay1 ax2 ay2
+    foreach b $wells {
+        lassign $b bx1 by1 bx2 by2
+        if {$a eq $b} continue
+        set dx [expr {$bx1 - $ax2}]
+        set dy [expr {$by1 - $ay2}]
+        set share_x [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+        set share_y [expr {min($ay2, $by2) - max($ay1, $by1)}]
+        if {$dy >= 0 && $dy < $well_spacing && $share_x > 0} {
+            wake::paint_box nwell [expr {max($ax1, $bx1)}] $ay2 [expr {min($ax2, $bx2)}] $by1
+        } elseif {$dx >= 0 && $dx < $well_spacing && $share_y > 0} {
+            wake::paint_box nwell $ax2 [expr {max($ay1, $by1)}] $bx1 [expr {min($ay2, $by2)}]
+        } elseif {$dx >= 0 && $dy >= 0 && hypot($dx, $dy) < $well_spacing} {
+            error "bias_generator: two n-wells meet at a corner [um $dx] by [um $dy] um apart"
+        }
+    }
+}
+
 # The vss ring round the cell keeps the tap spacing from every ring and well
 # inside it.
 lassign [dict get $placed pockets] px py
@@ -332,31 +451,19 @@ set cell_ring [wake::grow $cell_ring [dict get $spacing p,p]]
 wake::ring $cell_ring none vss
 wake::label_ring vss $cell_ring
 
-# Nothing of another net comes within 1.2 um of a bottom plate on met3, so
-# each bus comes down on a met4 strap from the middle of its top plate to a
-# landing that far below the plate, and its stub starts there. The band
-# keeps the met4 spacing below the landings.
-lassign [dict get [dict get $banks miller] bank] - plate_bottom
-set landing [expr {$plate_bottom - $bottom_plate_spacing - $stub_width / 2 - 10}]
-set line_y {}
-set y [expr {$landing - $metal4_pad / 2 - $metal4_spacing - $stub_width / 2}]
-foreach net $nets {
-    dict set line_y $net $y
-    set y [expr {$y - $line_pitch}]
-}
-set band_bottom [expr {$y + $line_pitch}]
-if {$band_bottom - $stub_width < $bank_low} {
-    error "bias_generator: the band reaches [um [expr {$bank_low - $band_bottom + $stub_width}]] um into the tracks of the arrays"
-}
-
-# met3 already drawn, as boxes, each bottom plate with its shield tie grown
-# by the spacing that the plates need beyond the usual
+# met3 already drawn, as boxes, each bottom plate grown by the spacing that
+# the plates need beyond the usual
 set metal3 {}
 set tie [wake::internal [expr {$wake::mim_tie_clearance_um + $wake::mim_tie_width_um + $wake::mim_tie_overlap_um}]]
 set plate_margin [expr {$bottom_plate_spacing - $metal3_spacing}]
 dict for {name bank} $banks {
-    lassign [dict get $bank bank] k1 k2 k3 k4
-    lappend metal3 [list [wake::grow [list [expr {$k1 - $tie}] $k2 $k3 $k4] $plate_margin] ""]
+    if {$name eq "miller"} {
+        lassign [dict get $bank bank] k1 k2 k3 k4
+        set box [list [expr {$k1 - $tie}] $k2 $k3 $k4]
+    } else {
+        set box [dict get $bank extent]
+    }
+    lappend metal3 [list [wake::grow $box $plate_margin] ""]
 }
 
 set stubs {}
@@ -369,51 +476,66 @@ proc stub {net x y1 y2} {
     lappend stubs [list $net $x]
 }
 
-# buses down their straps
+# CG and CV down their straps right of the Miller bank
+# CV's strap keeps the kit's 1.2 um between bottom plates of capm2 from
+# CG's middle plate, since it joins CV's own.
 set strap_half [expr {[wake::internal $wake::mim_strap_width_um] / 2}]
-dict for {name bank} $banks {
+set strap_x [dict create \
+    gate [expr {($gate_right - $strap_half - 200) / 10 * 10}] \
+    vg1 [expr {($gate_right + $bottom_plate_spacing + $strap_half + 20) / 10 * 10}]]
+foreach name {gate vg1} {
+    set bank [dict get $banks $name]
     set net [dict get $bank_nets $name -top]
     lassign [dict get $bank bank] k1 k2 k3 k4
-    lassign [dict get $bank bus] b1 b2 b3 b4
-    set x [expr {$b3 - $strap_half}]
+    set x [dict get $strap_x $name]
+    if {$x - $strap_half < $miller_right + $metal4_spacing || $x + $strap_half > $arrays_right} {
+        error "bias_generator: no room for the strap of $net right of the Miller bank"
+    }
     wake::paint_box metal4 [expr {$x - $strap_half}] [expr {$landing - $metal4_pad / 2}] \
-        [expr {$x + $strap_half}] [expr {($k2 + $k4) / 2}]
+        [expr {$x + $strap_half}] [expr {$k2 + $strap_half}]
     square via3 $x $landing $via3_size
     stub $net $x $landing [dict get $line_y $net]
 }
 
-# the level track's stub, right of the last bank
-set level_track ""
-foreach {net box} [dict get [dict get $array_drawn level] tracks] {
-    if {$net eq "level"} {set level_track $box}
+# The outer plates of CV join those of CG on met3, and CG's reach the
+# Miller array's ring on vss through a via stack under CG's edge tie.
+set tie_width [wake::internal [expr {2 * $wake::stack_via_inset_um + $wake::stack_via3_width_um + $wake::stack_via_gap_um + $wake::stack_via4_width_um}]]
+wake::paint_box metal3 $vg1_left [expr {$gate_top - 100}] [expr {$vg1_left + $tie_width}] [expr {$vg1_bottom + 100}]
+lassign [dict get [dict get $array_drawn miller] ring] r1 r2 r3 r4
+set ring_x [expr {$r1 - $ring_middle}]
+if {$ring_x < $gate_left + 40 || $ring_x > $gate_left + $tie_width - 40} {
+    error "bias_generator: CG's edge tie misses the Miller array's ring"
 }
-lassign $level_track t1 t2 t3 t4
-lassign [dict get [lindex [dict values $banks] end] bank] - - k3
-set x [expr {$k3 + $bottom_plate_spacing + $stub_width / 2}]
-lassign [dict get [dict get $array_drawn level] extent] - - level_right
-if {$x + $metal2_pad / 2 > $level_right} {
-    error "bias_generator: the level stub at [um $x] um stands past the level array"
+foreach y [list [expr {$gate_bottom + 300}] [expr {($gate_bottom + $gate_top) / 2}] [expr {$gate_top - 300}]] {
+    square metal1 $ring_x $y $metal1_pad
+    square via1 $ring_x $y $via1_size
+    square metal2 $ring_x $y $metal2_pad
+    square via2 $ring_x $y $via2_size
 }
-set y [expr {($t2 + $t4) / 2}]
-square metal2 $x $y $metal2_pad
-# the track runs on over its array's ring to the stub
-wake::paint_box metal2 $t3 $t2 $x $t4
-square via2 $x $y $via2_size
-stub level $x $y [dict get $line_y level]
 
-# The miller bank's bottom plate runs on met3 straight down onto its track,
-# and keeps the other stubs as far off as the plate itself.
+# The Miller bank's bus comes down on a met4 strap from its right end to a
+# landing, over its own top plate, and its bottom plate drops on met3
+# straight onto its track, keeping the other stubs as far off as the plate
+# itself.
+set bank [dict get $banks miller]
+lassign [dict get $bank bank] k1 k2 k3 k4
+lassign [dict get $bank bus] b1 b2 b3 b4
+set x [expr {$b3 - $strap_half}]
+wake::paint_box metal4 [expr {$x - $strap_half}] [expr {$landing - $metal4_pad / 2}] \
+    [expr {$x + $strap_half}] [expr {($k2 + $k4) / 2}]
+square via3 $x $landing $via3_size
+stub ctat_drive $x $landing [dict get $line_y ctat_drive]
+
 set miller [dict get $array_drawn miller]
 foreach {net box} [dict get $miller tracks] {
     if {$net eq "ctat_miller"} {set miller_track $box}
 }
-lassign [dict get [dict get $banks miller] bank] k1 k2 k3 k4
 lassign $miller_track t1 t2 t3 t4
+set half [expr {$stub_width / 2}]
 set x [expr {min($k3, $t3) - 400}]
 set y [expr {($t2 + $t4) / 2}]
 square metal2 $x $y $metal2_pad
 square via2 $x $y $via2_size
-set half [expr {$stub_width / 2}]
 set box [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $k2]
 wake::paint_box metal3 {*}$box
 lappend metal3 [list [wake::grow $box $plate_margin] ""]
@@ -423,51 +545,59 @@ lappend metal3 [list [wake::grow $box $plate_margin] ""]
 set joins {}
 # A track may run on past its end, up to the limit given, where its row
 # leaves room.
-proc join_track {net box {limit ""}} {
+# A join prefers the left or right end of its span, or its middle.
+proc join_track {net box {limit ""} {prefer middle}} {
     global joins
     lassign $box x1 y1 x2 y2
     if {$limit ne ""} {lassign $limit x1 - x2}
-    lappend joins [list $net [expr {$x1 + 120}] [expr {$x2 - 120}] [expr {($y1 + $y2) / 2}] metal2 $box]
+    lappend joins [list $net [expr {$x1 + 120}] [expr {$x2 - 120}] [expr {($y1 + $y2) / 2}] metal2 $box $prefer]
 }
-proc join_ring {net inner {side top}} {
+proc join_ring {net inner {side top} {prefer middle}} {
     global joins ring_middle
     lassign $inner x1 y1 x2 y2
     set y [expr {$side eq "top" ? $y2 + $ring_middle : $y1 - $ring_middle}]
-    lappend joins [list $net [expr {$x1 - $ring_middle}] [expr {$x2 + $ring_middle}] $y metal1]
+    lappend joins [list $net [expr {$x1 - $ring_middle}] [expr {$x2 + $ring_middle}] $y metal1 {} $prefer]
 }
 
 # tracks of the arrays, but the ones the bank stubs serve
 dict for {name array} $array_drawn {
     foreach {net box} [dict get $array tracks] {
-        if {$net in {level ctat_miller}} continue
+        if {$net eq "ctat_miller"} continue
         join_track $net $box
     }
     join_ring vss [dict get $array ring] bottom
 }
 
-# shields, on a met2 tab down to the landings
-dict for {name bank} $banks {
-    lassign [dict get $bank shield] s1 s2 s3 s4
-    lappend joins [list vss [expr {$s1 + 600}] [expr {$s3 - 600}] $landing shield]
-}
+# the Miller bank's shield, on a met2 tab down to the landings
+lassign [dict get [dict get $banks miller] shield] s1 s2 s3 s4
+lappend joins [list vss [expr {$s1 + 600}] [expr {$s3 - 600}] $landing shield [list $s1 $s2 $s3 $s4] middle]
 
-# one track a net of each row, the highest, and its rings
+# one track a net of each row, the one nearest the band, and its rings
+# A row of the column joins at the end of its side, where the stubs of its
+# side run.
 dict for {name drawn} $rows {
-    set highest {}
+    set prefer middle
+    if {[dict exists $sides $name]} {set prefer [dict get $sides $name]}
+    if {$name in $pocket_names} {set prefer [dict get $sides pockets]}
+    set above [expr {[lindex [dict get $drawn extent] 1] > $band_top}]
+    set nearest {}
     foreach {net box} [dict get $drawn tracks] {
-        if {![dict exists $highest $net] || [lindex $box 1] > [lindex [dict get $highest $net] 1]} {
-            dict set highest $net $box
+        if {![dict exists $nearest $net] ||
+            ($above && [lindex $box 1] < [lindex [dict get $nearest $net] 1]) ||
+            (!$above && [lindex $box 1] > [lindex [dict get $nearest $net] 1])} {
+            dict set nearest $net $box
         }
     }
+    set ring_side [expr {$above ? "bottom" : "top"}]
     # inside the extent, or inside the pocket's n-tap ring
     set limit [wake::grow [dict get $drawn extent] -50]
     if {[dict exists $pockets $name]} {
         set limit [wake::grow [lindex [dict get $pockets $name] 3] -50]
     }
-    dict for {net box} $highest {join_track $net $box $limit}
-    join_ring [dict get $drawn bulk] [dict get $drawn ring]
+    dict for {net box} $nearest {join_track $net $box $limit $prefer}
+    join_ring [dict get $drawn bulk] [dict get $drawn ring] $ring_side $prefer
     if {[dict exists $pockets $name]} {
-        foreach {net inner} [dict get $pockets $name] {join_ring $net $inner}
+        foreach {net inner} [dict get $pockets $name] {join_ring $net $inner $ring_side $prefer}
     }
 }
 
@@ -483,6 +613,7 @@ proc clear {box net} {
     lassign $box x1 y1 x2 y2
     foreach other $metal3 {
         lassign $other placed other_net
+        if {$other_net eq $net} continue
         lassign $placed a1 b1 a2 b2
         set gap $metal3_spacing
         if {$other_net ne "" && $other_net ne $net && "vss" ni [list $net $other_net] &&
@@ -516,14 +647,38 @@ foreach join $joins {
 }
 set half [expr {$stub_width / 2}]
 foreach entry [lsort -real -index 0 [lsort -real -decreasing -index 1 $ordered]] {
-    lassign [lindex $entry 2] net x1 x2 y layer track
+    lassign [lindex $entry 2] net x1 x2 y layer track prefer
     set target [dict get $line_y $net]
     set low [expr {min($y, $target) - $half}]
     set high [expr {max($y, $target) + $half}]
     set middle [expr {(($x1 + $x2) / 2) / 10 * 10}]
+    set anchor [dict get [dict create left $x1 right $x2 middle $middle] $prefer]
     set found ""
-    for {set step 0} {$middle - $step >= $x1 || $middle + $step <= $x2} {incr step 10} {
-        foreach x [list [expr {$middle - $step}] [expr {$middle + $step}]] {
+    set shared {}
+    foreach placed $stubs {
+        lassign $placed other x
+        if {$other eq $net && $x >= $x1 && $x <= $x2} {lappend shared [list [expr {abs($x - $anchor)}] $x]}
+    }
+    foreach entry [lsort -real -index 0 $shared] {
+        set x [lindex $entry 1]
+        if {[clear [list [expr {$x - $half}] $low [expr {$x + $half}] $high] $net] &&
+            ($layer ne "metal1" || [ring_clear $x $y $x1 $x2])} {
+            set found $x
+            break
+        }
+    }
+    set candidates {}
+    switch $prefer {
+        left {for {set x [expr {$x1 / 10 * 10 + 10}]} {$x <= $x2} {incr x 10} {lappend candidates $x}}
+        right {for {set x [expr {$x2 / 10 * 10}]} {$x >= $x1} {incr x -10} {lappend candidates $x}}
+        default {
+            for {set step 0} {$middle - $step >= $x1 || $middle + $step <= $x2} {incr step 10} {
+                lappend candidates [expr {$middle - $step}] [expr {$middle + $step}]
+            }
+        }
+    }
+    if {$found eq ""} {
+        foreach x $candidates {
             if {$layer eq "metal1"} {
                 set x [expr {max($x1, min($x2, $x))}]
             } elseif {$x < $x1 || $x > $x2} continue
@@ -533,7 +688,6 @@ foreach entry [lsort -real -index 0 [lsort -real -decreasing -index 1 $ordered]]
                 break
             }
         }
-        if {$found ne ""} break
     }
     if {$found eq ""} {
         error "bias_generator: no room for the stub of $net at [um $y] um between [um $x1] and [um $x2] um"
@@ -553,7 +707,7 @@ foreach entry [lsort -real -index 0 [lsort -real -decreasing -index 1 $ordered]]
         }
         shield {
             wake::paint_box metal2 [expr {$x - $metal2_pad / 2}] [expr {$y - $metal2_pad / 2}] \
-                [expr {$x + $metal2_pad / 2}] [expr {$plate_bottom - 50}]
+                [expr {$x + $metal2_pad / 2}] [expr {[lindex $track 1] + $metal2_pad}]
         }
     }
     square via2 $x $y $via2_size
@@ -585,9 +739,12 @@ foreach entry $stubs {
         dict set spans $net [list $x $x]
     }
 }
+# A line with one stub grows to the kit's 0.24 um2 of met4.
+set line_length_min 200
 foreach net $nets {
     if {![dict exists $spans $net]} {error "bias_generator: the line of $net has no stub"}
     lassign [dict get $spans $net] low high
+    if {$high - $low < $line_length_min} {set high [expr {$low + $line_length_min}]}
     set y [dict get $line_y $net]
     wake::paint_box metal4 [expr {$low - $half}] [expr {$y - $half}] [expr {$high + $half}] [expr {$y + $half}]
 }
@@ -600,6 +757,42 @@ foreach net {vdd vss vg1 sink_gate env_ref} {
     wake::label_port $net metal4 $low [expr {$y - $half}] [expr {$low + $stub_width}] [expr {$y + $half}]
 }
 
+# free region for the block's banks
+# Over the arrays, left of CV and above it, and over the middle of the
+# column, between the stubs of its two sides, rectangles 1.2 um clear of
+# the generator's met3 to met5 hold nothing from met3 up. The cell carries
+# them in its property free_region, in um, for the block's layout to read.
+set free_layers {metal3 metal4 metal5 via2 via3 via4 mimcap mimcap2}
+set taken {}
+foreach entry $metal3 {
+    lassign [lindex $entry 0] x1 y1 x2 y2
+    if {$x2 > $left && $x1 < $column_right && $y2 > $row_bottom} {lappend taken [list $x1 $x2]}
+}
+lappend taken [list $column_right $column_right]
+set widest {0 0}
+set reach $left
+foreach span [lsort -integer -index 0 $taken] {
+    lassign $span x1 x2
+    if {$x1 - $reach > [lindex $widest 1] - [lindex $widest 0]} {set widest [list $reach $x1]}
+    set reach [expr {max($reach, $x2)}]
+}
+lassign $widest x1 x2
+set free [list \
+    [list $arrays_left [expr {$gate_top + $bottom_plate_spacing}] [expr {$vg1_left - $bottom_plate_spacing}] $arrays_top] \
+    [list [expr {$x1 + $bottom_plate_spacing}] $row_bottom [expr {$x2 - $bottom_plate_spacing}] $arrays_top]]
+if {$arrays_top - $vg1_top > 3 * $bottom_plate_spacing} {
+    lappend free [list $arrays_left [expr {$vg1_top + $bottom_plate_spacing}] $arrays_right $arrays_top]
+}
+set free_um {}
+foreach box $free {
+    set found [wake::occupied [wake::grow $box $bottom_plate_spacing] $free_layers]
+    if {$found ne ""} {
+        error "bias_generator: the free region {[lmap value $box {um $value}]} um holds $found"
+    }
+    lappend free_um {*}[lmap value $box {format %.3f [um $value]}]
+}
+property free_region $free_um
+
 # area of the cell and of its parts, for the notes
 lassign [wake::grow $cell_ring $wake::ring_diffusion] a1 b1 a2 b2
 puts "bias_generator: [um [expr {$a2 - $a1}]] x [um [expr {$b2 - $b1}]] um, [format %.1f [area_um2 [list $a1 $b1 $a2 $b2]]] um2"
@@ -610,11 +803,21 @@ dict for {name drawn} $rows {
     if {![dict exists $pockets $name]} {set rows_um2 [expr {$rows_um2 + [area_um2 [dict get $drawn extent]]}]}
 }
 set pockets_um2 [area_um2 [lindex $extents 0]]
-set shelves [lindex $extents 0]
-dict for {name drawn} $rows {set shelves [wake::union $shelves [dict get $drawn extent]]}
-set arrays_box [dict get [lindex [dict values $array_drawn] 0] extent]
-dict for {name drawn} $array_drawn {set arrays_box [wake::union $arrays_box [dict get $drawn extent]]}
-puts [format "bias_generator: arrays %.0f um2 in a block of %.0f um2, rows inside their own rings %.0f um2 and pockets %.0f um2 in shelves of %.0f um2" \
-    $arrays_um2 [area_um2 $arrays_box] $rows_um2 $pockets_um2 [area_um2 $shelves]]
+set column_box [lindex $extents 0]
+foreach leaf $column_leaves {
+    set name [lindex $leaf 0]
+    if {$name ne "pockets"} {set column_box [wake::union $column_box [dict get [dict get $rows $name] extent]]}
+}
+puts [format "bias_generator: arrays %.0f um2 in a block of %.0f um2, rows inside their own rings %.0f um2 and pockets %.0f um2, column %.2f x %.2f um" \
+    $arrays_um2 [area_um2 $arrays_box] $rows_um2 $pockets_um2 [um [expr {[lindex $column_box 2] - [lindex $column_box 0]}]] \
+    [um [expr {[lindex $column_box 3] - [lindex $column_box 1]}]]]
+dict for {name bank} $banks {
+    lassign [dict get $bank extent] x1 y1 x2 y2
+    puts [format "bias_generator: bank %s %.2f x %.2f um, %.0f um2" $name [um [expr {$x2 - $x1}]] [um [expr {$y2 - $y1}]] [area_um2 [list $x1 $y1 $x2 $y2]]]
+}
+foreach box $free {
+    puts [format "bias_generator: free region %.2f x %.2f um, %.0f um2" [um [expr {[lindex $box 2] - [lindex $box 0]}]] \
+        [um [expr {[lindex $box 3] - [lindex $box 1]}]] [area_um2 $box]]
+}
 wake::finish $cell
 quit -noprompt
