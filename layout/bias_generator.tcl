@@ -761,7 +761,7 @@ foreach net {vdd vss vg1 sink_gate env_ref} {
 # Over the arrays, left of CV and above it, and over the middle of the
 # column, between the stubs of its two sides, rectangles 1.2 um clear of
 # the generator's met3 to met5 hold nothing from met3 up. The cell carries
-# them in its property free_region, in um, for the block's layout to read.
+# them in its property free_region for the block's layout to read.
 set free_layers {metal3 metal4 metal5 via2 via3 via4 mimcap mimcap2}
 set taken {}
 foreach entry $metal3 {
@@ -783,15 +783,8 @@ set free [list \
 if {$arrays_top - $vg1_top > 3 * $bottom_plate_spacing} {
     lappend free [list $arrays_left [expr {$vg1_top + $bottom_plate_spacing}] $arrays_right $arrays_top]
 }
-set free_um {}
-foreach box $free {
-    set found [wake::occupied [wake::grow $box $bottom_plate_spacing] $free_layers]
-    if {$found ne ""} {
-        error "bias_generator: the free region {[lmap value $box {um $value}]} um holds $found"
-    }
-    lappend free_um {*}[lmap value $box {format %.3f [um $value]}]
-}
-property free_region $free_um
+set free [lmap box $free {lmap value $box {expr {int($value)}}}]
+wake::free_region $free $bottom_plate_spacing $free_layers
 
 # area of the cell and of its parts, for the notes
 lassign [wake::grow $cell_ring $wake::ring_diffusion] a1 b1 a2 b2
