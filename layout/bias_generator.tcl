@@ -77,10 +77,10 @@ proc area_um2 {box} {
 }
 
 # arrays, left to right, bottoms level
-# Every string has an even count of segments between its joints, so that
-# all joints lie at the lower edge, next to the band.
+# Every joint but the Miller array's last, on vss, lies at the lower edge,
+# next to the band. That one meets its array's ring at the upper edge.
 set arrays {
-    miller {-first ctat_miller -taps {2 ctat_top} -last vss -segments 24}
+    miller {-first ctat_miller -taps {2 ctat_top} -last vss -segments 25}
     gate {-first reference_gate -last sink_gate -segments 8}
     level {-first level -taps {10 vss} -last ptat_source -segments 14}
 }
@@ -559,10 +559,42 @@ proc join_ring {net inner {side top} {prefer middle}} {
     lappend joins [list $net [expr {$x1 - $ring_middle}] [expr {$x2 + $ring_middle}] $y metal1 {} $prefer]
 }
 
+# A via on a ring keeps clear of the met1 that meets the ring from inside,
+# where its pad would leave a notch narrower than the met1 spacing. The
+# corners, where the sides meet, always qualify.
+proc ring_clear {x y x1 x2} {
+    if {$x == $x1 || $x == $x2} {return 1}
+    set reach [expr {$::metal1_pad / 2 + 28}]
+    set side [expr {$wake::ring_metal / 2 + 1}]
+    foreach {low high} [list [expr {$y - $reach}] [expr {$y - $side}] [expr {$y + $side}] [expr {$y + $reach}]] {
+        if {[wake::occupied [list [expr {$x - $reach}] $low [expr {$x + $reach}] $high] metal1] ne ""} {
+            return 0
+        }
+    }
+    return 1
+}
 # tracks of the arrays, but the ones the bank stubs serve
+# A vss track at the upper edge climbs on met2 to its array's ring and
+# meets it through via1, where the ring's met1 leaves room.
 dict for {name array} $array_drawn {
+    lassign [dict get $array ring] r1 r2 r3 r4
     foreach {net box} [dict get $array tracks] {
         if {$net eq "ctat_miller"} continue
+        lassign $box t1 t2 t3 t4
+        if {$t2 > ($r2 + $r4) / 2} {
+            if {$net ne "vss"} {error "bias_generator: track $net of array $name lies at the upper edge"}
+            set ring_y [expr {$r4 + $ring_middle}]
+            set found ""
+            for {set x [expr {($t1 + $t3) / 2 / 10 * 10}]} {$x > $t1} {incr x -10} {
+                if {[ring_clear $x $ring_y $r1 $r3]} {set found $x; break}
+            }
+            if {$found eq ""} {error "bias_generator: no room for via1 on the ring above track vss of array $name"}
+            square metal1 $found $ring_y $metal1_pad
+            square via1 $found $ring_y $via1_size
+            wake::paint_box metal2 [expr {$found - $metal2_pad / 2}] $t2 [expr {$found + $metal2_pad / 2}] \
+                [expr {$ring_y + $metal2_pad / 2}]
+            continue
+        }
         join_track $net $box
     }
     join_ring vss [dict get $array ring] bottom
@@ -621,20 +653,6 @@ proc clear {box net} {
             set gap $quiet_spacing
         }
         if {$x1 < $a2 + $gap && $a1 < $x2 + $gap && $y1 < $b2 + $gap && $b1 < $y2 + $gap} {
-            return 0
-        }
-    }
-    return 1
-}
-# A via on a ring keeps clear of the met1 that meets the ring from inside,
-# where its pad would leave a notch narrower than the met1 spacing. The
-# corners, where the sides meet, always qualify.
-proc ring_clear {x y x1 x2} {
-    if {$x == $x1 || $x == $x2} {return 1}
-    set reach [expr {$::metal1_pad / 2 + 28}]
-    set side [expr {$wake::ring_metal / 2 + 1}]
-    foreach {low high} [list [expr {$y - $reach}] [expr {$y - $side}] [expr {$y + $side}] [expr {$y + $reach}]] {
-        if {[wake::occupied [list [expr {$x - $reach}] $low [expr {$x + $reach}] $high] metal1] ne ""} {
             return 0
         }
     }

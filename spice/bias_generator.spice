@@ -85,7 +85,8 @@ Xrctat17 rctat_17 rctat_18 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrctat18 rctat_18 rctat_19 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrctat19 rctat_19 rctat_20 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrctat20 rctat_20 rctat_21 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xrctat21 rctat_21 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat21 rctat_21 rctat_22 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat22 rctat_22 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 
 * summed reference
 Xsum_ptat0 reference_gate ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
