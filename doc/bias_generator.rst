@@ -688,14 +688,15 @@ Layout
 layout/bias_generator.tcl draws the cell from the library's primitives and
 reads the sizes of the gate-bias unit, the replica and the reference unit from
 sizing/sizes.tcl. ``make build/gds/bias_generator.gds`` builds it and prints
-its area and that of its parts. The resistor arrays stand side by side along
-the top of the cell with the MiM banks over them, the transistor groups fill
-two shelves below, and a p-tap ring on vss surrounds the whole.
+its area and that of its parts. The three resistor arrays stand side by side
+at the left of the cell, the transistor groups fill a column of shelves right
+of them, and a p-tap ring on vss surrounds the whole.
 
-The three arrays use the 0.35 x 50 um segment in one orientation with a
-dummy at each end, so that the ratios of the PTAT, CTAT, level and Miller
-resistors track. The three 30 x 30 um banks stand side by side over the upper
-part of the arrays, each with its met2 shield on vss beneath it.
+The arrays use one segment, 0.35 x 100 um, with a dummy at each end, so that
+the ratios of the PTAT, CTAT, level and Miller resistors track. Each string
+has an even count of segments between its joints, so that every joint lies
+at the lower edge of its array. The one exception is the CTAT resistor's end
+on vss, at the upper edge, whose track climbs on met2 to its array's ring.
 
 .. list-table::
    :header-rows: 1
@@ -703,122 +704,152 @@ part of the arrays, each with its met2 shield on vss beneath it.
    * - array
      - segments
      - resistors, from first to last
-     - bank over it
    * - miller
-     - 49
-     - Miller resistor (4) from ctat_miller to ctat_top, CTAT resistor (45)
+     - 25
+     - Miller resistor (2) from ctat_miller to ctat_top, CTAT resistor (23)
        from ctat_top to vss
-     - Miller capacitor, ctat_drive over ctat_miller
    * - gate
-     - 26
+     - 8
      - sink line filter from reference_gate to sink_gate
-     - Xcgate, sink_gate over vss
    * - level
-     - 29
-     - PTAT resistor (9) from ptat_source to vss, level resistor (20) from vss
-       to level
-     - Xcvg1, vg1 over vss
+     - 14
+     - level resistor (10) from level to vss, PTAT resistor (4) from vss to
+       ptat_source
 
-The Miller bank's bottom plate is the only one off vss, and it drops on met3
-straight onto the ctat_miller track of its own array.
+Three banks stand over the arrays. The Miller capacitor, a 30 x 30 um
+cap_mim_m3_1 with its met2 shield on vss, stands lowest at the left, so that
+its bottom plate drops on met3 straight onto the ctat_miller track. CG, two
+stacked sites of 19.5 x 18 um side by side, stands over it at the left, and
+CV, one stacked site of 19.5 x 23.8 um, over CG at the right. The stacked
+banks keep sink_gate and vg1 on their middle plates between met3 and met5 on
+vss. Their met4 straps come down right of the Miller bank, and CV's keeps the
+kit's 1.2 um between capm2 bottom plates from CG's middle plate. CV's outer
+plates join CG's on met3, and CG's meet the miller array's ring through a via
+stack under its edge tie.
 
-Below the banks, over the lower part of the arrays, a band of horizontal met4
-lines carries every net, one line a net. Each track, ring, shield and bus
-reaches its line on a vertical met3 stub, which may cross any row, since the
-rows use met2 and below. A bank's bus comes down on a met4 strap from its own
-top plate and turns to met3 only 1.2 um below the bottom plate, the kit's
-spacing from a bottom plate to other met3. The ports are labelled on their
-met4 lines in the schematic's order.
+A band of horizontal met4 lines, one line a net, crosses the lower part of
+the arrays and of the column. Each track, ring, bus and shield reaches its
+line on a vertical met3 stub, which may cross any row, since the rows use met2
+and below. Stubs of one net may share a place, so that a net's stubs from
+several rows form one trunk. The start-up node's line lies at the band's lower
+edge beside vss, and its stubs keep 1 um from those of every other net but
+vss. The ports are labelled on their met4 lines in the schematic's order.
 
-The start-up node's line lies at the band's lower edge beside vss, and its
-stubs keep 1 um from those of every other net but vss. In an earlier shelf
-floorplan its stubs ran beside ctat_gate's, the extracted coupling to
-ctat_gate was 9.1 fF, and the extracted generator took 369 us to settle after
-the 1 us ramp at ss_cold. The 1 um brings that coupling to 2.1 fF.
+The column keeps its middle free from met3 up. The first member of each shelf
+stands at the column's left edge and joins its lines there, and the last
+member of a shelf of two stands at the right edge and joins there. The
+widest groups take several rows on one gate line. The eighteen CTAT output
+units stand in three rows with 2, 2 and 2, 1, 3 and 2, and 1, 2 and 3 units
+for ctat_top, reference_gate and vg1, and the PTAT mirror in two rows, each a
+diode of two units with outputs of two and four.
 
-The transistor groups sit each inside its own tap ring. A packer in the
-script places them on the two shelves, each group as close to its neighbours
-as their kinds allow: 0.3 um between p-tap rings or a p-tap ring and an
-n-well, 1.3 um between n-wells and 4.2 um from a deep n-well pocket to an
-n-well. The gate-bias unit, whose body is on level, and the replica, whose
-body is on env_ref, each sit in a deep n-well pocket drawn by
-``wake::guard_ring -type deep`` with its n-well ring on vdd. The two pockets
-share their middle n-tap side, so their deep n-wells merge.
+The groups sit each inside its own tap ring, as close to their neighbours as
+their kinds allow: 0.3 um between p-tap rings or a p-tap ring and an n-well,
+and 4.2 um from a deep n-well pocket to an n-well. Two n-wells on vdd stand
+0.01 um apart, since a primitive will not touch what the cell holds, and a
+strip of n-well over the span they share merges them. The gate-bias unit,
+whose body is on level, and the replica, whose body is on env_ref, each sit
+in a deep n-well pocket drawn by ``wake::guard_ring -type deep`` with its
+n-well ring on vdd. The two pockets share their middle n-tap side, so their
+deep n-wells merge. The reference pair stands under the arrays.
 
 .. list-table::
    :header-rows: 1
 
-   * - group
-     - primitive
-     - devices
-   * - gate_unit, replica
-     - ``wake::device`` in a deep n-well pocket
-     - one M1 unit each
-   * - reference
-     - ``wake::pair``
-     - the reference unit and the replica's sink, nfet 1/4
-   * - ptat
-     - ``wake::pair``
-     - the beta multiplier's nfet 2/2 diode and its eight wide units
-   * - ctat_sense, ctat_gain
-     - ``wake::device``
-     - eight nfet 10/1 units, the nfet 1/1
-   * - startup_hold, startup_leak
-     - ``wake::device``
-     - the nfet 5/5 capacitor without dummies, the nfet 0.42/2 held off
-   * - ptat_mirror
-     - ``wake::mirror_row``
-     - the pfet diode and its outputs to ptat_bias and to the sense drain
-   * - ptat_copy, ctat_diode
-     - ``wake::pair``
-     - the PTAT units to reference_gate and vg1, the four-unit diode with the
-       start-up's PTAT unit
-   * - ctat_outputs
-     - ``wake::mirror_row -reference 0 -counts {4 7 7}``
-     - the eighteen 8/4 CTAT units to ctat_top, reference_gate and vg1
-   * - ctat_hold, startup_inject
-     - ``wake::device``
-     - the pfet 10/10 capacitor without dummies, the pfet 0.42/8 injector
+   * - shelf, top down
+     - left
+     - right
+   * - 1 to 3
+     - ctat_outputs_a, ctat_outputs_b, ctat_outputs_c
+     -
+   * - 4
+     - ptat_mirror_a
+     - startup_hold
+   * - 5
+     - ptat_mirror_b
+     - ctat_gain
+   * - 6
+     - ctat_diode
+     - ptat_copy
+   * - 7
+     - startup_inject
+     -
+   * - 8
+     - ctat_sense
+     - ctat_hold
+   * - 9
+     - gate_unit and replica in their pockets
+     - startup_leak
+   * - 10
+     - ptat
+     -
 
-layout/bias_generator.rings names 22 ring sets, the two pockets, a ring for
+layout/bias_generator.rings names 21 ring sets, the two pockets, a ring for
 each group and each array, and the vss ring around all of them. ``make
 check-rings`` passes on the cell. The fault replica_pocket_deleted of
 signoff/wake.toml removes the replica's pocket, and the check reports that
 its n-tap ring on vdd is missing.
 
+Free region
+~~~~~~~~~~~
+
+The cell leaves three rectangles free from met3 to met5 for the banks of the
+block, each 1.2 um clear of the generator's own met3, met4 and met5.
+``wake::free_region`` checks them as it draws and stores them in the cell's
+property free_region, which the block's layout reads from the built
+bias_generator.mag. The bounds are in um from the cell's origin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rectangle
+     - over
+     - bounds
+     - size
+   * - 1
+     - the arrays, left of CV and above CG
+     - 0.00, 67.78 to 26.41, 107.28
+     - 26.41 x 39.50 um
+   * - 2
+     - the middle of the column
+     - 65.52, 14.70 to 83.73, 107.28
+     - 18.21 x 92.58 um
+   * - 3
+     - the arrays, above CV
+     - 0.00, 93.46 to 50.29, 107.28
+     - 50.29 x 13.82 um
+
+Rectangles 1 and 3 overlap, and the three cover 3,059 um2.
+
 Area
 ~~~~
 
-The build prints 101.97 x 100.50 um, 10,248 um2 inside the outer edge of the
-vss ring. signoff's LVS reports 10,299 um2, the bounding box of the GDS.
+The build prints 93.68 x 116.07 um, 10,873 um2 inside the outer edge of the
+vss ring. signoff's LVS reports 10,926 um2, the bounding box of the GDS.
 
 .. list-table::
    :header-rows: 1
 
    * - part
      - drawn
-     - estimate of the plan
-   * - resistor arrays
-     - 5,559 um2 for 104 segments inside their rings, 5,761 um2 with the gaps
-       that the banks' width needs
-     - about 5,300 um2 at the plan's 51 um2 a segment
-   * - MiM banks and the met4 band
-     - over the arrays
-     - over the arrays
+   * - resistor arrays, 47 segments and six dummies
+     - 5,331 um2 inside their rings, 48.2 x 107.3 um with their gaps
    * - transistor groups and pockets
-     - 3,385 um2 and 336 um2 inside their rings, on shelves of 4,163 um2
-     - about 3,000 um2 for the whole block's rows, pockets, rings and routing
-   * - vss ring and its spacing
-     - 324 um2
-     -
+     - 3,818 um2 and 336 um2 inside their rings, in a column of
+       41.67 x 114.65 um and the reference pair under the arrays
+   * - Miller bank, CG and CV, over the arrays
+     - 1,065 um2, 793 um2 and 546 um2
+   * - free region, over the arrays and the column
+     - 3,059 um2
 
-The plan's estimate for the generator's parts comes to about 8,300 um2, and
-the cell exceeds it by 1,950 um2. The arrays and the groups inside their own
-rings already take 9,482 um2, so no packing of the present groups brings the
-cell near 9,000 um2. That would need rows that share a ring side, or a closer
-ring inside each row, both options that the library does not have. For the
-block's area row of 15,000 um2 the cell leaves 4,752 um2 to the detector core,
-in which CF alone takes 3,245 um2.
+The earlier cell, on 104 segments of 0.35 x 50 um with three m3_1 banks, took
+10,248 um2 and left nothing free above met2. The present cell is 625 um2
+larger on the ground, since the split rows add rings and dummies and the
+column packs less closely than shelves under a wide array, but it leaves
+3,059 um2 on met3 to met5 to the block. The longer segment sheds segment ends
+and halves the bodies, yet the arrays' area follows the resistance that they
+hold, which falls only by the ten 50 um lengths that the sink line filter's
+shorter string gives up.
 
 Extraction
 ~~~~~~~~~~

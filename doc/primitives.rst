@@ -520,6 +520,21 @@ Each primitive labels its tracks and ring with their nets. A block sets
 ``wake::label_ports`` to 0 while it draws them, so that those labels name
 inner nets and only the block's own labels become ports.
 
+Free regions
+------------
+
+A cell that leaves room above its wiring for a parent's banks names that
+room with ``wake::free_region BOXES MARGIN LAYERS``. BOXES is a list of
+rectangles in internal units, each four integers x1 y1 x2 y2, MARGIN the
+clearance in internal units all round each, and LAYERS Magic's names of the
+layers that must be absent. The call stops with an error that names the
+rectangle and what it found there, when any of the layers lies within the
+margin, and for an empty list, a rectangle without four integers or one of
+no area. Otherwise it stores the rectangles in um, with three decimals, as
+the cell's property free_region and returns them.
+``tests/test_free_region.py`` places met3, met4 and met5 0.01 um on either
+side of a 1.2 um margin, met1 and met2 inside the rectangle, and the bad lists.
+
 Test cells
 ----------
 

@@ -16,6 +16,7 @@ The primitives draw into the current Magic cell with the kit's own device genera
 | `wake::mim_array` | a bank of cap_mim_m3_1 units in rows and columns, top plates joined on met4 and bottom plates on one met3 sheet, a met2 shield under the bank on its own net or tied to the bottom plate, an optional dummy ring; with `-kind m3_2` a bank of cap_mim_m3_2 units over an optional met3 shield, with `-kind stacked` an m3_1 unit under an m3_2 unit at each site, the top net on the middle met4 plate between bottom plates on met3 and met5 | `mim_array`, `mim_shield_tied`, `mim_m3_2`, `mim_stacked` |
 | `wake::check_placement` | nothing; reads a built row cell and checks its order, pitch, dummies and common centroid | |
 | `wake::check_guard_rings` | nothing; reads a built layout and checks that each named set of instances has its closed ring on its net | |
+| `wake::free_region` | nothing; checks that rectangles of the edit cell hold nothing of the given layers within a margin, and stores them in the cell's property free_region | |
 
 ## Requirements
 
