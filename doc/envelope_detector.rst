@@ -1024,47 +1024,88 @@ its LVS with sizes pass on the block as built.
 Area
 ~~~~
 
-The build prints 147.80 x 167.27 um, 24,722 um2 inside the outer edge of the
-vss ring, and signoff reports 24,800 um2, the bounding box of the GDS. The
-area row of the specification is 15,000 um2, so the row stays open in
+The build prints 139.50 x 182.84 um, 25,507 um2 inside the outer edge of the
+vss ring, with the generator of 93.68 x 116.07 um in the present floorplan.
+The area row of the specification is 15,000 um2, so the row stays open in
 signoff/pending.
+
+Area table
+^^^^^^^^^^
+
+The table gives each part as the next floorplan would draw it. Drawn parts
+are measured from the build prints of the generator and of the present block,
+and from probes of the library's calls with the sizes given. A bank not yet
+drawn stacked takes its capacitance at 2.87 fF/um2, the density of the
+mim_stacked test cell with its met4 keep-out (Row primitives, Capacitance).
 
 .. list-table::
    :header-rows: 1
 
    * - part
-     - drawn, inside its own ring
+     - drawn as
+     - on the ground
+     - above met2
    * - bias generator
-     - 102.02 x 100.50 um, 10,253 um2
-   * - CF
-     - 59.4 x 54.6 um, 3,245 um2
-   * - CR, over RB
-     - 28.9 x 84.0 um, 2,424 um2
+     - the present cell (Bias generator, Layout)
+     - 93.68 x 116.07 um, 10,873 um2
+     - its banks, and 3,059 um2 free in three rectangles
    * - M1 with its pocket
+     - as now
      - 26.6 x 13.5 um, 360 um2
+     -
    * - M2
-     - 65.2 x 4.9 um, 316 um2
+     - two rows of six and five units
+     - 40.9 x 4.9 um each, 397 um2
+     -
    * - RB
-     - 5.2 x 57.3 um, 299 um2
-   * - Xcp
-     - 16.9 x 16.4 um, 277 um2
+     - eight segments of 0.35 x 12.5 um in place of two of 50 um
+     - 10.2 x 19.8 um, 202 um2
+     -
    * - Xrp
+     - as now
      - 4.4 x 8.9 um, 39 um2
+     -
+   * - CF, 3.6 pF
+     - stacked, four sites of 14.5 x 16 um
+     -
+     - 66.1 x 16.4 um, 1,254 um2 at 2.87 fF/um2, over the core's rows
+   * - CR, 4.1 pF
+     - stacked, two sites of 22.7 x 18.9 um and one of 19 x 13.3 um
+     -
+     - 1,430 um2 at 2.87 fF/um2, in free rectangles 1 and 3
+   * - CP, 0.4 pF
+     - stacked, one site of 6 x 20 um
+     -
+     - 140 um2, in free rectangle 2
+   * - the block's nine lines
+     - met3 at 0.9 um pitch
+     -
+     - 8.1 um of free rectangle 2
+   * - outer vss ring
+     - as the generator's own, 1.75 um a side with its spacing
+     - 817 um2 at the size below
+     -
 
-No floorplan of these parts meets the row. The generator and CF alone take
-13,498 um2, since nothing may lie beneath CF. M1, M2, RB and Xrp add 1,014 um2
-on their own ground, and CR and Xcp add 2,363 um2 more where they do not stand
-over an array. That is 16,875 um2 before any spacing, channel or ring.
-A block inside the row needs a generator near 8,000 um2, or banks that stand
-over transistor rows, which cap_mim_m3_2 between met4 and met5 could do and
-the library does not draw yet. The plan's aim of 11,000 um2 or less assumed
-that every bank but CF stands over the generator's arrays, which the three
-banks of the generator already fill.
+The floorplan that the table allows puts the generator at the bottom and the
+core's rows on one shelf along its upper edge, 19.8 um high for RB, the
+tallest of them, with 0.3 um between the two. The banks of the core stand
+over the shelf and in the generator's free rectangles, and the block's lines
+run over rectangle 2 from the generator's band to the shelf. The block is
+then 97.18 x 139.65 um, 13,571 um2, which leaves 1,429 um2 under the row.
 
-Three floorplans were built. The first is the script at cc8f522 with the
-generator of that commit, the second the present script with all seven parts
-in its column order and none on the shelf, the third the script as it stands,
-each with ``make build/gds/envelope_detector.gds``.
+The table relies on these changes of the generator, which are drawn: CG and
+CV stacked over the arrays, the sink line filter on 8 segments of 100 um with
+CG at 2.7 pF, and the free region. It relies on these changes of the core,
+which are not drawn yet: CF, CR and CP stacked, M2 in two rows, RB on short
+segments, and the block's lines over the free region in place of the present
+channel. The level resistor stays a string (Bias generator, Level element).
+
+Four floorplans were built, each with ``make
+build/gds/envelope_detector.gds``. The first is the script at cc8f522 with
+the generator of that commit, the second the script of 19f6a11 with all seven
+parts in its column order and none on the shelf, the third the script of
+19f6a11 as it stood, and the fourth the same script with the present
+generator.
 
 .. list-table::
    :header-rows: 1
@@ -1073,10 +1114,12 @@ each with ``make build/gds/envelope_detector.gds``.
      - block, inside the vss ring
    * - one column right of a channel, beside the first generator of 23,209 um2
      - 200.33 x 199.35 um, 39,935 um2
-   * - the same column beside the present generator
+   * - the same column beside the generator of 10,248 um2
      - 183.41 x 197.52 um, 36,226 um2
-   * - the column and the shelf over the generator, as drawn
+   * - the column and the shelf over the generator of 10,248 um2
      - 147.80 x 167.27 um, 24,722 um2
+   * - the column and the shelf over the present generator, as drawn
+     - 139.50 x 182.84 um, 25,507 um2
 
 Extraction
 ~~~~~~~~~~
