@@ -21,15 +21,10 @@ Xptat_wide4 ptat_gate ptat_bias ptat_source vss sky130_fd_pr__nfet_01v8 w=2 l=2
 Xptat_wide5 ptat_gate ptat_bias ptat_source vss sky130_fd_pr__nfet_01v8 w=2 l=2
 Xptat_wide6 ptat_gate ptat_bias ptat_source vss sky130_fd_pr__nfet_01v8 w=2 l=2
 Xptat_wide7 ptat_gate ptat_bias ptat_source vss sky130_fd_pr__nfet_01v8 w=2 l=2
-Xrptat0 ptat_source rptat_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrptat1 rptat_1 rptat_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrptat2 rptat_2 rptat_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrptat3 rptat_3 rptat_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrptat4 rptat_4 rptat_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrptat5 rptat_5 rptat_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrptat6 rptat_6 rptat_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrptat7 rptat_7 rptat_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrptat8 rptat_8 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrptat0 ptat_source rptat_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrptat1 rptat_1 rptat_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrptat2 rptat_2 rptat_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrptat3 rptat_3 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 
 * ctat loop
 Xctat_sense0 ctat_drive ctat_top vss vss sky130_fd_pr__nfet_01v8 w=10 l=1
@@ -57,65 +52,40 @@ Xctat_hold vdd ctat_drive vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10
 
 * miller compensation
 * The sense stage carries eight PTAT units so that its gm is twice that of
-* the output side, and four segments in series with the capacitor put its
+* the output side, and two segments in series with the capacitor put its
 * zero in the left half plane. With one unit and no resistor the loop
 * oscillated at ss_cold.
 Xctat_miller ctat_drive ctat_miller sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-Xrmiller0 ctat_miller rmiller_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrmiller1 rmiller_1 rmiller_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrmiller2 rmiller_2 rmiller_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrmiller3 rmiller_3 ctat_top vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrmiller0 ctat_miller rmiller_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrmiller1 rmiller_1 ctat_top vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 
 * ctat output
 Xctat_out0 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xctat_out1 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xctat_out2 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xctat_out3 ctat_top ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
-Xrctat0 ctat_top rctat_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat1 rctat_1 rctat_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat2 rctat_2 rctat_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat3 rctat_3 rctat_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat4 rctat_4 rctat_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat5 rctat_5 rctat_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat6 rctat_6 rctat_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat7 rctat_7 rctat_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat8 rctat_8 rctat_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat9 rctat_9 rctat_10 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat10 rctat_10 rctat_11 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat11 rctat_11 rctat_12 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat12 rctat_12 rctat_13 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat13 rctat_13 rctat_14 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat14 rctat_14 rctat_15 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat15 rctat_15 rctat_16 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat16 rctat_16 rctat_17 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat17 rctat_17 rctat_18 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat18 rctat_18 rctat_19 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat19 rctat_19 rctat_20 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat20 rctat_20 rctat_21 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat21 rctat_21 rctat_22 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat22 rctat_22 rctat_23 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat23 rctat_23 rctat_24 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat24 rctat_24 rctat_25 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat25 rctat_25 rctat_26 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat26 rctat_26 rctat_27 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat27 rctat_27 rctat_28 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat28 rctat_28 rctat_29 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat29 rctat_29 rctat_30 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat30 rctat_30 rctat_31 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat31 rctat_31 rctat_32 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat32 rctat_32 rctat_33 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat33 rctat_33 rctat_34 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat34 rctat_34 rctat_35 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat35 rctat_35 rctat_36 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat36 rctat_36 rctat_37 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat37 rctat_37 rctat_38 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat38 rctat_38 rctat_39 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat39 rctat_39 rctat_40 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat40 rctat_40 rctat_41 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat41 rctat_41 rctat_42 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat42 rctat_42 rctat_43 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat43 rctat_43 rctat_44 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrctat44 rctat_44 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrctat0 ctat_top rctat_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat1 rctat_1 rctat_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat2 rctat_2 rctat_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat3 rctat_3 rctat_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat4 rctat_4 rctat_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat5 rctat_5 rctat_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat6 rctat_6 rctat_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat7 rctat_7 rctat_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat8 rctat_8 rctat_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat9 rctat_9 rctat_10 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat10 rctat_10 rctat_11 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat11 rctat_11 rctat_12 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat12 rctat_12 rctat_13 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat13 rctat_13 rctat_14 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat14 rctat_14 rctat_15 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat15 rctat_15 rctat_16 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat16 rctat_16 rctat_17 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat17 rctat_17 rctat_18 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat18 rctat_18 rctat_19 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat19 rctat_19 rctat_20 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat20 rctat_20 rctat_21 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrctat21 rctat_21 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 
 * summed reference
 Xsum_ptat0 reference_gate ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
@@ -130,35 +100,24 @@ Xreference reference_gate reference_gate vss vss sky130_fd_pr__nfet_01v8 w={refe
 
 * sink gate filter
 * The mirror multiplies the reference branch's noise by eleven, so the line
-* to M2 and the replica's sink passes a low-pass of about 17 us at tt and
-* 27 C, 26 segments and a 30 x 30 um MiM.
-Xrgate0 reference_gate rgate_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate1 rgate_1 rgate_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate2 rgate_2 rgate_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate3 rgate_3 rgate_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate4 rgate_4 rgate_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate5 rgate_5 rgate_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate6 rgate_6 rgate_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate7 rgate_7 rgate_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate8 rgate_8 rgate_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate9 rgate_9 rgate_10 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate10 rgate_10 rgate_11 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate11 rgate_11 rgate_12 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate12 rgate_12 rgate_13 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate13 rgate_13 rgate_14 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate14 rgate_14 rgate_15 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate15 rgate_15 rgate_16 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate16 rgate_16 rgate_17 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate17 rgate_17 rgate_18 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate18 rgate_18 rgate_19 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate19 rgate_19 rgate_20 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate20 rgate_20 rgate_21 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate21 rgate_21 rgate_22 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate22 rgate_22 rgate_23 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate23 rgate_23 rgate_24 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate24 rgate_24 rgate_25 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrgate25 rgate_25 sink_gate vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xcgate sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* to M2 and the replica's sink passes a low-pass of 18.5 us at tt and 27 C,
+* 14 segments (10.3 MOhm) and one stacked MiM site (1.80 pF).
+Xrgate0 reference_gate rgate_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate1 rgate_1 rgate_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate2 rgate_2 rgate_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate3 rgate_3 rgate_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate4 rgate_4 rgate_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate5 rgate_5 rgate_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate6 rgate_6 rgate_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate7 rgate_7 rgate_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate8 rgate_8 rgate_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate9 rgate_9 rgate_10 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate10 rgate_10 rgate_11 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate11 rgate_11 rgate_12 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate12 rgate_12 rgate_13 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrgate13 rgate_13 sink_gate vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xcgate_lower sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=23.8
+Xcgate_upper vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=23.8
 
 * gate bias
 Xgate_ptat0 vg1 ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
@@ -170,30 +129,21 @@ Xgate_ctat4 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xgate_ctat5 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xgate_ctat6 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xgate_unit vg1 vg1 level level sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xrlevel0 level rlevel_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel1 rlevel_1 rlevel_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel2 rlevel_2 rlevel_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel3 rlevel_3 rlevel_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel4 rlevel_4 rlevel_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel5 rlevel_5 rlevel_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel6 rlevel_6 rlevel_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel7 rlevel_7 rlevel_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel8 rlevel_8 rlevel_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel9 rlevel_9 rlevel_10 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel10 rlevel_10 rlevel_11 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel11 rlevel_11 rlevel_12 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel12 rlevel_12 rlevel_13 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel13 rlevel_13 rlevel_14 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel14 rlevel_14 rlevel_15 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel15 rlevel_15 rlevel_16 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel16 rlevel_16 rlevel_17 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel17 rlevel_17 rlevel_18 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel18 rlevel_18 rlevel_19 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
-Xrlevel19 rlevel_19 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xrlevel0 level rlevel_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel1 rlevel_1 rlevel_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel2 rlevel_2 rlevel_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel3 rlevel_3 rlevel_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel4 rlevel_4 rlevel_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel5 rlevel_5 rlevel_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel6 rlevel_6 rlevel_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel7 rlevel_7 rlevel_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel8 rlevel_8 rlevel_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel9 rlevel_9 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 
 * vg1 filter
 * near 10 kHz with the gate-bias branch's 8 MOhm
-Xcvg1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Xcvg1_lower vg1 vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=23.8
+Xcvg1_upper vss vg1 sky130_fd_pr__cap_mim_m3_2 w=17.86 l=23.8
 
 * replica
 Xreplica vdd vg1 env_ref env_ref sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
