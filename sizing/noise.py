@@ -39,8 +39,9 @@ FLATNESS = 0.01
 # fine grid for the band share of a held source
 SHARE_POINTS = 20001
 
-# gate line of M2 without its filter capacitor
-GATE_CAPACITOR = "xcgate "
+# gate line of M2 without its filter capacitor, a stacked MiM site of two units
+GATE_CAPACITOR = re.compile(r"xcgate_(lower|upper)\s", re.IGNORECASE)
+GATE_CAPACITOR_UNITS = ["lower", "upper"]
 UNFILTERED = "unfiltered"
 REFERENCE_PART = "xdut.xbias.xreference"
 GATE_RESISTOR_PART = "xdut.xbias.xrgate"
@@ -464,10 +465,11 @@ def unfiltered_netlist(text):
     """The block's netlist without CG, so that sink_gate carries the reference
     branch's noise to M2 unfiltered."""
     lines = text.splitlines()
-    kept = [line for line in lines if not line.lower().startswith(GATE_CAPACITOR)]
-    if len(lines) - len(kept) != 1:
-        raise NoiseError(f"the netlist has {len(lines) - len(kept)} lines of CG "
-                         f"({GATE_CAPACITOR}*), not one")
+    units = sorted(match.group(1).lower() for match in map(GATE_CAPACITOR.match, lines) if match)
+    if units != GATE_CAPACITOR_UNITS:
+        raise NoiseError(f"the netlist has {len(units)} units of CG ({', '.join(units) or 'none'}), "
+                         "not one Xcgate_lower and one Xcgate_upper")
+    kept = [line for line in lines if not GATE_CAPACITOR.match(line)]
     return "\n".join(kept) + "\n"
 
 

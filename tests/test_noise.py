@@ -522,11 +522,17 @@ def test_unfiltered_netlist_drops_cg_alone():
     text = "".join(path.read_text() for path in SCHEMATICS)
     unfiltered = noise.unfiltered_netlist(text)
     assert "Xcgate" not in unfiltered
-    assert len(text.splitlines()) - len(unfiltered.splitlines()) == 1
+    assert len(text.splitlines()) - len(unfiltered.splitlines()) == 2
 
 
-@pytest.mark.parametrize("count", [0, 2])
-def test_unfiltered_netlist_needs_one_cg(count):
-    line = "Xcgate sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n"
-    with pytest.raises(noise.NoiseError, match=f"{count} lines of CG"):
-        noise.unfiltered_netlist("Xother a b c\n" + line * count)
+CG_SITE = ("Xcgate_lower sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=23.8\n",
+           "Xcgate_upper vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=23.8\n")
+
+
+@pytest.mark.parametrize(("lines", "count"), [
+    pytest.param((), 0, id="none"),
+    pytest.param(CG_SITE[:1], 1, id="lower-alone"),
+    pytest.param(CG_SITE * 2, 4, id="two-sites")])
+def test_unfiltered_netlist_needs_one_cg_site(lines, count):
+    with pytest.raises(noise.NoiseError, match=f"{count} units of CG"):
+        noise.unfiltered_netlist("Xother a b c\n" + "".join(lines))
