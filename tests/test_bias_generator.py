@@ -24,7 +24,7 @@ Vsupply vdd 0 1.8
 Vground vss 0 0
 Xdut vdd vss vg1 sink_gate env_ref bias_generator
 Vprobe probe 0 0.1
-Xresistor probe vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
+Xresistor probe vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 
 .control
 setcs xhigh_bodies = $ROOT/benches/xhigh_bodies.py
@@ -272,10 +272,10 @@ def test_ptat_current_against_ngspice(tmp_path, monkeypatch):
     log = bias.simulate("ptat_check", bias.corners()["tt"], tmp_path / "run")
     found = bias.single(log, ("ptat_na", "wide_gmbs_over_gm", "segment_ohm"))
 
-    # slope factor of the 8-unit side, nine segments in its source
+    # slope factor of the 8-unit side, four segments in its source
     # n is taken as 1 + gmbs/gm at the operating point. The peak of gm/ID of
     # the sizing sweep gives 1.49 and reads about 14% high here.
     slope_factor = 1 + found["wide_gmbs_over_gm"]
-    resistance = 9 * found["segment_ohm"]
+    resistance = 4 * found["segment_ohm"]
     predicted = bias.ptat_prediction(slope_factor, resistance)
     assert found["ptat_na"] * 1e-9 == pytest.approx(predicted, rel=PREDICTION_TOLERANCE)

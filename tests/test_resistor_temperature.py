@@ -39,9 +39,10 @@ ENDS = {"cold": -40.0, "hot": 125.0}
 TOLERANCE = 0.01
 HELPER_TOLERANCE = 1e-3
 
-# single resistor of the own run
+# single resistors of the own run, the review's 120 um and the bias
+# generator's segment
 WIDTH_UM = 0.35
-LENGTH_UM = 120
+LENGTHS_UM = (120, 100)
 TEST_VOLTS = 0.1
 ITERATION_LIMIT = 100
 SINGLE_FIGURES = ("ohm_cold", "ohm_room", "ohm_hot")
@@ -221,16 +222,16 @@ def case_copy(folder):
     return copy
 
 
-def single_deck(restored, root):
+def single_deck(restored, root, length):
     library = os.path.join(os.environ.get("PDK_ROOT", ""), LIBRARY)
     # the tt section loads the same model files as signoff's header
     lines = [
-        f"one {WIDTH_UM} x {LENGTH_UM} um res_xhigh_po at three temperatures",
+        f"one {WIDTH_UM} x {length} um res_xhigh_po at three temperatures",
         f".lib {library} tt",
         f".option seed=1 itl1={ITERATION_LIMIT}",
         f"Vdrive drive 0 {TEST_VOLTS}",
         "Vsense drive top 0",
-        f"Xresistor top 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={LENGTH_UM}",
+        f"Xresistor top 0 0 sky130_fd_pr__res_xhigh_po_0p35 l={length}",
         ".control",
         *(restore_lines(root) if restored else []),
     ]
@@ -240,7 +241,7 @@ def single_deck(restored, root):
     return "\n".join([*lines, ".endc", ".end", ""])
 
 
-def run_single(folder, restored):
+def run_single(folder, restored, length):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not on the PATH", pytrace=False)
@@ -252,7 +253,7 @@ def run_single(folder, restored):
     # the start-up file that signoff writes for sky130.
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     deck = folder / "single.sp"
-    deck.write_text(single_deck(restored, case_copy(folder)))
+    deck.write_text(single_deck(restored, case_copy(folder), length))
     completed = subprocess.run(
         [ngspice, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
         capture_output=True, text=True, errors="replace",
@@ -267,14 +268,14 @@ def run_single(folder, restored):
         pytest.fail(f"{error}\n{transcript}", pytrace=False)
 
 
-@pytest.fixture(scope="module")
-def plain(tmp_path_factory):
-    return run_single(tmp_path_factory.mktemp("plain"), restored=False)
+@pytest.fixture(scope="module", params=LENGTHS_UM, ids=lambda length: f"{length}um")
+def plain(tmp_path_factory, request):
+    return run_single(tmp_path_factory.mktemp("plain"), False, request.param)
 
 
-@pytest.fixture(scope="module")
-def restored(tmp_path_factory):
-    return run_single(tmp_path_factory.mktemp("restored"), restored=True)
+@pytest.fixture(scope="module", params=LENGTHS_UM, ids=lambda length: f"{length}um")
+def restored(tmp_path_factory, request):
+    return run_single(tmp_path_factory.mktemp("restored"), True, request.param)
 
 
 def hold_against_model(figures, end):
