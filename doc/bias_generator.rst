@@ -6,11 +6,13 @@ current from the gate-source voltage of an nfet across a resistor, and mirrors
 the sum into the reference unit of the sink row, a gate-bias branch and a
 replica. Low-pass filters on the reference unit's gate line and on vg1 keep
 the noise of those branches out of M2 and the gate of M1. All resistors are
-0.35 x 50 um segments of res_xhigh_po_0p35 from one array, so that the ratios
-of the three resistors track. The netlist is
-spice/bias_generator.spice, and the block around it is described in
-doc/envelope_detector.rst. The layout is drawn from the library's primitives
-and signed off alone (Layout).
+0.35 x 100 um segments of res_xhigh_po_0p35 from one array, so that their
+ratios track. A segment is 733.7 kOhm at tt and 27 C by hand from the kit's
+model with its temperature coefficients restored, and the 100 um case of the
+single-resistor run in tests/test_resistor_temperature.py reads the same
+within 1 Ohm. The netlist is spice/bias_generator.spice, and the block around
+it is described in doc/envelope_detector.rst. The layout is drawn from the
+library's primitives and signed off alone (Layout).
 
 Ports
 -----
@@ -35,11 +37,11 @@ Ports
 Circuit
 -------
 
-Each pfet mirror unit carries about 5 nA. The PTAT units are 4/2, and the
+Each pfet mirror unit carries 5 nA to 6 nA. The PTAT units are 4/2, and the
 CTAT units that carry current out of the loop are 8/4, the same W/L at four
 times the area, for the output mismatch that doc/envelope_detector.rst
-explains under Mismatch. Each 40 nA output holds eight units, one PTAT and
-seven CTAT.
+explains under Mismatch. Each output of about 42 nA holds eight units, one
+PTAT and seven CTAT.
 
 .. list-table::
    :header-rows: 1
@@ -48,43 +50,52 @@ seven CTAT.
      - devices
      - current at tt, 27 C
    * - beta multiplier
-     - nfet 2/2 diode, eight nfet 2/2 units with nine segments (3.3 MOhm) in
-       their common source, two rows of four pfet units, the row on the
+     - nfet 2/2 diode, eight nfet 2/2 units with four segments (2.93 MOhm)
+       in their common source, two rows of four pfet units, the row on the
        8-unit side diode-connected
-     - 2 x 21 nA
+     - 2 x 24 nA
    * - CTAT loop
-     - eight nfet 10/1 units sensing the top of 45 segments (16.6 MOhm),
+     - eight nfet 10/1 units sensing the top of 22 segments (16.1 MOhm),
        eight PTAT pfet units as their load, nfet 1/1 into a diode of four
        pfet 4/2 units, four pfet 8/4 units driving the resistor, pfet 10/10 as a
        capacitor on the sense drain
-     - 20 nA in the resistor, 40 nA in the sense stage, 20 nA in the 1/1
+     - 21 nA in the resistor, 48 nA in the sense stage, 31 nA in the 1/1
        nfet
    * - Miller compensation
-     - 30 x 30 um cap_mim_m3_1 (about 1.9 pF) in series with four segments
-       (1.5 MOhm) from the sense drain to the top of the CTAT resistor
+     - 30 x 30 um cap_mim_m3_1 (about 1.9 pF) in series with two segments
+       (1.47 MOhm) from the sense drain to the top of the CTAT resistor
      - none
    * - summed reference
      - one PTAT and seven CTAT pfet units into the nfet 1/4 reference unit,
        diode-connected on reference_gate
-     - 40 nA
+     - 42 nA
    * - sink line filter
-     - 26 segments (9.6 MOhm) from reference_gate to sink_gate and a
-       30 x 30 um cap_mim_m3_1 (1.82 pF) on sink_gate, 17.4 us at tt and 27 C
+     - 14 segments (10.3 MOhm) from reference_gate to sink_gate and a
+       stacked MiM site (1.80 pF) on sink_gate, 18.5 us at tt and 27 C
      - none
    * - gate bias
      - one PTAT and seven CTAT pfet units into one M1 unit (nfet 3.64/0.5,
-       body on its source, diode-connected) over 20 segments (7.4 MOhm), a
-       30 x 30 um cap_mim_m3_1 on vg1
-     - 40 nA
+       body on its source, diode-connected) over 10 segments (7.34 MOhm), a
+       stacked MiM site on vg1
+     - 42 nA
    * - replica
      - one M1 unit from vdd, gate on vg1, body and source on env_ref, sunk by
        one M2 unit on the filtered sink_gate
-     - 40 nA
+     - 41 nA
    * - start-up
      - pfet 0.42/8 from vdd into the nfet gate of the core, its gate on a
        node held by an nfet 5/5 capacitor, charged by one PTAT pfet unit and
        discharged by an nfet 0.42/2 with its gate on vss
      - below 1 pA at the operating point
+
+CG on sink_gate and CV on vg1 are one stacked MiM site each (Row primitives,
+Stacked banks), a 19.5 x 23.8 um cap_mim_m3_1 under a 17.86 x 23.8 um
+cap_mim_m3_2, with the filtered net on the middle plate. By the kit's model
+the two units hold 941.2 fF and 862.7 fF. The currents of the beta
+multiplier, the CTAT resistor and the summed reference are the 27 C row of
+the weights run below. Those of the sense stage, the 1/1 nfet, the gate bias
+and the replica come from an operating point of the same netlist at tt and
+27 C with the restore, in a deck that is not kept.
 
 The CTAT loop holds the top of its resistor at the gate-source voltage of the
 sense nfets, each of which carries one PTAT unit. The 1/1 nfet and the pfet
@@ -93,23 +104,25 @@ series with nothing but the resistor, because a pfet diode above a follower
 left no headroom at 1.2 V and -40 C.
 
 The level element of the gate-bias branch is a resistor, so env_ref moves with
-the resistor's corner and coefficient and stays between 0.21 V and 0.37 V.
+the resistor's corner and coefficient and stays between 0.22 V and 0.39 V.
 env_ref equals the voltage across it, since the replica and the gate-bias
 unit run at the same current density.
 
-The loop has 52 dB to 64 dB of gain (Loop stability) and three slow nodes,
+The loop has 53 dB to 64 dB of gain (Loop stability) and three slow nodes,
 the sense drain, the pfet diode and the top of the resistor. The Miller
 capacitor makes the sense drain dominant and moves the pole at the top of the
 resistor out. That pole splitting needs the sense stage's gm to exceed the
-output side's, so the sense stage runs eight units, twice the current of the
-output units. The four segments in series with the capacitor exceed 1/gm of
-the sense stage, which the study under Results gives as 0.59 MOhm at ff_hot
-and 125 C to 1.35 MOhm at ss_cold and -40 C, and so place its zero in the
-left half plane. The four-unit diode raises the pole of ctat_gate, which
-carries the gates of the four diode units and eighteen 8/4 units. The 8/4
+output side's, so the sense stage runs eight units, more than twice the
+current of the output units. The two segments in series with the capacitor
+exceed 1/gm of the sense stage, which the study under Results gives as
+0.52 MOhm at ff_hot and 125 C to 1.20 MOhm at ss_cold and -40 C, and so place
+its zero in the left half plane. The four-unit diode raises the pole of
+ctat_gate, which carries the gates of the four diode units and eighteen 8/4
+units. The 8/4
 units put four times their gate capacitance on that node, which took the
-phase margin from 74 to 81.5 degrees down to 58.7 to 67.5 degrees (Loop
-stability).
+phase margin from 74 to 81.5 degrees down to 58.7 to 67.5 degrees on the
+netlist of 0.35 x 50 um segments. The present netlist has 60.9 to
+71.5 degrees (Loop stability).
 
 The start-up node starts at 0 V with the supply, which turns the injecting
 pfet on. Once the core runs, its PTAT unit charges the node to vdd and the
@@ -124,7 +137,8 @@ Weights
 coefficients of res_xhigh_po restored. It tries every split of the eight
 output units and keeps the one whose sum moves least against its 27 C value.
 The run fails when the best split moves by more than 10%, or when the netlist
-holds another split. The table goes to build/bias_work/weights.txt.
+holds another split. The table goes to build/bias_work/weights.txt, and
+the one below is the run at commit 2fa76ca.
 
 .. list-table::
    :header-rows: 1
@@ -136,28 +150,34 @@ holds another split. The table goes to build/bias_work/weights.txt.
      - sum at 27 C
    * - 0
      - 8
-     - -15.7%
-     - +5.9%
-     - 40.1 nA
+     - -14.5%
+     - +5.4%
+     - 41.6 nA
    * - 1
      - 7
-     - -4.3%
-     - +0.7%
-     - 40.4 nA
+     - -2.5%
+     - +0.1%
+     - 42.3 nA
    * - 2
      - 6
-     - -4.5%
-     - +6.9%
-     - 40.6 nA
+     - -5.5%
+     - +9.1%
+     - 43.1 nA
    * - 8
      - 0
-     - -34.2%
+     - -34.1%
      - +71.1%
-     - 42.2 nA
+     - 47.6 nA
 
 The restored resistor falls by 22% from 27 C to 125 C, so the PTAT branch
-rises by 71% there, while the CTAT branch alone falls by 16% at 125 C. One
-PTAT unit to seven CTAT units gives -4.3% to +0.7%.
+rises by 71% there, while the CTAT branch alone falls by 15% at 125 C. One
+PTAT unit to seven CTAT units gives -2.5% to +0.1%.
+
+The PTAT resistor of four segments has the length of eight 50 um segments,
+one fewer than the nine of the earlier netlist, and raises the PTAT branch
+from 21.1 nA to 23.8 nA at 27 C. On a copy of the netlist with a fifth PTAT
+segment the same run picks two PTAT and six CTAT units (-3.3% to +4.2%), one
+to seven moves by -6.4% to +1.6%, and the run fails on the netlist's split.
 
 Results
 -------
@@ -171,7 +191,8 @@ res and cap models, and the supply sweep runs from 1.2 V to 1.95 V in 10 mV
 steps at -40 C, 27 C and 125 C at each one. The detector figure is the current
 of an 11-unit 1/4 nfet row on sink_gate with its drain at 0.3 V. The total is
 the generator's supply current plus the detector row's current, summed at each
-point of the sweep, and the table gives its highest value.
+point of the sweep, and the table gives its highest value. The tables below
+are the run at commit 2fa76ca.
 
 .. list-table::
    :header-rows: 1
@@ -183,47 +204,48 @@ point of the sweep, and the table gives its highest value.
      - total, highest
      - env_ref
    * - tt
-     - 37.6 to 40.7 nA
-     - 408 to 434 nA
-     - 302 nA
-     - 722 nA
-     - 223 to 358 mV
+     - 40.2 to 42.4 nA
+     - 435 to 455 nA
+     - 331 nA
+     - 780 nA
+     - 237 to 372 mV
    * - ss_cold
-     - 34.4 to 36.1 nA
-     - 364 to 377 nA
-     - 272 nA
-     - 647 nA
-     - 229 to 366 mV
+     - 36.7 to 37.8 nA
+     - 380 to 400 nA
+     - 297 nA
+     - 697 nA
+     - 244 to 380 mV
    * - ff_hot
-     - 42.3 to 47.2 nA
-     - 468 to 511 nA
-     - 345 nA
-     - 827 nA
-     - 217 to 351 mV
+     - 45.2 to 49.1 nA
+     - 500 to 535 nA
+     - 378 nA
+     - 894 nA
+     - 232 to 365 mV
    * - ff_hot_low
-     - 42.3 to 47.2 nA
-     - 468 to 511 nA
-     - 345 nA
-     - 827 nA
-     - 217 to 351 mV
+     - 45.2 to 49.1 nA
+     - 500 to 535 nA
+     - 378 nA
+     - 894 nA
+     - 232 to 365 mV
    * - ss_hot_lowrc
-     - 47.0 to 50.5 nA
-     - 496 to 526 nA
-     - 364 nA
-     - 874 nA
-     - 240 to 374 mV
+     - 50.0 to 52.7 nA
+     - 528 to 551 nA
+     - 397 nA
+     - 940 nA
+     - 255 to 388 mV
    * - ff_cold_highrc
-     - 30.8 to 33.6 nA
-     - 342 to 366 nA
-     - 258 nA
-     - 610 nA
-     - 207 to 343 mV
+     - 33.0 to 35.0 nA
+     - 366 to 384 nA
+     - 283 nA
+     - 661 nA
+     - 221 to 357 mV
 
 The detector current stays within 308 nA to 572 nA at every corner,
-temperature and supply. The highest total is 874 nA, at ss_hot_lowrc and
-125 C, which leaves 12% to the 1000 nA row. ff_hot and ff_hot_low differ only
-in their supply, which the sweep covers, so their rows agree. The headroom
-above vg1 is at least 286 mV.
+temperature and supply, and comes closest to a bound at ss_hot_lowrc and
+27 C, 550.8 nA. The highest total is 940 nA, at ss_hot_lowrc and 125 C, which
+leaves 6% to the 1000 nA row. ff_hot and ff_hot_low differ only in their
+supply, which the sweep covers, so their rows agree. The headroom above vg1 is
+at least 271 mV.
 
 The start-up bench ramps the supply from 0 V with uic, so every node starts at
 0 V, and compares the mean over the last tenth of the run with the operating
@@ -241,64 +263,64 @@ is below 0.1 pA.
      - start-up current, peak
    * - tt
      - 1 us
-     - 40.32 nA
+     - 42.26 nA
      - 86 us
-     - 631 nA
+     - 632 nA
    * - tt
      - 1 ms
-     - 40.32 nA
+     - 42.26 nA
      - 627 us
      - 2 nA
    * - ss_cold
      - 1 us
-     - 35.31 nA
-     - 155 us
+     - 36.66 nA
+     - 153 us
      - 13 nA
    * - ss_cold
      - 1 ms
-     - 35.31 nA
-     - 1042 us
+     - 36.66 nA
+     - 1039 us
      - 2 nA
    * - ff_hot
      - 1 us
-     - 43.57 nA
-     - 59 us
+     - 46.62 nA
+     - 58 us
      - 1231 nA
    * - ff_hot
      - 1 ms
-     - 43.57 nA
-     - 435 us
+     - 46.62 nA
+     - 438 us
      - 1 nA
    * - ff_hot_low
      - 1 us
-     - 42.25 nA
-     - 66 us
+     - 45.19 nA
+     - 64 us
      - 140 nA
    * - ff_hot_low
      - 1 ms
-     - 42.25 nA
-     - 621 us
+     - 45.19 nA
+     - 628 us
      - below 0.5 nA
    * - ss_hot_lowrc
      - 1 us
-     - 46.97 nA
-     - 66 us
+     - 50.01 nA
+     - 64 us
      - 89 nA
    * - ss_hot_lowrc
      - 1 ms
-     - 46.97 nA
-     - 658 us
+     - 50.01 nA
+     - 660 us
      - below 0.5 nA
    * - ff_cold_highrc
      - 1 us
-     - 33.57 nA
-     - 135 us
+     - 34.92 nA
+     - 133 us
      - 925 nA
    * - ff_cold_highrc
      - 1 ms
-     - 33.57 nA
-     - 720 us
-     - 5 nA
+     - 34.92 nA
+     - 719 us
+     - 4 nA
 
 The band column is the time from the start of the ramp after which the
 reference stays within 5% of its operating point. The start-up current is the
@@ -312,7 +334,7 @@ each. ``python3 -m sizing.bias crossings`` runs benches/bias_supply.sp, with
 the restore, at sf and fs crossed with res and cap both low and both high,
 over the same supply and temperature sweep as the study. It writes
 build/bias_work/crossings.txt. No row of the specification covers these
-corners.
+corners. The table below is the run at commit 2fa76ca.
 
 .. list-table::
    :header-rows: 1
@@ -326,39 +348,43 @@ corners.
      - env_ref
    * - sf
      - low
-     - 40.2 to 45.9 nA
-     - 436.9 to 488.6 nA
-     - 334 nA
-     - 785 nA
-     - 207 to 341 mV
+     - 43.1 to 47.8 nA
+     - 468.2 to 508.4 nA
+     - 367 nA
+     - 851 nA
+     - 221 to 355 mV
    * - sf
      - high
-     - 29.3 to 32.6 nA
-     - 318.3 to 346.8 nA
-     - 249 nA
-     - 578 nA
-     - 197 to 334 mV
+     - 31.5 to 33.9 nA
+     - 341.9 to 363.2 nA
+     - 274 nA
+     - 628 nA
+     - 211 to 347 mV
    * - fs
      - low
-     - 49.0 to 51.9 nA
-     - 528.7 to 554.3 nA
-     - 375 nA
-     - 918 nA
-     - 250 to 383 mV
+     - 52.1 to 54.3 nA
+     - 559.1 to 580.1 nA
+     - 409 nA
+     - 986 nA
+     - 265 to 398 mV
    * - fs
      - high
-     - 36.0 to 37.3 nA
-     - 383.1 to 399.7 nA
-     - 280 nA
-     - 680 nA
-     - 239 to 376 mV
+     - 37.7 to 39.4 nA
+     - 397.7 to 425.7 nA
+     - 306 nA
+     - 732 nA
+     - 254 to 390 mV
 
-These crossings come closer to the current rows than any corner of the lock.
-The total reaches 918 nA at fs with low resistors and 125 C, 8% under
-1000 nA. The detector current falls to 318.3 nA at sf with high resistors and
-125 C, 3.3% above 308 nA, and rises to 554.3 nA at fs with low resistors and
-27 C, 3.1% under 572 nA. The headroom above vg1 falls to 262 mV at fs with low
-resistors and -40 C.
+These crossings come closer to the current rows than any corner of the lock,
+and fs with low resistors and capacitors passes the detector's upper bound.
+There the detector current reaches 580.1 nA at 27 C, 1.4% over 572 nA, and
+577.4 nA at 125 C, and the total reaches 986 nA at 125 C, 1.4% under
+1000 nA. The run reports both detector figures as unmet. The detector current
+falls to 341.9 nA at sf with high resistors and 125 C, 11% above 308 nA. The
+headroom above vg1 falls to 248 mV at fs with low resistors and -40 C. On the
+netlist of 0.35 x 50 um segments the same crossing reached 554.3 nA and
+918 nA, and on a copy of the present netlist with a fifth PTAT segment
+552.8 nA and 886 nA, with sf and high resistors then at 308.2 nA.
 
 Loop stability
 --------------
@@ -392,7 +418,7 @@ Where the gain crosses unity more than once, or the phase passes -180 degrees
 more than once, the smallest margin counts. The bench fails when the loop does
 not invert at the lowest frequency, when its gain does not cross unity within
 the sweep, or when the ac output is missing or unreadable. The figures below
-are the loop table of ``python3 -m sizing.bias study``.
+are the loop table of ``python3 -m sizing.bias study`` at commit 2fa76ca.
 
 .. list-table::
    :header-rows: 1
@@ -404,44 +430,45 @@ are the loop table of ``python3 -m sizing.bias study``.
      - phase at -180 degrees
      - gain margin
    * - tt
-     - 60.2 dB
-     - 34.6 kHz
-     - 58.7 degrees
-     - 163 kHz
-     - 19.4 dB
+     - 60.3 dB
+     - 36.3 kHz
+     - 61.7 degrees
+     - 194 kHz
+     - 20.1 dB
    * - ss_cold
-     - 63.4 dB
-     - 32.3 kHz
-     - 67.5 degrees
-     - 210 kHz
-     - 20.0 dB
+     - 63.5 dB
+     - 34.0 kHz
+     - 71.5 degrees
+     - 247 kHz
+     - 19.9 dB
    * - ff_hot
-     - 52.9 dB
-     - 29.9 kHz
-     - 59.4 degrees
-     - 173 kHz
-     - 23.3 dB
+     - 53.1 dB
+     - 31.6 kHz
+     - 60.9 degrees
+     - 214 kHz
+     - 24.9 dB
    * - ff_hot_low
-     - 52.5 dB
-     - 29.4 kHz
-     - 60.7 degrees
-     - 205 kHz
-     - 25.6 dB
+     - 52.7 dB
+     - 31.1 kHz
+     - 62.2 degrees
+     - 260 kHz
+     - 27.2 dB
    * - ss_hot_lowrc
-     - 54.1 dB
-     - 33.3 kHz
-     - 60.0 degrees
-     - 229 kHz
-     - 25.3 dB
+     - 54.3 dB
+     - 35.1 kHz
+     - 61.7 degrees
+     - 289 kHz
+     - 26.7 dB
    * - ff_cold_highrc
      - 63.2 dB
-     - 31.2 kHz
-     - 63.3 degrees
-     - 142 kHz
+     - 33.0 kHz
+     - 67.2 degrees
+     - 164 kHz
      - 17.4 dB
 
-signoff runs the same bench on the cell's extracted netlist, where the margin
-is 0.9 to 3.2 degrees lower than on the schematic (Extracted against schematic).
+signoff runs the same bench on the cell's extracted netlist. On the layout
+of the 0.35 x 50 um segments the extracted margin was 0.9 to 3.2 degrees lower
+than on the schematic (Extracted against schematic).
 
 The loop was found in the attempts below, made on the netlist as it stood
 before the 8/4 CTAT units and the filters. That netlist is kept as
@@ -452,7 +479,8 @@ ss_hot_lowrc, where the netlist draws its highest bias current. The last two
 rows are loop_study.spice as it stands and the present netlist. It writes
 build/bias_work/attempts.txt and keeps each copy and its runs under
 build/bias_work/attempts. The operating point at ss_cold is 35.24 nA for the
-first three rows, 35.22 nA for the next three and 35.31 nA for the netlist.
+first three rows, 35.22 nA for the next three and 36.66 nA for the netlist.
+The table is the run at commit 2fa76ca.
 
 .. list-table::
    :header-rows: 1
@@ -507,11 +535,12 @@ first three rows, 35.22 nA for the next three and 35.31 nA for the netlist.
      - 354 nA
      - none, loop_study.spice
    * - the netlist
-     - as 5, with the CTAT output units in 8/4 and the filters of sink_gate and vg1
-     - 67.5 degrees
-     - 35.31 nA
-     - 35.31 nA
-     - 364 nA
+     - as 5, with the CTAT output units in 8/4, the filters of sink_gate and
+       vg1 and the resistors in 0.35 x 100 um segments
+     - 71.5 degrees
+     - 36.66 nA
+     - 36.66 nA
+     - 397 nA
      - none, spice/bias_generator.spice
 
 With one sense unit the output side's gm is four times the sense stage's, so
