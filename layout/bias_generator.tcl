@@ -132,7 +132,7 @@ set bank_nets {
 }
 set bank_sizes {
     miller {-w 30 -l 30 -rows 1 -columns 1}
-    gate {-kind stacked -w 19.5 -l 18 -rows 1 -columns 2}
+    gate {-kind stacked -w 19.5 -l 19.5 -rows 1 -columns 2}
     vg1 {-kind stacked -w 19.5 -l 23.8 -rows 1 -columns 1}
 }
 proc bank_call {name} {

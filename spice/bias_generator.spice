@@ -52,7 +52,7 @@ Xctat_hold vdd ctat_drive vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10
 
 * miller compensation
 * The sense stage carries eight PTAT units so that its gm is twice that of
-* the output side, and four segments in series with the capacitor put its
+* the output side, and two segments in series with the capacitor put its
 * zero in the left half plane. With one unit and no resistor the loop
 * oscillated at ss_cold.
 Xctat_miller ctat_drive ctat_miller sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -101,8 +101,8 @@ Xreference reference_gate reference_gate vss vss sky130_fd_pr__nfet_01v8 w={refe
 
 * sink gate filter
 * The mirror multiplies the reference branch's noise by eleven, so the line
-* to M2 and the replica's sink passes a low-pass of about 17 us at tt and
-* 27 C, 26 segments and a 30 x 30 um MiM.
+* to M2 and the replica's sink passes a low-pass of 17.4 us at tt and 27 C,
+* 8 segments (5.87 MOhm) and two stacked MiM sites (2.96 pF).
 Xrgate0 reference_gate rgate_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate1 rgate_1 rgate_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate2 rgate_2 rgate_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
@@ -111,10 +111,10 @@ Xrgate4 rgate_4 rgate_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate5 rgate_5 rgate_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate6 rgate_6 rgate_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate7 rgate_7 sink_gate vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xcgate_lower0 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=18
-Xcgate_upper0 vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=18
-Xcgate_lower1 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=18
-Xcgate_upper1 vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=18
+Xcgate_lower0 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+Xcgate_upper0 vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=19.5
+Xcgate_lower1 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+Xcgate_upper1 vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=19.5
 
 * gate bias
 Xgate_ptat0 vg1 ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
