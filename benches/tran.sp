@@ -4,14 +4,17 @@ envelope detector 868 MHz OOK transient
 .include $ROOT/benches/tran_circuit.inc
 
 .control
+let pairs = 4
 .include $ROOT/benches/tran_run.inc
 let envelope_mv = envelope_mean * 1000
 echo "envelope_mv = $&envelope_mv"
 
 * carrier at the gate and residue at env
 * Both are read over the last 100 ns of the last carrier-on half-period.
-meas tran gate_swing pp v(rf_in) from=27.9u to=28u
-meas tran env_swing pp v(env) from=27.9u to=28u
+let swing_end = (pairs - 1) * 8e-6 + 4e-6
+let swing_start = swing_end - 100e-9
+meas tran gate_swing pp v(rf_in) from=$&swing_start to=$&swing_end
+meas tran env_swing pp v(env) from=$&swing_start to=$&swing_end
 let gate_mv = gate_swing / 2 * 1000
 let residue_uv = env_swing / 2 * 1e6
 let carrier_us = time[length(time) - 1] * 1e6

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -26,11 +27,31 @@ echo "envelope_mv = 1"
 """
 
 
-# the benches' cap
+PAIRS = re.compile(r"^let pairs = (\d+)$", re.MULTILINE)
+
+
+# the benches' cap and length
 
 def test_run_has_one_cap():
     stop, cap = tran_cap(RUN_INCLUDE.read_text())
-    assert stop == "32u" and 0 < cap < 1152 // 2
+    assert stop == "$&stop_time" and 0 < cap < 1152 // 2
+
+
+def test_run_lasts_the_decks_pairs():
+    assert "let stop_time = pairs * 8e-6" in RUN_INCLUDE.read_text()
+
+
+@pytest.mark.parametrize(("deck", "pairs"), [(TRAN_DECK, 4), (NOISY_DECK, 4)],
+                         ids=["tran", "tran_noisy"])
+def test_deck_sets_its_pairs_before_the_run(deck, pairs):
+    text = deck.read_text()
+    assert PAIRS.findall(text) == [str(pairs)]
+    assert text.index("let pairs") < text.index(RUN_LINE)
+
+
+def test_residue_window_follows_the_run():
+    # a fixed window would miss the last carrier-on half-period of a shorter run
+    assert not re.search(r"\b(from|to)=\d", TRAN_DECK.read_text())
 
 
 @pytest.mark.parametrize("deck", [TRAN_DECK, NOISY_DECK], ids=["tran", "tran_noisy"])
