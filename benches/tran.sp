@@ -4,7 +4,11 @@ envelope detector 868 MHz OOK transient
 .include $ROOT/benches/tran_circuit.inc
 
 .control
-let pairs = 4
+* two pairs
+* No pair runs ahead as a lead-in. The first 3 us of each carrier-on
+* half-period settle env before its window, and the slow drift that the
+* carrier pumps into vg1 outlasts any lead-in worth its time.
+let pairs = 2
 .include $ROOT/benches/tran_run.inc
 let envelope_mv = envelope_mean * 1000
 echo "envelope_mv = $&envelope_mv"

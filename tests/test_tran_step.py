@@ -41,7 +41,7 @@ def test_run_lasts_the_decks_pairs():
     assert "let stop_time = pairs * 8e-6" in RUN_INCLUDE.read_text()
 
 
-@pytest.mark.parametrize(("deck", "pairs"), [(TRAN_DECK, 4), (NOISY_DECK, 4)],
+@pytest.mark.parametrize(("deck", "pairs"), [(TRAN_DECK, 2), (NOISY_DECK, 4)],
                          ids=["tran", "tran_noisy"])
 def test_deck_sets_its_pairs_before_the_run(deck, pairs):
     text = deck.read_text()
