@@ -514,12 +514,15 @@ The tran bench, benches/tran.sp, drives the far side of the modelled network
 with an 868 MHz carrier of 15.9 mV peak, the 2 mV of Low-Power RFED Wake-Up
 Receiver Design, section 3.1, after 18 dB of passive gain, keyed fully on and
 off at 125 kHz. The carrier reaches the gate through the coupling capacitor,
-so the block's own bias sets the gate's DC level. The run lasts four pairs of
-a 4 us carrier-on and a 4 us carrier-off half-period. The tran_noisy bench,
-benches/tran_noisy.sp, repeats the run with the transient noise source in
-series with the gate. Both decks take the circuit from
-benches/tran_circuit.inc and the run from benches/tran_run.inc, so they share
-the carrier, the time-step cap and the averaging windows.
+so the block's own bias sets the gate's DC level. Each pair of a 4 us
+carrier-on and a 4 us carrier-off half-period gives one step of env, and the
+tran bench runs two pairs, 16 us. The tran_noisy bench,
+benches/tran_noisy.sp, runs four pairs with the transient noise source in
+series with the gate, since its average over four pairs is what holds down
+the noise. Both decks take the circuit from benches/tran_circuit.inc and the
+run from benches/tran_run.inc, so they share the carrier, the time-step cap
+and the place of each window within its pair. Each deck sets its count of
+pairs, and the run's length and the windows follow it.
 
 .. list-table::
    :header-rows: 1
@@ -529,10 +532,10 @@ the carrier, the time-step cap and the averaging windows.
    * - envelope_mv
      - mean of env over the last microsecond of each carrier-on half-period
        less the mean over the last microsecond of the carrier-off
-       half-period after it, averaged over the four pairs, with the noise
+       half-period after it, averaged over the run's pairs, with the noise
        source at zero
    * - envelope_noisy_mv
-     - the same from the tran_noisy bench
+     - the same from the tran_noisy bench, over its four pairs
    * - gate_mv
      - half the peak-to-peak swing of rf_in over the last 100 ns of the last
        carrier-on half-period, a check of the bench's own drive
@@ -540,6 +543,57 @@ the carrier, the time-step cap and the averaging windows.
      - half the peak-to-peak swing of env over the same 100 ns
    * - carrier_us
      - simulated time of one run, all of it under the carrier's time-step cap
+
+Two pairs hold the envelope within 0.02% of four, and the tran bench runs no
+lead-in ahead of the first. With four pairs, ``signoff sim signoff/wake.toml
+tran --schematic --corner tt,ff_hot_low`` at 19f6a11 gave steps of 1.4399,
+1.4401, 1.4402 and 1.4403 mV at tt and 1.0970, 1.0972, 1.0974 and 1.0975 mV
+at ff_hot_low, pair by pair. Each window starts 3 us after its keying edge,
+so the detector's own settling after the edge is alike in every pair, the
+first included. What moves from pair to pair is a slow rise of the whole of
+env, on and off alike, with rf_in and vg1, which climb in each carrier-on
+half-period and fall back only in part in the carrier-off one. A probe deck,
+the four-pair deck of 19f6a11 with added prints of 250 ns means of env, rf_in
+and vg1, ran at both corners and showed the off level of env rising by 2.0,
+1.9 and 1.6 uV from one pair to the next at tt and still rising at 32 us.
+No lead-in short enough to be worth its time settles that rise. By the steps
+above, a lead-in pair would raise the two-pair figure by 0.010% at tt and
+0.018% at ff_hot_low, for half again the run's time.
+
+The same command at c90f4c6, with two pairs, gave the figures below, and
+``signoff sim signoff/wake.toml tran --corner tt`` gave the extracted row at
+both commits. gate_mv is unchanged in each row, at 15.7581 mV, 15.7595 mV and
+15.7369 mV. ``signoff sim signoff/wake.toml tran_noisy --schematic --corner
+tt`` gave 1.49948 mV at both commits, from the same 99,534 time points and
+the same eight window means, so tran_noisy runs as it did with four pairs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - envelope, four pairs
+     - envelope, two pairs
+     - move
+     - residue, four pairs
+     - residue, two pairs
+   * - tt
+     - 1.44013 mV
+     - 1.44000 mV
+     - -0.009%
+     - 6.138 uV
+     - 6.140 uV
+   * - ff_hot_low
+     - 1.09727 mV
+     - 1.09710 mV
+     - -0.015%
+     - 11.591 uV
+     - 11.592 uV
+   * - tt, extracted
+     - 1.43300 mV
+     - 1.43290 mV
+     - -0.007%
+     - 5.958 uV
+     - 5.961 uV
 
 The time step is capped at 330 ps, 3.5 steps a carrier period, since
 ngspice's own control let it grow to 1 ns. reltol is 1e-4, a tenth of
@@ -550,8 +604,8 @@ the default reltol and 1.442 mV at 1e-4, both with a 230 ps cap. At reltol 1e-4 
 caps of 330, 230, 115 and 58 ps, and 1.59 mV with 460 ps, where 2.5 steps a
 period sample the carrier at two phases only.
 ``python3 -m sizing.tran step`` runs the tran bench with the cap and with
-half of it. The envelope moves by 0.086% at tt (1.4401 mV and
-1.4414 mV) and by 0.105% at ss_hot_lowrc (1.0957 mV and 1.0968 mV), within
+half of it. At c90f4c6 the envelope moved by 0.094% at tt (1.4400 mV and
+1.4413 mV) and by 0.114% at ss_hot_lowrc (1.0955 mV and 1.0967 mV), within
 the 0.5% that the cap must hold. The residue, a peak of the carrier ripple,
 is less settled at 3.5 steps a period and reads about a fifth below the
 165 ps run (6.1 uV against 8.0 uV at tt), which the residue row's margin
@@ -576,7 +630,7 @@ covers.
      - 15.76 mV
      - 3.6 uV
    * - ff_hot
-     - 1.100 mV
+     - 1.099 mV
      - 1.156 mV
      - 15.76 mV
      - 11.6 uV
@@ -586,7 +640,7 @@ covers.
      - 15.76 mV
      - 11.6 uV
    * - ss_hot_lowrc
-     - 1.096 mV
+     - 1.095 mV
      - 1.153 mV
      - 15.76 mV
      - 11.5 uV
@@ -596,10 +650,12 @@ covers.
      - 15.76 mV
      - 3.7 uV
 
-The figures are ``python3 -m sizing.budget tran``, which runs ``signoff sim
-signoff/wake.toml tran --schematic`` at each corner, and ``signoff sim
-signoff/wake.toml tran_noisy --schematic`` for the tran_noisy column. The
-envelope row holds at every corner, with 9.6% to spare at ss_hot_lowrc and 125 C. The sizing
+The envelope, gate and residue columns are ``signoff sim signoff/wake.toml
+tran --schematic`` at c90f4c6, with two pairs, called once for tt and
+ff_hot_low and once for the other four corners. The tran_noisy column is
+``python3 -m sizing.budget tran``, which ran ``signoff sim signoff/wake.toml
+tran_noisy --schematic`` at each corner. The envelope row holds at every
+corner, with 9.5% to spare at ss_hot_lowrc and 125 C. The sizing
 predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the bench reads 13% below
 both. About 2% of that is the gate's 15.76 mV against the source's 15.9 mV,
 where the coupling capacitor and the gate's capacitance to ground divide the
@@ -616,11 +672,12 @@ tran_noisy bench draws the same sequence at each, and its figure sits 56 uV
 to 60 uV above the noiseless one everywhere. ``python3 -m sizing.tran seeds``
 runs the bench at tt under seeds 1 to 4. Seed 1 is signoff's and gives the
 table's figure, and seeds 2, 3 and 4 put the figure 12.9 uV and 39.8 uV above
-the noiseless one and 5.0 uV below it. Four draws cannot tell a small bias of
-the detector on the noise from the spread of the average, and no row reads
-the figure. tests/test_tran_repeat.py runs the tran_noisy deck twice under one
-seed, with the carrier at zero to keep the runs short, and requires equal
-figures.
+the four-pair noiseless one and 5.0 uV below it. At tt the two-pair
+noiseless figure lies 0.13 uV below the four-pair one. Four draws cannot tell
+a small bias of the detector on the noise from the spread of the average, and
+no row reads the figure. tests/test_tran_repeat.py runs the tran_noisy deck
+twice under one seed, with the carrier at zero to keep the runs short, and
+requires equal figures.
 
 Noise
 -----
