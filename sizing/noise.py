@@ -39,9 +39,9 @@ FLATNESS = 0.01
 # fine grid for the band share of a held source
 SHARE_POINTS = 20001
 
-# gate line of M2 without its filter capacitor, a stacked MiM site of two units
-GATE_CAPACITOR = re.compile(r"xcgate_(lower|upper)\s", re.IGNORECASE)
-GATE_CAPACITOR_UNITS = ["lower", "upper"]
+# gate line of M2 without its filter capacitor, stacked MiM sites of two units
+GATE_CAPACITOR = re.compile(r"xcgate_(lower|upper)(\d+)\s", re.IGNORECASE)
+GATE_CAPACITOR_UNITS = ("lower", "upper")
 UNFILTERED = "unfiltered"
 REFERENCE_PART = "xdut.xbias.xreference"
 GATE_RESISTOR_PART = "xdut.xbias.xrgate"
@@ -465,10 +465,14 @@ def unfiltered_netlist(text):
     """The block's netlist without CG, so that sink_gate carries the reference
     branch's noise to M2 unfiltered."""
     lines = text.splitlines()
-    units = sorted(match.group(1).lower() for match in map(GATE_CAPACITOR.match, lines) if match)
-    if units != GATE_CAPACITOR_UNITS:
-        raise NoiseError(f"the netlist has {len(units)} units of CG ({', '.join(units) or 'none'}), "
-                         "not one Xcgate_lower and one Xcgate_upper")
+    units = sorted((int(match.group(2)), match.group(1).lower())
+                   for match in map(GATE_CAPACITOR.match, lines) if match)
+    sites = len(units) // len(GATE_CAPACITOR_UNITS)
+    whole = [(site, unit) for site in range(sites) for unit in GATE_CAPACITOR_UNITS]
+    if not units or units != whole:
+        named = ", ".join(f"{unit}{site}" for site, unit in units) or "none"
+        raise NoiseError(f"the netlist has {len(units)} units of CG ({named}), not whole "
+                         "sites of one Xcgate_lower and one Xcgate_upper each, numbered from 0")
     kept = [line for line in lines if not GATE_CAPACITOR.match(line)]
     return "\n".join(kept) + "\n"
 

@@ -522,17 +522,27 @@ def test_unfiltered_netlist_drops_cg_alone():
     text = "".join(path.read_text() for path in SCHEMATICS)
     unfiltered = noise.unfiltered_netlist(text)
     assert "Xcgate" not in unfiltered
-    assert len(text.splitlines()) - len(unfiltered.splitlines()) == 2
+    assert len(text.splitlines()) - len(unfiltered.splitlines()) == 4
 
 
-CG_SITE = ("Xcgate_lower sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=23.8\n",
-           "Xcgate_upper vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=23.8\n")
+def cg_site(number):
+    return (f"Xcgate_lower{number} sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5\n",
+            f"Xcgate_upper{number} vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=19.5\n")
+
+
+@pytest.mark.parametrize("sites", [1, 3])
+def test_unfiltered_netlist_takes_whole_sites(sites):
+    lines = [line for number in range(sites) for line in cg_site(number)]
+    unfiltered = noise.unfiltered_netlist("Xother a b c\n" + "".join(lines))
+    assert unfiltered == "Xother a b c\n"
 
 
 @pytest.mark.parametrize(("lines", "count"), [
     pytest.param((), 0, id="none"),
-    pytest.param(CG_SITE[:1], 1, id="lower-alone"),
-    pytest.param(CG_SITE * 2, 4, id="two-sites")])
-def test_unfiltered_netlist_needs_one_cg_site(lines, count):
+    pytest.param(cg_site(0)[:1], 1, id="lower-alone"),
+    pytest.param(cg_site(0) + cg_site(1)[1:], 3, id="half-site"),
+    pytest.param(cg_site(0) * 2, 4, id="site-repeated"),
+    pytest.param(cg_site(1), 2, id="not-from-zero")])
+def test_unfiltered_netlist_needs_whole_cg_sites(lines, count):
     with pytest.raises(noise.NoiseError, match=f"{count} units of CG"):
         noise.unfiltered_netlist("Xother a b c\n" + "".join(lines))
