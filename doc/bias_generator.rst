@@ -40,7 +40,7 @@ Circuit
 Each pfet mirror unit carries 5 nA to 6 nA. The PTAT units are 4/2, and the
 CTAT units that carry current out of the loop are 8/4, the same W/L at four
 times the area, for the output mismatch that doc/envelope_detector.rst
-explains under Mismatch. Each output of about 42 nA holds eight units, one
+explains under Mismatch. Each output of about 41 nA holds eight units, one
 PTAT and seven CTAT.
 
 .. list-table::
@@ -55,11 +55,11 @@ PTAT and seven CTAT.
        8-unit side diode-connected
      - 2 x 24 nA
    * - CTAT loop
-     - eight nfet 10/1 units sensing the top of 22 segments (16.1 MOhm),
+     - eight nfet 10/1 units sensing the top of 23 segments (16.9 MOhm),
        eight PTAT pfet units as their load, nfet 1/1 into a diode of four
        pfet 4/2 units, four pfet 8/4 units driving the resistor, pfet 10/10 as a
        capacitor on the sense drain
-     - 21 nA in the resistor, 48 nA in the sense stage, 31 nA in the 1/1
+     - 20 nA in the resistor, 48 nA in the sense stage, 29 nA in the 1/1
        nfet
    * - Miller compensation
      - 30 x 30 um cap_mim_m3_1 (about 1.9 pF) in series with two segments
@@ -68,34 +68,36 @@ PTAT and seven CTAT.
    * - summed reference
      - one PTAT and seven CTAT pfet units into the nfet 1/4 reference unit,
        diode-connected on reference_gate
-     - 42 nA
+     - 41 nA
    * - sink line filter
-     - 14 segments (10.3 MOhm) from reference_gate to sink_gate and a
-       stacked MiM site (1.80 pF) on sink_gate, 18.5 us at tt and 27 C
+     - 8 segments (5.87 MOhm) from reference_gate to sink_gate and two
+       stacked MiM sites (2.96 pF) on sink_gate, 17.4 us at tt and 27 C
      - none
    * - gate bias
      - one PTAT and seven CTAT pfet units into one M1 unit (nfet 3.64/0.5,
        body on its source, diode-connected) over 10 segments (7.34 MOhm), a
        stacked MiM site on vg1
-     - 42 nA
+     - 41 nA
    * - replica
      - one M1 unit from vdd, gate on vg1, body and source on env_ref, sunk by
        one M2 unit on the filtered sink_gate
-     - 41 nA
+     - 40 nA
    * - start-up
      - pfet 0.42/8 from vdd into the nfet gate of the core, its gate on a
        node held by an nfet 5/5 capacitor, charged by one PTAT pfet unit and
        discharged by an nfet 0.42/2 with its gate on vss
      - below 1 pA at the operating point
 
-CG on sink_gate and CV on vg1 are one stacked MiM site each (Row primitives,
-Stacked banks), a 19.5 x 23.8 um cap_mim_m3_1 under a 17.86 x 23.8 um
-cap_mim_m3_2, with the filtered net on the middle plate. By the kit's model
-the two units hold 941.2 fF and 862.7 fF. The currents of the beta
-multiplier, the CTAT resistor and the summed reference are the 27 C row of
-the weights run below. Those of the sense stage, the 1/1 nfet, the gate bias
-and the replica come from an operating point of the same netlist at tt and
-27 C with the restore, in a deck that is not kept.
+CG on sink_gate is two stacked MiM sites and CV on vg1 is one (Row primitives,
+Stacked banks), each a cap_mim_m3_1 under a cap_mim_m3_2 with the filtered net
+on the middle plate. Each site of CG is a 19.5 x 19.5 um cap_mim_m3_1 under a
+17.86 x 19.5 um cap_mim_m3_2, which hold 772.2 fF and 707.8 fF by the kit's
+model. CV is a 19.5 x 23.8 um cap_mim_m3_1 under a 17.86 x 23.8 um
+cap_mim_m3_2, which hold 941.2 fF and 862.7 fF. The currents of the beta
+multiplier, the CTAT resistor and the summed reference are the 27 C row of the
+weights run below. Those of the sense stage, the 1/1 nfet, the gate bias and
+the replica come from an operating point of the same netlist at tt and 27 C
+with the restore, in a deck that is not kept.
 
 The CTAT loop holds the top of its resistor at the gate-source voltage of the
 sense nfets, each of which carries one PTAT unit. The 1/1 nfet and the pfet
@@ -104,7 +106,7 @@ series with nothing but the resistor, because a pfet diode above a follower
 left no headroom at 1.2 V and -40 C.
 
 The level element of the gate-bias branch is a resistor, so env_ref moves with
-the resistor's corner and coefficient and stays between 0.22 V and 0.39 V.
+the resistor's corner and coefficient and stays between 0.21 V and 0.37 V.
 env_ref equals the voltage across it, since the replica and the gate-bias
 unit run at the same current density.
 
@@ -121,8 +123,8 @@ ctat_gate, which carries the gates of the four diode units and eighteen 8/4
 units. The 8/4
 units put four times their gate capacitance on that node, which took the
 phase margin from 74 to 81.5 degrees down to 58.7 to 67.5 degrees on the
-netlist of 0.35 x 50 um segments. The present netlist has 60.9 to
-71.5 degrees (Loop stability).
+netlist of 0.35 x 50 um segments. The present netlist has 61.0 to
+71.2 degrees (Loop stability).
 
 The start-up node starts at 0 V with the supply, which turns the injecting
 pfet on. Once the core runs, its PTAT unit charges the node to vdd and the
@@ -138,7 +140,7 @@ coefficients of res_xhigh_po restored. It tries every split of the eight
 output units and keeps the one whose sum moves least against its 27 C value.
 The run fails when the best split moves by more than 10%, or when the netlist
 holds another split. The table goes to build/bias_work/weights.txt, and
-the one below is the run at commit 2fa76ca.
+the one below is the run at commit 0562ac7.
 
 .. list-table::
    :header-rows: 1
@@ -152,17 +154,17 @@ the one below is the run at commit 2fa76ca.
      - 8
      - -14.5%
      - +5.4%
-     - 41.6 nA
+     - 39.8 nA
    * - 1
      - 7
-     - -2.5%
-     - +0.1%
-     - 42.3 nA
+     - -2.0%
+     - +0.0%
+     - 40.8 nA
    * - 2
      - 6
-     - -5.5%
-     - +9.1%
-     - 43.1 nA
+     - -5.9%
+     - +9.9%
+     - 41.7 nA
    * - 8
      - 0
      - -34.1%
@@ -171,13 +173,13 @@ the one below is the run at commit 2fa76ca.
 
 The restored resistor falls by 22% from 27 C to 125 C, so the PTAT branch
 rises by 71% there, while the CTAT branch alone falls by 15% at 125 C. One
-PTAT unit to seven CTAT units gives -2.5% to +0.1%.
+PTAT unit to seven CTAT units gives -2.0% to +0.0%.
 
 The PTAT resistor of four segments has the length of eight 50 um segments,
 one fewer than the nine of the earlier netlist, and raises the PTAT branch
 from 21.1 nA to 23.8 nA at 27 C. On a copy of the netlist with a fifth PTAT
-segment the same run picks two PTAT and six CTAT units (-3.3% to +4.2%), one
-to seven moves by -6.4% to +1.6%, and the run fails on the netlist's split.
+segment the same run picks two PTAT and six CTAT units (-3.6% to +4.9%), one
+to seven moves by -5.9% to +1.4%, and the run fails on the netlist's split.
 
 Results
 -------
@@ -192,7 +194,7 @@ steps at -40 C, 27 C and 125 C at each one. The detector figure is the current
 of an 11-unit 1/4 nfet row on sink_gate with its drain at 0.3 V. The total is
 the generator's supply current plus the detector row's current, summed at each
 point of the sweep, and the table gives its highest value. The tables below
-are the run at commit 2fa76ca.
+are the run at commit 0562ac7.
 
 .. list-table::
    :header-rows: 1
@@ -204,48 +206,48 @@ are the run at commit 2fa76ca.
      - total, highest
      - env_ref
    * - tt
-     - 40.2 to 42.4 nA
-     - 435 to 455 nA
-     - 331 nA
-     - 780 nA
-     - 237 to 372 mV
+     - 38.9 to 40.9 nA
+     - 421 to 438 nA
+     - 325 nA
+     - 759 nA
+     - 230 to 358 mV
    * - ss_cold
-     - 36.7 to 37.8 nA
-     - 380 to 400 nA
-     - 297 nA
-     - 697 nA
-     - 244 to 380 mV
+     - 35.2 to 36.6 nA
+     - 365 to 387 nA
+     - 292 nA
+     - 678 nA
+     - 236 to 366 mV
    * - ff_hot
-     - 45.2 to 49.1 nA
-     - 500 to 535 nA
-     - 378 nA
-     - 894 nA
-     - 232 to 365 mV
+     - 43.7 to 47.2 nA
+     - 484 to 515 nA
+     - 372 nA
+     - 871 nA
+     - 224 to 351 mV
    * - ff_hot_low
-     - 45.2 to 49.1 nA
-     - 500 to 535 nA
-     - 378 nA
-     - 894 nA
-     - 232 to 365 mV
+     - 43.7 to 47.2 nA
+     - 484 to 515 nA
+     - 372 nA
+     - 871 nA
+     - 224 to 351 mV
    * - ss_hot_lowrc
-     - 50.0 to 52.7 nA
-     - 528 to 551 nA
-     - 397 nA
-     - 940 nA
-     - 255 to 388 mV
+     - 48.3 to 50.7 nA
+     - 510 to 530 nA
+     - 390 nA
+     - 915 nA
+     - 246 to 373 mV
    * - ff_cold_highrc
-     - 33.0 to 35.0 nA
-     - 366 to 384 nA
-     - 283 nA
-     - 661 nA
-     - 221 to 357 mV
+     - 32.0 to 33.7 nA
+     - 354 to 370 nA
+     - 278 nA
+     - 644 nA
+     - 214 to 343 mV
 
 The detector current stays within 308 nA to 572 nA at every corner,
 temperature and supply, and comes closest to a bound at ss_hot_lowrc and
-27 C, 550.8 nA. The highest total is 940 nA, at ss_hot_lowrc and 125 C, which
-leaves 6% to the 1000 nA row. ff_hot and ff_hot_low differ only in their
+27 C, 530.0 nA. The highest total is 915 nA, at ss_hot_lowrc and 125 C, which
+leaves 8.5% to the 1000 nA row. ff_hot and ff_hot_low differ only in their
 supply, which the sweep covers, so their rows agree. The headroom above vg1 is
-at least 271 mV.
+at least 287 mV.
 
 The start-up bench ramps the supply from 0 V with uic, so every node starts at
 0 V, and compares the mean over the last tenth of the run with the operating
@@ -263,63 +265,63 @@ is below 0.1 pA.
      - start-up current, peak
    * - tt
      - 1 us
-     - 42.26 nA
-     - 86 us
+     - 40.69 nA
+     - 100 us
      - 632 nA
    * - tt
      - 1 ms
-     - 42.26 nA
-     - 627 us
+     - 40.69 nA
+     - 640 us
      - 2 nA
    * - ss_cold
      - 1 us
-     - 36.66 nA
-     - 153 us
+     - 35.20 nA
+     - 170 us
      - 13 nA
    * - ss_cold
      - 1 ms
-     - 36.66 nA
-     - 1039 us
+     - 35.20 nA
+     - 1057 us
      - 2 nA
    * - ff_hot
      - 1 us
-     - 46.62 nA
-     - 58 us
+     - 45.11 nA
+     - 70 us
      - 1231 nA
    * - ff_hot
      - 1 ms
-     - 46.62 nA
-     - 438 us
+     - 45.11 nA
+     - 447 us
      - 1 nA
    * - ff_hot_low
      - 1 us
-     - 45.19 nA
-     - 64 us
+     - 43.72 nA
+     - 76 us
      - 140 nA
    * - ff_hot_low
      - 1 ms
-     - 45.19 nA
-     - 628 us
+     - 43.72 nA
+     - 631 us
      - below 0.5 nA
    * - ss_hot_lowrc
      - 1 us
-     - 50.01 nA
-     - 64 us
+     - 48.32 nA
+     - 75 us
      - 89 nA
    * - ss_hot_lowrc
      - 1 ms
-     - 50.01 nA
-     - 660 us
+     - 48.32 nA
+     - 669 us
      - below 0.5 nA
    * - ff_cold_highrc
      - 1 us
-     - 34.92 nA
-     - 133 us
+     - 33.55 nA
+     - 159 us
      - 925 nA
    * - ff_cold_highrc
      - 1 ms
-     - 34.92 nA
-     - 719 us
+     - 33.55 nA
+     - 735 us
      - 4 nA
 
 The band column is the time from the start of the ramp after which the
@@ -334,7 +336,7 @@ each. ``python3 -m sizing.bias crossings`` runs benches/bias_supply.sp, with
 the restore, at sf and fs crossed with res and cap both low and both high,
 over the same supply and temperature sweep as the study. It writes
 build/bias_work/crossings.txt. No row of the specification covers these
-corners. The table below is the run at commit 2fa76ca.
+corners. The table below is the run at commit 0562ac7.
 
 .. list-table::
    :header-rows: 1
@@ -348,43 +350,47 @@ corners. The table below is the run at commit 2fa76ca.
      - env_ref
    * - sf
      - low
-     - 43.1 to 47.8 nA
-     - 468.2 to 508.4 nA
-     - 367 nA
-     - 851 nA
-     - 221 to 355 mV
+     - 41.7 to 45.9 nA
+     - 453.1 to 488.5 nA
+     - 361 nA
+     - 829 nA
+     - 215 to 341 mV
    * - sf
      - high
-     - 31.5 to 33.9 nA
-     - 341.9 to 363.2 nA
-     - 274 nA
-     - 628 nA
-     - 211 to 347 mV
+     - 30.5 to 32.6 nA
+     - 331.1 to 349.9 nA
+     - 270 nA
+     - 612 nA
+     - 205 to 334 mV
    * - fs
      - low
-     - 52.1 to 54.3 nA
-     - 559.1 to 580.1 nA
-     - 409 nA
-     - 986 nA
-     - 265 to 398 mV
+     - 50.3 to 52.2 nA
+     - 536.7 to 558.2 nA
+     - 401 nA
+     - 959 nA
+     - 256 to 383 mV
    * - fs
      - high
-     - 37.7 to 39.4 nA
-     - 397.7 to 425.7 nA
-     - 306 nA
-     - 732 nA
-     - 254 to 390 mV
+     - 36.2 to 38.1 nA
+     - 381.8 to 411.5 nA
+     - 300 nA
+     - 712 nA
+     - 246 to 375 mV
 
-These crossings come closer to the current rows than any corner of the lock,
-and fs with low resistors and capacitors passes the detector's upper bound.
-There the detector current reaches 580.1 nA at 27 C, 1.4% over 572 nA, and
-577.4 nA at 125 C, and the total reaches 986 nA at 125 C, 1.4% under
-1000 nA. The run reports both detector figures as unmet. The detector current
-falls to 341.9 nA at sf with high resistors and 125 C, 11% above 308 nA. The
-headroom above vg1 falls to 248 mV at fs with low resistors and -40 C. On the
-netlist of 0.35 x 50 um segments the same crossing reached 554.3 nA and
-918 nA, and on a copy of the present netlist with a fifth PTAT segment
-552.8 nA and 886 nA, with sf and high resistors then at 308.2 nA.
+These crossings come closer to the current rows than any corner of the lock.
+fs with low resistors and capacitors comes closest to the detector's upper
+bound, with 558.2 nA at 27 C, 13.8 nA or 2.4% under 572 nA, and 558.0 nA at
+125 C. Its total reaches 959 nA at 125 C, 4.1% under 1000 nA. The detector
+current falls to 331.1 nA at sf with high resistors and 125 C, 7.5% above
+308 nA, and the run reports no figure as unmet. The headroom above vg1 falls
+to 264 mV at fs with low resistors and -40 C.
+
+The netlist of commit 2fa76ca, with 22 CTAT segments and RG of 14 segments,
+passed the upper bound at fs with low resistors, with 580.1 nA and a total of
+986 nA, and the netlist of 0.35 x 50 um segments reached 554.3 nA and 918 nA.
+On a copy of the present netlist with a fifth PTAT segment the same crossing
+reaches 531.4 nA and 860 nA, but sf with high resistors falls to 298.0 nA at
+125 C, under 308 nA.
 
 Loop stability
 --------------
@@ -418,7 +424,7 @@ Where the gain crosses unity more than once, or the phase passes -180 degrees
 more than once, the smallest margin counts. The bench fails when the loop does
 not invert at the lowest frequency, when its gain does not cross unity within
 the sweep, or when the ac output is missing or unreadable. The figures below
-are the loop table of ``python3 -m sizing.bias study`` at commit 2fa76ca.
+are the loop table of ``python3 -m sizing.bias study`` at commit 0562ac7.
 
 .. list-table::
    :header-rows: 1
@@ -431,44 +437,44 @@ are the loop table of ``python3 -m sizing.bias study`` at commit 2fa76ca.
      - gain margin
    * - tt
      - 60.3 dB
-     - 36.3 kHz
+     - 34.9 kHz
      - 61.7 degrees
-     - 194 kHz
-     - 20.1 dB
+     - 191 kHz
+     - 20.5 dB
    * - ss_cold
      - 63.5 dB
-     - 34.0 kHz
-     - 71.5 degrees
-     - 247 kHz
-     - 19.9 dB
+     - 32.6 kHz
+     - 71.2 degrees
+     - 244 kHz
+     - 20.3 dB
    * - ff_hot
      - 53.1 dB
-     - 31.6 kHz
-     - 60.9 degrees
-     - 214 kHz
-     - 24.9 dB
+     - 30.4 kHz
+     - 61.0 degrees
+     - 210 kHz
+     - 25.2 dB
    * - ff_hot_low
      - 52.7 dB
-     - 31.1 kHz
+     - 29.9 kHz
      - 62.2 degrees
-     - 260 kHz
-     - 27.2 dB
+     - 254 kHz
+     - 27.6 dB
    * - ss_hot_lowrc
      - 54.3 dB
-     - 35.1 kHz
+     - 33.7 kHz
      - 61.7 degrees
-     - 289 kHz
-     - 26.7 dB
+     - 283 kHz
+     - 27.1 dB
    * - ff_cold_highrc
-     - 63.2 dB
-     - 33.0 kHz
-     - 67.2 degrees
-     - 164 kHz
-     - 17.4 dB
+     - 63.3 dB
+     - 31.6 kHz
+     - 67.0 degrees
+     - 161 kHz
+     - 17.8 dB
 
-signoff runs the same bench on the cell's extracted netlist. On the layout
-of the 0.35 x 50 um segments the extracted margin was 0.9 to 3.2 degrees lower
-than on the schematic (Extracted against schematic).
+signoff runs the same bench on the cell's extracted netlist, where the margin
+is 1.1 to 3.2 degrees lower than on the schematic (Extracted against
+schematic).
 
 The loop was found in the attempts below, made on the netlist as it stood
 before the 8/4 CTAT units and the filters. That netlist is kept as
@@ -479,8 +485,8 @@ ss_hot_lowrc, where the netlist draws its highest bias current. The last two
 rows are loop_study.spice as it stands and the present netlist. It writes
 build/bias_work/attempts.txt and keeps each copy and its runs under
 build/bias_work/attempts. The operating point at ss_cold is 35.24 nA for the
-first three rows, 35.22 nA for the next three and 36.66 nA for the netlist.
-The table is the run at commit 2fa76ca.
+first three rows, 35.22 nA for the next three and 35.20 nA for the netlist.
+The table is the run at commit 0562ac7.
 
 .. list-table::
    :header-rows: 1
@@ -537,10 +543,10 @@ The table is the run at commit 2fa76ca.
    * - the netlist
      - as 5, with the CTAT output units in 8/4, the filters of sink_gate and
        vg1 and the resistors in 0.35 x 100 um segments
-     - 71.5 degrees
-     - 36.66 nA
-     - 36.66 nA
-     - 397 nA
+     - 71.2 degrees
+     - 35.20 nA
+     - 35.20 nA
+     - 390 nA
      - none, spice/bias_generator.spice
 
 With one sense unit the output side's gm is four times the sense stage's, so
@@ -890,19 +896,20 @@ renumbers the devices, and the loop bench finds its nfet by its nets
 (Loop stability). The resistor coefficients are restored inside signoff's
 runs as on the schematic, since the restore finds every res_xhigh_po body in
 whatever netlist it is given. A copy of the configuration that sets
-``parasitics = "rc"`` on the cell gave the same figures with ``signoff sim``.
-The loop bench read 56.90 degrees at tt against 56.89 degrees with "c", in
-32 s against 4 s, and the start-up bench 296 us and 1,228 us at ss_cold with
-either, in 92 s against 10 s. Nanoamperes
-drop nothing across the wiring's resistance, so the cell keeps "c".
+``parasitics = "rc"`` on the cell gave the same figures with ``signoff sim`` at
+commit 0562ac7. The loop bench read 59.7 degrees at tt with either, and the
+start-up bench 323 us and 1,261 us at ss_cold with either. On two cores the
+commands took 26 s against 4 s for the loop and 98 s against 8 s for the
+start-up, extraction included. Nanoamperes drop nothing across the wiring's
+resistance, so the cell keeps "c".
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/wake.toml loop bias_supply bias_startup -j 3`` ran the
-three benches on the extracted netlist at every corner, and the same command
-with ``--schematic`` on the schematic. Each cell gives the extracted figure
-first. The detector current is the 11-unit row's over the supply sweep at
+``signoff sim signoff/wake.toml loop bias_supply bias_startup -j 2`` at commit
+0562ac7 ran the three benches on the extracted netlist at every corner, and the
+same command with ``--schematic`` on the schematic. Each cell gives the
+extracted figure first. The detector current is the 11-unit row's over the supply sweep at
 -40 C, 27 C and 125 C, the total is the highest over that sweep, and the
 start-up time is the bias_startup bench's settled time for each ramp.
 
@@ -916,45 +923,46 @@ start-up time is the bias_startup bench's settled time for each ramp.
      - start-up, 1 us ramp
      - start-up, 1 ms ramp
    * - tt
-     - 56.9 / 58.7 degrees
-     - 408.8 to 433.8 / 407.7 to 433.8 nA
-     - 725.4 / 722.4 nA
-     - 141 / 135 us
-     - 720 / 675 us
+     - 59.7 / 61.7 degrees
+     - 422.1 to 437.9 / 421.0 to 437.9 nA
+     - 762.2 / 759.2 nA
+     - 149 / 141 us
+     - 739 / 679 us
    * - ss_cold
-     - 64.3 / 67.5 degrees
-     - 373.5 to 386.3 / 364.1 to 377.3 nA
-     - 658.2 / 646.5 nA
-     - 296 / 238 us
-     - 1,228 / 1,124 us
+     - 68.0 / 71.2 degrees
+     - 372.4 to 396.6 / 364.8 to 386.6 nA
+     - 690.2 / 678.3 nA
+     - 323 / 239 us
+     - 1,261 / 1,125 us
    * - ff_hot
-     - 58.5 / 59.4 degrees
-     - 459.3 to 501.8 / 467.6 to 511.4 nA
-     - 820.6 / 827.3 nA
-     - 88 / 84 us
-     - 507 / 544 us
-   * - ff_hot_low
-     - 59.7 / 60.7 degrees
-     - as ff_hot
-     - as ff_hot
+     - 59.9 / 61.0 degrees
+     - 475.1 to 504.4 / 483.7 to 515.2 nA
+     - 863.8 / 870.8 nA
      - 96 / 91 us
-     - 645 / 649 us
+     - 530 / 557 us
+   * - ff_hot_low
+     - 61.0 / 62.2 degrees
+     - as ff_hot
+     - as ff_hot
+     - 102 / 96 us
+     - 654 / 657 us
    * - ss_hot_lowrc
-     - 58.8 / 60.0 degrees
-     - 508.6 to 538.2 / 496.2 to 525.9 nA
-     - 888.6 / 873.9 nA
-     - 97 / 91 us
-     - 659 / 681 us
+     - 60.3 / 61.7 degrees
+     - 523.1 to 542.4 / 510.4 to 530.0 nA
+     - 929.9 / 914.9 nA
+     - 103 / 97 us
+     - 668 / 688 us
    * - ff_cold_highrc
-     - 60.9 / 63.3 degrees
-     - 335.8 to 357.6 / 341.6 to 365.5 nA
-     - 606.1 / 610.2 nA
-     - 222 / 218 us
-     - 855 / 798 us
+     - 64.5 / 67.0 degrees
+     - 348.2 to 361.6 / 354.3 to 369.6 nA
+     - 639.5 / 643.9 nA
+     - 215 / 228 us
+     - 877 / 801 us
 
 Every row of the cell passes on both netlists. The wiring's capacitance lowers
-the phase margin by 0.9 to 3.2 degrees and slows the start-up at ss_cold by
-up to 104 us, still 204 us inside its row. The first drawn floorplan, with
+the phase margin by 1.1 to 3.2 degrees. It slows the start-up at ss_cold by
+84 us after the 1 us ramp and by 136 us after the 1 ms ramp, which leaves
+177 us and 239 us to the two rows. The first drawn floorplan, with
 the channel beside two columns, gave the same supply figures to the last
 digit.
 
@@ -968,8 +976,8 @@ agree at tt and differ by about 1 mV of gate voltage at 40 nA at ss and ff.
 Copies of signoff's schematic deck with the sizes written as numbers matched
 the extracted figures within 1 pA, once the extracted diffusions' junctions
 were zeroed, so the extracted run, in which the reference and the row share a
-bin, is the consistent one. At tt the two netlists agree within 1 pA at -40 C
-and 27 C. At 125 C the extracted current is 0.27% higher from the leakage of
+bin, is the consistent one. At tt the two netlists agree within 2 pA at -40 C
+and 27 C. At 125 C the extracted current is 0.26% higher from the leakage of
 the drawn source and drain junctions, which the schematic does not carry.
 
 Open items
@@ -978,10 +986,11 @@ Open items
 The pfet 10/10 on the sense drain adds nothing to the margin once the Miller
 capacitor is in place. The attempts command runs attempt 5 without it
 (patch without_hold), which gives 85.0 degrees at ss_cold, settles with both
-ramps and draws the same 354 nA at ss_hot_lowrc. Attempt 4 without it
-(patch sixteen_without_hold) converged to a non-physical point in the supply
-sweep at ss_hot_lowrc and 27 C, drawing 1.6 mA from the supply. The netlist
-keeps the pfet until the supply sweep without it has run at every corner.
+ramps and draws the same 354 nA at ss_hot_lowrc. Attempt 4 without it (patch
+sixteen_without_hold) gives 58.4 degrees against 57.5 degrees with it, settles
+with both ramps and draws the same 439 nA at ss_hot_lowrc, 960 nA with the
+detector row. The netlist keeps the pfet until the supply sweep without it has
+run at every corner.
 
 The cell leaves little of the block's area row to the detector core (Area).
 
