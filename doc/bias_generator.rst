@@ -336,7 +336,7 @@ each. ``python3 -m sizing.bias crossings`` runs benches/bias_supply.sp, with
 the restore, at sf and fs crossed with res and cap both low and both high,
 over the same supply and temperature sweep as the study. It writes
 build/bias_work/crossings.txt. No row of the specification covers these
-corners. The table below is the run at commit 0562ac7.
+corners. The table below is the run at commit 3d18420.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +486,7 @@ rows are loop_study.spice as it stands and the present netlist. It writes
 build/bias_work/attempts.txt and keeps each copy and its runs under
 build/bias_work/attempts. The operating point at ss_cold is 35.24 nA for the
 first three rows, 35.22 nA for the next three and 35.20 nA for the netlist.
-The table is the run at commit 0562ac7.
+The table is the run at commit 3d18420.
 
 .. list-table::
    :header-rows: 1
@@ -897,7 +897,7 @@ renumbers the devices, and the loop bench finds its nfet by its nets
 runs as on the schematic, since the restore finds every res_xhigh_po body in
 whatever netlist it is given. A copy of the configuration that sets
 ``parasitics = "rc"`` on the cell gave the same figures with ``signoff sim`` at
-commit 0562ac7. The loop bench read 59.7 degrees at tt with either, and the
+commit 3d18420. The loop bench read 59.7 degrees at tt with either, and the
 start-up bench 323 us and 1,261 us at ss_cold with either. On two cores the
 commands took 26 s against 4 s for the loop and 98 s against 8 s for the
 start-up, extraction included. Nanoamperes drop nothing across the wiring's
@@ -907,7 +907,7 @@ Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/wake.toml loop bias_supply bias_startup -j 2`` at commit
-0562ac7 ran the three benches on the extracted netlist at every corner, and the
+3d18420 ran the three benches on the extracted netlist at every corner, and the
 same command with ``--schematic`` on the schematic. Each cell gives the
 extracted figure first. The detector current is the 11-unit row's over the supply sweep at
 -40 C, 27 C and 125 C, the total is the highest over that sweep, and the

@@ -72,26 +72,32 @@ holds another size or count.
      - three cap_mim_m3_1 units of 26 x 26 um from env_ref to vss
      - filter of env_ref, about 4.1 pF
    * - RG, CG
-     - 26 segments from the reference diode to sink_gate, a 30 x 30 um MiM on sink_gate
+     - eight res_xhigh_po segments of 0.35 x 100 um from the reference diode to sink_gate, two stacked MiM sites of 19.5 x 19.5 um on sink_gate
      - low-pass of the gate line of M2 and of the replica's sink
    * - CV
-     - a 30 x 30 um MiM on vg1
+     - a stacked MiM site of 19.5 x 23.8 um on vg1
      - low-pass of vg1 ahead of RB and the replica's gate
 
 RG, CG and CV sit in the bias generator, next to the branches that they
 filter, so that sink_gate and vg1 leave the generator filtered. The
-capacitances are the kit's 2 fF/um2 over (w + 0.15)(l + 0.15), and a segment
-is about 368 kOhm at tt and 27 C in the kit's combined models.
+capacitances of CF, CR and CP are the kit's 2 fF/um2 over (w + 0.15)(l + 0.15),
+and those of CG and CV are the kit model's values for their stacked units
+(bias generator notes, Circuit). A 0.35 x 50 um segment of RB is about
+368 kOhm at tt and 27 C in the kit's combined models, and a 0.35 x 100 um
+segment of the generator 733.7 kOhm with the temperature coefficients
+restored.
 
 The 1:11 mirror multiplies the noise current of the reference branch by
-eleven. RG and CG, about 9.6 MOhm and 1.82 pF, give a time constant of 17.4 us
-at tt and 27 C, a corner of 9.1 kHz. The restored resistor falls to 0.78 of its
-27 C value at 125 C and by 15% more at its low corner, so the time constant
-reaches about 11.5 us at ss_hot_lowrc.
+eleven. RG and CG, 5.87 MOhm and 2.96 pF, give a time constant of 17.4 us at
+tt and 27 C, a corner of 9.2 kHz. At ss_hot_lowrc and 125 C, with the
+coefficients restored, RG falls to 3.99 MOhm and CG to 2.61 pF, so the time
+constant falls to 10.4 us. These values come from a deck of the two parts
+alone at commit e343cfb, which is not kept.
 
 The gate-bias branch drives vg1 through the 1/gm of its M1 unit and the
-7.4 MOhm level resistor, about 8.2 MOhm, so CV sets a corner near 11 kHz on
-vg1, which the replica's gate sees directly and the gate of M1 through RB.
+7.34 MOhm level resistor, about 8.2 MOhm, so CV's 1.80 pF sets a corner near
+11 kHz on vg1, which the replica's gate sees directly and the gate of M1
+through RB.
 
 RB and the coupling capacitor outside the block form a second low-pass for the
 noise of vg1 and a high-pass for the carrier's baseband, near 22 kHz with a
@@ -255,7 +261,7 @@ Mismatch
 
 The output_sigma row holds the spread of env over 40 fixed-seed mismatch
 samples within 10 mV, and signoff runs the samples at every corner. env is the
-level of the gate-bias branch, its 40 nA times the 7.4 MOhm level resistor,
+level of the gate-bias branch, its 41 nA times the 7.34 MOhm level resistor,
 plus the gate-source voltage of the gate-bias unit less that of M1. A current
 error of the gate-bias branch therefore moves env by its share of about
 300 mV, while the follower term carries only the threshold mismatch of one M1
@@ -638,7 +644,7 @@ The kit's res_xhigh_po body is a resistor whose value depends on its own
 voltage, so ngspice turns it into a behavioural source, and a behavioural
 source has no noise. A 0.35 x 50 um segment gave 1.9 nV/sqrt(Hz) in ``.noise``
 against 78 nV/sqrt(Hz) for a plain resistor of its 368 kOhm. The bench therefore
-places a thermal-noise injector across each of the 107 bodies that the
+places a thermal-noise injector across each of the 50 bodies that the
 expanded listing holds, a plain resistor of the body's restored value whose
 noise current a current-controlled source copies across the body. It works the
 same on an extracted netlist. tests/test_noise.py holds one segment with its
@@ -655,66 +661,67 @@ injector at 4kT/R.
      - at the gate, band
      - at the gate, 125 kHz
    * - tt
-     - 94.3 uV
-     - 106.0 uV
-     - 107.3 uV
-     - 141.8 uV
-     - 136.3 nV/sqrt(Hz)
-     - 84.7 nV/sqrt(Hz)
+     - 91.6 uV
+     - 103.7 uV
+     - 106.7 uV
+     - 138.4 uV
+     - 131.7 nV/sqrt(Hz)
+     - 83.3 nV/sqrt(Hz)
    * - ss_cold
-     - 82.5 uV
-     - 95.5 uV
-     - 96.4 uV
-     - 126.2 uV
-     - 120.9 nV/sqrt(Hz)
-     - 69.0 nV/sqrt(Hz)
+     - 80.3 uV
+     - 92.9 uV
+     - 95.6 uV
+     - 122.8 uV
+     - 117.8 nV/sqrt(Hz)
+     - 68.4 nV/sqrt(Hz)
    * - ff_hot
-     - 111.1 uV
-     - 119.9 uV
-     - 121.9 uV
-     - 163.5 uV
-     - 167.9 nV/sqrt(Hz)
-     - 110.1 nV/sqrt(Hz)
+     - 107.7 uV
+     - 118.1 uV
+     - 121.4 uV
+     - 159.8 uV
+     - 159.6 nV/sqrt(Hz)
+     - 106.3 nV/sqrt(Hz)
    * - ff_hot_low
-     - 110.8 uV
-     - 119.4 uV
-     - 121.7 uV
-     - 162.9 uV
-     - 170.4 nV/sqrt(Hz)
-     - 111.3 nV/sqrt(Hz)
+     - 107.3 uV
+     - 117.5 uV
+     - 121.1 uV
+     - 159.2 uV
+     - 162.0 nV/sqrt(Hz)
+     - 107.5 nV/sqrt(Hz)
    * - ss_hot_lowrc
-     - 112.2 uV
-     - 122.4 uV
-     - 123.6 uV
-     - 166.0 uV
-     - 163.5 nV/sqrt(Hz)
-     - 108.2 nV/sqrt(Hz)
+     - 108.8 uV
+     - 120.5 uV
+     - 123.0 uV
+     - 162.3 uV
+     - 156.2 nV/sqrt(Hz)
+     - 104.7 nV/sqrt(Hz)
    * - ff_cold_highrc
-     - 81.6 uV
-     - 93.3 uV
-     - 95.0 uV
-     - 124.0 uV
-     - 122.0 nV/sqrt(Hz)
-     - 69.5 nV/sqrt(Hz)
+     - 79.4 uV
+     - 90.9 uV
+     - 94.3 uV
+     - 120.7 uV
+     - 118.7 nV/sqrt(Hz)
+     - 68.9 nV/sqrt(Hz)
 
-The figures are ``signoff sim signoff/wake.toml noise --schematic``, and
-``python3 -m sizing.noise`` gives the same on its own runs. Without the
-injectors the bench reads 75.1 uV at env and 95.6 uV at env minus env_ref at
-tt, so the model leaves out about a fifth of the noise at env. The vg1 part
-of the noise is common to env and env_ref, and env minus env_ref carries
-107.3 uV at tt where two independent sources of the two outputs' noise would
-give 141.8 uV.
+The figures are ``signoff sim signoff/wake.toml noise --schematic`` at commit
+f970868, and ``python3 -m sizing.noise`` at commit e343cfb gives the same on
+its own runs.
+Without the injectors the bench reads 75.1 uV at env and 95.3 uV at env minus
+env_ref at tt, so the model leaves out about a fifth of the noise at env. The
+vg1 part of the noise is common to env and env_ref, and env minus env_ref
+carries 106.7 uV at tt where two independent sources of the two outputs' noise
+would give 138.4 uV.
 
-At tt the largest parts at env are RP (38.7 uV), M1 (37.9 uV), M2 (35.4 uV)
-and RG (35.1 uV), and at env minus env_ref the replica and its sink. The
+At tt the largest parts at env are RP (38.7 uV), M1 (37.9 uV), M2 (35.5 uV)
+and RG (27.3 uV), and at env minus env_ref the replica and its sink. The
 gate-line filter of M2 keeps the reference branch's noise low. With CG taken
-out of a copy of the netlist, env carries 159.7 uV at tt, the reference diode's
-part rises from 26.2 uV to 53.6 uV and RG's own from 35.1 uV to 99.3 uV.
+out of a copy of the netlist, env carries 164.9 uV at tt, the reference diode's
+part rises from 26.0 uV to 61.6 uV and RG's own from 27.3 uV to 93.5 uV.
 CR holds the noise of env_ref within 16% of that of env at every corner.
 
 The study of RB runs the bench on copies of the netlist with RB in 2, 4, 8 and
 12 segments at every corner. RB's noise at the gate stays between 10 and
-18 nV/sqrt(Hz) for every count against M1's 45 to 71 nV/sqrt(Hz), while env
+18 nV/sqrt(Hz) for every count against M1's 45 to 70 nV/sqrt(Hz), while env
 minus env_ref grows with RB.
 
 .. list-table::
@@ -727,24 +734,24 @@ minus env_ref grows with RB.
      - env minus env_ref
    * - 2 segments, 0.73 MOhm, the netlist
      - 11.0 nV/sqrt(Hz)
-     - 54.7 nV/sqrt(Hz)
-     - 94.3 uV
-     - 107.3 uV
-   * - 4 segments, 1.47 MOhm
-     - 12.4 nV/sqrt(Hz)
-     - 53.7 nV/sqrt(Hz)
-     - 93.3 uV
-     - 119.6 uV
-   * - 8 segments, 2.93 MOhm
-     - 13.7 nV/sqrt(Hz)
-     - 53.1 nV/sqrt(Hz)
+     - 54.5 nV/sqrt(Hz)
      - 91.6 uV
-     - 141.9 uV
-   * - 12 segments, 4.40 MOhm
-     - 14.4 nV/sqrt(Hz)
+     - 106.7 uV
+   * - 4 segments, 1.47 MOhm
+     - 12.3 nV/sqrt(Hz)
+     - 53.5 nV/sqrt(Hz)
+     - 90.5 uV
+     - 118.1 uV
+   * - 8 segments, 2.93 MOhm
+     - 13.6 nV/sqrt(Hz)
      - 52.9 nV/sqrt(Hz)
-     - 90.3 uV
-     - 157.6 uV
+     - 88.8 uV
+     - 139.0 uV
+   * - 12 segments, 4.40 MOhm
+     - 14.3 nV/sqrt(Hz)
+     - 52.7 nV/sqrt(Hz)
+     - 87.3 uV
+     - 154.0 uV
 
 Transient noise source
 ----------------------
@@ -765,16 +772,18 @@ temperature and two corners share both. Every corner takes that source.
      - NT
      - sized from
    * - in series with the gate
-     - 539.0 uV
+     - 512.2 uV
      - 50 ns
-     - env, 110.8 uV in band at ff_hot_low
+     - env, 107.3 uV in band at ff_hot_low
    * - on env_ref, independent of the first
-     - 57.2 uV
+     - 63.9 uV
      - 50 ns
-     - the 50.3 uV by which env minus env_ref (121.7 uV) exceeds env
+     - the 56.2 uV by which env minus env_ref (121.1 uV) exceeds env
 
-Through the bench's transfer the gate source gives env 109.9 uV at ff_hot_low
-against the 110.8 uV of the noise run. tests/test_noise.py holds the
+Through the bench's transfer the gate source gives env 106.4 uV at ff_hot_low
+against the 107.3 uV of the noise run. The tran_noisy figures under Transient
+were run with the source of the earlier generator, 539.0 uV and 57.2 uV, and
+have not been run again with this one. tests/test_noise.py holds the
 conversion against a hand calculation and the periodogram of a generated
 trrandom source against the density it was sized for.
 
@@ -1232,11 +1241,14 @@ its row, and the slowest settling after the 1 ms ramp, 1,240 us, keeps
 260 us.
 
 The noise and tran_noisy benches, which no row reads, ran on the extracted
-netlist at every corner in ``python3 -m sizing.budget --extracted -j 4``.
-The band noise at env is 80.5 uV to 109.4 uV and at env minus env_ref
-93.2 uV to 120.4 uV, against 82.5 uV to 112.2 uV and 95.0 uV to 123.6 uV on
-the schematic (Noise). The noisy envelope is 1.049 mV to 1.729 mV, 1.391 mV
-at tt.
+netlist at every corner in ``python3 -m sizing.budget --extracted -j 4`` at
+commit 5340a22, with the generator of 0.35 x 50 um segments, and have not
+been run on the extracted netlist of the present generator. The band noise at
+env was 80.5 uV to 109.4 uV and at env minus env_ref 93.2 uV to 120.4 uV,
+against 82.5 uV to 112.2 uV and 95.0 uV to 123.6 uV on that commit's
+schematic. The noisy envelope was 1.049 mV to 1.729 mV, 1.391 mV at tt. The
+present schematic reads 79.4 uV to 108.8 uV at env and 94.3 uV to 123.0 uV at
+env minus env_ref (Noise).
 
 Crossings
 ---------
