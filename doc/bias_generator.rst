@@ -571,11 +571,14 @@ False operating points
 
 The figures below are seed 70039 on the schematic at tt in ngspice's default
 mode, where the seed was found. They come from the dc bench's sample deck of
-``signoff sim signoff/wake.toml dc --schematic --corner tt --samples 2``
-with its seed set to 70039, the two lines of
-benches/operating_point.inc that set the search removed, the rails check
-left to print without ending the run, and ``print all`` and ``show m`` added
-after the operating point.
+``signoff sim signoff/wake.toml dc --schematic --corner tt --samples 2`` with
+its seed set to 70039, the two lines of benches/operating_point.inc that set
+the search removed, the rails check left to print without ending the run, and
+``print all`` and ``show m`` added after the operating point. They belong to
+the netlist of commit b450849, whose CTAT resistor was 45 segments of
+0.35 x 50 um, and were not taken again on the present netlist, whose CTAT
+resistor of 23 segments of 0.35 x 100 um has no Xrctat35 and no nodes
+rctat_35 and rctat_36.
 
 .. list-table::
    :header-rows: 1
@@ -636,6 +639,13 @@ ss_cold,ff_hot --at level=0,0.3,0.6,0.9 --at width=10u,100u --samples 2``,
 with and without ``--schematic``, and each seed from ``python3 -m
 sizing.seeds`` on the first sample's deck in signoff's settings.
 
+The table was first run on the generator of commit 19f6a11, with 45 CTAT
+segments and RG of 26 segments of 0.35 x 50 um. The ss_cold figures of the
+two rows at 0 V were run again on the present generator at commit c6b19e9,
+with ``--corner ss_cold --at level=0`` in place of the two corners and four
+floors. Every other figure of the table belongs to the generator of 19f6a11
+and was not run again.
+
 .. list-table::
    :header-rows: 1
 
@@ -647,14 +657,14 @@ sizing.seeds`` on the first sample's deck in signoff's settings.
      - ff_hot, extracted
    * - 0 V
      - 10 us
-     - 471 to 511 us
-     - 1,800 to 1,920 us
+     - 487 to 523 us
+     - 1,825 to 2,141 us
      - 71 to 72 us
      - 66 to 67 us
    * - 0 V
      - 100 us
-     - 333 to 353 us
-     - 2,852 to 2,998 us
+     - 347 to 363 us
+     - 2,743 to 3,163 us
      - 85 us
      - 101 us
    * - 0.3 V
@@ -703,19 +713,19 @@ block. While the supply is down the start-up node's hold capacitor drains
 through the charging pfet toward the dead supply only to a few hundred
 millivolts, and the supply's return couples the node up again. The injector
 then sees a source-gate voltage near its threshold at ss and -40 C, and the
-core creeps up for hundreds of microseconds before it takes over. Under seed
-70039 on the schematic the node was at 0.27 V at the end of a 10 us dip to
-0 V and at 0.41 V after the return, and under seed 70008 on the extracted
-block at 0.40 V and 0.58 V, where the wiring adds coupling to vdd. These
-figures are the same decks run for 3 ms and 20 ms with the node saved, in
-ngspice's default mode. The
-leak that clears the node draws next to nothing at -40 C. No row of the
-specification judges a dip, and the start-up rows start from a dead supply.
+core creeps up for hundreds of microseconds before it takes over. On the
+generator of 19f6a11, under seed 70039 on the schematic the node was at 0.27 V
+at the end of a 10 us dip to 0 V and at 0.41 V after the return, and under
+seed 70008 on the extracted block at 0.40 V and 0.58 V, where the wiring adds
+coupling to vdd. These figures are the same decks run for 3 ms and 20 ms with
+the node saved, in ngspice's default mode. The leak that clears the node draws
+next to nothing at -40 C. No row of the specification judges a dip, and the
+start-up rows start from a dead supply.
 
-The recovery figure was held at these two points against the saved
-waveforms, where the last sample outside the band fell at 535.9 us and
-1,758.5 us after the return against 536.9 us and 1,759.5 us that the bench
-printed for the same decks in the same mode, one time step apart.
+The recovery figure was held at these two points of the generator of 19f6a11
+against the saved waveforms, where the last sample outside the band fell at
+535.9 us and 1,758.5 us after the return against 536.9 us and 1,759.5 us that
+the bench printed for the same decks in the same mode, one time step apart.
 
 Layout
 ------
@@ -1001,7 +1011,9 @@ gives M2 and the reference through the same parameters and is consistent with
 itself, but its extracted netlist will fall in the other bin at ss and ff.
 
 After a dip of the supply to 0 V at ss_cold the extracted block takes up to
-3.0 ms to run again (Start-up, Supply dips), against 308 us from a dead
-supply, because the start-up node keeps about half a volt. A path that empties
-that node while the supply is down would shorten it. No row of the
-specification asks for it, and the generator is unchanged.
+3.2 ms to run again (Start-up, Supply dips), against 335 us from a dead
+supply, because the start-up node keeps about half a volt. The 335 us is
+``signoff sim signoff/wake.toml startup --corner ss_cold --at ramp=1u`` at
+commit c6b19e9. A path that empties that node while the supply is down would
+shorten it. No row of the specification asks for it, and the generator is
+unchanged.
