@@ -917,11 +917,12 @@ Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/wake.toml loop bias_supply bias_startup -j 2`` at commit
-3d18420 ran the three benches on the extracted netlist at every corner, and the
-same command with ``--schematic`` on the schematic. Each cell gives the
-extracted figure first. The detector current is the 11-unit row's over the supply sweep at
--40 C, 27 C and 125 C, the total is the highest over that sweep, and the
-start-up time is the bias_startup bench's settled time for each ramp.
+3d18420 ran the three benches on the extracted netlist at every corner, and
+the same command with ``--schematic`` on the schematic. Each cell gives the
+extracted figure first. The detector current is the 11-unit row's over the
+supply sweep at -40 C, 27 C and 125 C, the total is the highest over that
+sweep, and the start-up time is the bias_startup bench's settled time for each
+ramp.
 
 .. list-table::
    :header-rows: 1
