@@ -764,7 +764,7 @@ on vss, at the upper edge, whose track climbs on met2 to its array's ring.
 Three banks stand over the arrays. The Miller capacitor, a 30 x 30 um
 cap_mim_m3_1 with its met2 shield on vss, stands lowest at the left, so that
 its bottom plate drops on met3 straight onto the ctat_miller track. CG, two
-stacked sites of 19.5 x 18 um side by side, stands over it at the left, and
+stacked sites of 19.5 x 19.5 um side by side, stands over it at the left, and
 CV, one stacked site of 19.5 x 23.8 um, over CG at the right. The stacked
 banks keep sink_gate and vg1 on their middle plates between met3 and met5 on
 vss. Their met4 straps come down right of the Miller bank, and CV's keeps the
@@ -853,18 +853,18 @@ bias_generator.mag. The bounds are in um from the cell's origin.
      - size
    * - 1
      - the arrays, left of CV and above CG
-     - 0.00, 67.78 to 26.41, 107.28
-     - 26.41 x 39.50 um
+     - 0.00, 69.28 to 26.41, 107.28
+     - 26.41 x 38.00 um
    * - 2
      - the middle of the column
      - 65.52, 14.70 to 83.73, 107.28
      - 18.21 x 92.58 um
    * - 3
      - the arrays, above CV
-     - 0.00, 93.46 to 50.29, 107.28
-     - 50.29 x 13.82 um
+     - 0.00, 94.96 to 50.29, 107.28
+     - 50.29 x 12.32 um
 
-Rectangles 1 and 3 overlap, and the three cover 3,059 um2.
+Rectangles 1 and 3 overlap, and the three cover 2,984 um2.
 
 Area
 ~~~~
@@ -883,15 +883,15 @@ vss ring. signoff's LVS reports 10,926 um2, the bounding box of the GDS.
      - 3,818 um2 and 336 um2 inside their rings, in a column of
        41.67 x 114.65 um and the reference pair under the arrays
    * - Miller bank, CG and CV, over the arrays
-     - 1,065 um2, 793 um2 and 546 um2
+     - 1,065 um2, 858 um2 and 546 um2
    * - free region, over the arrays and the column
-     - 3,059 um2
+     - 2,984 um2
 
 The earlier cell, on 104 segments of 0.35 x 50 um with three m3_1 banks, took
 10,248 um2 and left nothing free above met2. The present cell is 625 um2
 larger on the ground, since the split rows add rings and dummies and the
 column packs less closely than shelves under a wide array, but it leaves
-3,059 um2 on met3 to met5 to the block. The longer segment sheds segment ends
+2,984 um2 on met3 to met5 to the block. The longer segment sheds segment ends
 and halves the bodies, yet the arrays' area follows the resistance that they
 hold, which falls only by the ten 50 um lengths that the sink line filter's
 shorter string gives up.

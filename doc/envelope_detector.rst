@@ -1114,7 +1114,7 @@ mim_stacked test cell with its met4 keep-out (Row primitives, Capacitance).
    * - bias generator
      - the present cell (Bias generator, Layout)
      - 93.68 x 116.07 um, 10,873 um2
-     - its banks, and 3,059 um2 free in three rectangles
+     - its banks, and 2,984 um2 free in three rectangles
    * - M1 with its pocket
      - as now
      - 26.6 x 13.5 um, 360 um2
@@ -1136,7 +1136,7 @@ mim_stacked test cell with its met4 keep-out (Row primitives, Capacitance).
      -
      - 66.1 x 16.4 um, 1,254 um2 at 2.87 fF/um2, over the core's rows
    * - CR, 4.1 pF
-     - stacked, two sites of 22.7 x 18.9 um and one of 19 x 13.3 um
+     - stacked, two sites of 22.7 x 18 um and one of 19 x 11.8 um
      -
      - 1,430 um2 at 2.87 fF/um2, in free rectangles 1 and 3
    * - CP, 0.4 pF
@@ -1161,7 +1161,7 @@ then 97.18 x 139.65 um, 13,571 um2, which leaves 1,429 um2 under the row.
 
 The table relies on these changes of the generator, which are drawn: CG and
 CV stacked over the arrays, the sink line filter on 8 segments of 100 um with
-CG at 2.7 pF, and the free region. It relies on these changes of the core,
+CG at 2.96 pF, and the free region. It relies on these changes of the core,
 which are not drawn yet: CF, CR and CP stacked, M2 in two rows, RB on short
 segments, and the block's lines over the free region in place of the present
 channel. The level resistor stays a string (Bias generator, Level element).
