@@ -95,7 +95,8 @@ left no headroom at 1.2 V and -40 C.
 The level element of the gate-bias branch is a resistor, so env_ref moves with
 the resistor's corner and coefficient and stays between 0.21 V and 0.37 V.
 env_ref equals the voltage across it, since the replica and the gate-bias
-unit run at the same current density.
+unit run at the same current density. Level element compares it with
+other elements.
 
 The loop has 52 dB to 64 dB of gain (Loop stability) and three slow nodes,
 the sense drain, the pfet diode and the top of the resistor. The Miller
@@ -359,6 +360,168 @@ The total reaches 918 nA at fs with low resistors and 125 C, 8% under
 125 C, 3.3% above 308 nA, and rises to 554.3 nA at fs with low resistors and
 27 C, 3.1% under 572 nA. The headroom above vg1 falls to 262 mV at fs with low
 resistors and -40 C.
+
+Level element
+-------------
+
+The level element carries the gate-bias branch's 40 nA from level to vss, and
+env_ref follows the voltage across it. The study set the present string and
+the string of ten 0.35 x 100 um segments that is to replace it against
+elements with fewer segments or none. ``python3 -m sizing.level`` writes a
+copy of the generator for each candidate into build/level_study, together with
+the block's schematic and a copy of signoff/wake.toml that names both. It runs
+benches/bias_level.sp on each copy at every corner of the lock, with the
+restore, and writes build/level_study/levels.txt. The bench takes the
+operating point at the corner's supply and then sweeps the supply from 1.2 V
+to 1.95 V, at -40 C, 27 C and 125 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - segments of res_xhigh_po_0p35, 0.35 um wide
+     - env_ref at tt, 27 C
+     - env_ref at every corner, supply and temperature
+     - drift at tt, -40 C to 125 C
+     - least headroom above vg1
+     - sigma of env at tt
+     - sigma of env, largest of the six corners
+   * - the string as drawn
+     - 20 x 50 um
+     - 303.3 mV
+     - 207.1 to 373.6 mV
+     - -123.9 mV
+     - 286.2 mV
+     - 5.70 mV
+     - 6.37 mV at ss_cold
+   * - the string of 0.35 x 100 um segments
+     - 10 x 100 um
+     - 303.4 mV
+     - 207.1 to 373.8 mV
+     - -123.9 mV
+     - 286.1 mV
+     - 5.74 mV
+     - 6.40 mV at ss_cold
+   * - nfet_01v8 diode, 40 units of 5/2
+     - none
+     - 311.6 mV
+     - 128.5 to 439.0 mV
+     - -257.9 mV
+     - 213.5 mV
+     - 3.48 mV
+     - 3.56 mV at ff_hot
+   * - nfet_01v8_lvt diode, 4 units of 5/4
+     - none
+     - 310.4 mV
+     - 184.1 to 401.7 mV
+     - -158.1 mV
+     - 251.2 mV
+     - 3.38 mV
+     - 3.52 mV at ff_hot
+   * - pfet_01v8_lvt diode, 12 units of 5/4, source and well on level
+     - none
+     - 287.3 mV
+     - 44.4 to 525.8 mV
+     - -341.6 mV
+     - 126.7 mV
+     - 3.52 mV
+     - 3.57 mV at ss_hot_lowrc
+   * - segments over an nfet_01v8_lvt diode of 4 units of 5/4
+     - 4 x 100 um
+     - 426.9 mV
+     - 262.6 to 546.3 mV
+     - -208.6 mV
+     - 110.7 mV
+     - 3.82 mV
+     - 4.07 mV at ff_hot
+   * - segments over an nfet_01v8_lvt diode of 10 units of 5/4
+     - 2 x 100 um
+     - 338.4 mV
+     - 185.3 to 448.4 mV
+     - -196.8 mV
+     - 205.6 mV
+     - 3.46 mV
+     - 3.68 mV at ff_hot
+   * - nfet_01v8 1/20, gate on vg1, over segments
+     - 4 x 100 um
+     - 313.2 mV
+     - 283.9 to 352.9 mV
+     - +31.5 mV
+     - 337.4 mV
+     - 3.29 mV
+     - 3.49 mV at ff_hot
+   * - two nfet_01v8 units of 1/20, gate on vg1, over segments
+     - 5 x 100 um
+     - 312.2 mV
+     - 291.0 to 334.9 mV
+     - +3.1 mV
+     - 327.5 mV
+     - 3.86 mV
+     - 4.18 mV at ss_cold
+   * - nfet_01v8 0.42/8, gate on vg1, over segments
+     - 4 x 100 um
+     - 308.6 mV
+     - 274.2 to 353.2 mV
+     - +25.4 mV
+     - 330.6 mV
+     - 4.38 mV
+     - 4.53 mV at ff_hot
+
+The env_ref, drift and headroom columns come from ``python3 -m sizing.level``
+at b642f50. The drift is env_ref at 125 C less env_ref at -40 C, both at
+1.8 V, and the least headroom falls at ss_hot_lowrc and -40 C for every
+candidate.
+The two sigma columns are the 40 samples of ``signoff sim
+build/level_study/CANDIDATE/wake.toml dc --schematic --samples 40 --corner
+tt,ss_cold,ff_hot,ff_hot_low,ss_hot_lowrc,ff_cold_highrc -j 2`` on the copies
+of that commit, where the output_sigma row reads tt.
+
+Each diode falls with temperature, like the restored resistor, so segments in
+series with a diode add the two slopes. Every diode candidate drifts further
+than the string, spans a wider range over the corners and leaves less
+headroom. The segments over a 4-unit diode raise env_ref to 427 mV at tt. A
+diode does shrink the spread of env, to 3.38 mV to 3.82 mV at tt, because an
+error of the branch's current moves it by the slope factor times UT times that
+relative error, where the string moves by the same fraction of its 300 mV.
+
+A gated candidate puts an nfet with its gate on vg1 where the diode was, over
+segments in its source. The nfet must carry the branch's 40 nA, so it sets
+vg1, and level lies one gate-bias unit below. env is then the nfet's
+gate-source voltage plus the segments' drop less the gate-source voltage of
+M1, and the gate-bias unit's mismatch drops out of env. The nfet runs at a
+higher gate-source voltage than the unit and falls less with temperature, so
+the difference rises with temperature and offsets the segments' fall.
+
+The nfet 1/20 over four segments beats the 10-segment string on the level,
+its drift and the spread, with 4 segments in place of 10. Its env_ref stays
+within 283.9 mV to 352.9 mV against 207.1 mV to 373.8 mV, rises by 31.5 mV
+from -40 C to 125 C against the string's fall of 123.9 mV, and env spreads by
+3.29 mV at tt against 5.74 mV. It is the
+recommended level element, and these lines take the place of the Xrlevel
+lines::
+
+   Xlevel_gate0 level vg1 level_source vss sky130_fd_pr__nfet_01v8 w=1 l=20
+   Xrlevel0 level_source rlevel_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+   Xrlevel1 rlevel_1 rlevel_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+   Xrlevel2 rlevel_2 rlevel_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+   Xrlevel3 rlevel_3 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+
+Two 1/20 units over five segments hold env_ref flatter, 3.1 mV higher at
+125 C than at -40 C, for one segment more and a spread of 3.86 mV.
+
+``signoff sim build/level_study/gated_1x20_resistor_4x100/wake.toml dc supply
+ac startup loop_block loop bias_supply bias_startup --schematic -j 2`` met
+every row that these benches feed on the recommended copy. The highest total
+is 888.6 nA at ss_hot_lowrc and 125 C, the detector current at tt stays within
+408.9 nA to 434.6 nA, the bandwidth within 184.6 kHz to 606.0 kHz, and the
+start-up at ss_cold settles in 252.7 us and 1,137 us. The loop margins move by
+less than 0.1 degree. The least rejection at env minus env_ref is 20.6 dB, at
+ss_hot_lowrc with -40 C and 1.95 V, against 20.3 dB with the string as drawn.
+``signoff sim build/level_study/gated_1x20_resistor_4x100/wake.toml noise
+--schematic -j 2`` gives 89.0 uV at env and 107.1 uV at env minus env_ref at
+tt, against 94.3 uV and 107.3 uV for the 10-segment string. The tran,
+tran_noisy and supply_dip benches, the crossed corners and the layout were not
+run with the candidate.
 
 Loop stability
 --------------
