@@ -3,15 +3,16 @@ package require wake
 source [file join [file dirname [info script]] .. sizing sizes.tcl]
 
 # The three resistor arrays stand side by side at the left of the cell, all
-# of their joints at the lower edge, and the transistor groups fill a column
-# of shelves right of them. A band of horizontal met4 lines, one line a net,
-# crosses the lower part of the arrays and the column. Each track, ring, bus
-# and shield reaches its line on a vertical met3 stub, which may cross any
-# row, since the rows use met2 and below. Over the arrays, above the band,
-# CG and CV stand as stacked banks side by side and the Miller bank above
-# them, and the rest is left free on met3 to met5 for the block's banks. A
-# p-tap ring on vss surrounds the whole cell, and the ports are labelled on
-# their met4 lines in the schematic's order.
+# but one of their joints at the lower edge, and the transistor groups fill a
+# column of shelves right of them and a stack under them. A band of
+# horizontal met4 lines, one line a net, crosses the lower part of the
+# arrays and the column. Each track, ring, bus and shield reaches its line on
+# a vertical met3 stub, which may cross any row, since the rows use met2 and
+# below. Over the arrays, above the band, the Miller bank and CG stand one
+# over the other, and CV stands over the middle of the column, and the rest
+# above them is left free on met3 to met5 for the block's banks. A p-tap
+# ring on vss surrounds the whole cell, and the ports are labelled on their
+# met4 lines in the schematic's order.
 
 set cell bias_generator
 set wake::label_ports 0
@@ -56,7 +57,7 @@ set spacing {p,p 60 p,n 60 n,p 60 n,n 2 d,p 60 p,d 60 d,n 840 n,d 840 d,d 1100}
 # lines that rise with the supply took up enough charge through about 40 fF
 # to hold the extracted generator dead for 900 us at ss_cold.
 set nets {env_ref ctat_gate ptat_bias ptat_gate vdd vg1 ctat_drive sink_gate reference_gate
-          ctat_top level ptat_source vss startup}
+          ctat_top level level_source ptat_source vss startup}
 
 proc um {value} {
     return [expr {$value * $wake::grid_um}]
@@ -82,7 +83,7 @@ proc area_um2 {box} {
 set arrays {
     miller {-first ctat_miller -taps {2 ctat_top} -last vss -segments 25}
     gate {-first reference_gate -last sink_gate -segments 8}
-    level {-first level -taps {10 vss} -last ptat_source -segments 14}
+    level {-first level_source -taps {4 vss} -last ptat_source -segments 8}
 }
 set array_drawn {}
 set x 0
@@ -122,9 +123,8 @@ set row_bottom [expr {$landing + $stub_width / 2 + 10 + $bottom_plate_spacing}]
 
 # banks over the arrays, bottom up from above the landings
 # The Miller bank stands lowest at the left, so that its bottom plate drops
-# straight onto its track. CG, stacked, stands over it at the left, and CV,
-# stacked, over CG at the right. The straps of CG and CV come down on met4
-# right of the Miller bank.
+# straight onto its track. CG, stacked, stands over it, and its strap comes
+# down on met4 right of the Miller bank. CV stands over the column.
 set bank_nets {
     miller {-top ctat_drive -bottom ctat_miller -shield vss}
     gate {-top sink_gate -bottom vss}
@@ -132,8 +132,8 @@ set bank_nets {
 }
 set bank_sizes {
     miller {-w 30 -l 30 -rows 1 -columns 1}
-    gate {-kind stacked -w 19.5 -l 19.5 -rows 1 -columns 2}
-    vg1 {-kind stacked -w 19.5 -l 23.8 -rows 1 -columns 1}
+    gate {-kind stacked -w 19 -l 20 -rows 1 -columns 2}
+    vg1 {-kind stacked -w 13.5 -l 17.5 -rows 2 -columns 1}
 }
 proc bank_call {name} {
     global bank_nets bank_sizes
@@ -142,8 +142,7 @@ proc bank_call {name} {
 }
 set banks {}
 set bottom $row_bottom
-foreach {name side gap} [list miller left 0 gate left 0 vg1 right [expr {$metal5_spacing - $bank_gap}]] {
-    set bottom [expr {$bottom + $gap}]
+foreach {name side} {miller left gate left} {
     lassign [dict get [wake::measure [bank_call $name] $::cell] extent] x1 y1 x2 y2
     set x [expr {$side eq "left" ? $arrays_left - $x1 : $arrays_right - $x2}]
     dict set banks $name [uplevel #0 [concat [bank_call $name] -origin [list [origin_of $x [expr {$bottom - $y1}]]]]]
@@ -155,7 +154,6 @@ foreach {name side gap} [list miller left 0 gate left 0 vg1 right [expr {$metal5
 }
 lassign [dict get [dict get $banks miller] extent] miller_left miller_bottom miller_right miller_top
 lassign [dict get [dict get $banks gate] extent] gate_left gate_bottom gate_right gate_top
-lassign [dict get [dict get $banks vg1] extent] vg1_left vg1_bottom vg1_right vg1_top
 
 # Shelves in a column right of the arrays. A shelf places its members side
 # by side and a stack places them one over the other, each as close to the
@@ -198,6 +196,8 @@ set groups [dict create \
         -gate ctat_drive -drain vdd -source vdd -bulk vdd -prefix ctat_hold]] \
     startup_inject [list n vdd [list wake::device -device pfet_01v8 -w 0.42 -l 8 \
         -gate startup -drain ptat_bias -source vdd -bulk vdd -prefix startup_inject]] \
+    level_gate [list p vss [list wake::device -device nfet_01v8 -w 0.42 -l 8 \
+        -gate vg1 -drain level -source level_source -bulk vss -prefix level_gate]] \
     gate_unit [list d level [concat $m1_call -drain vg1 -source level -bulk level -prefix gate_unit] {level vdd}] \
     replica [list d env_ref [concat $m1_call -drain vdd -source env_ref -bulk env_ref -prefix replica] {env_ref vdd}]]
 
@@ -220,6 +220,7 @@ set column_shelves {
 set floorplan_below {
     stack
     {shelf reference}
+    {shelf level_gate}
 }
 
 # extents of the groups before their move
@@ -408,6 +409,13 @@ dict for {name group} $groups {
     }
 }
 
+# CV, stacked, over the middle of the column right above the landings,
+# after the rows beneath it
+lassign [dict get [wake::measure [bank_call vg1] $::cell] extent] x1 y1 x2 y2
+set x [expr {($left + $column_right - ($x2 - $x1)) / 2 / 10 * 10 - $x1}]
+dict set banks vg1 [uplevel #0 [concat [bank_call vg1] -origin [list [origin_of $x [expr {$row_bottom - $y1}]]]]]
+lassign [dict get [dict get $banks vg1] extent] vg1_left vg1_bottom vg1_right vg1_top
+
 # N-wells on vdd closer than the kit's 1.27 um merge through a strip of
 # n-well over the span that they share. The rows stand 0.01 um apart,
 # since a primitive will not touch what the cell holds.
@@ -467,40 +475,47 @@ dict for {name bank} $banks {
 }
 
 set stubs {}
+# A stub shorter than the kit's 0.24 um2 of met3 grows about its middle.
 proc stub {net x y1 y2} {
     global stubs metal3 stub_width
     set half [expr {$stub_width / 2}]
-    set box [list [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]]
+    set low [expr {min($y1, $y2) - $half}]
+    set high [expr {max($y1, $y2) + $half}]
+    if {$high - $low < 120} {
+        set middle [expr {($low + $high) / 2}]
+        set low [expr {$middle - 60}]
+        set high [expr {$middle + 60}]
+    }
+    set box [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
     wake::paint_box metal3 {*}$box
     lappend metal3 [list $box $net]
     lappend stubs [list $net $x]
 }
 
-# CG and CV down their straps right of the Miller bank
-# CV's strap keeps the kit's 1.2 um between bottom plates of capm2 from
-# CG's middle plate, since it joins CV's own.
+# CG down its strap right of the Miller bank, CV straight down, and CV's
+# outer plates on a stub of their own to vss
 set strap_half [expr {[wake::internal $wake::mim_strap_width_um] / 2}]
+set tie_width [wake::internal [expr {2 * $wake::stack_via_inset_um + $wake::stack_via3_width_um + $wake::stack_via_gap_um + $wake::stack_via4_width_um}]]
 set strap_x [dict create \
     gate [expr {($gate_right - $strap_half - 200) / 10 * 10}] \
-    vg1 [expr {($gate_right + $bottom_plate_spacing + $strap_half + 20) / 10 * 10}]]
+    vg1 [expr {($vg1_right - $strap_half - 200) / 10 * 10}]]
+if {[dict get $strap_x gate] - $strap_half < $miller_right + $metal4_spacing} {
+    error "bias_generator: no room for the strap of sink_gate right of the Miller bank"
+}
 foreach name {gate vg1} {
     set bank [dict get $banks $name]
     set net [dict get $bank_nets $name -top]
     lassign [dict get $bank bank] k1 k2 k3 k4
     set x [dict get $strap_x $name]
-    if {$x - $strap_half < $miller_right + $metal4_spacing || $x + $strap_half > $arrays_right} {
-        error "bias_generator: no room for the strap of $net right of the Miller bank"
-    }
     wake::paint_box metal4 [expr {$x - $strap_half}] [expr {$landing - $metal4_pad / 2}] \
         [expr {$x + $strap_half}] [expr {$k2 + $strap_half}]
     square via3 $x $landing $via3_size
     stub $net $x $landing [dict get $line_y $net]
 }
+stub vss [expr {($vg1_left + $tie_width / 2) / 10 * 10}] $vg1_bottom [dict get $line_y vss]
 
-# The outer plates of CV join those of CG on met3, and CG's reach the
-# Miller array's ring on vss through a via stack under CG's edge tie.
-set tie_width [wake::internal [expr {2 * $wake::stack_via_inset_um + $wake::stack_via3_width_um + $wake::stack_via_gap_um + $wake::stack_via4_width_um}]]
-wake::paint_box metal3 $vg1_left [expr {$gate_top - 100}] [expr {$vg1_left + $tie_width}] [expr {$vg1_bottom + 100}]
+# CG's outer plates meet the Miller array's ring on vss through a via
+# stack under CG's edge tie.
 lassign [dict get [dict get $array_drawn miller] ring] r1 r2 r3 r4
 set ring_x [expr {$r1 - $ring_middle}]
 if {$ring_x < $gate_left + 40 || $ring_x > $gate_left + $tie_width - 40} {
@@ -776,15 +791,15 @@ foreach net {vdd vss vg1 sink_gate env_ref} {
 }
 
 # free region for the block's banks
-# Over the arrays, left of CV and above it, and over the middle of the
-# column, between the stubs of its two sides, rectangles 1.2 um clear of
-# the generator's met3 to met5 hold nothing from met3 up. The cell carries
+# Over the arrays above CG, and over the middle of the column above CV,
+# between the stubs of its two sides, rectangles 1.2 um clear of the
+# generator's met3 to met5 hold nothing from met3 up. The cell carries
 # them in its property free_region for the block's layout to read.
 set free_layers {metal3 metal4 metal5 via2 via3 via4 mimcap mimcap2}
 set taken {}
 foreach entry $metal3 {
     lassign [lindex $entry 0] x1 y1 x2 y2
-    if {$x2 > $left && $x1 < $column_right && $y2 > $row_bottom} {lappend taken [list $x1 $x2]}
+    if {$x2 > $left && $x1 < $column_right && $y2 > $vg1_top + $plate_margin} {lappend taken [list $x1 $x2]}
 }
 lappend taken [list $column_right $column_right]
 set widest {0 0}
@@ -796,11 +811,8 @@ foreach span [lsort -integer -index 0 $taken] {
 }
 lassign $widest x1 x2
 set free [list \
-    [list $arrays_left [expr {$gate_top + $bottom_plate_spacing}] [expr {$vg1_left - $bottom_plate_spacing}] $arrays_top] \
-    [list [expr {$x1 + $bottom_plate_spacing}] $row_bottom [expr {$x2 - $bottom_plate_spacing}] $arrays_top]]
-if {$arrays_top - $vg1_top > 3 * $bottom_plate_spacing} {
-    lappend free [list $arrays_left [expr {$vg1_top + $bottom_plate_spacing}] $arrays_right $arrays_top]
-}
+    [list $arrays_left [expr {$gate_top + $bottom_plate_spacing}] $arrays_right $arrays_top] \
+    [list [expr {$x1 + $bottom_plate_spacing}] [expr {$vg1_top + $bottom_plate_spacing}] [expr {$x2 - $bottom_plate_spacing}] $arrays_top]]
 set free [lmap box $free {lmap value $box {expr {int($value)}}}]
 wake::free_region $free $bottom_plate_spacing $free_layers
 

@@ -102,7 +102,7 @@ Xreference reference_gate reference_gate vss vss sky130_fd_pr__nfet_01v8 w={refe
 * sink gate filter
 * The mirror multiplies the reference branch's noise by eleven, so the line
 * to M2 and the replica's sink passes a low-pass of 17.4 us at tt and 27 C,
-* 8 segments (5.87 MOhm) and two stacked MiM sites (2.96 pF).
+* 8 segments (5.87 MOhm) and two stacked MiM sites (2.95 pF).
 Xrgate0 reference_gate rgate_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate1 rgate_1 rgate_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate2 rgate_2 rgate_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
@@ -111,10 +111,10 @@ Xrgate4 rgate_4 rgate_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate5 rgate_5 rgate_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate6 rgate_6 rgate_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrgate7 rgate_7 sink_gate vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xcgate_lower0 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-Xcgate_upper0 vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=19.5
-Xcgate_lower1 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-Xcgate_upper1 vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.86 l=19.5
+Xcgate_lower0 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=20
+Xcgate_upper0 vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.36 l=20
+Xcgate_lower1 sink_gate vss sky130_fd_pr__cap_mim_m3_1 w=19 l=20
+Xcgate_upper1 vss sink_gate sky130_fd_pr__cap_mim_m3_2 w=17.36 l=20
 
 * gate bias
 Xgate_ptat0 vg1 ptat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2
@@ -126,21 +126,23 @@ Xgate_ctat4 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xgate_ctat5 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xgate_ctat6 vg1 ctat_gate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4
 Xgate_unit vg1 vg1 level level sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
-Xrlevel0 level rlevel_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+* level element
+* An nfet with its gate on vg1 stands over four segments. Its gate-source
+* voltage above the gate-bias unit's rises with temperature against the
+* segments' falling coefficient, so env's level drifts less than over a
+* string alone.
+Xlevel_gate level vg1 level_source vss sky130_fd_pr__nfet_01v8 w=0.42 l=8
+Xrlevel0 level_source rlevel_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrlevel1 rlevel_1 rlevel_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrlevel2 rlevel_2 rlevel_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xrlevel3 rlevel_3 rlevel_4 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xrlevel4 rlevel_4 rlevel_5 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xrlevel5 rlevel_5 rlevel_6 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xrlevel6 rlevel_6 rlevel_7 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xrlevel7 rlevel_7 rlevel_8 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xrlevel8 rlevel_8 rlevel_9 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-Xrlevel9 rlevel_9 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
+Xrlevel3 rlevel_3 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 
 * vg1 filter
 * near 10 kHz with the gate-bias branch's 8 MOhm
-Xcvg1_lower vg1 vss sky130_fd_pr__cap_mim_m3_1 w=19.5 l=23.8
-Xcvg1_upper vss vg1 sky130_fd_pr__cap_mim_m3_2 w=17.86 l=23.8
+Xcvg1_lower0 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=17.5
+Xcvg1_upper0 vss vg1 sky130_fd_pr__cap_mim_m3_2 w=11.86 l=17.5
+Xcvg1_lower1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=17.5
+Xcvg1_upper1 vss vg1 sky130_fd_pr__cap_mim_m3_2 w=11.86 l=17.5
 
 * replica
 Xreplica vdd vg1 env_ref env_ref sky130_fd_pr__nfet_01v8 w={m1_w} l={m1_l}
