@@ -920,20 +920,20 @@ on vss, at the upper edge, whose track climbs on met2 to its array's ring.
      - 8
      - sink line filter from reference_gate to sink_gate
    * - level
-     - 14
-     - level resistor (10) from level to vss, PTAT resistor (4) from vss to
-       ptat_source
+     - 8
+     - level resistor (4) from level_source to vss, PTAT resistor (4) from vss
+       to ptat_source
 
-Three banks stand over the arrays. The Miller capacitor, a 30 x 30 um
+Two banks stand over the arrays. The Miller capacitor, a 30 x 30 um
 cap_mim_m3_1 with its met2 shield on vss, stands lowest at the left, so that
 its bottom plate drops on met3 straight onto the ctat_miller track. CG, two
-stacked sites of 19.5 x 19.5 um side by side, stands over it at the left, and
-CV, one stacked site of 19.5 x 23.8 um, over CG at the right. The stacked
-banks keep sink_gate and vg1 on their middle plates between met3 and met5 on
-vss. Their met4 straps come down right of the Miller bank, and CV's keeps the
-kit's 1.2 um between capm2 bottom plates from CG's middle plate. CV's outer
-plates join CG's on met3, and CG's meet the miller array's ring through a via
-stack under its edge tie.
+stacked sites of 19 x 20 um side by side, stands over it, and its met4 strap
+comes down right of the Miller bank. CV, two stacked sites of 13.5 x 17.5 um
+one over the other, stands over the middle of the column right above the
+band, with its strap straight down and a stub of its own from its outer
+plates to vss. The stacked banks keep sink_gate and vg1 on their middle
+plates between met3 and met5 on vss. CG's outer plates meet the miller
+array's ring through a via stack under its edge tie.
 
 A band of horizontal met4 lines, one line a net, crosses the lower part of
 the arrays and of the column. Each track, ring, bus and shield reaches its
@@ -959,7 +959,8 @@ strip of n-well over the span they share merges them. The gate-bias unit,
 whose body is on level, and the replica, whose body is on env_ref, each sit
 in a deep n-well pocket drawn by ``wake::guard_ring -type deep`` with its
 n-well ring on vdd. The two pockets share their middle n-tap side, so their
-deep n-wells merge. The reference pair stands under the arrays.
+deep n-wells merge. The reference pair and the level element, the nfet 0.42/8
+with its gate on vg1, stand one over the other under the arrays.
 
 .. list-table::
    :header-rows: 1
@@ -992,7 +993,7 @@ deep n-wells merge. The reference pair stands under the arrays.
      - ptat
      -
 
-layout/bias_generator.rings names 21 ring sets, the two pockets, a ring for
+layout/bias_generator.rings names 22 ring sets, the two pockets, a ring for
 each group and each array, and the vss ring around all of them. ``make
 check-rings`` passes on the cell. The fault replica_pocket_deleted of
 signoff/wake.toml removes the replica's pocket, and the check reports that
@@ -1001,7 +1002,7 @@ its n-tap ring on vdd is missing.
 Free region
 ~~~~~~~~~~~
 
-The cell leaves three rectangles free from met3 to met5 for the banks of the
+The cell leaves two rectangles free from met3 to met5 for the banks of the
 block, each 1.2 um clear of the generator's own met3, met4 and met5.
 ``wake::free_region`` checks them as it draws and stores them in the cell's
 property free_region, which the block's layout reads from the built
@@ -1015,49 +1016,43 @@ bias_generator.mag. The bounds are in um from the cell's origin.
      - bounds
      - size
    * - 1
-     - the arrays, left of CV and above CG
-     - 0.00, 69.28 to 26.41, 107.28
-     - 26.41 x 38.00 um
+     - the arrays, above CG
+     - 0.00, 70.53 to 45.31, 107.28
+     - 45.31 x 36.75 um, 1,665 um2
    * - 2
-     - the middle of the column
-     - 65.52, 14.70 to 83.73, 107.28
-     - 18.21 x 92.58 um
-   * - 3
-     - the arrays, above CV
-     - 0.00, 94.96 to 50.29, 107.28
-     - 50.29 x 12.32 um
-
-Rectangles 1 and 3 overlap, and the three cover 2,984 um2.
+     - the middle of the column, above CV
+     - 54.97, 53.13 to 80.23, 107.28
+     - 25.26 x 54.15 um, 1,368 um2
 
 Area
 ~~~~
 
-The build prints 93.68 x 116.07 um, 10,873 um2 inside the outer edge of the
-vss ring. signoff's LVS reports 10,926 um2, the bounding box of the GDS.
+The build prints 88.70 x 120.22 um, 10,664 um2 inside the outer edge of the
+vss ring. signoff's LVS reports 10,716 um2, the bounding box of the GDS.
 
 .. list-table::
    :header-rows: 1
 
    * - part
      - drawn
-   * - resistor arrays, 47 segments and six dummies
-     - 5,331 um2 inside their rings, 48.2 x 107.3 um with their gaps
+   * - resistor arrays, 41 segments and six dummies
+     - 4,796 um2 inside their rings, 4,861 um2 with their gaps
    * - transistor groups and pockets
-     - 3,818 um2 and 336 um2 inside their rings, in a column of
-       41.67 x 114.65 um and the reference pair under the arrays
-   * - Miller bank, CG and CV, over the arrays
-     - 1,065 um2, 858 um2 and 546 um2
+     - 3,958 um2 and 336 um2 inside their rings, in a column of
+       41.67 x 114.65 um and a stack of two under the arrays
+   * - Miller bank and CG over the arrays, CV over the column
+     - 1,065 um2, 859 um2 and 608 um2
    * - free region, over the arrays and the column
-     - 2,984 um2
+     - 3,033 um2
 
 The earlier cell, on 104 segments of 0.35 x 50 um with three m3_1 banks, took
-10,248 um2 and left nothing free above met2. The present cell is 625 um2
+10,248 um2 and left nothing free above met2. The present cell is 416 um2
 larger on the ground, since the split rows add rings and dummies and the
 column packs less closely than shelves under a wide array, but it leaves
-2,984 um2 on met3 to met5 to the block. The longer segment sheds segment ends
-and halves the bodies, yet the arrays' area follows the resistance that they
-hold, which falls only by the ten 50 um lengths that the sink line filter's
-shorter string gives up.
+3,033 um2 on met3 to met5 to the block. The longer segment sheds segment
+ends and halves the bodies, yet the arrays' area follows the resistance that
+they hold. The sink line filter's shorter string and the level element give
+up 22 lengths of 50 um between them.
 
 Extraction
 ~~~~~~~~~~

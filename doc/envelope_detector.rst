@@ -1090,8 +1090,8 @@ its LVS with sizes pass on the block as built.
 Area
 ~~~~
 
-The build prints 139.50 x 182.84 um, 25,507 um2 inside the outer edge of the
-vss ring, with the generator of 93.68 x 116.07 um in the present floorplan.
+The build prints 134.53 x 186.99 um, 25,155 um2 inside the outer edge of the
+vss ring, with the generator of 88.70 x 120.22 um in the present floorplan.
 The area row of the specification is 15,000 um2, so the row stays open in
 signoff/pending.
 
@@ -1113,8 +1113,8 @@ mim_stacked test cell with its met4 keep-out (Row primitives, Capacitance).
      - above met2
    * - bias generator
      - the present cell (Bias generator, Layout)
-     - 93.68 x 116.07 um, 10,873 um2
-     - its banks, and 2,984 um2 free in three rectangles
+     - 88.70 x 120.22 um, 10,664 um2
+     - its banks, and 3,033 um2 free in two rectangles
    * - M1 with its pocket
      - as now
      - 26.6 x 13.5 um, 360 um2
@@ -1124,47 +1124,51 @@ mim_stacked test cell with its met4 keep-out (Row primitives, Capacitance).
      - 40.9 x 4.9 um each, 397 um2
      -
    * - RB
-     - eight segments of 0.35 x 12.5 um in place of two of 50 um
-     - 10.2 x 19.8 um, 202 um2
+     - one segment of 0.35 x 100 um in place of two of 50 um
+     - 4.4 x 107.4 um, 471 um2, under the block's lines
      -
    * - Xrp
      - as now
      - 4.4 x 8.9 um, 39 um2
      -
    * - CF, 3.6 pF
-     - stacked, four sites of 14.5 x 16 um
+     - stacked, five sites of 14.5 x 12.8 um side by side
      -
-     - 66.1 x 16.4 um, 1,254 um2 at 2.87 fF/um2, over the core's rows
+     - 1,254 um2 at 2.87 fF/um2, over the core's rows
    * - CR, 4.1 pF
-     - stacked, two sites of 22.7 x 18 um and one of 19 x 11.8 um
+     - stacked, two sites of 20.4 x 26 um side by side
      -
-     - 1,430 um2 at 2.87 fF/um2, in free rectangles 1 and 3
+     - 1,430 um2 at 2.87 fF/um2, in free rectangle 1
    * - CP, 0.4 pF
      - stacked, one site of 6 x 20 um
      -
      - 140 um2, in free rectangle 2
    * - the block's nine lines
-     - met3 at 0.9 um pitch
+     - met3 at 0.6 um pitch, in a channel right of the generator
+     - 6.0 um wide with its clearance, over RB
      -
-     - 8.1 um of free rectangle 2
    * - outer vss ring
      - as the generator's own, 1.75 um a side with its spacing
-     - 817 um2 at the size below
+     - 813 um2 at the size below
      -
 
-The floorplan that the table allows puts the generator at the bottom and the
-core's rows on one shelf along its upper edge, 19.8 um high for RB, the
-tallest of them, with 0.3 um between the two. The banks of the core stand
-over the shelf and in the generator's free rectangles, and the block's lines
-run over rectangle 2 from the generator's band to the shelf. The block is
-then 97.18 x 139.65 um, 13,571 um2, which leaves 1,429 um2 under the row.
+The floorplan that the table allows puts the generator at the top, RB and the
+block's lines in a channel down its right side, and M1, M2 and Xrp on one
+shelf under both, 13.5 um high for M1's pocket, with 0.3 um between the
+generator and the shelf. The generator's ports leave its band at its right
+edge into the channel, which runs down to the shelf. CF stands over the
+shelf, CR in free rectangle 1 and CP in free rectangle 2. The block is then
+98.20 x 137.52 um, 13,504 um2, which leaves 1,496 um2 under the row. The
+band's lines cannot reach the free rectangles from inside the generator,
+since CG and the Miller bank stand over the arrays between them and CV over
+the column, so no line of the block runs over the generator.
 
 The table relies on these changes of the generator, which are drawn: CG and
-CV stacked over the arrays, the sink line filter on 8 segments of 100 um with
-CG at 2.96 pF, and the free region. It relies on these changes of the core,
-which are not drawn yet: CF, CR and CP stacked, M2 in two rows, RB on short
-segments, and the block's lines over the free region in place of the present
-channel. The level resistor stays a string (Bias generator, Level element).
+CV stacked, the sink line filter on 8 segments of 100 um with CG at 2.95 pF,
+the level element on four segments, and the free region. It relies on these changes of the
+core, which are not drawn yet: CF, CR and CP stacked, M2 in two rows, RB on
+one long segment under a channel of 0.6 um pitch, and the core's rows under
+the generator.
 
 Four floorplans were built, each with ``make
 build/gds/envelope_detector.gds``. The first is the script at cc8f522 with
@@ -1185,7 +1189,7 @@ generator.
    * - the column and the shelf over the generator of 10,248 um2
      - 147.80 x 167.27 um, 24,722 um2
    * - the column and the shelf over the present generator, as drawn
-     - 139.50 x 182.84 um, 25,507 um2
+     - 134.53 x 186.99 um, 25,155 um2
 
 Extraction
 ~~~~~~~~~~
