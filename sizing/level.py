@@ -11,7 +11,8 @@ from .targets import ROOT
 
 WORK = ROOT / "build" / "level_study"
 CONFIG = ROOT / "signoff" / "wake.toml"
-LEVEL_LINE = re.compile(r"^Xrlevel\d+ .*\n", re.MULTILINE)
+# level element lines, the segments and any device of a candidate
+LEVEL_LINE = re.compile(r"^X(?:rlevel\d+|level_\w+) .*\n", re.MULTILINE)
 FIGURES = ("level_mv", "env_ref_mv", "level_min_mv", "level_max_mv", "env_ref_min_mv",
            "env_ref_max_mv", "vg1_headroom_min_mv")
 
@@ -61,10 +62,10 @@ CANDIDATES = {
 # copies
 
 def level_netlist(text, lines):
-    """text with its level resistor replaced by lines, in the same place."""
+    """text with its level element replaced by lines, in the same place."""
     found = LEVEL_LINE.search(text)
     if found is None:
-        raise BiasError("the netlist has no Xrlevel line")
+        raise BiasError("the netlist has no level element, no Xrlevel or Xlevel_ line")
     rest = LEVEL_LINE.sub("", text)
     return rest[:found.start()] + "\n".join(lines) + "\n" + rest[found.start():]
 

@@ -18,6 +18,10 @@ def device_lines(text):
     return [line for line in text.splitlines() if line.startswith("X")]
 
 
+def level_line(line):
+    return line.startswith(("Xrlevel", "Xlevel_"))
+
+
 # netlist copies
 
 @pytest.mark.parametrize("name", sorted(level.CANDIDATES))
@@ -25,9 +29,16 @@ def test_candidate_takes_the_place_of_the_resistor(name):
     text = NETLIST.read_text()
     drawn = device_lines(text)
     copy = device_lines(level.level_netlist(text, level.CANDIDATES[name]))
-    first = next(index for index, line in enumerate(drawn) if line.startswith("Xrlevel"))
-    kept = [line for line in drawn if not line.startswith("Xrlevel")]
+    first = next(index for index, line in enumerate(drawn) if level_line(line))
+    kept = [line for line in drawn if not level_line(line)]
     assert copy == kept[:first] + level.CANDIDATES[name] + kept[first:]
+
+
+def test_copy_of_the_drawn_candidate_is_the_netlist():
+    # the element as drawn comes back with its unit numbered, and nothing of it twice
+    text = NETLIST.read_text()
+    copy = device_lines(level.level_netlist(text, level.CANDIDATES["gated_0p42x8_resistor_4x100"]))
+    assert [line.replace("Xlevel_gate0 ", "Xlevel_gate ", 1) for line in copy] == device_lines(text)
 
 
 @pytest.mark.parametrize("name", sorted(level.CANDIDATES))
@@ -40,7 +51,7 @@ def test_candidate_joins_level_to_vss(name):
 
 
 def test_netlist_without_the_resistor_fails():
-    with pytest.raises(BiasError, match="no Xrlevel"):
+    with pytest.raises(BiasError, match="no level element"):
         level.level_netlist("* empty\n.end\n", level.CANDIDATES["resistor_10x100"])
 
 
