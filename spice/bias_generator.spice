@@ -138,7 +138,8 @@ Xrlevel2 rlevel_2 rlevel_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 Xrlevel3 rlevel_3 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
 
 * vg1 filter
-* near 10 kHz with the gate-bias branch's 8 MOhm
+* near 17 kHz at tt and 27 C, against the 5.0 MOhm at vg1 of the level nfet's
+* 1/gm and the four segments in its source
 Xcvg1_lower0 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=17.5
 Xcvg1_upper0 vss vg1 sky130_fd_pr__cap_mim_m3_2 w=11.86 l=17.5
 Xcvg1_lower1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=17.5
