@@ -71,12 +71,13 @@ PTAT and seven CTAT.
      - 41 nA
    * - sink line filter
      - 8 segments (5.87 MOhm) from reference_gate to sink_gate and two
-       stacked MiM sites (2.96 pF) on sink_gate, 17.4 us at tt and 27 C
+       stacked MiM sites (2.95 pF) on sink_gate, 17.4 us at tt and 27 C
      - none
    * - gate bias
      - one PTAT and seven CTAT pfet units into one M1 unit (nfet 3.64/0.5,
-       body on its source, diode-connected) over 10 segments (7.34 MOhm), a
-       stacked MiM site on vg1
+       body on its source, diode-connected) over the level element, an nfet
+       0.42/8 with its gate on vg1 over 4 segments (2.93 MOhm), and two
+       stacked MiM sites on vg1
      - 41 nA
    * - replica
      - one M1 unit from vdd, gate on vg1, body and source on env_ref, sunk by
@@ -88,16 +89,18 @@ PTAT and seven CTAT.
        discharged by an nfet 0.42/2 with its gate on vss
      - below 1 pA at the operating point
 
-CG on sink_gate is two stacked MiM sites and CV on vg1 is one (Row primitives,
-Stacked banks), each a cap_mim_m3_1 under a cap_mim_m3_2 with the filtered net
-on the middle plate. Each site of CG is a 19.5 x 19.5 um cap_mim_m3_1 under a
-17.86 x 19.5 um cap_mim_m3_2, which hold 772.2 fF and 707.8 fF by the kit's
-model. CV is a 19.5 x 23.8 um cap_mim_m3_1 under a 17.86 x 23.8 um
-cap_mim_m3_2, which hold 941.2 fF and 862.7 fF. The currents of the beta
-multiplier, the CTAT resistor and the summed reference are the 27 C row of the
-weights run below. Those of the sense stage, the 1/1 nfet, the gate bias and
-the replica come from an operating point of the same netlist at tt and 27 C
-with the restore, in a deck that is not kept.
+CG on sink_gate and CV on vg1 are two stacked MiM sites each (Row primitives,
+Stacked banks), each site a cap_mim_m3_1 under a cap_mim_m3_2 with the
+filtered net on the middle plate. Each site of CG is a 19 x 20 um
+cap_mim_m3_1 under a 17.36 x 20 um cap_mim_m3_2, which hold 771.7 fF and
+705.7 fF by the kit's model at tt. Each site of CV is a 13.5 x 17.5 um
+cap_mim_m3_1 under an 11.86 x 17.5 um cap_mim_m3_2, which hold 481.8 fF and
+424.0 fF, 1.81 pF for the two sites. These values come from an ac run of the
+units alone at commit 7d4692f, in a deck that is not kept. The currents of the
+beta multiplier, the CTAT resistor and the summed reference are the 27 C row
+of the weights run below. Those of the sense stage, the 1/1 nfet, the gate
+bias and the replica come from an operating point of the same netlist at tt
+and 27 C with the restore, in a deck that is not kept.
 
 The CTAT loop holds the top of its resistor at the gate-source voltage of the
 sense nfets, each of which carries one PTAT unit. The 1/1 nfet and the pfet
@@ -105,11 +108,13 @@ diode fold the error into the four output units. Its output units sit in
 series with nothing but the resistor, because a pfet diode above a follower
 left no headroom at 1.2 V and -40 C.
 
-The level element of the gate-bias branch is a resistor, so env_ref moves with
-the resistor's corner and coefficient and stays between 0.21 V and 0.37 V.
-env_ref equals the voltage across it, since the replica and the gate-bias
-unit run at the same current density. Level element compares it with
-other elements.
+The level element of the gate-bias branch is an nfet 0.42/8 with its gate on
+vg1 and four segments in its source. The nfet carries the branch's current,
+so it holds vg1 at its gate-source voltage above the segments' drop, and level
+lies one gate-bias unit below vg1. The replica's gate-source voltage below
+vg1 gives env_ref, which is therefore the segments' drop plus the level nfet's
+gate-source voltage less that of an M1 unit (Results). Level element compares
+the nfet with other elements.
 
 The loop has 53 dB to 64 dB of gain (Loop stability) and three slow nodes,
 the sense drain, the pfet diode and the top of the resistor. The Miller
@@ -141,7 +146,7 @@ coefficients of res_xhigh_po restored. It tries every split of the eight
 output units and keeps the one whose sum moves least against its 27 C value.
 The run fails when the best split moves by more than 10%, or when the netlist
 holds another split. The table goes to build/bias_work/weights.txt, and
-the one below is the run at commit 0562ac7.
+the one below is the run at commit 09173b3.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +200,7 @@ steps at -40 C, 27 C and 125 C at each one. The detector figure is the current
 of an 11-unit 1/4 nfet row on sink_gate with its drain at 0.3 V. The total is
 the generator's supply current plus the detector row's current, summed at each
 point of the sweep, and the table gives its highest value. The tables below
-are the run at commit 0562ac7.
+are the run at commit 09173b3.
 
 .. list-table::
    :header-rows: 1
@@ -210,45 +215,45 @@ are the run at commit 0562ac7.
      - 38.9 to 40.9 nA
      - 421 to 438 nA
      - 325 nA
-     - 759 nA
-     - 230 to 358 mV
+     - 760 nA
+     - 294 to 333 mV
    * - ss_cold
      - 35.2 to 36.6 nA
      - 365 to 387 nA
      - 292 nA
-     - 678 nA
-     - 236 to 366 mV
+     - 679 nA
+     - 306 to 346 mV
    * - ff_hot
      - 43.7 to 47.2 nA
      - 484 to 515 nA
      - 372 nA
      - 871 nA
-     - 224 to 351 mV
+     - 283 to 322 mV
    * - ff_hot_low
      - 43.7 to 47.2 nA
      - 484 to 515 nA
      - 372 nA
      - 871 nA
-     - 224 to 351 mV
+     - 283 to 322 mV
    * - ss_hot_lowrc
      - 48.3 to 50.7 nA
      - 510 to 530 nA
      - 390 nA
      - 915 nA
-     - 246 to 373 mV
+     - 317 to 357 mV
    * - ff_cold_highrc
      - 32.0 to 33.7 nA
      - 354 to 370 nA
      - 278 nA
      - 644 nA
-     - 214 to 343 mV
+     - 274 to 312 mV
 
 The detector current stays within 308 nA to 572 nA at every corner,
 temperature and supply, and comes closest to a bound at ss_hot_lowrc and
 27 C, 530.0 nA. The highest total is 915 nA, at ss_hot_lowrc and 125 C, which
 leaves 8.5% to the 1000 nA row. ff_hot and ff_hot_low differ only in their
 supply, which the sweep covers, so their rows agree. The headroom above vg1 is
-at least 287 mV.
+at least 331 mV, at ss_hot_lowrc and -40 C.
 
 The start-up bench ramps the supply from 0 V with uic, so every node starts at
 0 V, and compares the mean over the last tenth of the run with the operating
@@ -282,12 +287,12 @@ is below 0.1 pA.
    * - ss_cold
      - 1 ms
      - 35.20 nA
-     - 1057 us
+     - 1056 us
      - 2 nA
    * - ff_hot
      - 1 us
      - 45.11 nA
-     - 70 us
+     - 69 us
      - 1231 nA
    * - ff_hot
      - 1 ms
@@ -337,7 +342,7 @@ each. ``python3 -m sizing.bias crossings`` runs benches/bias_supply.sp, with
 the restore, at sf and fs crossed with res and cap both low and both high,
 over the same supply and temperature sweep as the study. It writes
 build/bias_work/crossings.txt. No row of the specification covers these
-corners. The table below is the run at commit 3d18420.
+corners. The table below is the run at commit 7d4692f.
 
 .. list-table::
    :header-rows: 1
@@ -354,29 +359,29 @@ corners. The table below is the run at commit 3d18420.
      - 41.7 to 45.9 nA
      - 453.1 to 488.5 nA
      - 361 nA
-     - 829 nA
-     - 215 to 341 mV
+     - 830 nA
+     - 278 to 316 mV
    * - sf
      - high
      - 30.5 to 32.6 nA
      - 331.1 to 349.9 nA
      - 270 nA
-     - 612 nA
-     - 205 to 334 mV
+     - 613 nA
+     - 268 to 306 mV
    * - fs
      - low
      - 50.3 to 52.2 nA
      - 536.7 to 558.2 nA
      - 401 nA
      - 959 nA
-     - 256 to 383 mV
+     - 321 to 362 mV
    * - fs
      - high
      - 36.2 to 38.1 nA
      - 381.8 to 411.5 nA
-     - 300 nA
+     - 301 nA
      - 712 nA
-     - 246 to 375 mV
+     - 311 to 351 mV
 
 These crossings come closer to the current rows than any corner of the lock.
 fs with low resistors and capacitors comes closest to the detector's upper
@@ -384,23 +389,25 @@ bound, with 558.2 nA at 27 C, 13.8 nA or 2.4% under 572 nA, and 558.0 nA at
 125 C. Its total reaches 959 nA at 125 C, 4.1% under 1000 nA. The detector
 current falls to 331.1 nA at sf with high resistors and 125 C, 7.5% above
 308 nA, and the run reports no figure as unmet. The headroom above vg1 falls
-to 264 mV at fs with low resistors and -40 C.
+to 313 mV at fs with low resistors and -40 C.
 
 The netlist of commit 2fa76ca, with 22 CTAT segments and RG of 14 segments,
 passed the upper bound at fs with low resistors, with 580.1 nA and a total of
 986 nA, and the netlist of 0.35 x 50 um segments reached 554.3 nA and 918 nA.
-On a copy of the present netlist with a fifth PTAT segment the same crossing
-reaches 531.4 nA and 860 nA, but sf with high resistors falls to 298.0 nA at
-125 C, under 308 nA.
+On a copy of the generator with the ten-segment level string and a fifth PTAT
+segment the same crossing reaches 531.4 nA and 860 nA, but sf with high
+resistors falls to 298.0 nA at 125 C, under 308 nA.
 
 Level element
 -------------
 
 The level element carries the gate-bias branch's 40 nA from level to vss, and
-env_ref follows the voltage across it. The study set the present string and
-the string of ten 0.35 x 100 um segments that is to replace it against
-elements with fewer segments or none. ``python3 -m sizing.level`` writes a
-copy of the generator for each candidate into build/level_study, together with
+env_ref follows the voltage across it. The study set the string of the time,
+20 segments of 0.35 x 50 um, and the string of ten 0.35 x 100 um segments
+that was to replace it against elements with fewer segments or none.
+``python3 -m sizing.level`` writes a copy of the generator for each candidate,
+with the drawn element's nfet and segments taken out, into build/level_study,
+together with
 the block's schematic and a copy of signoff/wake.toml that names both. It runs
 benches/bias_level.sp on each copy at every corner of the lock, with the
 restore, and writes build/level_study/levels.txt. The bench takes the
@@ -524,26 +531,35 @@ M1, and the gate-bias unit's mismatch drops out of env. The nfet runs at a
 higher gate-source voltage than the unit and falls less with temperature, so
 the difference rises with temperature and offsets the segments' fall.
 
-The nfet 1/20 over four segments beats the 10-segment string on the level,
-its drift and the spread, with 4 segments in place of 10. Its env_ref stays
-within 283.9 mV to 352.9 mV against 207.1 mV to 373.8 mV, rises by 31.5 mV
-from -40 C to 125 C against the string's fall of 123.9 mV, and env spreads by
-3.29 mV at tt against 5.74 mV. It is the
-recommended level element, and these lines take the place of the Xrlevel
-lines::
-
-   Xlevel_gate0 level vg1 level_source vss sky130_fd_pr__nfet_01v8 w=1 l=20
-   Xrlevel0 level_source rlevel_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-   Xrlevel1 rlevel_1 rlevel_2 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-   Xrlevel2 rlevel_2 rlevel_3 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-   Xrlevel3 rlevel_3 vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=100
-
 Two 1/20 units over five segments hold env_ref flatter, 3.1 mV higher at
 125 C than at -40 C, for one segment more and a spread of 3.86 mV.
 
-``signoff sim build/level_study/gated_1x20_resistor_4x100/wake.toml dc supply
-ac startup loop_block loop bias_supply bias_startup --schematic -j 2`` met
-every row that these benches feed on the recommended copy. The highest total
+The study recommended the nfet 1/20 over four segments, which did best on the
+level, its drift and the spread. The netlist takes the nfet 0.42/8 over four
+segments instead, because the 1/20 device with its dummies is 64.7 um long and
+fits no shelf of the generator, while the 0.42/8 device takes 28.7 x 4.9 um
+and stands under the arrays. Both beat the 10-segment string on the level,
+its drift and the spread of env. The 0.42/8 candidate keeps env_ref within
+274.2 mV to 353.2 mV against 207.1 mV to 373.8 mV, rises by 25.4 mV from
+-40 C to 125 C against the string's fall of 123.9 mV, and spreads env by
+4.38 mV at tt against 5.74 mV. The 1/20 device, with six times the gate
+area, spreads it by 3.29 mV, and both stay well inside the 10 mV of the
+output_sigma row.
+
+The table's figures belong to the generator of b642f50, on segments of
+0.35 x 50 um. On the present netlist, whose element is the 0.42/8 candidate,
+``python3 -m sizing.level gated_0p42x8_resistor_4x100`` at commit 7d4692f
+gives 301.8 mV at level and 310.0 mV at env_ref at tt and 27 C, env_ref
+within 273.9 mV to 357.3 mV, a drift of +29.9 mV and a least headroom of
+331.4 mV at ss_hot_lowrc and -40 C. Its copy holds the same devices as the
+netlist, and its figures agree with those of ``python3 -m sizing.bias study``
+under Results, env_ref within 274 mV to 357 mV and at least 331 mV of
+headroom. The 40-sample spread of env on the present netlist is under
+Mismatch in the envelope detector notes.
+
+At b642f50, ``signoff sim build/level_study/gated_1x20_resistor_4x100/wake.toml
+dc supply ac startup loop_block loop bias_supply bias_startup --schematic -j 2``
+met every row that these benches feed on the 1/20 copy. The highest total
 is 888.6 nA at ss_hot_lowrc and 125 C, the detector current at tt stays within
 408.9 nA to 434.6 nA, the bandwidth within 184.6 kHz to 606.0 kHz, and the
 start-up at ss_cold settles in 252.7 us and 1,137 us. The loop margins move by
@@ -553,7 +569,8 @@ ss_hot_lowrc with -40 C and 1.95 V, against 20.3 dB with the string as drawn.
 --schematic -j 2`` gives 89.0 uV at env and 107.1 uV at env minus env_ref at
 tt, against 94.3 uV and 107.3 uV for the 10-segment string. The tran,
 tran_noisy and supply_dip benches, the crossed corners and the layout were not
-run with the candidate.
+run with that copy. The 0.42/8 element's own figures are those of this
+note's sections on the present netlist.
 
 Loop stability
 --------------
@@ -587,7 +604,7 @@ Where the gain crosses unity more than once, or the phase passes -180 degrees
 more than once, the smallest margin counts. The bench fails when the loop does
 not invert at the lowest frequency, when its gain does not cross unity within
 the sweep, or when the ac output is missing or unreadable. The figures below
-are the loop table of ``python3 -m sizing.bias study`` at commit 0562ac7.
+are the loop table of ``python3 -m sizing.bias study`` at commit 09173b3.
 
 .. list-table::
    :header-rows: 1
@@ -625,7 +642,7 @@ are the loop table of ``python3 -m sizing.bias study`` at commit 0562ac7.
    * - ss_hot_lowrc
      - 54.3 dB
      - 33.7 kHz
-     - 61.7 degrees
+     - 61.6 degrees
      - 283 kHz
      - 27.1 dB
    * - ff_cold_highrc
@@ -636,7 +653,7 @@ are the loop table of ``python3 -m sizing.bias study`` at commit 0562ac7.
      - 17.8 dB
 
 signoff runs the same bench on the cell's extracted netlist, where the margin
-is 1.1 to 3.2 degrees lower than on the schematic (Extracted against
+is 1.6 to 3.9 degrees lower than on the schematic (Extracted against
 schematic).
 
 The loop was found in the attempts below, made on the netlist as it stood
@@ -804,10 +821,10 @@ sizing.seeds`` on the first sample's deck in signoff's settings.
 
 The table was first run on the generator of commit 19f6a11, with 45 CTAT
 segments and RG of 26 segments of 0.35 x 50 um. The ss_cold figures of the
-two rows at 0 V were run again on the present generator at commit c6b19e9,
-with ``--corner ss_cold --at level=0`` in place of the two corners and four
-floors. Every other figure of the table belongs to the generator of 19f6a11
-and was not run again.
+two rows at 0 V were run again on the present generator, with its level nfet,
+at commit 7d4692f, with ``--corner ss_cold --at level=0`` in place of the two
+corners and four floors. Every other figure of the table belongs to the
+generator of 19f6a11 and was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -820,14 +837,14 @@ and was not run again.
      - ff_hot, extracted
    * - 0 V
      - 10 us
-     - 487 to 523 us
-     - 1,825 to 2,141 us
+     - 481 to 509 us
+     - 1,646 to 2,053 us
      - 71 to 72 us
      - 66 to 67 us
    * - 0 V
      - 100 us
-     - 347 to 363 us
-     - 2,743 to 3,163 us
+     - 340 to 352 us
+     - 2,506 to 3,070 us
      - 85 us
      - 101 us
    * - 0.3 V
@@ -1080,7 +1097,7 @@ Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff sim signoff/wake.toml loop bias_supply bias_startup -j 2`` at commit
-3d18420 ran the three benches on the extracted netlist at every corner, and
+09173b3 ran the three benches on the extracted netlist at every corner, and
 the same command with ``--schematic`` on the schematic. Each cell gives the
 extracted figure first. The detector current is the 11-unit row's over the
 supply sweep at -40 C, 27 C and 125 C, the total is the highest over that
@@ -1097,48 +1114,50 @@ ramp.
      - start-up, 1 us ramp
      - start-up, 1 ms ramp
    * - tt
-     - 59.7 / 61.7 degrees
+     - 59.0 / 61.7 degrees
      - 422.1 to 437.9 / 421.0 to 437.9 nA
-     - 762.2 / 759.2 nA
+     - 762.6 / 759.6 nA
      - 149 / 141 us
      - 739 / 679 us
    * - ss_cold
-     - 68.0 / 71.2 degrees
+     - 67.3 / 71.2 degrees
      - 372.4 to 396.6 / 364.8 to 386.6 nA
-     - 690.2 / 678.3 nA
-     - 323 / 239 us
-     - 1,261 / 1,125 us
+     - 690.6 / 678.6 nA
+     - 318 / 239 us
+     - 1,257 / 1,124 us
    * - ff_hot
-     - 59.9 / 61.0 degrees
+     - 59.4 / 61.0 degrees
      - 475.1 to 504.4 / 483.7 to 515.2 nA
-     - 863.8 / 870.8 nA
-     - 96 / 91 us
+     - 864.2 / 871.2 nA
+     - 96 / 90 us
      - 530 / 557 us
    * - ff_hot_low
-     - 61.0 / 62.2 degrees
+     - 60.5 / 62.2 degrees
      - as ff_hot
      - as ff_hot
      - 102 / 96 us
-     - 654 / 657 us
+     - 655 / 658 us
    * - ss_hot_lowrc
-     - 60.3 / 61.7 degrees
+     - 59.7 / 61.6 degrees
      - 523.1 to 542.4 / 510.4 to 530.0 nA
-     - 929.9 / 914.9 nA
-     - 103 / 97 us
-     - 668 / 688 us
+     - 930.3 / 915.3 nA
+     - 103 / 96 us
+     - 672 / 688 us
    * - ff_cold_highrc
-     - 64.5 / 67.0 degrees
+     - 63.8 / 67.0 degrees
      - 348.2 to 361.6 / 354.3 to 369.6 nA
-     - 639.5 / 643.9 nA
-     - 215 / 228 us
-     - 877 / 801 us
+     - 639.9 / 644.2 nA
+     - 216 / 228 us
+     - 876 / 801 us
 
 Every row of the cell passes on both netlists. The wiring's capacitance lowers
-the phase margin by 1.1 to 3.2 degrees. It slows the start-up at ss_cold by
-84 us after the 1 us ramp and by 136 us after the 1 ms ramp, which leaves
-177 us and 239 us to the two rows. The first drawn floorplan, with
-the channel beside two columns, gave the same supply figures to the last
-digit.
+the phase margin by 1.6 to 3.9 degrees. It slows the start-up at ss_cold by
+79 us after the 1 us ramp and by 133 us after the 1 ms ramp, which leaves
+182 us and 243 us to the two rows. On the generator with the ten-segment
+level string, at commit 3d18420, the margin fell by 1.1 to 3.2 degrees and
+the start-up at ss_cold settled in 323 us and 1,261 us. The first drawn
+floorplan of that generator, with the channel beside two columns, gave the
+same supply figures to the last digit.
 
 The detector current moves by up to 2.6% at the ss and ff corners, and the
 cause is the kit's model bins rather than the layout. The reference unit's
