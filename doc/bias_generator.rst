@@ -666,7 +666,7 @@ rows are loop_study.spice as it stands and the present netlist. It writes
 build/bias_work/attempts.txt and keeps each copy and its runs under
 build/bias_work/attempts. The operating point at ss_cold is 35.24 nA for the
 first three rows, 35.22 nA for the next three and 35.20 nA for the netlist.
-The table is the run at commit 3d18420.
+The table is the run at commit 7d4692f.
 
 .. list-table::
    :header-rows: 1
@@ -1086,12 +1086,14 @@ renumbers the devices, and the loop bench finds its nfet by its nets
 (Loop stability). The resistor coefficients are restored inside signoff's
 runs as on the schematic, since the restore finds every res_xhigh_po body in
 whatever netlist it is given. A copy of the configuration that sets
-``parasitics = "rc"`` on the cell gave the same figures with ``signoff sim`` at
-commit 3d18420. The loop bench read 59.7 degrees at tt with either, and the
-start-up bench 323 us and 1,261 us at ss_cold with either. On two cores the
-commands took 26 s against 4 s for the loop and 98 s against 8 s for the
-start-up, extraction included. Nanoamperes drop nothing across the wiring's
-resistance, so the cell keeps "c".
+``parasitics = "rc"`` on the cell gave, with ``signoff sim`` at commit 7d4692f,
+the same figures as "c" under Extracted against schematic. The loop bench
+read 59.0 degrees at tt with either, and the
+start-up bench 318 us and 1,257 us at ss_cold with either. At commit 3d18420,
+on two cores, the commands took 26 s against 4 s for the loop and 98 s
+against 8 s for the start-up, extraction included. The runs at 7d4692f shared
+their cores with other runs and were not timed. Nanoamperes drop nothing
+across the wiring's resistance, so the cell keeps "c".
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1194,9 +1196,9 @@ gives M2 and the reference through the same parameters and is consistent with
 itself, but its extracted netlist will fall in the other bin at ss and ff.
 
 After a dip of the supply to 0 V at ss_cold the extracted block takes up to
-3.2 ms to run again (Start-up, Supply dips), against 335 us from a dead
-supply, because the start-up node keeps about half a volt. The 335 us is
+3.1 ms to run again (Start-up, Supply dips), against 319 us from a dead
+supply, because the start-up node keeps about half a volt. The 319 us is
 ``signoff sim signoff/wake.toml startup --corner ss_cold --at ramp=1u`` at
-commit c6b19e9. A path that empties that node while the supply is down would
+commit 7d4692f. A path that empties that node while the supply is down would
 shorten it. No row of the specification asks for it, and the generator is
 unchanged.
