@@ -72,10 +72,10 @@ holds another size or count.
      - three cap_mim_m3_1 units of 26 x 26 um from env_ref to vss
      - filter of env_ref, about 4.1 pF
    * - RG, CG
-     - eight res_xhigh_po segments of 0.35 x 100 um from the reference diode to sink_gate, two stacked MiM sites of 19.5 x 19.5 um on sink_gate
+     - eight res_xhigh_po segments of 0.35 x 100 um from the reference diode to sink_gate, two stacked MiM sites of 19 x 20 um on sink_gate
      - low-pass of the gate line of M2 and of the replica's sink
    * - CV
-     - a stacked MiM site of 19.5 x 23.8 um on vg1
+     - two stacked MiM sites of 13.5 x 17.5 um on vg1
      - low-pass of vg1 ahead of RB and the replica's gate
 
 RG, CG and CV sit in the bias generator, next to the branches that they
@@ -88,16 +88,19 @@ segment of the generator 733.7 kOhm with the temperature coefficients
 restored.
 
 The 1:11 mirror multiplies the noise current of the reference branch by
-eleven. RG and CG, 5.87 MOhm and 2.96 pF, give a time constant of 17.4 us at
-tt and 27 C, a corner of 9.2 kHz. At ss_hot_lowrc and 125 C, with the
-coefficients restored, RG falls to 3.99 MOhm and CG to 2.61 pF, so the time
-constant falls to 10.4 us. These values come from a deck of the two parts
-alone at commit e343cfb, which is not kept.
+eleven. RG and CG, 5.87 MOhm and 2.95 pF, give a time constant of 17.4 us at
+tt and 27 C, a corner of 9.1 kHz. At ss_hot_lowrc and 125 C, with the
+coefficients restored, RG falls to 3.99 MOhm and CG to 2.60 pF, so the time
+constant falls to 10.4 us. These values come from decks of the two parts
+alone at commit 7d4692f, which are not kept.
 
-The gate-bias branch drives vg1 through the 1/gm of its M1 unit and the
-7.34 MOhm level resistor, about 8.2 MOhm, so CV's 1.80 pF sets a corner near
-11 kHz on vg1, which the replica's gate sees directly and the gate of M1
-through RB.
+The level nfet of the gate-bias branch holds vg1, its gate, at its
+gate-source voltage above the four segments in its source (Bias generator,
+Level element). vg1 therefore sees the nfet's 1/gm plus the segments raised
+by its body effect, 5.0 MOhm at tt and 27 C, and CV's 1.81 pF sets a corner
+near 17 kHz on vg1, which the replica's gate sees directly and the gate of M1
+through RB. An ac run of the generator alone at commit 37cf754, in a deck that
+is not kept, gives both figures.
 
 RB and the coupling capacitor outside the block form a second low-pass for the
 noise of vg1 and a high-pass for the carrier's baseband, near 22 kHz with a
@@ -129,7 +132,8 @@ Operating point
 The dc bench, benches/dc.sp, prints env, env_ref, their difference, the
 detector current and the total supply current, and the two parts of env, the
 gate-bias branch's level and the follower term. The figures below are
-``signoff sim signoff/wake.toml dc --schematic --samples 0`` at each corner.
+``signoff sim signoff/wake.toml dc --schematic --samples 0`` at each corner
+at commit c4ad813.
 
 .. list-table::
    :header-rows: 1
@@ -141,41 +145,41 @@ gate-bias branch's level and the follower term. The figures below are
      - detector
      - total
    * - tt
-     - 303.3 mV
-     - 303.3 mV
-     - 295.0 mV
-     - 432 nA
-     - 686 nA
+     - 310.0 mV
+     - 310.0 mV
+     - 301.8 mV
+     - 437 nA
+     - 702 nA
    * - ss_cold
-     - 354.4 mV
-     - 354.4 mV
-     - 351.4 mV
-     - 376 nA
-     - 571 nA
+     - 306.4 mV
+     - 306.4 mV
+     - 302.8 mV
+     - 372 nA
+     - 572 nA
    * - ff_hot
-     - 229.0 mV
-     - 229.0 mV
-     - 216.8 mV
-     - 469 nA
-     - 814 nA
+     - 321.8 mV
+     - 321.8 mV
+     - 310.9 mV
+     - 490 nA
+     - 862 nA
    * - ff_hot_low
-     - 217.3 mV
-     - 217.3 mV
-     - 210.2 mV
-     - 454 nA
-     - 783 nA
+     - 312.4 mV
+     - 312.4 mV
+     - 306.8 mV
+     - 475 nA
+     - 830 nA
    * - ss_hot_lowrc
-     - 239.7 mV
-     - 239.7 mV
-     - 233.6 mV
-     - 504 nA
-     - 852 nA
+     - 348.0 mV
+     - 348.0 mV
+     - 343.4 mV
+     - 524 nA
+     - 897 nA
    * - ff_cold_highrc
-     - 343.5 mV
-     - 343.5 mV
-     - 335.1 mV
-     - 359 nA
-     - 552 nA
+     - 282.5 mV
+     - 282.5 mV
+     - 273.5 mV
+     - 356 nA
+     - 554 nA
 
 Without mismatch env and env_ref agree within 1 uV at every corner, since the
 replica runs at the density of an M1 unit with the same drain and body
@@ -260,13 +264,19 @@ Mismatch
 --------
 
 The output_sigma row holds the spread of env over 40 fixed-seed mismatch
-samples within 10 mV, and signoff runs the samples at every corner. env is the
-level of the gate-bias branch, its 41 nA times the 7.34 MOhm level resistor,
-plus the gate-source voltage of the gate-bias unit less that of M1. A current
-error of the gate-bias branch therefore moves env by its share of about
-300 mV, while the follower term carries only the threshold mismatch of one M1
-unit against eleven. The dc bench prints both parts, and signoff's sample
-summary gives the spread of each.
+samples within 10 mV, and signoff runs the samples at every corner. env is vg1
+less the gate-source voltage of M1, and the level nfet holds vg1 at its own
+gate-source voltage above the drop of its four segments, 41 nA times
+2.93 MOhm or about 120 mV at tt (Bias generator, Level element). A current
+error of the gate-bias branch moves env by its share of that drop and of the
+nfet's gate-source voltage. The level nfet's threshold mismatch moves env one
+for one, and M1 adds that of its eleven units. The dc bench prints env as two
+parts, the level of the gate-bias branch and the follower term, the
+gate-source voltage of the gate-bias unit less that of M1, and signoff's
+sample summary gives the spread of each. The gate-bias unit's own mismatch
+moves the two parts by equal and opposite amounts and drops out of env, so
+the two parts are not independent and their spreads do not add up to that of
+env.
 
 In the first form of the bias generator every pfet mirror unit was 4/2, and
 env spread by 10.5 mV at ss_cold and 10.1 mV at ff_cold_highrc, over the row.
@@ -301,35 +311,62 @@ an eighth of each output.
      -
      - 3.67 mV
      - 26.3 nA
-   * - CTAT mirror in 8/4 units, the netlist
+   * - CTAT mirror in 8/4 units, level string of 10 segments
      - tt
      - 5.74 mV
      -
      -
      - 3.70 mV
      - 23.4 nA
-   * - CTAT mirror in 8/4 units, the netlist
+   * - CTAT mirror in 8/4 units, level string of 10 segments
      - ss_cold
      - 6.39 mV
      - 5.72 mV
      - 3.36 mV
      - 3.67 mV
      - 24.2 nA
+   * - level nfet 0.42/8 over 4 segments, the netlist
+     - tt
+     - 3.85 mV
+     - 3.87 mV
+     - 3.41 mV
+     - 4.21 mV
+     - 22.8 nA
+   * - level nfet 0.42/8 over 4 segments, the netlist
+     - ss_cold
+     - 3.91 mV
+     - 4.10 mV
+     - 3.34 mV
+     - 4.16 mV
+     - 23.7 nA
 
 Each figure is the spread of 40 samples in ``signoff sim signoff/wake.toml dc
 --schematic`` at the corner named. The first two rows ran on the bias
 generator before the change, whose dc bench did not yet print the level and
-the follower term. signoff judges the row at tt, where ``signoff run
-signoff/wake.toml`` gives 5.74 mV against the 10 mV limit. The spread of env
-minus env_ref, 3.7 mV, is the replica's threshold mismatch against M1 and is
-left to the slicer's offset handling. The detector current spreads by 5.5%,
-mostly from the one reference unit against the eleven of M2.
+the follower term, and the next two on the generator with the level string.
+The last two are the run at commit 7d4692f, which took every corner and
+found env's spread between 3.85 mV and 3.95 mV, most at ss_hot_lowrc.
 
-A wider run took the dc bench at tt through 300 further seeds, 70001 to
-70300, which the project uses nowhere else, in signoff's settings and in
-ngspice's default mode, which draws other mismatch for each seed (Operating
-point). No sample lies outside 250 mV to 360 mV, and none failed its search
-or the rails check.
+The string moved env by a current error's share of its 300 mV. The level nfet
+leaves only the 120 mV of its segments to such an error, and its gate-source
+voltage moves by the slope factor times UT times the relative error, so env
+spreads by a third less than over the string. signoff judges the row at tt,
+where ``signoff sim signoff/wake.toml dc --samples 40 --corner tt`` on the
+extracted block at commit c4ad813 gives 4.41 mV against the 10 mV limit.
+
+The spread of env minus env_ref is the replica's mismatch against M1, which
+the level element does not enter, and is left to the slicer's offset
+handling. It reads 4.21 mV on the schematic and 2.96 mV on the extracted
+block at tt, against 3.70 mV on the schematic with the string, and these runs
+do not separate the cause of that change. The detector current spreads by
+5.2% at tt, mostly from the one reference unit against the eleven of M2.
+
+A wider run on the generator with the level string took the dc bench at tt
+through 300 further seeds, 70001 to 70300, which the project uses nowhere
+else, in signoff's settings and in ngspice's default mode, which draws other
+mismatch for each seed (Operating point). No sample lies outside 250 mV to
+360 mV, and none failed its search or the rails check. It was not run again
+on the present netlist.
 
 .. list-table::
    :header-rows: 1
@@ -701,10 +738,10 @@ The kit's res_xhigh_po body is a resistor whose value depends on its own
 voltage, so ngspice turns it into a behavioural source, and a behavioural
 source has no noise. A 0.35 x 50 um segment gave 1.9 nV/sqrt(Hz) in ``.noise``
 against 78 nV/sqrt(Hz) for a plain resistor of its 368 kOhm. The bench therefore
-places a thermal-noise injector across each of the 50 bodies that the
-expanded listing holds, a plain resistor of the body's restored value whose
-noise current a current-controlled source copies across the body. It works the
-same on an extracted netlist. tests/test_noise.py holds one segment with its
+places a thermal-noise injector across each body that the expanded listing
+holds, 44 on the schematic and 54 on the extracted block, a plain resistor of
+the body's restored value whose noise current a current-controlled source
+copies across the body. It works the same on an extracted netlist. tests/test_noise.py holds one segment with its
 injector at 4kT/R.
 
 .. list-table::
@@ -718,67 +755,67 @@ injector at 4kT/R.
      - at the gate, band
      - at the gate, 125 kHz
    * - tt
-     - 91.6 uV
-     - 103.7 uV
-     - 106.7 uV
-     - 138.4 uV
-     - 131.7 nV/sqrt(Hz)
-     - 83.3 nV/sqrt(Hz)
+     - 87.6 uV
+     - 100.0 uV
+     - 106.5 uV
+     - 132.9 uV
+     - 125.8 nV/sqrt(Hz)
+     - 83.0 nV/sqrt(Hz)
    * - ss_cold
-     - 80.3 uV
-     - 92.9 uV
-     - 95.6 uV
-     - 122.8 uV
-     - 117.8 nV/sqrt(Hz)
+     - 77.4 uV
+     - 90.0 uV
+     - 95.1 uV
+     - 118.7 uV
+     - 113.9 nV/sqrt(Hz)
      - 68.4 nV/sqrt(Hz)
    * - ff_hot
-     - 107.7 uV
-     - 118.1 uV
-     - 121.4 uV
-     - 159.8 uV
-     - 159.6 nV/sqrt(Hz)
-     - 106.3 nV/sqrt(Hz)
+     - 102.6 uV
+     - 113.9 uV
+     - 121.9 uV
+     - 153.3 uV
+     - 150.9 nV/sqrt(Hz)
+     - 105.9 nV/sqrt(Hz)
    * - ff_hot_low
-     - 107.3 uV
-     - 117.5 uV
-     - 121.1 uV
-     - 159.2 uV
-     - 162.0 nV/sqrt(Hz)
-     - 107.5 nV/sqrt(Hz)
+     - 102.4 uV
+     - 113.4 uV
+     - 121.7 uV
+     - 152.8 uV
+     - 153.3 nV/sqrt(Hz)
+     - 107.1 nV/sqrt(Hz)
    * - ss_hot_lowrc
-     - 108.8 uV
-     - 120.5 uV
-     - 123.0 uV
-     - 162.3 uV
-     - 156.2 nV/sqrt(Hz)
-     - 104.7 nV/sqrt(Hz)
+     - 104.1 uV
+     - 116.6 uV
+     - 123.5 uV
+     - 156.3 uV
+     - 148.2 nV/sqrt(Hz)
+     - 104.2 nV/sqrt(Hz)
    * - ff_cold_highrc
-     - 79.4 uV
-     - 90.9 uV
-     - 94.3 uV
-     - 120.7 uV
-     - 118.7 nV/sqrt(Hz)
+     - 76.3 uV
+     - 87.6 uV
+     - 93.7 uV
+     - 116.2 uV
+     - 114.4 nV/sqrt(Hz)
      - 68.9 nV/sqrt(Hz)
 
-The figures are ``signoff sim signoff/wake.toml noise --schematic`` at commit
-f970868, and ``python3 -m sizing.noise`` at commit e343cfb gives the same on
-its own runs.
-Without the injectors the bench reads 75.1 uV at env and 95.3 uV at env minus
-env_ref at tt, so the model leaves out about a fifth of the noise at env. The
-vg1 part of the noise is common to env and env_ref, and env minus env_ref
-carries 106.7 uV at tt where two independent sources of the two outputs' noise
-would give 138.4 uV.
+The figures are ``python3 -m sizing.noise`` at commit 7d4692f, and ``signoff
+sim signoff/wake.toml noise --schematic`` at the same commit gives the same on
+its own runs. Without the injectors the bench reads 70.7 uV at env and
+95.2 uV at env minus env_ref at tt, so the model leaves out about a fifth of
+the noise at env. The vg1 part of the noise is common to env and env_ref, and
+env minus env_ref carries 106.5 uV at tt where two independent sources of the
+two outputs' noise would give 132.9 uV.
 
 At tt the largest parts at env are RP (38.7 uV), M1 (37.9 uV), M2 (35.5 uV)
 and RG (27.3 uV), and at env minus env_ref the replica and its sink. The
 gate-line filter of M2 keeps the reference branch's noise low. With CG taken
-out of a copy of the netlist, env carries 164.9 uV at tt, the reference diode's
+out of a copy of the netlist, env carries 162.0 uV at tt, the reference diode's
 part rises from 26.0 uV to 61.6 uV and RG's own from 27.3 uV to 93.5 uV.
-CR holds the noise of env_ref within 16% of that of env at every corner.
+The level nfet and its four segments give 19.8 uV and 14.0 uV at env. CR
+holds the noise of env_ref within 17% of that of env at every corner.
 
 The study of RB runs the bench on copies of the netlist with RB in 2, 4, 8 and
-12 segments at every corner. RB's noise at the gate stays between 10 and
-18 nV/sqrt(Hz) for every count against M1's 45 to 70 nV/sqrt(Hz), while env
+12 segments at every corner. RB's noise at the gate stays between 11 and
+20 nV/sqrt(Hz) for every count against M1's 45 to 70 nV/sqrt(Hz), while env
 minus env_ref grows with RB.
 
 .. list-table::
@@ -790,25 +827,25 @@ minus env_ref grows with RB.
      - env
      - env minus env_ref
    * - 2 segments, 0.73 MOhm, the netlist
-     - 11.0 nV/sqrt(Hz)
-     - 54.5 nV/sqrt(Hz)
-     - 91.6 uV
-     - 106.7 uV
+     - 12.1 nV/sqrt(Hz)
+     - 54.4 nV/sqrt(Hz)
+     - 87.6 uV
+     - 106.5 uV
    * - 4 segments, 1.47 MOhm
-     - 12.3 nV/sqrt(Hz)
+     - 14.0 nV/sqrt(Hz)
      - 53.5 nV/sqrt(Hz)
-     - 90.5 uV
-     - 118.1 uV
+     - 86.5 uV
+     - 116.8 uV
    * - 8 segments, 2.93 MOhm
-     - 13.6 nV/sqrt(Hz)
+     - 15.7 nV/sqrt(Hz)
      - 52.9 nV/sqrt(Hz)
-     - 88.8 uV
-     - 139.0 uV
+     - 84.8 uV
+     - 134.7 uV
    * - 12 segments, 4.40 MOhm
-     - 14.3 nV/sqrt(Hz)
+     - 16.5 nV/sqrt(Hz)
      - 52.7 nV/sqrt(Hz)
-     - 87.3 uV
-     - 154.0 uV
+     - 83.7 uV
+     - 146.9 uV
 
 Transient noise source
 ----------------------
@@ -829,17 +866,17 @@ temperature and two corners share both. Every corner takes that source.
      - NT
      - sized from
    * - in series with the gate
-     - 512.2 uV
+     - 484.7 uV
      - 50 ns
-     - env, 107.3 uV in band at ff_hot_low
+     - env, 102.4 uV in band at ff_hot_low
    * - on env_ref, independent of the first
-     - 63.9 uV
+     - 74.8 uV
      - 50 ns
-     - the 56.2 uV by which env minus env_ref (121.1 uV) exceeds env
+     - the 65.7 uV by which env minus env_ref (121.7 uV) exceeds env
 
-Through the bench's transfer the gate source gives env 106.4 uV at ff_hot_low
-against the 107.3 uV of the noise run. The tran_noisy figures under Transient
-were run with the source of the earlier generator, 539.0 uV and 57.2 uV, and
+Through the bench's transfer the gate source gives env 101.5 uV at ff_hot_low
+against the 102.4 uV of the noise run. The tran_noisy figures under Transient
+were run with the source of an earlier generator, 539.0 uV and 57.2 uV, and
 have not been run again with this one. tests/test_noise.py holds the
 conversion against a hand calculation and the periodogram of a generated
 trrandom source against the density it was sized for.
