@@ -163,39 +163,45 @@ test or run that covers it and its state.
        width study is not run yet.
    * - R7
      - The gate-bias branch's noise reached the gate of M1 unfiltered. Its
-       40 nA mirror noise flows into 1/gm plus the 7.4 MOhm level resistor,
-       about 2.7 uV/sqrt(Hz) at vg1 near 100 kHz, and only RB with the
-       coupling capacitor outside the block filtered it. The replica's sink
-       sat on the unfiltered sink_gate, and two independent noise sources for
-       env and env_ref overstate the noise of their difference.
+       40 nA mirror noise flows into the branch's several MOhm at vg1, and
+       only RB with the coupling capacitor outside the block filtered it. The
+       replica's sink sat on the unfiltered sink_gate, and two independent
+       noise sources for env and env_ref overstate the noise of their
+       difference.
      - medium
-     - A 30 x 30 um MiM on vg1 (Xcvg1 in spice/bias_generator.spice) sets a
-       corner near 11 kHz ahead of RB and the replica's gate, and the
-       replica's sink takes the filtered gate line of M2. Every bench of the
-       block states its network at rf_in, a 50 Ohm source behind 10 pF.
+     - CV, two stacked MiM sites of 13.5 x 17.5 um on vg1 (1.81 pF, Xcvg1 in
+       spice/bias_generator.spice), sets a corner near 17 kHz against the
+       5.0 MOhm of the level nfet and its segments at vg1, ahead of RB and the
+       replica's gate, and the replica's sink takes the filtered gate line of
+       M2. Every bench of the block states its network at rf_in, a 50 Ohm
+       source behind 10 pF.
      - The noise bench prints the noise at env, at env_ref and at env minus
        env_ref at every corner with the stated network.
      - The filter and the network are built. The noise bench,
        benches/noise.py, prints the band noise at env, at env_ref and at env
-       minus env_ref at every corner, 82.5 uV to 112.2 uV, 93.3 uV to
-       122.4 uV and 95.0 uV to 123.6 uV on the schematic, and 80.5 uV to
-       109.4 uV, 91.6 uV to 119.4 uV and 93.2 uV to 120.4 uV on the extracted
-       netlist (doc/envelope_detector.rst). Two independent sources would give
-       124.0 uV to 166.0 uV for the difference, so the chain bench's env_ref
-       source makes up only the part by which the difference exceeds env.
+       minus env_ref at every corner, 76.3 uV to 104.1 uV, 87.6 uV to
+       116.6 uV and 93.7 uV to 123.5 uV on the schematic, and 75.5 uV to
+       101.8 uV, 86.3 uV to 114.0 uV and 92.1 uV to 120.4 uV on the extracted
+       netlist, in ``signoff sim signoff/wake.toml noise`` at commit 7d4692f
+       with and without ``--schematic`` (envelope detector notes, Noise). Two
+       independent sources would give 116.2 uV to 156.3 uV for the difference
+       on the schematic, so the chain bench's env_ref source makes up only the
+       part by which the difference exceeds env.
    * - R8
      - The gate-line filter of M2 was planned as a few MOhm and about 1 pF,
        a corner near 50 kHz rather than below 10 kHz.
      - medium
-     - 26 segments and a 30 x 30 um MiM in spice/bias_generator.spice give
-       17.4 us at tt and 27 C, a corner of 9.1 kHz, and about 11.5 us at
-       ss_hot_lowrc.
+     - RG of 8 segments of 0.35 x 100 um (5.87 MOhm) and CG of two stacked
+       MiM sites (2.95 pF) in spice/bias_generator.spice give 17.4 us at tt
+       and 27 C, a corner of 9.1 kHz, and 10.4 us at ss_hot_lowrc and
+       125 C.
      - The noise bench shows the reference branch's noise at env with and
        without the filter.
      - The filter is built and tests/test_sizes_views.py holds the sizes
        around it. ``python3 -m sizing.noise`` runs the noise bench at tt
-       on the netlist and on a copy without CG. env carries 94.3 uV and
-       159.7 uV, and the reference diode's part of it 26.2 uV and 53.6 uV.
+       on the netlist and on a copy without CG. At commit 7d4692f env carries
+       87.6 uV and 162.0 uV, and the reference diode's part of it 26.0 uV and
+       61.6 uV.
 
 Cases outside the findings
 --------------------------
