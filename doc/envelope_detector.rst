@@ -270,8 +270,8 @@ gate-source voltage above the drop of its four segments, 41 nA times
 2.93 MOhm or about 120 mV at tt (Bias generator, Level element). A current
 error of the gate-bias branch moves env by its share of that drop and of the
 nfet's gate-source voltage. The level nfet's threshold mismatch moves env one
-for one, and M1 adds that of its eleven units. The dc bench prints env as two
-parts, the level of the gate-bias branch and the follower term, the
+for one, and M1 adds that of its eleven units. The dc bench prints env as the
+level of the gate-bias branch plus the follower term, which is the
 gate-source voltage of the gate-bias unit less that of M1, and signoff's
 sample summary gives the spread of each. The gate-bias unit's own mismatch
 moves the two parts by equal and opposite amounts and drops out of env, so
@@ -349,8 +349,8 @@ found env's spread between 3.85 mV and 3.95 mV, most at ss_hot_lowrc.
 
 The string moved env by a current error's share of its 300 mV. The level nfet
 leaves only the 120 mV of its segments to such an error, and its gate-source
-voltage moves by the slope factor times UT times the relative error, so env
-spreads by a third less than over the string. signoff judges the row at tt,
+voltage moves by about the slope factor times UT times the relative error.
+env spreads by a third less than over the string. signoff judges the row at tt,
 where ``signoff sim signoff/wake.toml dc --samples 40 --corner tt`` on the
 extracted block at commit c4ad813 gives 4.41 mV against the 10 mV limit.
 
