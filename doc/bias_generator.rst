@@ -554,8 +554,9 @@ within 273.9 mV to 357.3 mV, a drift of +29.9 mV and a least headroom of
 331.4 mV at ss_hot_lowrc and -40 C. Its copy holds the same devices as the
 netlist, and its figures agree with those of ``python3 -m sizing.bias study``
 under Results, env_ref within 274 mV to 357 mV and at least 331 mV of
-headroom. The 40-sample spread of env on the present netlist is under
-Mismatch in the envelope detector notes.
+headroom. The table's range and headroom for the candidate lie within 4.1 mV
+of these, and its drift is 4.5 mV smaller. The 40-sample spread of env on the
+present netlist is under Mismatch in the envelope detector notes.
 
 At b642f50, ``signoff sim build/level_study/gated_1x20_resistor_4x100/wake.toml
 dc supply ac startup loop_block loop bias_supply bias_startup --schematic -j 2``
