@@ -6,7 +6,9 @@ MiM filter on its source, fed by a beta-multiplier bias generator that also
 drives a one-unit replica for env_ref. The design review of the architecture
 found six cases in which the first design would fail. The table below gives
 each case with its fix, the file of this repository where the fix lands, the
-test or run that covers it and its state.
+test or run that covers it and its state. R7 and R8 come from the review of
+the updated plan, and R11 and R12 from the review after the first whole
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +124,8 @@ test or run that covers it and its state.
        ``python3 -m sizing.budget --extracted`` (doc/envelope_detector.rst).
    * - R5
      - The CI time did not close. One microsecond of 868 MHz carrier on an
-       extracted netlist costs about 6 CPU seconds. Two chain frames at six
+       extracted netlist was estimated at about 6 CPU seconds, and measured
+       20 to 23 at 415befb. Two chain frames at six
        corners take 80 to 115 CPU minutes and the tran bench 12 to 19 more,
        which is 46 to 67 minutes on two cores before any build, DRC, LVS,
        Monte Carlo run or fault copy, against a CI limit of 60 minutes.
@@ -138,10 +141,10 @@ test or run that covers it and its state.
        chain_step_mv within 10% of the tran bench's envelope step at each
        corner. The CI script prints its wall time.
      - doc/ci_budget.rst holds the CPU seconds of every bench at every
-       corner on the schematic and on the extracted netlist, from
-       ``python3 -m sizing.budget`` and its ``--extracted`` run at 415befb.
-       .ci/run prints its wall time, 1,887 s on two cores at 415befb with
-       every bench on the extracted netlist. The chain bench and its step test are not built yet.
+       corner on the extracted netlists, from ``python3 -m sizing.budget
+       --extracted`` at 858e4d3, 8.6 to 9.4 CPU seconds a microsecond of
+       carrier. .ci/run prints its wall time, 1,107 s on two cores at
+       858e4d3. The chain bench and its step test are not built yet.
    * - R6
      - With the body on env, the whole gate capacitance of M1 couples rf_in
        to env. At 440 nA it is 62 fF for W 40 and 155 fF for W 100, so on a
@@ -202,6 +205,37 @@ test or run that covers it and its state.
        on the netlist and on a copy without CG. At commit 7d4692f env carries
        87.6 uV and 162.0 uV, and the reference diode's part of it 26.0 uV and
        61.6 uV.
+   * - R11
+     - The block could not reach its 13,000 um2 aim with the generator as a
+       box of 10,253 um2. Stacked CF, CR and CP take about 2,700 um2, the
+       met3 channel about 900 um2 and the outer ring about 700 um2, about
+       14,500 um2 with perfect packing. The generator's banks filled the room
+       over its arrays.
+     - high
+     - The generator stacks CG and CV, cuts the sink line filter's string and
+       the level string, and leaves a free region on met3 to met5 for the
+       block's banks. An area table of measured parts gives the floorplan.
+     - The area table in doc/envelope_detector.rst, the generator's free
+       region and the area row.
+     - The generator is drawn with CG and CV stacked, the level element on
+       four segments and 3,033 um2 free on met3 to met5, 10,664 um2 on the
+       ground (doc/bias_generator.rst). The area table allows 13,504 um2.
+       The block is not drawn to it yet, and the area row stays open at
+       25,235 um2 in ``.ci/run`` at 858e4d3.
+   * - R12
+     - The chain bench at 100 MHz did not fit CI. With 20 to 23 CPU seconds
+       a microsecond of 868 MHz carrier, a chain run of about 200 us took
+       4,000 to 4,550 CPU seconds over six corners and CI 75 to 79 minutes
+       on two cores.
+     - high
+     - The noiseless tran bench runs two pairs, and the generator's strings
+       move to 0.35 x 100 um segments, which halve the behavioural bodies.
+     - doc/ci_budget.rst on a two-core clean clone, and CI's printed wall
+       time.
+     - The tran bench runs two pairs, whose envelope agreed with four within
+       0.015% (doc/envelope_detector.rst), and the block holds 44 bodies
+       against 107. .ci/run took 1,107 s on two cores at 858e4d3, which
+       leaves 4,986 CPU seconds for the chain bench (doc/ci_budget.rst).
 
 Cases outside the findings
 --------------------------
