@@ -271,8 +271,29 @@ proc kind_of {name} {
     if {$name eq "pockets"} {return d}
     return [lindex [dict get $groups $name] 0]
 }
+# The shift that moves leaves added to a shelf right, or to a stack down,
+# until they keep the spacing of their kinds from the leaves already placed.
+proc clearing {mode leaves added} {
+    global spacing
+    set shift 0
+    foreach a $leaves {
+        lassign $a - kind_a ax1 ay1 ax2 ay2
+        foreach b $added {
+            lassign $b - kind_b bx1 by1 bx2 by2
+            set gap [dict get $spacing $kind_a,$kind_b]
+            if {$mode eq "shelf"} {
+                if {$ay1 < $by2 + $gap && $by1 < $ay2 + $gap} {
+                    set shift [expr {max($shift, $ax2 + $gap - $bx1)}]
+                }
+            } elseif {$ax1 < $bx2 + $gap && $bx1 < $ax2 + $gap} {
+                set shift [expr {min($shift, $ay1 - $gap - $by2)}]
+            }
+        }
+    }
+    return $shift
+}
 proc pack {node} {
-    global probes spacing
+    global probes
     if {[llength $node] == 1} {
         lassign [dict get [dict get $probes $node] extent] x1 y1 x2 y2
         return [list [list $node [kind_of $node] 0 [expr {$y1 - $y2}] [expr {$x2 - $x1}] 0]]
@@ -280,21 +301,7 @@ proc pack {node} {
     set leaves {}
     foreach child [lrange $node 1 end] {
         set added [pack $child]
-        set shift 0
-        foreach a $leaves {
-            lassign $a - kind_a ax1 ay1 ax2 ay2
-            foreach b $added {
-                lassign $b - kind_b bx1 by1 bx2 by2
-                set gap [dict get $spacing $kind_a,$kind_b]
-                if {[lindex $node 0] eq "shelf"} {
-                    if {$ay1 < $by2 + $gap && $by1 < $ay2 + $gap} {
-                        set shift [expr {max($shift, $ax2 + $gap - $bx1)}]
-                    }
-                } elseif {$ax1 < $bx2 + $gap && $bx1 < $ax2 + $gap} {
-                    set shift [expr {min($shift, $ay1 - $gap - $by2)}]
-                }
-            }
-        }
+        set shift [clearing [lindex $node 0] $leaves $added]
         foreach b $added {
             lassign $b name kind bx1 by1 bx2 by2
             if {[lindex $node 0] eq "shelf"} {
@@ -309,20 +316,16 @@ proc pack {node} {
 
 # The column stands right of the arrays, its top level with theirs.
 proc column {shelves} {
-    global spacing
     set packed {}
     set width 0
     foreach node $shelves {
         if {[llength $node] == 1} {set node [list shelf $node]}
         set children [lrange $node 1 end]
-        set parts {}
-        foreach child $children {lappend parts [pack $child]}
         set leaves [pack $node]
         foreach leaf $leaves {set width [expr {max($width, [lindex $leaf 4])}]}
         lappend packed [list $children $leaves]
     }
     set placed {}
-    set top 0
     foreach entry $packed {
         lassign $entry children leaves
         set last [lindex $children end]
@@ -342,18 +345,7 @@ proc column {shelves} {
             }
             lappend moved [list $name $kind $x1 $y1 $x2 $y2 $side]
         }
-        set shift 0
-        foreach a $placed {
-            lassign $a - kind_a ax1 ay1 ax2 ay2
-            foreach b $moved {
-                lassign $b - kind_b bx1 by1 bx2 by2
-                set gap [dict get $spacing $kind_a,$kind_b]
-                if {$ax1 < $bx2 + $gap && $bx1 < $ax2 + $gap} {
-                    set shift [expr {min($shift, $ay1 - $gap - $by2)}]
-                }
-            }
-        }
-        if {$placed eq ""} {set shift 0}
+        set shift [clearing stack $placed $moved]
         foreach b $moved {
             lassign $b name kind bx1 by1 bx2 by2 side
             lappend placed [list $name $kind $bx1 [expr {$by1 + $shift}] $bx2 [expr {$by2 + $shift}] $side]
