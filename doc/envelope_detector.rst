@@ -1231,8 +1231,10 @@ generator.
 Extraction
 ~~~~~~~~~~
 
-signoff extracts the block with its default "c" parasitics, 2,042 fF of
-wiring capacitance in all, and every bench of the block runs on that netlist.
+signoff extracts the block with its default "c" parasitics, and every bench
+of the block runs on that netlist. In the extracted run at 09173b3
+(Extracted against schematic) it holds 267 wiring capacitors, 2,051 fF in
+all.
 The gate and env nets carry nanoamperes into picofarads, and the one fast
 path, the 868 MHz carrier from the 50 Ohm source through the coupling
 capacitor onto M1's gates, sees a few tens of ohms of gate poly against about
@@ -1240,10 +1242,11 @@ capacitor onto M1's gates, sees a few tens of ohms of gate poly against about
 no figure that a row reads, and the block keeps "c".
 A copy of the configuration that sets ``parasitics = "rc"`` on the block,
 with about 32,000 resistors in its netlist, ran the ac and supply benches at
-tt with ``signoff sim``. The bandwidth read 398.60 kHz against 398.95 kHz
-with "c" at -40 C and 1.2 V and 319.11 kHz against 319.34 kHz at 27 C and
-1.2 V, and the highest total at 125 C 722.21 nA against 722.31 nA, all
-within 0.1%. The tran bench on that netlist at tt had not finished when
+tt with ``signoff sim`` at commit 5340a22, on the generator of 0.35 x 50 um
+segments, and was not run again on the present netlist. The bandwidth read
+398.60 kHz against 398.95 kHz with "c" at -40 C and 1.2 V and 319.11 kHz
+against 319.34 kHz at 27 C and 1.2 V, and the highest total at 125 C
+722.21 nA against 722.31 nA, all within 0.1%. The tran bench on that netlist at tt had not finished when
 signoff's 30-minute time-out stopped it, against 965 CPU seconds with "c".
 
 Extracted against schematic
@@ -1356,7 +1359,8 @@ lock's six. ``python3 -m sizing.bias block_crossings`` runs the dc and start-up
 benches, without mismatch, at ss and sf with low resistors and capacitors at
 125 C and 1.2 V, and at ff and fs with high ones at -40 C and 1.95 V. Two of
 them are corners of the lock already and agree with signoff's runs. It writes
-build/bias_work/block_crossings.txt; CI does not run it.
+build/bias_work/block_crossings.txt, and CI does not run it. The table is its
+run at 858e4d3.
 
 .. list-table::
    :header-rows: 1
@@ -1367,31 +1371,31 @@ build/bias_work/block_crossings.txt; CI does not run it.
      - total
      - settled after 1 us and 1 ms ramps
    * - ss, low, 125 C, 1.2 V (ss_hot_lowrc)
-     - 239.7 mV
-     - 503.7 nA
-     - 851.9 nA
-     - 149 us, 739 us
+     - 348.0 mV
+     - 524.4 nA
+     - 897.3 nA
+     - 123 us, 709 us
    * - sf, low, 125 C, 1.2 V
-     - 207.4 mV
-     - 431.7 nA
-     - 750.4 nA
-     - 156 us, 722 us
+     - 306.9 mV
+     - 453.5 nA
+     - 797.4 nA
+     - 124 us, 690 us
    * - ff, high, -40 C, 1.95 V (ff_cold_highrc)
-     - 343.5 mV
-     - 358.9 nA
-     - 552.3 nA
-     - 237 us, 823 us
+     - 282.5 mV
+     - 355.7 nA
+     - 554.4 nA
+     - 227 us, 809 us
    * - fs, high, -40 C, 1.95 V
-     - 375.9 mV
-     - 393.8 nA
-     - 603.1 nA
-     - 236 us, 791 us
+     - 319.8 mV
+     - 389.9 nA
+     - 604.2 nA
+     - 225 us, 777 us
 
 The block starts and settles within the start-up rows' bounds at every
 crossing, and its currents stay inside the current rows at the crossing's one
 supply, which is not the sweep that those rows call for.
 doc/bias_generator.rst gives the supply sweep of the bias generator at the sf
-and fs crossings. At sf with low resistors env sits at 207 mV, about 60 mV
+and fs crossings. At sf with low resistors env sits at 306.9 mV, about 159 mV
 above the 148 mV that M2 needs to saturate at 125 C in the report of
 ``python3 -m sizing``.
 
