@@ -34,12 +34,15 @@ test or run that covers it and its state.
      - The supply bench prints det_min_na and det_max_na on the extracted
        netlist at tt. The fault m2_width_doubled must fail
        detector_current_high.
-     - benches/supply.sp reads the current of vdd_det and gives 405.1 nA to
-       435.0 nA at tt on the extracted netlist in ``signoff run
-       signoff/wake.toml`` at 415befb, whose faults group rebuilds the
-       block's layout with the doubled M2 and catches m2_width_doubled on
-       detector_current_high at 1008.8 nA (doc/envelope_detector.rst,
-       Extracted against schematic).
+     - benches/supply.sp reads the current of vdd_det and gives 422.4 nA to
+       438.5 nA at tt on the extracted netlist in ``signoff sim
+       signoff/wake.toml loop bias_supply bias_startup dc supply ac startup
+       loop_block tran -j 4`` at 09173b3 (Envelope detector, Extracted
+       against schematic). The faults group of ``signoff run
+       signoff/wake.toml`` at 415befb, on the generator of 0.35 x 50 um
+       segments, rebuilt the block's layout with the doubled M2 and caught
+       m2_width_doubled on detector_current_high at 1008.8 nA. It has not
+       been run on the present generator.
    * - R2
      - A replica run at one eleventh of M1's current density sat 73 mV to
        121 mV away from env between -40 C and 125 C and drifted by 48 mV over
@@ -116,10 +119,12 @@ test or run that covers it and its state.
        under a seed, which signoff's manual states. tests/test_tran_repeat.py
        runs the tran_noisy deck twice under one seed in the project's own
        runs, with the carrier at zero to keep them short, and requires equal
-       figures. The noise bench gives 110.8 uV to
-       112.2 uV at env over the envelope band at the three 125 C corners on
-       the schematic and 108.0 uV to 109.4 uV on the extracted netlist in
-       ``python3 -m sizing.budget --extracted`` (doc/envelope_detector.rst).
+       figures. The noise bench gives 102.4 uV to 104.1 uV at env over the
+       envelope band at the three 125 C corners on the schematic in
+       ``python3 -m sizing.noise`` at commit 7d4692f, and at most 101.8 uV
+       at any corner on the extracted netlist in ``signoff sim
+       signoff/wake.toml noise`` at the same commit (Envelope detector,
+       Noise).
    * - R5
      - The CI time did not close. One microsecond of 868 MHz carrier on an
        extracted netlist costs about 6 CPU seconds. Two chain frames at six
@@ -239,9 +244,9 @@ built yet stands as a row of the pending list with the rule that it must keep.
        dc bench within 5% inside a stated time, and a missing figure fails.
      - benches/startup.sp and the rows startup_detector, startup_total,
        startup_settle_fast and startup_settle_slow of signoff/wake.toml pass
-       on the extracted netlist at every corner in ``signoff run
-       signoff/wake.toml`` at 415befb, within 0.03% and at most 308 us after
-       a 1 us ramp.
+       on the extracted netlist at every corner in the extracted run at
+       09173b3 named under R1, within 0.0032% and at most 319 us after a
+       1 us ramp.
        tests/test_startup.py fails a block that stays dead.
    * - 2
      - env_ref has no filter capacitor. With 0.2 pF of wiring and slicer
@@ -254,11 +259,12 @@ built yet stands as a row of the pending list with the rule that it must keep.
        runs on env_ref and on env minus env_ref, and the chain bench sizes
        its second source from that.
      - CR, 4.1 pF, is built and drawn over RB. The noise bench gives env_ref
-       93.3 uV to 122.4 uV against env's 81.6 uV to 112.2 uV on the
-       schematic, and 91.6 uV to 119.4 uV against 80.5 uV to 109.4 uV on the
-       extracted netlist, and
-       ``python3 -m sizing.noise`` sizes the chain bench's env_ref source from
-       env minus env_ref (doc/envelope_detector.rst).
+       87.6 uV to 116.6 uV against env's 76.3 uV to 104.1 uV on the
+       schematic, and 86.3 uV to 114.0 uV against 75.5 uV to 101.8 uV on the
+       extracted netlist, in ``signoff sim signoff/wake.toml noise`` at
+       commit 7d4692f with and without ``--schematic``, and ``python3 -m
+       sizing.noise`` sizes the chain bench's env_ref source from env minus
+       env_ref (Envelope detector, Noise).
    * - 3
      - Averaging four on-off pairs leaves 25 uV to 60 uV rms of noise in
        envelope_mv, against a margin of about 100 uV. A fixed draw of +40 uV

@@ -967,7 +967,9 @@ RG and CG.
 The start-up rows run without mismatch. A study outside CI ran the bench with
 40 fixed-seed mismatch samples at ss_cold and ff_hot on the extracted
 netlist, at both ramps, and at ss_cold on the schematic. Every sample came up
-and met all four rows, and the detector current settled last in each.
+and met all four rows, and the detector current settled last in each. The
+study belongs to the generator of df9d299, on 0.35 x 50 um segments, and was
+not run again on the present netlist.
 
 .. list-table::
    :header-rows: 1
