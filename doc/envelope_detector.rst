@@ -416,7 +416,9 @@ The supply bench, benches/supply.sp, sweeps vdd from 1.2 V to 1.95 V in
 10 mV steps with the resistor coefficients restored, and signoff runs it at
 -40 C, 27 C and 125 C. It prints the highest total supply current, summed at
 each point of the sweep, and the least and greatest detector current. The
-figures are ``signoff run signoff/wake.toml`` on the schematic.
+figures are ``signoff sim signoff/wake.toml dc supply ac startup loop_block
+tran --schematic -j 2`` at 858e4d3, the schematic run that the sections
+below quote as well.
 
 .. list-table::
    :header-rows: 1
@@ -426,44 +428,44 @@ figures are ``signoff run signoff/wake.toml`` on the schematic.
      - detector, least
      - detector, greatest
    * - tt
-     - 666.7, 689.5, 719.1 nA
-     - 403.8 nA
-     - 435.0 nA
+     - 669.0, 705.6, 761.0 nA
+     - 422.1 nA
+     - 438.5 nA
    * - ss_cold
-     - 586.0, 612.0, 652.3 nA
-     - 369.1 nA
-     - 386.7 nA
+     - 587.7, 625.8, 689.3 nA
+     - 372.4 nA
+     - 397.3 nA
    * - ff_hot, ff_hot_low
-     - 777.0, 796.1, 813.7 nA
-     - 453.7 nA
-     - 505.5 nA
+     - 780.2, 815.3, 862.3 nA
+     - 474.7 nA
+     - 504.7 nA
    * - ss_hot_lowrc
-     - 823.6, 850.7, 882.4 nA
-     - 503.7 nA
-     - 539.5 nA
+     - 826.2, 869.2, 930.2 nA
+     - 524.4 nA
+     - 544.2 nA
    * - ff_cold_highrc
-     - 552.3, 571.8, 599.6 nA
-     - 330.8 nA
-     - 358.9 nA
+     - 554.4, 586.1, 637.3 nA
+     - 347.3 nA
+     - 361.4 nA
 
-The highest total, 882.4 nA at ss_hot_lowrc and 125 C, leaves 12% to the
+The highest total, 930.2 nA at ss_hot_lowrc and 125 C, leaves 7.0% to the
 1000 nA row. The detector rows bound tt, where the current stays between
-403.8 nA and 435.0 nA, and the stretch rows at every corner hold it between
-330.8 nA and 539.5 nA against 308 nA and 572 nA. The current follows the
+422.1 nA and 438.5 nA, and the stretch rows at every corner hold it between
+347.3 nA and 544.2 nA against 308 nA and 572 nA. The current follows the
 resistor corner more than the transistor corner. ff_hot and ff_hot_low differ
 only in the supply, which the sweep covers.
 
 tests/test_detector_benches.py holds the detector current against eleven
 times the reference diode's current at tt and 27 C over the sweep. It reads
-2.6% low, because the drains of M2 sit at env, about 0.24 V below the drain of
-the diode, and the test allows 5%.
+2.5% low at 858e4d3, because the drains of M2 sit at env, about 0.24 V below
+the drain of the diode, and the test allows 5%.
 
 Bandwidth and supply rejection
 ------------------------------
 
 The ac bench, benches/ac.sp, drives the far side of the modelled network and
 takes the bandwidth from the transfer of rf_in to env, against its value at
-1 kHz, where the follower's gain is -0.09 dB to -0.14 dB. The transfer from
+1 kHz, where the follower's gain is -0.09 dB to -0.12 dB. The transfer from
 the source instead would add the high-pass of RB and the coupling capacitor,
 which still lifts the gate by a few percent between 100 kHz and 300 kHz, and
 the envelope forms at the gate. The bench also drives vdd and vdd_det
@@ -477,37 +479,36 @@ together and prints the rejection at 125 kHz at env and at env minus env_ref.
      - 27 C, 1.2 and 1.95 V
      - 125 C, 1.2 and 1.95 V
    * - tt
-     - 428, 437 kHz
-     - 343, 351 kHz
-     - 250, 258 kHz
+     - 424, 434 kHz
+     - 346, 354 kHz
+     - 261, 269 kHz
    * - ss_cold
-     - 335, 342 kHz
-     - 271, 277 kHz
-     - 202, 209 kHz
+     - 332, 339 kHz
+     - 273, 280 kHz
+     - 211, 218 kHz
    * - ff_hot, ff_hot_low
-     - 564, 576 kHz
-     - 447, 458 kHz
-     - 319, 329 kHz
+     - 559, 572 kHz
+     - 452, 463 kHz
+     - 334, 345 kHz
    * - ss_hot_lowrc
-     - 597, 610 kHz
-     - 481, 492 kHz
-     - 353, 363 kHz
+     - 593, 606 kHz
+     - 486, 497 kHz
+     - 367, 378 kHz
    * - ff_cold_highrc
-     - 316, 322 kHz
-     - 251, 257 kHz
-     - 182, 188 kHz
+     - 313, 320 kHz
+     - 254, 260 kHz
+     - 191, 198 kHz
 
-The bandwidth stays between 182 kHz and 610 kHz against 150 kHz to 1000 kHz
-(``python3 -m sizing.budget``, whose ac runs are ``signoff sim
-signoff/wake.toml ac --schematic`` at each corner). The pole follows I/(n UT),
+The bandwidth stays between 191 kHz and 606 kHz against 150 kHz to 1000 kHz
+in the schematic run at 858e4d3 (Supply current). The pole follows I/(n UT),
 so it falls as the temperature rises. CP adds 0.4 pF to the 4.5 pF of CF,
 which took 8% off the bandwidth of the core without the post-filter. With its
 body on its source, M1 presents gm alone as its source conductance, and
 tests/test_detector_benches.py holds the bandwidth at tt and 27 C against
 (gm of M1 plus the output conductances of M1 and M2) over 2 pi times CF, CP
-and the gate capacitance of M1. That hand figure is 350.5 kHz against
-349.3 kHz simulated, and gm plus gmbs, the conductance with the body on vss,
-would give 436 kHz and fail the test.
+and the gate capacitance of M1. At 858e4d3 that hand figure is 353.9 kHz
+against 352.9 kHz simulated, and gm plus gmbs, the conductance with the body
+on vss, would give 440 kHz and fail the test.
 
 .. list-table::
    :header-rows: 1
@@ -517,35 +518,34 @@ would give 436 kHz and fail the test.
      - at env minus env_ref
      - least at env minus env_ref over supply and temperature
    * - tt
-     - 48.1 dB
-     - 30.2 dB
-     - 24.4 dB at -40 C, 1.95 V
+     - 50.5 dB
+     - 31.1 dB
+     - 25.3 dB at -40 C, 1.95 V
    * - ss_cold
-     - 53.0 dB
-     - 35.4 dB
-     - 27.3 dB at -40 C, 1.95 V
+     - 51.1 dB
+     - 36.7 dB
+     - 28.1 dB at -40 C, 1.95 V
    * - ff_hot
-     - 48.4 dB
-     - 36.4 dB
-     - 21.3 dB at -40 C, 1.95 V
+     - 50.0 dB
+     - 37.4 dB
+     - 22.4 dB at -40 C, 1.95 V
    * - ff_hot_low
-     - 46.8 dB
-     - 39.8 dB
-     - 21.3 dB at -40 C, 1.95 V
+     - 46.2 dB
+     - 40.8 dB
+     - 22.4 dB at -40 C, 1.95 V
    * - ss_hot_lowrc
-     - 48.9 dB
-     - 39.1 dB
-     - 20.3 dB at -40 C, 1.95 V
+     - 47.5 dB
+     - 40.2 dB
+     - 21.4 dB at -40 C, 1.95 V
    * - ff_cold_highrc
-     - 44.1 dB
-     - 28.2 dB
-     - 28.2 dB at -40 C, 1.95 V
+     - 45.4 dB
+     - 29.0 dB
+     - 29.0 dB at -40 C, 1.95 V
 
 The first two columns are at each corner's own supply and temperature, from
-``signoff sim signoff/wake.toml ac --schematic``, and the psrr stretch row
-holds the first, at least 44.1 dB against 20 dB. The replica rejects the
-supply less well than env, and env minus env_ref falls to 20.3 dB at
-ss_hot_lowrc with -40 C and 1.95 V. No row bounds it, and the slicer will see
+the same run, and the psrr stretch row holds the first, at least 45.4 dB
+against 20 dB. The replica rejects the supply less well than env, and env
+minus env_ref falls to 21.4 dB at ss_hot_lowrc with -40 C and 1.95 V. No row bounds it, and the slicer will see
 it. The netlist before the post-filter, with RB of four segments, gave
 16.8 dB there. A shorter RB lets the gate of M1 follow more of the ripple on
 vg1, which the replica's gate takes in full.
