@@ -601,7 +601,9 @@ and vg1, ran at both corners and showed the off level of env rising by 2.0,
 1.9 and 1.6 uV from one pair to the next at tt and still rising at 32 us.
 No lead-in short enough to be worth its time settles that rise. By the steps
 above, a lead-in pair would raise the two-pair figure by 0.010% at tt and
-0.018% at ff_hot_low, for half again the run's time.
+0.018% at ff_hot_low, for half again the run's time. This study and the
+comparison below belong to the generator of c90f4c6, on 0.35 x 50 um
+segments, and were not run again on the present netlist.
 
 The same command at c90f4c6, with two pairs, gave the figures below, and
 ``signoff sim signoff/wake.toml tran --corner tt`` gave the extracted row at
@@ -663,44 +665,43 @@ covers.
      - gate
      - residue
    * - tt
-     - 1.440 mV
-     - 1.499 mV
+     - 1.441 mV
+     - 1.442 mV
      - 15.76 mV
      - 6.1 uV
    * - ss_cold
-     - 1.769 mV
-     - 1.829 mV
+     - 1.771 mV
+     - 1.771 mV
      - 15.76 mV
      - 3.6 uV
    * - ff_hot
-     - 1.099 mV
-     - 1.156 mV
+     - 1.104 mV
+     - 1.106 mV
      - 15.76 mV
      - 11.6 uV
    * - ff_hot_low
-     - 1.097 mV
-     - 1.153 mV
+     - 1.102 mV
+     - 1.104 mV
      - 15.76 mV
      - 11.6 uV
    * - ss_hot_lowrc
-     - 1.095 mV
-     - 1.153 mV
+     - 1.099 mV
+     - 1.102 mV
      - 15.76 mV
-     - 11.5 uV
+     - 11.6 uV
    * - ff_cold_highrc
-     - 1.787 mV
-     - 1.847 mV
+     - 1.788 mV
+     - 1.788 mV
      - 15.76 mV
-     - 3.7 uV
+     - 3.6 uV
 
-The envelope, gate and residue columns are ``signoff sim signoff/wake.toml
-tran --schematic`` at c90f4c6, with two pairs, called once for tt and
-ff_hot_low and once for the other four corners. The tran_noisy column is
-``python3 -m sizing.budget tran``, which ran ``signoff sim signoff/wake.toml
-tran_noisy --schematic`` at each corner. The envelope row holds at every
-corner, with 9.5% to spare at ss_hot_lowrc and 125 C. The sizing
-predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the bench reads 13% below
-both. About 2% of that is the gate's 15.76 mV against the source's 15.9 mV,
+The envelope, gate and residue columns are the schematic run at 858e4d3
+(Supply current), with two pairs. The tran_noisy column is ``signoff sim
+signoff/wake.toml tran_noisy --schematic -j 2`` at the same commit. The
+envelope row holds at every corner, with 9.9% to spare at ss_hot_lowrc and
+125 C. The sizing predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the
+bench reads 13% below the first at tt and 12% to 13% below the second at the
+three 125 C corners. About 2% of that is the gate's 15.76 mV against the source's 15.9 mV,
 where the coupling capacitor and the gate's capacitance to ground divide the
 carrier, and most of the rest is M1 running slightly below the peak of gm/ID
 (sizing/README.md). The residue stays below 12 uV against the 100 uV stretch
@@ -711,12 +712,16 @@ over CF's 4.49 pF, 226 uV, divided by the post-filter's 24 at 868 MHz. The
 tests/test_detector_benches.py.
 
 Every corner takes the same noise source and the same seed, so the
-tran_noisy bench draws the same sequence at each, and its figure sits 56 uV
-to 60 uV above the noiseless one everywhere. ``python3 -m sizing.tran seeds``
-runs the bench at tt under seeds 1 to 4. Seed 1 is signoff's and gives the
-table's figure, and seeds 2, 3 and 4 put the figure 12.9 uV and 39.8 uV above
-the four-pair noiseless one and 5.0 uV below it. At tt the two-pair
-noiseless figure lies 0.13 uV below the four-pair one. Four draws cannot tell
+tran_noisy bench draws the same sequence at each, and its figure lies between
+0.6 uV below and 2.9 uV above the noiseless one. At cf9b677, with the source
+of an earlier generator, 539.0 uV at the gate, the same seed put it 56 uV to
+60 uV above. ``python3 -m sizing.tran seeds`` runs the bench at tt under
+seeds 1 to 4. At cf9b677 seed 1, signoff's, gave the table's figure of that
+commit, and seeds 2, 3 and 4 put the figure 12.9 uV and 39.8 uV above the
+four-pair noiseless one and 5.0 uV below it. These draws belong to the
+generator of cf9b677, on 0.35 x 50 um segments, and were not run again. At tt
+the two-pair noiseless figure lies 0.13 uV below the four-pair one (c90f4c6).
+Four draws cannot tell
 a small bias of the detector on the noise from the spread of the average, and
 no row reads the figure. tests/test_tran_repeat.py runs the tran_noisy deck
 twice under one seed, with the carrier at zero to keep the runs short, and
@@ -876,8 +881,7 @@ temperature and two corners share both. Every corner takes that source.
 
 Through the bench's transfer the gate source gives env 101.5 uV at ff_hot_low
 against the 102.4 uV of the noise run. The tran_noisy figures under Transient
-were run with the source of an earlier generator, 539.0 uV and 57.2 uV, and
-have not been run again with this one. tests/test_noise.py holds the
+are runs of this source. tests/test_noise.py holds the
 conversion against a hand calculation and the periodogram of a generated
 trrandom source against the density it was sized for.
 
@@ -917,8 +921,7 @@ from step to step and moved the settling time with no change in the circuit.
 The settling bounds lie 500 us after the end of each ramp, about twice the
 slowest schematic figure, which leaves room for the extracted netlist's
 capacitance and still fails a start-up that waits on a node charged by
-leakage. The figures are ``signoff sim signoff/wake.toml startup --schematic``
-at each corner, run by ``python3 -m sizing.budget``.
+leakage. The figures are the schematic run at 858e4d3 (Supply current).
 
 .. list-table::
    :header-rows: 1
@@ -929,37 +932,37 @@ at each corner, run by ``python3 -m sizing.budget``.
      - settled after 1 us ramp
      - settled after 1 ms ramp
    * - tt
-     - 432.3 nA
-     - 685.9 nA
-     - 176 us
-     - 711 us
+     - 436.6 nA
+     - 701.7 nA
+     - 164 us
+     - 697 us
    * - ss_cold
-     - 376.0 nA
-     - 571.4 nA
-     - 262 us
-     - 1147 us
+     - 372.4 nA
+     - 572.0 nA
+     - 252 us
+     - 1136 us
    * - ff_hot
-     - 468.6 nA
-     - 813.7 nA
-     - 135 us
-     - 503 us
+     - 490.3 nA
+     - 862.3 nA
+     - 113 us
+     - 467 us
    * - ff_hot_low
-     - 453.7 nA
-     - 783.2 nA
-     - 147 us
-     - 670 us
+     - 474.7 nA
+     - 829.5 nA
+     - 122 us
+     - 645 us
    * - ss_hot_lowrc
-     - 503.7 nA
-     - 851.9 nA
-     - 145 us
-     - 734 us
+     - 524.4 nA
+     - 897.3 nA
+     - 123 us
+     - 709 us
    * - ff_cold_highrc
-     - 358.9 nA
-     - 552.3 nA
-     - 231 us
-     - 818 us
+     - 355.7 nA
+     - 554.4 nA
+     - 227 us
+     - 809 us
 
-Both currents end within 0.01% of the operating point at every corner and
+Both currents end within 0.001% of the operating point at every corner and
 with both ramps. The detector current is the last to come up, because the
 gate of M1 charges through RB and the coupling capacitor and sink_gate through
 RG and CG.
@@ -1040,39 +1043,42 @@ loop_block_phase_margin, needs at least 45 degrees.
      - phase margin
      - gain margin
    * - tt
-     - 60.2 dB
-     - 34.6 kHz
-     - 58.7 degrees
-     - 19.4 dB
+     - 60.3 dB
+     - 35.0 kHz
+     - 61.6 degrees
+     - 20.5 dB
    * - ss_cold
-     - 63.4 dB
-     - 32.3 kHz
-     - 67.5 degrees
-     - 20.0 dB
+     - 63.5 dB
+     - 32.6 kHz
+     - 71.2 degrees
+     - 20.3 dB
    * - ff_hot
-     - 52.9 dB
-     - 29.9 kHz
-     - 59.3 degrees
-     - 23.3 dB
+     - 53.1 dB
+     - 30.4 kHz
+     - 60.9 degrees
+     - 25.2 dB
    * - ff_hot_low
-     - 52.5 dB
-     - 29.5 kHz
-     - 60.6 degrees
-     - 25.6 dB
+     - 52.7 dB
+     - 30.0 kHz
+     - 62.1 degrees
+     - 27.6 dB
    * - ss_hot_lowrc
-     - 54.1 dB
-     - 33.3 kHz
-     - 59.9 degrees
-     - 25.4 dB
+     - 54.3 dB
+     - 33.8 kHz
+     - 61.6 degrees
+     - 27.1 dB
    * - ff_cold_highrc
-     - 63.2 dB
-     - 31.2 kHz
-     - 63.3 degrees
-     - 17.4 dB
+     - 63.3 dB
+     - 31.7 kHz
+     - 67.0 degrees
+     - 17.8 dB
 
-The figures are ``signoff sim signoff/wake.toml loop_block --schematic``. The
-core moves the margin by less than 0.1 degree from the generator's own loop
-bench.
+The figures are the schematic run at 858e4d3 (Supply current). On the
+schematic the core moves the margin by at most 0.1 degree from the
+generator's own loop bench (Bias generator, Loop stability). In the extracted
+run at 09173b3 (Extracted against schematic) it lowers the margin by 0.13 to
+0.25 degrees, and the least, 58.8 degrees at tt, keeps 13.8 degrees above the
+row.
 
 Layout
 ------
