@@ -1260,13 +1260,16 @@ signoff's 30-minute time-out stopped it, against 965 CPU seconds with "c".
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/wake.toml`` at 415befb judged every row on the extracted
-netlist, and ``signoff sim signoff/wake.toml dc supply ac tran startup
-loop_block --schematic -j 4`` ran the same benches on the schematic. Each cell
-gives the extracted figure first. The bandwidth is the range over the
-temperature and supply sweep of the ac bench, the total is the highest over the
-supply bench's sweep, and the start-up times are the startup bench's settled
-times after the 1 us and the 1 ms ramps.
+``signoff sim signoff/wake.toml loop bias_supply bias_startup dc supply ac
+startup loop_block tran -j 4`` at 09173b3 ran every bench of the block and of
+the generator on the extracted netlist, and the schematic run at 858e4d3
+(Supply current) ran the block's benches on the schematic. The circuit and
+layout of 09173b3 are those of 858e4d3, whose later commits changed notes,
+the noise source and a comment only. Each cell gives the extracted figure
+first. The bandwidth is the range over the temperature and supply sweep of
+the ac bench, the total is the highest over the supply bench's sweep, and the
+start-up times are the startup bench's settled times after the 1 us and the
+1 ms ramps.
 
 .. list-table::
    :header-rows: 1
@@ -1279,47 +1282,47 @@ times after the 1 us and the 1 ms ramps.
      - start-up, us
      - loop margin, degrees
    * - tt
-     - 233.2 to 407.6 / 249.9 to 437.3
-     - 1.433 / 1.440
+     - 243.5 to 404.3 / 261.2 to 433.9
+     - 1.4339 / 1.4407
      - 5.96 / 6.14
-     - 722.3 / 719.1
-     - 176, 752 / 176, 711
-     - 56.6 / 58.7
+     - 764.2 / 761.0
+     - 165, 751 / 164, 697
+     - 58.8 / 61.6
    * - ss_cold
-     - 190.6 to 322.0 / 202.4 to 342.2
-     - 1.764 / 1.769
+     - 198.7 to 319.3 / 211.2 to 339.4
+     - 1.7656 / 1.7710
      - 3.58 / 3.62
-     - 655.7 / 652.3
-     - 308, 1,240 / 262, 1,147
-     - 64.2 / 67.5
+     - 692.6 / 689.3
+     - 319, 1,257 / 252, 1,136
+     - 67.2 / 71.2
    * - ff_hot
-     - 294.6 to 531.2 / 318.9 to 575.9
-     - 1.092 / 1.099
-     - 11.05 / 11.58
-     - 816.8 / 813.7
-     - 134, 472 / 135, 503
-     - 58.2 / 59.3
+     - 308.2 to 526.9 / 334.1 to 571.8
+     - 1.0961 / 1.1036
+     - 11.07 / 11.62
+     - 865.5 / 862.3
+     - 114, 440 / 113, 467
+     - 59.1 / 60.9
    * - ff_hot_low
      - as ff_hot
-     - 1.089 / 1.097
-     - 11.05 / 11.59
+     - 1.0946 / 1.1023
+     - 11.07 / 11.63
      - as ff_hot
-     - 147, 654 / 147, 670
-     - 59.4 / 60.6
+     - 123, 634 / 122, 645
+     - 60.2 / 62.1
    * - ss_hot_lowrc
-     - 326.0 to 564.0 / 352.6 to 610.0
-     - 1.092 / 1.096
-     - 11.01 / 11.50
-     - 885.8 / 882.4
-     - 146, 663 / 145, 734
-     - 58.4 / 59.9
+     - 339.2 to 559.7 / 367.3 to 605.6
+     - 1.0955 / 1.0992
+     - 11.04 / 11.56
+     - 933.5 / 930.2
+     - 124, 646 / 123, 709
+     - 59.5 / 61.6
    * - ff_cold_highrc
-     - 171.3 to 302.7 / 182.2 to 322.5
-     - 1.774 / 1.787
-     - 3.60 / 3.66
-     - 602.7 / 599.6
-     - 232, 868 / 231, 818
-     - 60.7 / 63.2
+     - 179.7 to 300.0 / 191.2 to 319.9
+     - 1.7757 / 1.7884
+     - 3.58 / 3.65
+     - 640.5 / 637.3
+     - 222, 876 / 227, 809
+     - 63.7 / 67.0
 
 .. list-table::
    :header-rows: 1
@@ -1328,36 +1331,36 @@ times after the 1 us and the 1 ms ramps.
      - extracted
      - schematic
    * - detector current at tt, -40 C to 125 C
-     - 405.1 to 435.0 nA
-     - 403.8 to 435.0 nA
+     - 422.4 to 438.5 nA
+     - 422.1 to 438.5 nA
    * - output sigma, 40 samples at tt
-     - 5.31 mV
-     - 5.70 mV
+     - 4.41 mV
+     - 3.85 mV
    * - supply rejection, least
-     - 43.1 dB at ff_cold_highrc
-     - 44.1 dB at ff_cold_highrc
+     - 44.2 dB at ff_hot_low
+     - 45.4 dB at ff_cold_highrc
    * - generator loop margin, least
-     - 56.9 degrees at tt
-     - 58.7 degrees at tt (Bias generator, Extracted against schematic)
+     - 59.0 degrees at tt
+     - 61.0 degrees at ff_hot (Bias generator, Loop stability)
 
-Every row but area passes on the extracted netlist at every corner. The
+Every row that the two runs read is met on both netlists at every corner. The
 wiring adds capacitance to the detector node, the bank's sheet over its
-shield among it, so the bandwidth falls by 6% to 8% and keeps 21 kHz above
-its lower bound at ff_cold_highrc. The envelope falls by at most 0.8%, and
-its least figure, 1.089 mV at ff_hot_low, keeps 89 uV above the row. The
-start-up after the 1 us ramp at ss_cold is 46 us slower, still 192 us inside
-its row, and the slowest settling after the 1 ms ramp, 1,240 us, keeps
-260 us.
+shield among it, so the bandwidth falls by 6% to 8% and keeps 30 kHz above
+its lower bound at ff_cold_highrc. The envelope falls by at most 0.7%, and
+its least figure, 1.0946 mV at ff_hot_low, keeps 95 uV above the row. The
+start-up after the 1 us ramp at ss_cold is 67 us slower, still 181 us inside
+its row, and the slowest settling after the 1 ms ramp, 1,257 us, keeps
+243 us.
 
-The noise and tran_noisy benches, which no row reads, ran on the extracted
-netlist at every corner in ``python3 -m sizing.budget --extracted -j 4`` at
-commit 5340a22, with the generator of 0.35 x 50 um segments, and have not
-been run on the extracted netlist of the present generator. The band noise at
-env was 80.5 uV to 109.4 uV and at env minus env_ref 93.2 uV to 120.4 uV,
-against 82.5 uV to 112.2 uV and 95.0 uV to 123.6 uV on that commit's
-schematic. The noisy envelope was 1.049 mV to 1.729 mV, 1.391 mV at tt. The
-present schematic reads 79.4 uV to 108.8 uV at env and 94.3 uV to 123.0 uV at
-env minus env_ref (Noise).
+The noise bench, which no row reads, ran on the extracted netlist at every
+corner in ``signoff sim signoff/wake.toml noise`` at commit 7d4692f, on the
+present generator. It gave 75.5 uV to 101.8 uV at env and 92.1 uV to
+120.4 uV at env minus env_ref, against 76.3 uV to 104.1 uV and 93.7 uV to
+123.5 uV on the schematic (Noise). The tran_noisy bench ran on the extracted
+netlist only in ``python3 -m sizing.budget --extracted -j 4`` at commit
+5340a22, with the generator of 0.35 x 50 um segments and its noise source,
+and gave a noisy envelope of 1.049 mV to 1.729 mV, 1.391 mV at tt. It has not
+been run on the extracted netlist of the present generator.
 
 Crossings
 ---------
