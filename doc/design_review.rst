@@ -63,9 +63,11 @@ test or run that covers it and its state.
        no_false_wake must hold at every corner.
      - benches/dc.sp prints offset_mv at every corner. Without mismatch env
        and env_ref agree within 1 uV at every corner, and over 40 mismatch
-       samples env minus env_ref spreads by 3.7 mV at tt (``signoff sim
-       signoff/wake.toml dc --schematic``, doc/envelope_detector.rst). The
-       chain bench is not built yet.
+       samples env minus env_ref spreads by 4.21 mV at tt on the schematic
+       in ``signoff sim signoff/wake.toml dc supply ac startup loop_block
+       tran --schematic -j 2`` at 858e4d3 and by 2.96 mV on the extracted
+       block in the extracted run at 09173b3 named under R1 (Envelope
+       detector, Mismatch). The chain bench is not built yet.
    * - R3
      - ngspice drops tc1 and tc2 of res_xhigh_po, because the body
        resistor's value is an expression of its own voltage. A 0.35 um by
@@ -162,9 +164,10 @@ test or run that covers it and its state.
        width study is kept as a short report that names its runs.
      - The post-filter RP and CP is built. The tran bench prints residue_uv
        and envelope_mv at every corner, 3.6 uV to 11.6 uV of residue and
-       1.10 mV to 1.79 mV of envelope on the schematic, and 3.6 uV to
-       11.0 uV and 1.09 mV to 1.77 mV on the extracted netlist in ``signoff
-       run signoff/wake.toml`` at 415befb (doc/envelope_detector.rst). The
+       1.10 mV to 1.79 mV of envelope on the schematic in the schematic run
+       at 858e4d3 named under R2, and 3.6 uV to 11.1 uV and 1.09 mV to
+       1.78 mV on the extracted netlist in the extracted run at 09173b3
+       named under R1 (Envelope detector, Extracted against schematic). The
        width study is not run yet.
    * - R7
      - The gate-bias branch's noise reached the gate of M1 unfiltered. Its
@@ -315,9 +318,10 @@ else raised one more case.
        benches/rails.py ends a run outside the rails. tests/test_rails.py
        holds the bounds and requires the include first in every DC-started
        deck, and tests/test_seeds.py runs the five seeds at tt. Under seeds
-       70001 to 70300 env stays within 285.6 mV to 323.6 mV on the
+       70001 to 70300 env stayed within 285.6 mV to 323.6 mV on the
        schematic and 288.5 mV to 321.4 mV on the extracted netlist, in
-       signoff's settings and in ngspice's default mode (Envelope
-       detector, Mismatch). Source stepping, tried first, left
+       signoff's settings and in ngspice's default mode, on the generator
+       with the level string. That run was not repeated on the present
+       generator (Envelope detector, Mismatch). Source stepping, tried first, left
        gmin on every node and moved later transients by up to 0.8%, so it
        is only the fallback.
