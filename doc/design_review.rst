@@ -279,8 +279,13 @@ built yet stands as a row of the pending list with the rule that it must keep.
      - benches/tran.sp judges the envelope row with the noise source at
        zero, and benches/tran_noisy.sp prints envelope_noisy_mv apart, which
        no row reads. Every corner draws the same sequence under signoff's
-       seed. The noisy figure sits 56 uV to 60 uV above the noiseless one on
-       the schematic and 39 uV to 45 uV below it on the extracted netlist.
+       seed. The noisy figure lies between 0.6 uV below and 2.9 uV above the
+       noiseless one on the schematic in ``signoff sim signoff/wake.toml
+       tran_noisy --schematic -j 2`` and the schematic run at 858e4d3 named
+       under R2. On the extracted netlist it lay 39 uV to 45 uV below in
+       ``python3 -m sizing.budget --extracted -j 4`` at 5340a22, on the
+       generator of 0.35 x 50 um segments and its noise source, and was not
+       run again.
 
 The figures of case 2 are hand calculations with k T at 125 C and the
 capacitances named. Those of case 3 are the normal-distribution tail for a
