@@ -640,14 +640,15 @@ the same eight window means, so tran_noisy runs as it did with four pairs.
      - 5.958 uV
      - 5.961 uV
 
-The time step is capped at 330 ps, 3.5 steps a carrier period, since
-ngspice's own control let it grow to 1 ns. reltol is 1e-4, a tenth of
-ngspice's default, because the default's Newton tolerance on env is about a
-fifth of the step itself. In probe runs of one pair at tt, made with the
-post-filter but before RB went to two segments, the envelope read 1.433 mV at
-the default reltol and 1.442 mV at 1e-4, both with a 230 ps cap. At reltol 1e-4 it read 1.4414, 1.4423, 1.4427 and 1.4429 mV with
-caps of 330, 230, 115 and 58 ps, and 1.59 mV with 460 ps, where 2.5 steps a
-period sample the carrier at two phases only.
+The time step is capped at 330 ps, 3.5 steps a carrier period, since ngspice's
+own control let it grow to 1 ns. reltol is 1e-4, a tenth of ngspice's default,
+because the default's Newton tolerance on env is about a fifth of the step
+itself. In probe runs of one pair at tt, made with the post-filter but before
+RB went to two segments, the envelope read 1.433 mV at the default reltol and
+1.442 mV at 1e-4, both with a 230 ps cap. At reltol 1e-4 it read
+1.4414, 1.4423, 1.4427 and 1.4429 mV with caps of 330, 230, 115 and 58 ps, and
+1.59 mV with 460 ps, where 2.5 steps a period sample the carrier at two phases
+only.
 ``python3 -m sizing.tran step`` runs the tran bench with the cap and with
 half of it. At c90f4c6 the envelope moved by 0.094% at tt (1.4400 mV and
 1.4413 mV) and by 0.114% at ss_hot_lowrc (1.0955 mV and 1.0967 mV), within
@@ -701,31 +702,30 @@ signoff/wake.toml tran_noisy --schematic -j 2`` at the same commit. The
 envelope row holds at every corner, with 9.9% to spare at ss_hot_lowrc and
 125 C. The sizing predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the
 bench reads 13% below the first at tt and 12% to 13% below the second at the
-three 125 C corners. About 2% of that is the gate's 15.76 mV against the source's 15.9 mV,
-where the coupling capacitor and the gate's capacitance to ground divide the
-carrier, and most of the rest is M1 running slightly below the peak of gm/ID
-(sizing/README.md). The residue stays below 12 uV against the 100 uV stretch
-row. At tt it reads 6.1 uV, and 8.0 uV with half the cap, against a hand
-figure of 9.6 uV, the carrier's 15.9 mV times M1's gate capacitance of 64 fF
-over CF's 4.49 pF, 226 uV, divided by the post-filter's 24 at 868 MHz. The
-64 fF is the sum of M1's cgg at the operating point in the probe of
-tests/test_detector_benches.py.
+three 125 C corners. About 2% of that is the gate's 15.76 mV against the
+source's 15.9 mV, where the coupling capacitor and the gate's capacitance to
+ground divide the carrier, and most of the rest is M1 running slightly below
+the peak of gm/ID (sizing/README.md). The residue stays below 12 uV against
+the 100 uV stretch row. At tt it reads 6.1 uV, and 8.0 uV with half the cap,
+against a hand figure of 9.6 uV, the carrier's 15.9 mV times M1's gate
+capacitance of 64 fF over CF's 4.49 pF, 226 uV, divided by the post-filter's
+24 at 868 MHz. The 64 fF is the sum of M1's cgg at the operating point in the
+probe of tests/test_detector_benches.py.
 
-Every corner takes the same noise source and the same seed, so the
-tran_noisy bench draws the same sequence at each, and its figure lies between
-0.6 uV below and 2.9 uV above the noiseless one. At cf9b677, with the source
-of an earlier generator, 539.0 uV at the gate, the same seed put it 56 uV to
-60 uV above. ``python3 -m sizing.tran seeds`` runs the bench at tt under
-seeds 1 to 4. At cf9b677 seed 1, signoff's, gave the table's figure of that
-commit, and seeds 2, 3 and 4 put the figure 12.9 uV and 39.8 uV above the
-four-pair noiseless one and 5.0 uV below it. These draws belong to the
-generator of cf9b677, on 0.35 x 50 um segments, and were not run again. At tt
-the two-pair noiseless figure lies 0.13 uV below the four-pair one (c90f4c6).
-Four draws cannot tell
-a small bias of the detector on the noise from the spread of the average, and
-no row reads the figure. tests/test_tran_repeat.py runs the tran_noisy deck
-twice under one seed, with the carrier at zero to keep the runs short, and
-requires equal figures.
+Every corner takes the same noise source and the same seed, so the tran_noisy
+bench draws the same sequence at each, and its figure lies between 0.6 uV
+below and 2.9 uV above the noiseless one. At cf9b677, with the source of an
+earlier generator, 539.0 uV at the gate, the same seed put it 56 uV to 60 uV
+above. ``python3 -m sizing.tran seeds`` runs the bench at tt under seeds
+1 to 4. At cf9b677 seed 1, signoff's, gave the table's figure of that commit,
+and seeds 2, 3 and 4 put the figure 12.9 uV and 39.8 uV above the four-pair
+noiseless one and 5.0 uV below it. These draws belong to the generator of
+cf9b677, on 0.35 x 50 um segments, and were not run again. At tt the two-pair
+noiseless figure lies 0.13 uV below the four-pair one (c90f4c6). Four draws
+cannot tell a small bias of the detector on the noise from the spread of the
+average, and no row reads the figure. tests/test_tran_repeat.py runs the
+tran_noisy deck twice under one seed, with the carrier at zero to keep the
+runs short, and requires equal figures.
 
 Noise
 -----
