@@ -327,6 +327,6 @@ else raised one more case.
        schematic and 288.5 mV to 321.4 mV on the extracted netlist, in
        signoff's settings and in ngspice's default mode, on the generator
        with the level string. That run was not repeated on the present
-       generator (Envelope detector, Mismatch). Source stepping, tried first, left
-       gmin on every node and moved later transients by up to 0.8%, so it
-       is only the fallback.
+       generator (Envelope detector, Mismatch). Source stepping, tried
+       first, left gmin on every node and moved later transients by up to
+       0.8%, so it is only the fallback.

@@ -1254,8 +1254,9 @@ tt with ``signoff sim`` at commit 5340a22, on the generator of 0.35 x 50 um
 segments, and was not run again on the present netlist. The bandwidth read
 398.60 kHz against 398.95 kHz with "c" at -40 C and 1.2 V and 319.11 kHz
 against 319.34 kHz at 27 C and 1.2 V, and the highest total at 125 C
-722.21 nA against 722.31 nA, all within 0.1%. The tran bench on that netlist at tt had not finished when
-signoff's 30-minute time-out stopped it, against 965 CPU seconds with "c".
+722.21 nA against 722.31 nA, all within 0.1%. The tran bench on that netlist
+at tt had not finished when signoff's 30-minute time-out stopped it, against
+965 CPU seconds with "c".
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
