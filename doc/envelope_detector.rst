@@ -650,8 +650,8 @@ RB went to two segments, the envelope read 1.433 mV at the default reltol and
 1.59 mV with 460 ps, where 2.5 steps a period sample the carrier at two phases
 only.
 ``python3 -m sizing.tran step`` runs the tran bench with the cap and with
-half of it. At c90f4c6 the envelope moved by 0.094% at tt (1.4400 mV and
-1.4413 mV) and by 0.114% at ss_hot_lowrc (1.0955 mV and 1.0967 mV), within
+half of it. At 858e4d3 the envelope moved by 0.083% at tt (1.4407 mV and
+1.4420 mV) and by 0.105% at ss_hot_lowrc (1.0992 mV and 1.1003 mV), within
 the 0.5% that the cap must hold. The residue, a peak of the carrier ripple,
 is less settled at 3.5 steps a period and reads about a fifth below the
 165 ps run (6.1 uV against 8.0 uV at tt), which the residue row's margin
