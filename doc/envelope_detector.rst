@@ -717,11 +717,10 @@ bench draws the same sequence at each, and its figure lies between 0.6 uV
 below and 2.9 uV above the noiseless one. At cf9b677, with the source of an
 earlier generator, 539.0 uV at the gate, the same seed put it 56 uV to 60 uV
 above. ``python3 -m sizing.tran seeds`` runs the bench at tt under seeds
-1 to 4. At cf9b677 seed 1, signoff's, gave the table's figure of that commit,
-and seeds 2, 3 and 4 put the figure 12.9 uV and 39.8 uV above the four-pair
-noiseless one and 5.0 uV below it. These draws belong to the generator of
-cf9b677, on 0.35 x 50 um segments, and were not run again. At tt the two-pair
-noiseless figure lies 0.13 uV below the four-pair one (c90f4c6). Four draws
+1 to 4 beside one noiseless run. At 858e4d3 seed 1, signoff's, gives the
+table's figure, and seeds 2, 3 and 4 put the figure 29.2 uV above, 4.0 uV
+below and 54.2 uV above the two-pair noiseless one. The two-pair noiseless
+figure lay 0.13 uV below the four-pair one at tt at c90f4c6. Four draws
 cannot tell a small bias of the detector on the noise from the spread of the
 average, and no row reads the figure. tests/test_tran_repeat.py runs the
 tran_noisy deck twice under one seed, with the carrier at zero to keep the
