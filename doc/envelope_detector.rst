@@ -969,9 +969,7 @@ RG and CG.
 The start-up rows run without mismatch. A study outside CI ran the bench with
 40 fixed-seed mismatch samples at ss_cold and ff_hot on the extracted
 netlist, at both ramps, and at ss_cold on the schematic. Every sample came up
-and met all four rows, and the detector current settled last in each. The
-study belongs to the generator of df9d299, on 0.35 x 50 um segments, and was
-not run again on the present netlist.
+and met all four rows, and the detector current settled last in each.
 
 .. list-table::
    :header-rows: 1
@@ -984,40 +982,42 @@ not run again on the present netlist.
    * - ss_cold
      - extracted
      - 1 us
-     - 0.018%, 0.031%
-     - 299 us to 319 us
+     - 0.0032%, 0.0039%
+     - 307 us to 333 us
    * - ss_cold
      - extracted
      - 1 ms
-     - 0.013%, 0.020%
-     - 1229 us to 1253 us
+     - 0.0017%, 0.0020%
+     - 1244 us to 1271 us
    * - ff_hot
      - extracted
      - 1 us
-     - 0.0003%, 0.0002%
-     - 129 us to 139 us
+     - 0.0001%, 0.0001%
+     - 109 us to 119 us
    * - ff_hot
      - extracted
      - 1 ms
-     - 0.0003%, 0.0002%
-     - 465 us to 478 us
+     - 0.0001%, 0.0001%
+     - 435 us to 446 us
    * - ss_cold
      - schematic
      - 1 us
-     - 0.0029%, 0.014%
-     - 255 us to 273 us
+     - 0.0007%, 0.0011%
+     - 247 us to 260 us
    * - ss_cold
      - schematic
      - 1 ms
-     - 0.0032%, 0.0076%
-     - 1137 us to 1166 us
+     - 0.0003%, 0.0004%
+     - 1128 us to 1149 us
 
 The runs are ``signoff sim signoff/wake.toml startup --corner ss_cold,ff_hot
---at ramp=1u,1m --samples 40`` and the same at ss_cold with ``--schematic``,
-each sample's figures read from its run log, since signoff sim judges the
-rows on the run without mismatch only. The settling times spread by no more
-than 30 us at a corner and ramp, and the closest approach to a limit is
-1253 us against 1500 us. The extracted runs, 164 in all, took about 1,360
+--at ramp=1u,1m --samples 40 -j 2`` at 858e4d3 and the same at ss_cold with
+``--schematic``, each sample's figures read from its run log, since signoff
+sim judges the rows on the run without mismatch only. With both ramps given
+by ``--at``, signoff also judges startup_settle_fast on the 1 ms runs and
+exits with 1, a miss of the command line and not of the block. The settling
+times spread by no more than 27 us at a corner and ramp, and the closest
+approach to a limit is 1271 us against 1500 us. The extracted runs, 164 in all, took about 1,360
 CPU seconds when the same commands ran before the operating point took gmin
 stepping, about 11 minutes of CI's two cores, which CI cannot spare while the
 chain bench still needs its room (CI budget, Room for the chain bench), so
