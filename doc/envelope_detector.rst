@@ -1017,11 +1017,11 @@ sim judges the rows on the run without mismatch only. With both ramps given
 by ``--at``, signoff also judges startup_settle_fast on the 1 ms runs and
 exits with 1, a miss of the command line and not of the block. The settling
 times spread by no more than 27 us at a corner and ramp, and the closest
-approach to a limit is 1271 us against 1500 us. The extracted runs, 164 in all, took about 1,360
-CPU seconds when the same commands ran before the operating point took gmin
-stepping, about 11 minutes of CI's two cores, which CI cannot spare while the
-chain bench still needs its room (CI budget, Room for the chain bench), so
-the start-up rows keep no samples.
+approach to a limit is 1271 us against 1500 us. The extracted runs, 164 in
+all, took about 1,360 CPU seconds when the same commands ran before the
+operating point took gmin stepping, about 11 minutes of CI's two cores, which
+CI cannot spare while the chain bench still needs its room (CI budget, Room
+for the chain bench), so the start-up rows keep no samples.
 
 Loop inside the block
 ---------------------
