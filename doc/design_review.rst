@@ -36,12 +36,15 @@ layout.
      - The supply bench prints det_min_na and det_max_na on the extracted
        netlist at tt. The fault m2_width_doubled must fail
        detector_current_high.
-     - benches/supply.sp reads the current of vdd_det and gives 405.1 nA to
-       435.0 nA at tt on the extracted netlist in ``signoff run
-       signoff/wake.toml`` at 415befb, whose faults group rebuilds the
-       block's layout with the doubled M2 and catches m2_width_doubled on
-       detector_current_high at 1008.8 nA (doc/envelope_detector.rst,
-       Extracted against schematic).
+     - benches/supply.sp reads the current of vdd_det and gives 422.4 nA to
+       438.5 nA at tt on the extracted netlist in ``signoff sim
+       signoff/wake.toml loop bias_supply bias_startup dc supply ac startup
+       loop_block tran -j 4`` at 09173b3 (Envelope detector, Extracted
+       against schematic). The faults group of ``signoff run
+       signoff/wake.toml`` at 415befb, on the generator of 0.35 x 50 um
+       segments, rebuilt the block's layout with the doubled M2 and caught
+       m2_width_doubled on detector_current_high at 1008.8 nA. It has not
+       been run on the present generator.
    * - R2
      - A replica run at one eleventh of M1's current density sat 73 mV to
        121 mV away from env between -40 C and 125 C and drifted by 48 mV over
@@ -62,9 +65,11 @@ layout.
        no_false_wake must hold at every corner.
      - benches/dc.sp prints offset_mv at every corner. Without mismatch env
        and env_ref agree within 1 uV at every corner, and over 40 mismatch
-       samples env minus env_ref spreads by 3.7 mV at tt (``signoff sim
-       signoff/wake.toml dc --schematic``, doc/envelope_detector.rst). The
-       chain bench is not built yet.
+       samples env minus env_ref spreads by 4.21 mV at tt on the schematic
+       in ``signoff sim signoff/wake.toml dc supply ac startup loop_block
+       tran --schematic -j 2`` at 858e4d3 and by 2.96 mV on the extracted
+       block in the extracted run at 09173b3 named under R1 (Envelope
+       detector, Mismatch). The chain bench is not built yet.
    * - R3
      - ngspice drops tc1 and tc2 of res_xhigh_po, because the body
        resistor's value is an expression of its own voltage. A 0.35 um by
@@ -118,10 +123,12 @@ layout.
        under a seed, which signoff's manual states. tests/test_tran_repeat.py
        runs the tran_noisy deck twice under one seed in the project's own
        runs, with the carrier at zero to keep them short, and requires equal
-       figures. The noise bench gives 110.8 uV to
-       112.2 uV at env over the envelope band at the three 125 C corners on
-       the schematic and 108.0 uV to 109.4 uV on the extracted netlist in
-       ``python3 -m sizing.budget --extracted`` (doc/envelope_detector.rst).
+       figures. The noise bench gives 102.4 uV to 104.1 uV at env over the
+       envelope band at the three 125 C corners on the schematic in
+       ``python3 -m sizing.noise`` at commit 7d4692f, and at most 101.8 uV
+       at any corner on the extracted netlist in ``signoff sim
+       signoff/wake.toml noise`` at the same commit (Envelope detector,
+       Noise).
    * - R5
      - The CI time did not close. One microsecond of 868 MHz carrier on an
        extracted netlist was estimated at about 6 CPU seconds, and measured
@@ -160,9 +167,10 @@ layout.
        width study is kept as a short report that names its runs.
      - The post-filter RP and CP is built. The tran bench prints residue_uv
        and envelope_mv at every corner, 3.6 uV to 11.6 uV of residue and
-       1.10 mV to 1.79 mV of envelope on the schematic, and 3.6 uV to
-       11.0 uV and 1.09 mV to 1.77 mV on the extracted netlist in ``signoff
-       run signoff/wake.toml`` at 415befb (doc/envelope_detector.rst). The
+       1.10 mV to 1.79 mV of envelope on the schematic in the schematic run
+       at 858e4d3 named under R2, and 3.6 uV to 11.1 uV and 1.09 mV to
+       1.78 mV on the extracted netlist in the extracted run at 09173b3
+       named under R1 (Envelope detector, Extracted against schematic). The
        width study is not run yet.
    * - R7
      - The gate-bias branch's noise reached the gate of M1 unfiltered. Its
@@ -273,9 +281,9 @@ built yet stands as a row of the pending list with the rule that it must keep.
        dc bench within 5% inside a stated time, and a missing figure fails.
      - benches/startup.sp and the rows startup_detector, startup_total,
        startup_settle_fast and startup_settle_slow of signoff/wake.toml pass
-       on the extracted netlist at every corner in ``signoff run
-       signoff/wake.toml`` at 415befb, within 0.03% and at most 308 us after
-       a 1 us ramp.
+       on the extracted netlist at every corner in the extracted run at
+       09173b3 named under R1, within 0.0032% and at most 319 us after a
+       1 us ramp.
        tests/test_startup.py fails a block that stays dead.
    * - 2
      - env_ref has no filter capacitor. With 0.2 pF of wiring and slicer
@@ -288,11 +296,12 @@ built yet stands as a row of the pending list with the rule that it must keep.
        runs on env_ref and on env minus env_ref, and the chain bench sizes
        its second source from that.
      - CR, 4.1 pF, is built and drawn over RB. The noise bench gives env_ref
-       93.3 uV to 122.4 uV against env's 81.6 uV to 112.2 uV on the
-       schematic, and 91.6 uV to 119.4 uV against 80.5 uV to 109.4 uV on the
-       extracted netlist, and
-       ``python3 -m sizing.noise`` sizes the chain bench's env_ref source from
-       env minus env_ref (doc/envelope_detector.rst).
+       87.6 uV to 116.6 uV against env's 76.3 uV to 104.1 uV on the
+       schematic, and 86.3 uV to 114.0 uV against 75.5 uV to 101.8 uV on the
+       extracted netlist, in ``signoff sim signoff/wake.toml noise`` at
+       commit 7d4692f with and without ``--schematic``, and ``python3 -m
+       sizing.noise`` sizes the chain bench's env_ref source from env minus
+       env_ref (Envelope detector, Noise).
    * - 3
      - Averaging four on-off pairs leaves 25 uV to 60 uV rms of noise in
        envelope_mv, against a margin of about 100 uV. A fixed draw of +40 uV
@@ -304,8 +313,13 @@ built yet stands as a row of the pending list with the rule that it must keep.
      - benches/tran.sp judges the envelope row with the noise source at
        zero, and benches/tran_noisy.sp prints envelope_noisy_mv apart, which
        no row reads. Every corner draws the same sequence under signoff's
-       seed. The noisy figure sits 56 uV to 60 uV above the noiseless one on
-       the schematic and 39 uV to 45 uV below it on the extracted netlist.
+       seed. The noisy figure lies between 0.6 uV below and 2.9 uV above the
+       noiseless one on the schematic in ``signoff sim signoff/wake.toml
+       tran_noisy --schematic -j 2`` and the schematic run at 858e4d3 named
+       under R2. On the extracted netlist it lay 39 uV to 45 uV below in
+       ``python3 -m sizing.budget --extracted -j 4`` at 5340a22, on the
+       generator of 0.35 x 50 um segments and its noise source, and was not
+       run again.
 
 The figures of case 2 are hand calculations with k T at 125 C and the
 capacitances named. Those of case 3 are the normal-distribution tail for a
@@ -343,9 +357,10 @@ else raised one more case.
        benches/rails.py ends a run outside the rails. tests/test_rails.py
        holds the bounds and requires the include first in every DC-started
        deck, and tests/test_seeds.py runs the five seeds at tt. Under seeds
-       70001 to 70300 env stays within 285.6 mV to 323.6 mV on the
+       70001 to 70300 env stayed within 285.6 mV to 323.6 mV on the
        schematic and 288.5 mV to 321.4 mV on the extracted netlist, in
-       signoff's settings and in ngspice's default mode (Envelope
-       detector, Mismatch). Source stepping, tried first, left
-       gmin on every node and moved later transients by up to 0.8%, so it
-       is only the fallback.
+       signoff's settings and in ngspice's default mode, on the generator
+       with the level string. That run was not repeated on the present
+       generator (Envelope detector, Mismatch). Source stepping, tried
+       first, left gmin on every node and moved later transients by up to
+       0.8%, so it is only the fallback.

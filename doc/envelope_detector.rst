@@ -416,7 +416,9 @@ The supply bench, benches/supply.sp, sweeps vdd from 1.2 V to 1.95 V in
 10 mV steps with the resistor coefficients restored, and signoff runs it at
 -40 C, 27 C and 125 C. It prints the highest total supply current, summed at
 each point of the sweep, and the least and greatest detector current. The
-figures are ``signoff run signoff/wake.toml`` on the schematic.
+figures are ``signoff sim signoff/wake.toml dc supply ac startup loop_block
+tran --schematic -j 2`` at 858e4d3, the schematic run that the sections
+below quote as well.
 
 .. list-table::
    :header-rows: 1
@@ -426,44 +428,44 @@ figures are ``signoff run signoff/wake.toml`` on the schematic.
      - detector, least
      - detector, greatest
    * - tt
-     - 666.7, 689.5, 719.1 nA
-     - 403.8 nA
-     - 435.0 nA
+     - 669.0, 705.6, 761.0 nA
+     - 422.1 nA
+     - 438.5 nA
    * - ss_cold
-     - 586.0, 612.0, 652.3 nA
-     - 369.1 nA
-     - 386.7 nA
+     - 587.7, 625.8, 689.3 nA
+     - 372.4 nA
+     - 397.3 nA
    * - ff_hot, ff_hot_low
-     - 777.0, 796.1, 813.7 nA
-     - 453.7 nA
-     - 505.5 nA
+     - 780.2, 815.3, 862.3 nA
+     - 474.7 nA
+     - 504.7 nA
    * - ss_hot_lowrc
-     - 823.6, 850.7, 882.4 nA
-     - 503.7 nA
-     - 539.5 nA
+     - 826.2, 869.2, 930.2 nA
+     - 524.4 nA
+     - 544.2 nA
    * - ff_cold_highrc
-     - 552.3, 571.8, 599.6 nA
-     - 330.8 nA
-     - 358.9 nA
+     - 554.4, 586.1, 637.3 nA
+     - 347.3 nA
+     - 361.4 nA
 
-The highest total, 882.4 nA at ss_hot_lowrc and 125 C, leaves 12% to the
+The highest total, 930.2 nA at ss_hot_lowrc and 125 C, leaves 7.0% to the
 1000 nA row. The detector rows bound tt, where the current stays between
-403.8 nA and 435.0 nA, and the stretch rows at every corner hold it between
-330.8 nA and 539.5 nA against 308 nA and 572 nA. The current follows the
+422.1 nA and 438.5 nA, and the stretch rows at every corner hold it between
+347.3 nA and 544.2 nA against 308 nA and 572 nA. The current follows the
 resistor corner more than the transistor corner. ff_hot and ff_hot_low differ
 only in the supply, which the sweep covers.
 
 tests/test_detector_benches.py holds the detector current against eleven
 times the reference diode's current at tt and 27 C over the sweep. It reads
-2.6% low, because the drains of M2 sit at env, about 0.24 V below the drain of
-the diode, and the test allows 5%.
+2.5% low at 858e4d3, because the drains of M2 sit at env, about 0.24 V below
+the drain of the diode, and the test allows 5%.
 
 Bandwidth and supply rejection
 ------------------------------
 
 The ac bench, benches/ac.sp, drives the far side of the modelled network and
 takes the bandwidth from the transfer of rf_in to env, against its value at
-1 kHz, where the follower's gain is -0.09 dB to -0.14 dB. The transfer from
+1 kHz, where the follower's gain is -0.09 dB to -0.12 dB. The transfer from
 the source instead would add the high-pass of RB and the coupling capacitor,
 which still lifts the gate by a few percent between 100 kHz and 300 kHz, and
 the envelope forms at the gate. The bench also drives vdd and vdd_det
@@ -477,37 +479,36 @@ together and prints the rejection at 125 kHz at env and at env minus env_ref.
      - 27 C, 1.2 and 1.95 V
      - 125 C, 1.2 and 1.95 V
    * - tt
-     - 428, 437 kHz
-     - 343, 351 kHz
-     - 250, 258 kHz
+     - 424, 434 kHz
+     - 346, 354 kHz
+     - 261, 269 kHz
    * - ss_cold
-     - 335, 342 kHz
-     - 271, 277 kHz
-     - 202, 209 kHz
+     - 332, 339 kHz
+     - 273, 280 kHz
+     - 211, 218 kHz
    * - ff_hot, ff_hot_low
-     - 564, 576 kHz
-     - 447, 458 kHz
-     - 319, 329 kHz
+     - 559, 572 kHz
+     - 452, 463 kHz
+     - 334, 345 kHz
    * - ss_hot_lowrc
-     - 597, 610 kHz
-     - 481, 492 kHz
-     - 353, 363 kHz
+     - 593, 606 kHz
+     - 486, 497 kHz
+     - 367, 378 kHz
    * - ff_cold_highrc
-     - 316, 322 kHz
-     - 251, 257 kHz
-     - 182, 188 kHz
+     - 313, 320 kHz
+     - 254, 260 kHz
+     - 191, 198 kHz
 
-The bandwidth stays between 182 kHz and 610 kHz against 150 kHz to 1000 kHz
-(``python3 -m sizing.budget``, whose ac runs are ``signoff sim
-signoff/wake.toml ac --schematic`` at each corner). The pole follows I/(n UT),
+The bandwidth stays between 191 kHz and 606 kHz against 150 kHz to 1000 kHz
+in the schematic run at 858e4d3 (Supply current). The pole follows I/(n UT),
 so it falls as the temperature rises. CP adds 0.4 pF to the 4.5 pF of CF,
 which took 8% off the bandwidth of the core without the post-filter. With its
 body on its source, M1 presents gm alone as its source conductance, and
 tests/test_detector_benches.py holds the bandwidth at tt and 27 C against
 (gm of M1 plus the output conductances of M1 and M2) over 2 pi times CF, CP
-and the gate capacitance of M1. That hand figure is 350.5 kHz against
-349.3 kHz simulated, and gm plus gmbs, the conductance with the body on vss,
-would give 436 kHz and fail the test.
+and the gate capacitance of M1. At 858e4d3 that hand figure is 353.9 kHz
+against 352.9 kHz simulated, and gm plus gmbs, the conductance with the body
+on vss, would give 440 kHz and fail the test.
 
 .. list-table::
    :header-rows: 1
@@ -517,35 +518,34 @@ would give 436 kHz and fail the test.
      - at env minus env_ref
      - least at env minus env_ref over supply and temperature
    * - tt
-     - 48.1 dB
-     - 30.2 dB
-     - 24.4 dB at -40 C, 1.95 V
+     - 50.5 dB
+     - 31.1 dB
+     - 25.3 dB at -40 C, 1.95 V
    * - ss_cold
-     - 53.0 dB
-     - 35.4 dB
-     - 27.3 dB at -40 C, 1.95 V
+     - 51.1 dB
+     - 36.7 dB
+     - 28.1 dB at -40 C, 1.95 V
    * - ff_hot
-     - 48.4 dB
-     - 36.4 dB
-     - 21.3 dB at -40 C, 1.95 V
+     - 50.0 dB
+     - 37.4 dB
+     - 22.4 dB at -40 C, 1.95 V
    * - ff_hot_low
-     - 46.8 dB
-     - 39.8 dB
-     - 21.3 dB at -40 C, 1.95 V
+     - 46.2 dB
+     - 40.8 dB
+     - 22.4 dB at -40 C, 1.95 V
    * - ss_hot_lowrc
-     - 48.9 dB
-     - 39.1 dB
-     - 20.3 dB at -40 C, 1.95 V
+     - 47.5 dB
+     - 40.2 dB
+     - 21.4 dB at -40 C, 1.95 V
    * - ff_cold_highrc
-     - 44.1 dB
-     - 28.2 dB
-     - 28.2 dB at -40 C, 1.95 V
+     - 45.4 dB
+     - 29.0 dB
+     - 29.0 dB at -40 C, 1.95 V
 
 The first two columns are at each corner's own supply and temperature, from
-``signoff sim signoff/wake.toml ac --schematic``, and the psrr stretch row
-holds the first, at least 44.1 dB against 20 dB. The replica rejects the
-supply less well than env, and env minus env_ref falls to 20.3 dB at
-ss_hot_lowrc with -40 C and 1.95 V. No row bounds it, and the slicer will see
+the same run, and the psrr stretch row holds the first, at least 45.4 dB
+against 20 dB. The replica rejects the supply less well than env, and env
+minus env_ref falls to 21.4 dB at ss_hot_lowrc with -40 C and 1.95 V. No row bounds it, and the slicer will see
 it. The netlist before the post-filter, with RB of four segments, gave
 16.8 dB there. A shorter RB lets the gate of M1 follow more of the ripple on
 vg1, which the replica's gate takes in full.
@@ -601,7 +601,9 @@ and vg1, ran at both corners and showed the off level of env rising by 2.0,
 1.9 and 1.6 uV from one pair to the next at tt and still rising at 32 us.
 No lead-in short enough to be worth its time settles that rise. By the steps
 above, a lead-in pair would raise the two-pair figure by 0.010% at tt and
-0.018% at ff_hot_low, for half again the run's time.
+0.018% at ff_hot_low, for half again the run's time. This study and the
+comparison below belong to the generator of c90f4c6, on 0.35 x 50 um
+segments, and were not run again on the present netlist.
 
 The same command at c90f4c6, with two pairs, gave the figures below, and
 ``signoff sim signoff/wake.toml tran --corner tt`` gave the extracted row at
@@ -638,17 +640,18 @@ the same eight window means, so tran_noisy runs as it did with four pairs.
      - 5.958 uV
      - 5.961 uV
 
-The time step is capped at 330 ps, 3.5 steps a carrier period, since
-ngspice's own control let it grow to 1 ns. reltol is 1e-4, a tenth of
-ngspice's default, because the default's Newton tolerance on env is about a
-fifth of the step itself. In probe runs of one pair at tt, made with the
-post-filter but before RB went to two segments, the envelope read 1.433 mV at
-the default reltol and 1.442 mV at 1e-4, both with a 230 ps cap. At reltol 1e-4 it read 1.4414, 1.4423, 1.4427 and 1.4429 mV with
-caps of 330, 230, 115 and 58 ps, and 1.59 mV with 460 ps, where 2.5 steps a
-period sample the carrier at two phases only.
+The time step is capped at 330 ps, 3.5 steps a carrier period, since ngspice's
+own control let it grow to 1 ns. reltol is 1e-4, a tenth of ngspice's default,
+because the default's Newton tolerance on env is about a fifth of the step
+itself. In probe runs of one pair at tt, made with the post-filter but before
+RB went to two segments, the envelope read 1.433 mV at the default reltol and
+1.442 mV at 1e-4, both with a 230 ps cap. At reltol 1e-4 it read
+1.4414, 1.4423, 1.4427 and 1.4429 mV with caps of 330, 230, 115 and 58 ps, and
+1.59 mV with 460 ps, where 2.5 steps a period sample the carrier at two phases
+only.
 ``python3 -m sizing.tran step`` runs the tran bench with the cap and with
-half of it. At c90f4c6 the envelope moved by 0.094% at tt (1.4400 mV and
-1.4413 mV) and by 0.114% at ss_hot_lowrc (1.0955 mV and 1.0967 mV), within
+half of it. At 858e4d3 the envelope moved by 0.083% at tt (1.4407 mV and
+1.4420 mV) and by 0.105% at ss_hot_lowrc (1.0992 mV and 1.1003 mV), within
 the 0.5% that the cap must hold. The residue, a peak of the carrier ripple,
 is less settled at 3.5 steps a period and reads about a fifth below the
 165 ps run (6.1 uV against 8.0 uV at tt), which the residue row's margin
@@ -663,64 +666,65 @@ covers.
      - gate
      - residue
    * - tt
-     - 1.440 mV
-     - 1.499 mV
+     - 1.441 mV
+     - 1.442 mV
      - 15.76 mV
      - 6.1 uV
    * - ss_cold
-     - 1.769 mV
-     - 1.829 mV
+     - 1.771 mV
+     - 1.771 mV
      - 15.76 mV
      - 3.6 uV
    * - ff_hot
-     - 1.099 mV
-     - 1.156 mV
+     - 1.104 mV
+     - 1.106 mV
      - 15.76 mV
      - 11.6 uV
    * - ff_hot_low
-     - 1.097 mV
-     - 1.153 mV
+     - 1.102 mV
+     - 1.104 mV
      - 15.76 mV
      - 11.6 uV
    * - ss_hot_lowrc
-     - 1.095 mV
-     - 1.153 mV
+     - 1.099 mV
+     - 1.102 mV
      - 15.76 mV
-     - 11.5 uV
+     - 11.6 uV
    * - ff_cold_highrc
-     - 1.787 mV
-     - 1.847 mV
+     - 1.788 mV
+     - 1.788 mV
      - 15.76 mV
-     - 3.7 uV
+     - 3.6 uV
 
-The envelope, gate and residue columns are ``signoff sim signoff/wake.toml
-tran --schematic`` at c90f4c6, with two pairs, called once for tt and
-ff_hot_low and once for the other four corners. The tran_noisy column is
-``python3 -m sizing.budget tran``, which ran ``signoff sim signoff/wake.toml
-tran_noisy --schematic`` at each corner. The envelope row holds at every
-corner, with 9.5% to spare at ss_hot_lowrc and 125 C. The sizing
-predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the bench reads 13% below
-both. About 2% of that is the gate's 15.76 mV against the source's 15.9 mV,
-where the coupling capacitor and the gate's capacitance to ground divide the
-carrier, and most of the rest is M1 running slightly below the peak of gm/ID
-(sizing/README.md). The residue stays below 12 uV against the 100 uV stretch
-row. At tt it reads 6.1 uV, and 8.0 uV with half the cap, against a hand
-figure of 9.6 uV, the carrier's 15.9 mV times M1's gate capacitance of 64 fF
-over CF's 4.49 pF, 226 uV, divided by the post-filter's 24 at 868 MHz. The
-64 fF is the sum of M1's cgg at the operating point in the probe of
-tests/test_detector_benches.py.
+The envelope, gate and residue columns are the schematic run at 858e4d3
+(Supply current), with two pairs. The tran_noisy column is ``signoff sim
+signoff/wake.toml tran_noisy --schematic -j 2`` at the same commit. The
+envelope row holds at every corner, with 9.9% to spare at ss_hot_lowrc and
+125 C. The sizing predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the
+bench reads 13% below the first at tt and 12% to 13% below the second at the
+three 125 C corners. About 2% of that is the gate's 15.76 mV against the
+source's 15.9 mV, where the coupling capacitor and the gate's capacitance to
+ground divide the carrier, and most of the rest is M1 running slightly below
+the peak of gm/ID (sizing/README.md). The residue stays below 12 uV against
+the 100 uV stretch row. At tt it reads 6.1 uV, and 8.0 uV with half the cap,
+against a hand figure of 9.6 uV, the carrier's 15.9 mV times M1's gate
+capacitance of 64 fF over CF's 4.49 pF, 226 uV, divided by the post-filter's
+24 at 868 MHz. The 64 fF is the sum of M1's cgg at the operating point in the
+probe of tests/test_detector_benches.py.
 
-Every corner takes the same noise source and the same seed, so the
-tran_noisy bench draws the same sequence at each, and its figure sits 56 uV
-to 60 uV above the noiseless one everywhere. ``python3 -m sizing.tran seeds``
-runs the bench at tt under seeds 1 to 4. Seed 1 is signoff's and gives the
-table's figure, and seeds 2, 3 and 4 put the figure 12.9 uV and 39.8 uV above
-the four-pair noiseless one and 5.0 uV below it. At tt the two-pair
-noiseless figure lies 0.13 uV below the four-pair one. Four draws cannot tell
-a small bias of the detector on the noise from the spread of the average, and
-no row reads the figure. tests/test_tran_repeat.py runs the tran_noisy deck
-twice under one seed, with the carrier at zero to keep the runs short, and
-requires equal figures.
+Every corner takes the same noise source and the same seed, so the tran_noisy
+bench draws the same sequence at each, and its figure lies between 0.6 uV
+below and 2.9 uV above the noiseless one. At cf9b677, with the source of an
+earlier generator, 539.0 uV at the gate, the same seed put it 56 uV to 60 uV
+above. ``python3 -m sizing.tran seeds`` runs the bench at tt under seeds
+1 to 4 beside one noiseless run. At 858e4d3 seed 1, signoff's, gives the
+table's figure, and seeds 2, 3 and 4 put the figure 29.2 uV above, 4.0 uV
+below and 54.2 uV above the two-pair noiseless one. The two-pair noiseless
+figure lay 0.13 uV below the four-pair one at tt at c90f4c6. Four draws
+cannot tell a small bias of the detector on the noise from the spread of the
+average, and no row reads the figure. tests/test_tran_repeat.py runs the
+tran_noisy deck twice under one seed, with the carrier at zero to keep the
+runs short, and requires equal figures.
 
 Noise
 -----
@@ -876,8 +880,7 @@ temperature and two corners share both. Every corner takes that source.
 
 Through the bench's transfer the gate source gives env 101.5 uV at ff_hot_low
 against the 102.4 uV of the noise run. The tran_noisy figures under Transient
-were run with the source of an earlier generator, 539.0 uV and 57.2 uV, and
-have not been run again with this one. tests/test_noise.py holds the
+are runs of this source. tests/test_noise.py holds the
 conversion against a hand calculation and the periodogram of a generated
 trrandom source against the density it was sized for.
 
@@ -917,8 +920,7 @@ from step to step and moved the settling time with no change in the circuit.
 The settling bounds lie 500 us after the end of each ramp, about twice the
 slowest schematic figure, which leaves room for the extracted netlist's
 capacitance and still fails a start-up that waits on a node charged by
-leakage. The figures are ``signoff sim signoff/wake.toml startup --schematic``
-at each corner, run by ``python3 -m sizing.budget``.
+leakage. The figures are the schematic run at 858e4d3 (Supply current).
 
 .. list-table::
    :header-rows: 1
@@ -929,37 +931,37 @@ at each corner, run by ``python3 -m sizing.budget``.
      - settled after 1 us ramp
      - settled after 1 ms ramp
    * - tt
-     - 432.3 nA
-     - 685.9 nA
-     - 176 us
-     - 711 us
+     - 436.6 nA
+     - 701.7 nA
+     - 164 us
+     - 697 us
    * - ss_cold
-     - 376.0 nA
-     - 571.4 nA
-     - 262 us
-     - 1147 us
+     - 372.4 nA
+     - 572.0 nA
+     - 252 us
+     - 1136 us
    * - ff_hot
-     - 468.6 nA
-     - 813.7 nA
-     - 135 us
-     - 503 us
+     - 490.3 nA
+     - 862.3 nA
+     - 113 us
+     - 467 us
    * - ff_hot_low
-     - 453.7 nA
-     - 783.2 nA
-     - 147 us
-     - 670 us
+     - 474.7 nA
+     - 829.5 nA
+     - 122 us
+     - 645 us
    * - ss_hot_lowrc
-     - 503.7 nA
-     - 851.9 nA
-     - 145 us
-     - 734 us
+     - 524.4 nA
+     - 897.3 nA
+     - 123 us
+     - 709 us
    * - ff_cold_highrc
-     - 358.9 nA
-     - 552.3 nA
-     - 231 us
-     - 818 us
+     - 355.7 nA
+     - 554.4 nA
+     - 227 us
+     - 809 us
 
-Both currents end within 0.01% of the operating point at every corner and
+Both currents end within 0.001% of the operating point at every corner and
 with both ramps. The detector current is the last to come up, because the
 gate of M1 charges through RB and the coupling capacitor and sink_gate through
 RG and CG.
@@ -980,44 +982,46 @@ and met all four rows, and the detector current settled last in each.
    * - ss_cold
      - extracted
      - 1 us
-     - 0.018%, 0.031%
-     - 299 us to 319 us
+     - 0.0032%, 0.0039%
+     - 307 us to 333 us
    * - ss_cold
      - extracted
      - 1 ms
-     - 0.013%, 0.020%
-     - 1229 us to 1253 us
+     - 0.0017%, 0.0020%
+     - 1244 us to 1271 us
    * - ff_hot
      - extracted
      - 1 us
-     - 0.0003%, 0.0002%
-     - 129 us to 139 us
+     - 0.0001%, 0.0001%
+     - 109 us to 119 us
    * - ff_hot
      - extracted
      - 1 ms
-     - 0.0003%, 0.0002%
-     - 465 us to 478 us
+     - 0.0001%, 0.0001%
+     - 435 us to 446 us
    * - ss_cold
      - schematic
      - 1 us
-     - 0.0029%, 0.014%
-     - 255 us to 273 us
+     - 0.0007%, 0.0011%
+     - 247 us to 260 us
    * - ss_cold
      - schematic
      - 1 ms
-     - 0.0032%, 0.0076%
-     - 1137 us to 1166 us
+     - 0.0003%, 0.0004%
+     - 1128 us to 1149 us
 
 The runs are ``signoff sim signoff/wake.toml startup --corner ss_cold,ff_hot
---at ramp=1u,1m --samples 40`` and the same at ss_cold with ``--schematic``,
-each sample's figures read from its run log, since signoff sim judges the
-rows on the run without mismatch only. The settling times spread by no more
-than 30 us at a corner and ramp, and the closest approach to a limit is
-1253 us against 1500 us. The extracted runs, 164 in all, took about 1,360
-CPU seconds when the same commands ran before the operating point took gmin
-stepping, about 11 minutes of CI's two cores, which CI cannot spare while the
-chain bench still needs its room (CI budget, Room for the chain bench), so
-the start-up rows keep no samples.
+--at ramp=1u,1m --samples 40 -j 2`` at 858e4d3 and the same at ss_cold with
+``--schematic``, each sample's figures read from its run log, since signoff
+sim judges the rows on the run without mismatch only. With both ramps given
+by ``--at``, signoff also judges startup_settle_fast on the 1 ms runs and
+exits with 1, a miss of the command line and not of the block. The settling
+times spread by no more than 27 us at a corner and ramp, and the closest
+approach to a limit is 1271 us against 1500 us. The extracted runs, 164 in
+all, took about 1,360 CPU seconds when the same commands ran before the
+operating point took gmin stepping, about 11 minutes of CI's two cores, which
+CI cannot spare while the chain bench still needs its room (CI budget, Room
+for the chain bench), so the start-up rows keep no samples.
 
 Loop inside the block
 ---------------------
@@ -1038,39 +1042,42 @@ loop_block_phase_margin, needs at least 45 degrees.
      - phase margin
      - gain margin
    * - tt
-     - 60.2 dB
-     - 34.6 kHz
-     - 58.7 degrees
-     - 19.4 dB
+     - 60.3 dB
+     - 35.0 kHz
+     - 61.6 degrees
+     - 20.5 dB
    * - ss_cold
-     - 63.4 dB
-     - 32.3 kHz
-     - 67.5 degrees
-     - 20.0 dB
+     - 63.5 dB
+     - 32.6 kHz
+     - 71.2 degrees
+     - 20.3 dB
    * - ff_hot
-     - 52.9 dB
-     - 29.9 kHz
-     - 59.3 degrees
-     - 23.3 dB
+     - 53.1 dB
+     - 30.4 kHz
+     - 60.9 degrees
+     - 25.2 dB
    * - ff_hot_low
-     - 52.5 dB
-     - 29.5 kHz
-     - 60.6 degrees
-     - 25.6 dB
+     - 52.7 dB
+     - 30.0 kHz
+     - 62.1 degrees
+     - 27.6 dB
    * - ss_hot_lowrc
-     - 54.1 dB
-     - 33.3 kHz
-     - 59.9 degrees
-     - 25.4 dB
+     - 54.3 dB
+     - 33.8 kHz
+     - 61.6 degrees
+     - 27.1 dB
    * - ff_cold_highrc
-     - 63.2 dB
-     - 31.2 kHz
-     - 63.3 degrees
-     - 17.4 dB
+     - 63.3 dB
+     - 31.7 kHz
+     - 67.0 degrees
+     - 17.8 dB
 
-The figures are ``signoff sim signoff/wake.toml loop_block --schematic``. The
-core moves the margin by less than 0.1 degree from the generator's own loop
-bench.
+The figures are the schematic run at 858e4d3 (Supply current). On the
+schematic the core moves the margin by at most 0.1 degree from the
+generator's own loop bench (Bias generator, Loop stability). In the extracted
+run at 09173b3 (Extracted against schematic) it lowers the margin by 0.13 to
+0.25 degrees, and the least, 58.8 degrees at tt, keeps 13.8 degrees above the
+row.
 
 Layout
 ------
@@ -1231,8 +1238,10 @@ generator.
 Extraction
 ~~~~~~~~~~
 
-signoff extracts the block with its default "c" parasitics, 2,042 fF of
-wiring capacitance in all, and every bench of the block runs on that netlist.
+signoff extracts the block with its default "c" parasitics, and every bench
+of the block runs on that netlist. In the extracted run at 09173b3
+(Extracted against schematic) it holds 267 wiring capacitors, 2,051 fF in
+all.
 The gate and env nets carry nanoamperes into picofarads, and the one fast
 path, the 868 MHz carrier from the 50 Ohm source through the coupling
 capacitor onto M1's gates, sees a few tens of ohms of gate poly against about
@@ -1240,22 +1249,27 @@ capacitor onto M1's gates, sees a few tens of ohms of gate poly against about
 no figure that a row reads, and the block keeps "c".
 A copy of the configuration that sets ``parasitics = "rc"`` on the block,
 with about 32,000 resistors in its netlist, ran the ac and supply benches at
-tt with ``signoff sim``. The bandwidth read 398.60 kHz against 398.95 kHz
-with "c" at -40 C and 1.2 V and 319.11 kHz against 319.34 kHz at 27 C and
-1.2 V, and the highest total at 125 C 722.21 nA against 722.31 nA, all
-within 0.1%. The tran bench on that netlist at tt had not finished when
-signoff's 30-minute time-out stopped it, against 965 CPU seconds with "c".
+tt with ``signoff sim`` at commit 5340a22, on the generator of 0.35 x 50 um
+segments, and was not run again on the present netlist. The bandwidth read
+398.60 kHz against 398.95 kHz with "c" at -40 C and 1.2 V and 319.11 kHz
+against 319.34 kHz at 27 C and 1.2 V, and the highest total at 125 C
+722.21 nA against 722.31 nA, all within 0.1%. The tran bench on that netlist
+at tt had not finished when signoff's 30-minute time-out stopped it, against
+965 CPU seconds with "c".
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/wake.toml`` at 415befb judged every row on the extracted
-netlist, and ``signoff sim signoff/wake.toml dc supply ac tran startup
-loop_block --schematic -j 4`` ran the same benches on the schematic. Each cell
-gives the extracted figure first. The bandwidth is the range over the
-temperature and supply sweep of the ac bench, the total is the highest over the
-supply bench's sweep, and the start-up times are the startup bench's settled
-times after the 1 us and the 1 ms ramps.
+``signoff sim signoff/wake.toml loop bias_supply bias_startup dc supply ac
+startup loop_block tran -j 4`` at 09173b3 ran every bench of the block and of
+the generator on the extracted netlist, and the schematic run at 858e4d3
+(Supply current) ran the block's benches on the schematic. The circuit and
+layout of 09173b3 are those of 858e4d3, whose later commits changed notes,
+the noise source and a comment only. Each cell gives the extracted figure
+first. The bandwidth is the range over the temperature and supply sweep of
+the ac bench, the total is the highest over the supply bench's sweep, and the
+start-up times are the startup bench's settled times after the 1 us and the
+1 ms ramps.
 
 .. list-table::
    :header-rows: 1
@@ -1268,47 +1282,47 @@ times after the 1 us and the 1 ms ramps.
      - start-up, us
      - loop margin, degrees
    * - tt
-     - 233.2 to 407.6 / 249.9 to 437.3
-     - 1.433 / 1.440
+     - 243.5 to 404.3 / 261.2 to 433.9
+     - 1.4339 / 1.4407
      - 5.96 / 6.14
-     - 722.3 / 719.1
-     - 176, 752 / 176, 711
-     - 56.6 / 58.7
+     - 764.2 / 761.0
+     - 165, 751 / 164, 697
+     - 58.8 / 61.6
    * - ss_cold
-     - 190.6 to 322.0 / 202.4 to 342.2
-     - 1.764 / 1.769
+     - 198.7 to 319.3 / 211.2 to 339.4
+     - 1.7656 / 1.7710
      - 3.58 / 3.62
-     - 655.7 / 652.3
-     - 308, 1,240 / 262, 1,147
-     - 64.2 / 67.5
+     - 692.6 / 689.3
+     - 319, 1,257 / 252, 1,136
+     - 67.2 / 71.2
    * - ff_hot
-     - 294.6 to 531.2 / 318.9 to 575.9
-     - 1.092 / 1.099
-     - 11.05 / 11.58
-     - 816.8 / 813.7
-     - 134, 472 / 135, 503
-     - 58.2 / 59.3
+     - 308.2 to 526.9 / 334.1 to 571.8
+     - 1.0961 / 1.1036
+     - 11.07 / 11.62
+     - 865.5 / 862.3
+     - 114, 440 / 113, 467
+     - 59.1 / 60.9
    * - ff_hot_low
      - as ff_hot
-     - 1.089 / 1.097
-     - 11.05 / 11.59
+     - 1.0946 / 1.1023
+     - 11.07 / 11.63
      - as ff_hot
-     - 147, 654 / 147, 670
-     - 59.4 / 60.6
+     - 123, 634 / 122, 645
+     - 60.2 / 62.1
    * - ss_hot_lowrc
-     - 326.0 to 564.0 / 352.6 to 610.0
-     - 1.092 / 1.096
-     - 11.01 / 11.50
-     - 885.8 / 882.4
-     - 146, 663 / 145, 734
-     - 58.4 / 59.9
+     - 339.2 to 559.7 / 367.3 to 605.6
+     - 1.0955 / 1.0992
+     - 11.04 / 11.56
+     - 933.5 / 930.2
+     - 124, 646 / 123, 709
+     - 59.5 / 61.6
    * - ff_cold_highrc
-     - 171.3 to 302.7 / 182.2 to 322.5
-     - 1.774 / 1.787
-     - 3.60 / 3.66
-     - 602.7 / 599.6
-     - 232, 868 / 231, 818
-     - 60.7 / 63.2
+     - 179.7 to 300.0 / 191.2 to 319.9
+     - 1.7757 / 1.7884
+     - 3.58 / 3.65
+     - 640.5 / 637.3
+     - 222, 876 / 227, 809
+     - 63.7 / 67.0
 
 .. list-table::
    :header-rows: 1
@@ -1317,36 +1331,36 @@ times after the 1 us and the 1 ms ramps.
      - extracted
      - schematic
    * - detector current at tt, -40 C to 125 C
-     - 405.1 to 435.0 nA
-     - 403.8 to 435.0 nA
+     - 422.4 to 438.5 nA
+     - 422.1 to 438.5 nA
    * - output sigma, 40 samples at tt
-     - 5.31 mV
-     - 5.70 mV
+     - 4.41 mV
+     - 3.85 mV
    * - supply rejection, least
-     - 43.1 dB at ff_cold_highrc
-     - 44.1 dB at ff_cold_highrc
+     - 44.2 dB at ff_hot_low
+     - 45.4 dB at ff_cold_highrc
    * - generator loop margin, least
-     - 56.9 degrees at tt
-     - 58.7 degrees at tt (Bias generator, Extracted against schematic)
+     - 59.0 degrees at tt
+     - 61.0 degrees at ff_hot (Bias generator, Loop stability)
 
-Every row but area passes on the extracted netlist at every corner. The
+Every row that the two runs read is met on both netlists at every corner. The
 wiring adds capacitance to the detector node, the bank's sheet over its
-shield among it, so the bandwidth falls by 6% to 8% and keeps 21 kHz above
-its lower bound at ff_cold_highrc. The envelope falls by at most 0.8%, and
-its least figure, 1.089 mV at ff_hot_low, keeps 89 uV above the row. The
-start-up after the 1 us ramp at ss_cold is 46 us slower, still 192 us inside
-its row, and the slowest settling after the 1 ms ramp, 1,240 us, keeps
-260 us.
+shield among it, so the bandwidth falls by 6% to 8% and keeps 30 kHz above
+its lower bound at ff_cold_highrc. The envelope falls by at most 0.7%, and
+its least figure, 1.0946 mV at ff_hot_low, keeps 95 uV above the row. The
+start-up after the 1 us ramp at ss_cold is 67 us slower, still 181 us inside
+its row, and the slowest settling after the 1 ms ramp, 1,257 us, keeps
+243 us.
 
-The noise and tran_noisy benches, which no row reads, ran on the extracted
-netlist at every corner in ``python3 -m sizing.budget --extracted -j 4`` at
-commit 5340a22, with the generator of 0.35 x 50 um segments, and have not
-been run on the extracted netlist of the present generator. The band noise at
-env was 80.5 uV to 109.4 uV and at env minus env_ref 93.2 uV to 120.4 uV,
-against 82.5 uV to 112.2 uV and 95.0 uV to 123.6 uV on that commit's
-schematic. The noisy envelope was 1.049 mV to 1.729 mV, 1.391 mV at tt. The
-present schematic reads 79.4 uV to 108.8 uV at env and 94.3 uV to 123.0 uV at
-env minus env_ref (Noise).
+The noise bench, which no row reads, ran on the extracted netlist at every
+corner in ``signoff sim signoff/wake.toml noise`` at commit 7d4692f, on the
+present generator. It gave 75.5 uV to 101.8 uV at env and 92.1 uV to
+120.4 uV at env minus env_ref, against 76.3 uV to 104.1 uV and 93.7 uV to
+123.5 uV on the schematic (Noise). The tran_noisy bench ran on the extracted
+netlist only in ``python3 -m sizing.budget --extracted -j 4`` at commit
+5340a22, with the generator of 0.35 x 50 um segments and its noise source,
+and gave a noisy envelope of 1.049 mV to 1.729 mV, 1.391 mV at tt. It has not
+been run on the extracted netlist of the present generator.
 
 Crossings
 ---------
@@ -1356,7 +1370,8 @@ lock's six. ``python3 -m sizing.bias block_crossings`` runs the dc and start-up
 benches, without mismatch, at ss and sf with low resistors and capacitors at
 125 C and 1.2 V, and at ff and fs with high ones at -40 C and 1.95 V. Two of
 them are corners of the lock already and agree with signoff's runs. It writes
-build/bias_work/block_crossings.txt; CI does not run it.
+build/bias_work/block_crossings.txt, and CI does not run it. The table is its
+run at 858e4d3.
 
 .. list-table::
    :header-rows: 1
@@ -1367,31 +1382,31 @@ build/bias_work/block_crossings.txt; CI does not run it.
      - total
      - settled after 1 us and 1 ms ramps
    * - ss, low, 125 C, 1.2 V (ss_hot_lowrc)
-     - 239.7 mV
-     - 503.7 nA
-     - 851.9 nA
-     - 149 us, 739 us
+     - 348.0 mV
+     - 524.4 nA
+     - 897.3 nA
+     - 123 us, 709 us
    * - sf, low, 125 C, 1.2 V
-     - 207.4 mV
-     - 431.7 nA
-     - 750.4 nA
-     - 156 us, 722 us
+     - 306.9 mV
+     - 453.5 nA
+     - 797.4 nA
+     - 124 us, 690 us
    * - ff, high, -40 C, 1.95 V (ff_cold_highrc)
-     - 343.5 mV
-     - 358.9 nA
-     - 552.3 nA
-     - 237 us, 823 us
+     - 282.5 mV
+     - 355.7 nA
+     - 554.4 nA
+     - 227 us, 809 us
    * - fs, high, -40 C, 1.95 V
-     - 375.9 mV
-     - 393.8 nA
-     - 603.1 nA
-     - 236 us, 791 us
+     - 319.8 mV
+     - 389.9 nA
+     - 604.2 nA
+     - 225 us, 777 us
 
 The block starts and settles within the start-up rows' bounds at every
 crossing, and its currents stay inside the current rows at the crossing's one
 supply, which is not the sweep that those rows call for.
 doc/bias_generator.rst gives the supply sweep of the bias generator at the sf
-and fs crossings. At sf with low resistors env sits at 207 mV, about 60 mV
+and fs crossings. At sf with low resistors env sits at 306.9 mV, about 159 mV
 above the 148 mV that M2 needs to saturate at 125 C in the report of
 ``python3 -m sizing``.
 
