@@ -6,8 +6,8 @@ current from the gate-source voltage of an nfet across a resistor, and mirrors
 the sum into the reference unit of the sink row, a gate-bias branch and a
 replica. Low-pass filters on the reference unit's gate line and on vg1 keep
 the noise of those branches out of M2 and the gate of M1. All resistors are
-0.35 x 100 um segments of res_xhigh_po_0p35 from one array, so that their
-ratios track. A segment is 733.7 kOhm at tt and 27 C by hand from the kit's
+0.35 x 100 um segments of res_xhigh_po_0p35, drawn alike in three arrays, so
+that their ratios track. A segment is 733.7 kOhm at tt and 27 C by hand from the kit's
 model with its temperature coefficients restored, and the 100 um case of the
 single-resistor run in tests/test_resistor_temperature.py reads the same
 within 1 Ohm. The netlist is spice/bias_generator.spice, and the block around
