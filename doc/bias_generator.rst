@@ -1024,7 +1024,8 @@ The cell leaves two rectangles free from met3 to met5 for the banks of the
 block, each 1.2 um clear of the generator's own met3, met4 and met5.
 ``wake::free_region`` checks them as it draws and stores them in the cell's
 property free_region, which the block's layout reads from the built
-bias_generator.mag. The bounds are in um from the cell's origin.
+bias_generator.mag. The bounds are in um from the cell's origin, as the build
+at 2e68b39 stores them.
 
 .. list-table::
    :header-rows: 1
@@ -1039,8 +1040,8 @@ bias_generator.mag. The bounds are in um from the cell's origin.
      - 45.31 x 36.75 um, 1,665 um2
    * - 2
      - the middle of the column, above CV
-     - 54.97, 53.13 to 80.23, 107.28
-     - 25.26 x 54.15 um, 1,368 um2
+     - 54.22, 53.13 to 80.23, 107.28
+     - 26.01 x 54.15 um, 1,408 um2
 
 Area
 ~~~~
@@ -1061,13 +1062,13 @@ vss ring. signoff's LVS reports 10,716 um2, the bounding box of the GDS.
    * - Miller bank and CG over the arrays, CV over the column
      - 1,065 um2, 859 um2 and 608 um2
    * - free region, over the arrays and the column
-     - 3,033 um2
+     - 3,073 um2
 
 The earlier cell, on 104 segments of 0.35 x 50 um with three m3_1 banks, took
 10,248 um2 and left nothing free above met2. The present cell is 416 um2
 larger on the ground, since the split rows add rings and dummies and the
 column packs less closely than shelves under a wide array, but it leaves
-3,033 um2 on met3 to met5 to the block. The longer segment sheds segment
+3,073 um2 on met3 to met5 to the block. The longer segment sheds segment
 ends and halves the bodies, yet the arrays' area follows the resistance that
 they hold. The sink line filter's shorter string and the level element give
 up 22 lengths of 50 um between them.
