@@ -1,11 +1,10 @@
 lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
 package require wake
-source [file join [file dirname [info script]] .. sizing sizes.tcl]
 
-# the envelope filter CF from env to vss over its own shield
-set cf [dict get $wake::sizes cf]
+# sixteen m3_1 units from env to vss over their own shield
+# The test bank keeps its own size, apart from CF's, so that the mim bench
+# and the figures of doc/primitives.rst stay those of this bank.
 wake::begin mim_array
-wake::mim_array -w [dict get $cf w] -l [dict get $cf l] -rows [dict get $cf rows] \
-    -columns [dict get $cf columns] -top env -bottom vss -shield shield
+wake::mim_array -w 11.7 -l 11.7 -rows 4 -columns 4 -top env -bottom vss -shield shield
 wake::finish mim_array
 quit -noprompt

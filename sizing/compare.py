@@ -47,6 +47,15 @@ def whole_periods(seconds):
     return math.ceil(seconds * CARRIER_HZ) / CARRIER_HZ
 
 
+def bank_lines(sizes):
+    """CF's stacked sites on env, sized by the sizes file."""
+    lines = []
+    for site in range(sizes.cf_rows * sizes.cf_columns):
+        lines += [f"Xcf_lower{site} env 0 sky130_fd_pr__cap_mim_m3_1 w={{cf_w}} l={{cf_l}}",
+                  f"Xcf_upper{site} 0 env sky130_fd_pr__cap_mim_m3_2 w={{cf_upper_w}} l={{cf_l}}"]
+    return "\n".join(lines)
+
+
 def follower(design, m1_sweep, folder=BUILD, sizes_path=SIZES_SPICE, kit=KIT):
     """Mean env with and without carrier, the ac pole and the DC level of env."""
     limits = read_limits()
@@ -62,6 +71,7 @@ def follower(design, m1_sweep, folder=BUILD, sizes_path=SIZES_SPICE, kit=KIT):
         "temp": f"{limits.temp:g}",
         "vdd": f"{limits.vdd:g}",
         "gate": f"{gate:.6g}",
+        "bank": bank_lines(sizes),
         "carrier_peak": f"{CARRIER_PEAK:g}",
         "carrier_hz": f"{CARRIER_HZ:g}",
         "carrier_on": f"{carrier_on:.6g}",

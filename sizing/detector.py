@@ -5,12 +5,12 @@ import numpy as np
 
 from . import SizingError
 from .targets import (
-    CARRIER_PEAK, DETECTOR_CURRENT, ENV_LOW, M1_IC_MAX, M1_L, M1_START_W, M1_UNITS,
-    MIM_AREA_CAP, MIM_GROWTH, MIM_UNIT, POLE_SPREAD, POLE_TARGET, REFERENCE_CURRENT,
-    SINK_L, SINK_START_W, TEMPERATURES, WIDTH_GRID, thermal_voltage)
+    CARRIER_PEAK, CF_COLUMNS, CF_L_RANGE, CF_ROWS, CF_W, DETECTOR_CURRENT, ENV_LOW, M1_IC_MAX,
+    M1_L, M1_START_W, M1_UNITS, MIM_CORNERS, POLE_TARGET, POLE_WINDOW, REFERENCE_CURRENT,
+    SINK_L, SINK_START_W, SPAN_ENDS, STACK_GAP, STACK_NARROWING, STACK_PLATE_WIRING,
+    STACK_SURROUND, TEMPERATURES, WIDTH_GRID, thermal_voltage)
 
 HOT = max(TEMPERATURES)
-BANK_COUNT_MAX = 400
 
 
 @dataclass(frozen=True)
@@ -34,8 +34,12 @@ class Sizes:
         return self.m1_units * self.m1_w
 
     @property
+    def cf_upper_w(self):
+        return round(self.cf_w - STACK_NARROWING, 6)
+
+    @property
     def cf(self):
-        return self.cf_rows * self.cf_columns * mim_capacitance(self.cf_w, self.cf_l)
+        return stacked_capacitance(self.cf_rows, self.cf_columns, self.cf_w, self.cf_l)
 
 
 @dataclass(frozen=True)
@@ -70,8 +74,24 @@ def saturation_voltage(ic, celsius):
     return thermal_voltage(celsius) * (2 * math.sqrt(ic + 0.25) + 3)
 
 
-def mim_capacitance(w, l):
-    return MIM_AREA_CAP * (w + MIM_GROWTH) * (l + MIM_GROWTH)
+def mim_capacitance(w, l, cap="nom"):
+    area, growth = MIM_CORNERS[cap]
+    return area * (w + growth) * (l + growth)
+
+
+def stacked_capacitance(rows, columns, w, l, cap="nom"):
+    site = mim_capacitance(w, l, cap) + mim_capacitance(w - STACK_NARROWING, l, cap)
+    return rows * columns * site
+
+
+def plate_wiring(rows, columns, w, l):
+    width = columns * w + (columns - 1) * STACK_GAP + 2 * STACK_SURROUND
+    length = rows * l + (rows - 1) * STACK_GAP + 2 * STACK_SURROUND
+    return STACK_PLATE_WIRING * width * length
+
+
+def cf_capacitance(l, cap="nom"):
+    return stacked_capacitance(CF_ROWS, CF_COLUMNS, CF_W, l, cap)
 
 
 def follower_conductance(current, n, celsius):
@@ -107,11 +127,11 @@ def envelope_rule(step, minimum):
                 f"at least {minimum * 1e3:g} mV")
 
 
-def bandwidth_rule(pole, minimum, maximum):
-    low, high = POLE_SPREAD[0] * pole, POLE_SPREAD[1] * pole
+def bandwidth_rule(span, minimum, maximum):
+    low, high = span
     return Rule("pole_spread", low >= minimum and high <= maximum,
-                f"pole {pole / 1e3:.0f} kHz spreads over {low / 1e3:.0f} to "
-                f"{high / 1e3:.0f} kHz, inside {minimum / 1e3:g} to {maximum / 1e3:g} kHz")
+                f"extracted bandwidth spreads over {low / 1e3:.1f} to {high / 1e3:.1f} kHz, "
+                f"inside {minimum / 1e3:g} to {maximum / 1e3:g} kHz")
 
 
 # sizing
@@ -133,12 +153,39 @@ def mirror_units(detector_current, reference_current):
     return round(ratio)
 
 
-def bank_shape(capacitance):
-    """Rows and columns of a square or near-square bank nearest the capacitance."""
-    wanted = capacitance / mim_capacitance(MIM_UNIT, MIM_UNIT)
-    shapes = [(rows, columns) for rows in range(1, int(math.isqrt(BANK_COUNT_MAX)) + 1)
-              for columns in (rows, rows + 1)]
-    return min(shapes, key=lambda shape: abs(shape[0] * shape[1] - wanted))
+def extracted_span(gm, l):
+    """Lowest and highest extracted bandwidth with CF's sites of length l."""
+    wiring = plate_wiring(CF_ROWS, CF_COLUMNS, CF_W, l)
+    return tuple(end.conductance * gm
+                 / (2 * math.pi * (cf_capacitance(l, end.cap) + wiring + end.node + end.wiring))
+                 for end in SPAN_ENDS)
+
+
+def span_centre(gm, l):
+    low, high = extracted_span(gm, l)
+    return math.sqrt(low * high)
+
+
+def centred_length(gm):
+    """Length, off the grid, that centres the extracted span on the target."""
+    shortest, longest = CF_L_RANGE
+    if not span_centre(gm, longest) <= POLE_TARGET <= span_centre(gm, shortest):
+        raise SizingError(f"no CF length from {shortest:g} to {longest:g} um centres the "
+                          f"extracted bandwidth on {POLE_TARGET / 1e3:g} kHz")
+    for _ in range(60):
+        middle = (shortest + longest) / 2
+        if span_centre(gm, middle) > POLE_TARGET:
+            shortest = middle
+        else:
+            longest = middle
+    return (shortest + longest) / 2
+
+
+def stacked_length(capacitance):
+    """Length on the grid whose CF is nearest the capacitance."""
+    first, last = (round(length / WIDTH_GRID) for length in CF_L_RANGE)
+    lengths = [round(step * WIDTH_GRID, 6) for step in range(first, last + 1)]
+    return min(lengths, key=lambda l: abs(cf_capacitance(l) - capacitance))
 
 
 def size_detector(m1_device, sink_device, limits):
@@ -156,14 +203,16 @@ def size_detector(m1_device, sink_device, limits):
     m2_vdsat = saturation_voltage(m2_ic, HOT)
     m2_units = mirror_units(DETECTOR_CURRENT, REFERENCE_CURRENT)
 
-    # CF for the typical pole with M1's body on its source
+    # CF, the stacked length that centres the extracted span, M1's body on its source
     gm = follower_conductance(DETECTOR_CURRENT, m1_device.n, limits.temp)
-    rows, columns = bank_shape(gm / (2 * math.pi * POLE_TARGET))
+    cf_target = cf_capacitance(centred_length(gm))
+    cf_l = stacked_length(cf_target)
+    span = extracted_span(gm, cf_l)
 
     sizes = Sizes(
         m1_units=M1_UNITS, m1_w=m1_w, m1_l=M1_L,
         m2_units=m2_units, m2_w=m2_w, m2_l=SINK_L, reference_units=1,
-        cf_rows=rows, cf_columns=columns, cf_w=MIM_UNIT, cf_l=MIM_UNIT,
+        cf_rows=CF_ROWS, cf_columns=CF_COLUMNS, cf_w=CF_W, cf_l=cf_l,
         detector_current=DETECTOR_CURRENT, reference_current=REFERENCE_CURRENT)
     pole = gm / (2 * math.pi * sizes.cf)
     steps = {celsius: envelope_step(CARRIER_PEAK, m1_device.n, celsius)
@@ -172,7 +221,7 @@ def size_detector(m1_device, sink_device, limits):
     design = Design(sizes)
     design.figures.update(
         m1_ic=m1_ic, m2_ic=m2_ic, m2_vdsat=m2_vdsat, m2_headroom=ENV_LOW - m2_vdsat,
-        gm=gm, cf=sizes.cf, pole=pole,
+        gm=gm, cf=sizes.cf, cf_target=cf_target, pole=pole, span=span,
         mirror_current=REFERENCE_CURRENT * m2_units / sizes.reference_units,
         steps=steps,
         square_law_steps={celsius: envelope_step_square_law(CARRIER_PEAK, m1_device.n, celsius)
@@ -181,5 +230,6 @@ def size_detector(m1_device, sink_device, limits):
         m1_rule(m1_ic),
         sink_rule(m2_vdsat),
         envelope_rule(steps[HOT], limits.envelope_min),
-        bandwidth_rule(pole, limits.bandwidth_min, limits.bandwidth_max)]
+        bandwidth_rule(span, max(POLE_WINDOW[0], limits.bandwidth_min),
+                       min(POLE_WINDOW[1], limits.bandwidth_max))]
     return design

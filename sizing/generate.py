@@ -14,10 +14,17 @@ def groups(sizes):
     }
 
 
+def word(value):
+    return value if isinstance(value, str) else f"{value:g}"
+
+
+# The netlist takes the upper unit's width, and the layout the bank's kind.
 def spice_text(sizes):
     lines = [f"* {GENERATED}"]
-    for group, values in groups(sizes).items():
-        pairs = " ".join(f"{group}_{key}={value:g}" for key, value in values.items())
+    found = groups(sizes)
+    found["cf"]["upper_w"] = sizes.cf_upper_w
+    for group, values in found.items():
+        pairs = " ".join(f"{group}_{key}={word(value)}" for key, value in values.items())
         lines.append(f".param {pairs}")
     lines.append(f".param detector_current={sizes.detector_current * 1e9:g}n "
                  f"reference_current={sizes.reference_current * 1e9:g}n")
@@ -26,8 +33,10 @@ def spice_text(sizes):
 
 def tcl_text(sizes):
     lines = [f"# {GENERATED}", "namespace eval wake {", "    variable sizes {"]
-    for group, values in groups(sizes).items():
-        pairs = " ".join(f"{key} {value:g}" for key, value in values.items())
+    found = groups(sizes)
+    found["cf"] = {"kind": "stacked", **found["cf"]}
+    for group, values in found.items():
+        pairs = " ".join(f"{key} {word(value)}" for key, value in values.items())
         lines.append(f"        {group} {{{pairs}}}")
     lines += ["    }", "}"]
     return "\n".join(lines) + "\n"

@@ -1,4 +1,4 @@
-from .targets import CARRIER_PEAK, TEMPERATURES
+from .targets import CARRIER_PEAK, SPAN_ENDS, TEMPERATURES
 
 
 def device_table(sweeps, extracted, slopes):
@@ -25,8 +25,10 @@ def design_table(design):
         f"| IC {figures['m2_ic']:.3f} at {sizes.reference_current * 1e9:g} nA a unit, "
         f"saturation {figures['m2_vdsat'] * 1e3:.0f} mV when hot, "
         f"headroom {figures['m2_headroom'] * 1e3:.0f} mV |",
-        f"| CF | {sizes.cf_rows} x {sizes.cf_columns} cap_mim_m3_1 of "
-        f"{sizes.cf_w:g} x {sizes.cf_l:g} um | {figures['cf'] * 1e12:.3f} pF |",
+        f"| CF | {sizes.cf_rows} x {sizes.cf_columns} stacked sites, cap_mim_m3_1 of "
+        f"{sizes.cf_w:g} x {sizes.cf_l:g} um under cap_mim_m3_2 of {sizes.cf_upper_w:g} x "
+        f"{sizes.cf_l:g} um | {figures['cf'] * 1e12:.4f} pF, target "
+        f"{figures['cf_target'] * 1e12:.4f} pF |",
     ]
 
 
@@ -34,7 +36,9 @@ def prediction_table(design):
     figures = design.figures
     lines = ["| prediction | value |", "|---|---|",
              f"| gm of M1 | {figures['gm'] * 1e6:.2f} uS |",
-             f"| envelope pole | {figures['pole'] * 1e-3:.1f} kHz |",
+             f"| envelope pole on CF alone | {figures['pole'] * 1e-3:.1f} kHz |",
+             *(f"| extracted bandwidth at {end.corner} | {pole * 1e-3:.1f} kHz |"
+               for end, pole in zip(SPAN_ENDS, figures["span"])),
              f"| mirror current | {figures['mirror_current'] * 1e9:.1f} nA |"]
     for celsius in TEMPERATURES:
         lines.append(f"| step for {CARRIER_PEAK * 1e3:g} mV at {celsius:g} C "

@@ -4,6 +4,6 @@ namespace eval wake {
         m1 {units 11 w 3.64 l 0.5}
         m2 {units 11 w 1 l 4}
         reference {units 1 w 1 l 4}
-        cf {rows 4 columns 4 w 11.7 l 11.7}
+        cf {kind stacked rows 2 columns 1 w 22 l 20.26}
     }
 }

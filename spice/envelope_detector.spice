@@ -30,31 +30,20 @@ Xm2_8 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
 Xm2_9 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
 Xm2_10 detect sink_gate vss vss sky130_fd_pr__nfet_01v8 w={m2_w} l={m2_l}
 
-* CF, envelope filter
-Xcf0 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf1 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf2 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf3 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf4 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf5 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf6 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf7 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf8 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf9 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf10 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf11 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf12 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf13 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf14 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
-Xcf15 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+* CF, envelope filter on stacked sites
+Xcf_lower0 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf_upper0 vss detect sky130_fd_pr__cap_mim_m3_2 w={cf_upper_w} l={cf_l}
+Xcf_lower1 detect vss sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+Xcf_upper1 vss detect sky130_fd_pr__cap_mim_m3_2 w={cf_upper_w} l={cf_l}
 
 * post-filter to env
 * M1's gate capacitance couples the carrier onto the detector node, about
-* 200 uV peak on CF alone. About 11 kOhm and 0.4 pF, a pole near 37 MHz,
-* take it below the residue row, and the small capacitor keeps the
-* envelope pole within 8% of CF's.
+* 290 uV peak on CF alone. About 11 kOhm and 0.4 pF, a pole near 37 MHz,
+* take it below the residue row, and the small capacitor takes about a
+* tenth off the envelope pole.
 Xrp detect env vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=1.5
-Xcp env vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Xcp_lower0 env vss sky130_fd_pr__cap_mim_m3_1 w=22 l=4.54
+Xcp_upper0 vss env sky130_fd_pr__cap_mim_m3_2 w=20.36 l=4.54
 
 * RB, gate bias from vg1
 * Two segments, about 0.73 MOhm at tt, put the high-pass of RB with the
@@ -65,7 +54,8 @@ Xrb0 vg1 rb_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrb1 rb_1 rf_in vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 
 * CR, filter of env_ref
-Xcr0 env_ref vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-Xcr1 env_ref vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-Xcr2 env_ref vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+Xcr_lower0 env_ref vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=25.8
+Xcr_upper0 vss env_ref sky130_fd_pr__cap_mim_m3_2 w=18.76 l=25.8
+Xcr_lower1 env_ref vss sky130_fd_pr__cap_mim_m3_1 w=20.4 l=25.8
+Xcr_upper1 vss env_ref sky130_fd_pr__cap_mim_m3_2 w=18.76 l=25.8
 .ends envelope_detector

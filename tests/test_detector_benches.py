@@ -77,19 +77,27 @@ def mirror_ratio():
 
 
 def bank_capacitance():
-    count = len(units("Xcf", DETECTOR, "cf_w", "cf_l"))
-    return count * mim_capacitance(size("cf_w"), size("cf_l"))
+    """CF, both MiMs of each stacked site."""
+    lowers = units("Xcf_lower", DETECTOR, "cf_w", "cf_l")
+    uppers = units("Xcf_upper", DETECTOR, "cf_upper_w", "cf_l")
+    if len(lowers) != len(uppers):
+        raise AssertionError(f"{DETECTOR} has {len(lowers)} lower and {len(uppers)} upper CF units")
+    return (len(lowers) * mim_capacitance(size("cf_w"), size("cf_l"))
+            + len(uppers) * mim_capacitance(size("cf_upper_w"), size("cf_l")))
 
 
 def post_filter_capacitance():
-    """The post-filter's MiM on env, whose size the schematic gives in um."""
+    """The post-filter's MiMs on env, whose sizes the schematic gives in um."""
     lines = [line for line in DETECTOR.read_text().splitlines() if line.lower().startswith("xcp")]
-    if len(lines) != 1:
-        raise AssertionError(f"{DETECTOR} has {len(lines)} Xcp instances, not one")
-    found = dict(re.findall(r"\b([wl])=([\d.]+)\b", lines[0]))
-    if set(found) != {"w", "l"}:
-        raise AssertionError(f"{lines[0]!r} gives no literal w and l")
-    return mim_capacitance(float(found["w"]), float(found["l"]))
+    if not lines:
+        raise AssertionError(f"{DETECTOR} has no Xcp instance")
+    total = 0.0
+    for line in lines:
+        found = dict(re.findall(r"\b([wl])=([\d.]+)\b", line))
+        if set(found) != {"w", "l"}:
+            raise AssertionError(f"{line!r} gives no literal w and l")
+        total += mim_capacitance(float(found["w"]), float(found["l"]))
+    return total
 
 
 # hand figures
@@ -210,8 +218,10 @@ def test_bandwidth_is_not_the_grounded_body_figure(ac_run):
 
 
 def test_bank_is_the_planned_filter():
-    # sixteen 11.7 um MiM units of 2 fF/um2, about 4.5 pF
-    assert bank_capacitance() == pytest.approx(16 * 2e-15 * 11.85 ** 2, rel=1e-9)
+    # two stacked sites of 22 um, a 20.36 um m3_2 over each m3_1, 2 fF/um2, about 3.5 pF
+    length = size("cf_l") + 0.15
+    assert bank_capacitance() == pytest.approx(2 * 2e-15 * (22.15 + 20.51) * length, rel=1e-9)
+    assert bank_capacitance() == pytest.approx(3.5e-12, rel=0.02)
 
 
 @pytest.mark.parametrize(("factor", "accepted"), [

@@ -18,14 +18,15 @@ from sizing import SizingError  # noqa: E402
 from sizing.characterise import characterise, devices  # noqa: E402
 from sizing.compare import TOLERANCE, agrees, follower, mirror  # noqa: E402
 from sizing.detector import (  # noqa: E402
-    bandwidth_rule, bank_shape, envelope_rule, envelope_step, envelope_step_square_law,
-    m1_rule, mirror_units, sink_rule, size_detector)
+    bandwidth_rule, cf_capacitance, centred_length, envelope_rule, envelope_step,
+    envelope_step_square_law, m1_rule, mirror_units, sink_rule, size_detector, span_centre,
+    stacked_length)
 from sizing.extract import Device, ekv_ratio, extract, fraction_ic, slope_factor  # noqa: E402
 from sizing.generate import GENERATED, outputs  # noqa: E402
 from sizing.ngspice import figures, fill, kit_library  # noqa: E402
 from sizing.targets import (  # noqa: E402
-    DETECTOR_CURRENT, ENV_LOW, ENV_TYPICAL, M1_L, M1_UNITS, SIZES_SPICE, SIZES_TCL,
-    read_limits, thermal_voltage)
+    DETECTOR_CURRENT, ENV_LOW, ENV_TYPICAL, M1_L, M1_UNITS, POLE_TARGET, SIZES_SPICE, SIZES_TCL,
+    STACK_NARROWING, read_limits, thermal_voltage)
 from sizing.sweep import SweepError, read_sweep  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -131,13 +132,14 @@ def test_spice_and_tcl_hold_one_sizing():
               "    dict for {key value} $values { puts \"${group}_$key $value\" }\n"
               "}\n")
     done = subprocess.run([tclsh], input=script, capture_output=True, text=True, check=True)
-    from_tcl = {name: float(value) for name, value in
-                (line.split() for line in done.stdout.splitlines())}
+    from_tcl = dict(line.split() for line in done.stdout.splitlines())
     from_spice = {name: float(value) for name, value in
                   re.findall(r"(\w+)=(\S+)", SIZES_SPICE.read_text())
                   if not name.endswith("_current")}
+    assert from_tcl.pop("cf_kind") == "stacked"
+    assert from_spice.pop("cf_upper_w") == pytest.approx(from_spice["cf_w"] - STACK_NARROWING)
     assert from_tcl
-    assert from_tcl == from_spice
+    assert {name: float(value) for name, value in from_tcl.items()} == from_spice
 
 
 # extraction on the synthetic EKV sweep
@@ -265,12 +267,11 @@ def test_envelope_rule(step, passed):
     assert envelope_rule(step, read_limits().envelope_min).passed is passed
 
 
-@pytest.mark.parametrize(("pole", "passed"), [
-    (400e3, True), (150e3 / 0.45 * 1.001, True), (150e3 / 0.45 * 0.999, False),
-    (500e3 * 0.999, True), (500e3 * 1.001, False)])
-def test_pole_spread_rule(pole, passed):
-    limits = read_limits()
-    assert bandwidth_rule(pole, limits.bandwidth_min, limits.bandwidth_max).passed is passed
+@pytest.mark.parametrize(("span", "passed"), [
+    ((228e3, 702e3), True), ((200e3, 800e3), True), ((199.9e3, 702e3), False),
+    ((228e3, 800.1e3), False)])
+def test_pole_spread_rule(span, passed):
+    assert bandwidth_rule(span, 200e3, 800e3).passed is passed
 
 
 def test_mirror_is_one_to_eleven():
@@ -279,9 +280,38 @@ def test_mirror_is_one_to_eleven():
         mirror_units(440e-9, 30e-9)
 
 
-def test_bank_shape_is_near_square():
-    assert bank_shape(4.65e-12) == (4, 4)
-    assert bank_shape(5.6e-12) == (4, 5)
+# CF's stacked length
+
+@pytest.mark.parametrize(("share", "length"), [
+    (0.0, 20.26), (0.49, 20.26), (0.51, 20.27), (-0.49, 20.26), (-0.51, 20.25)])
+def test_stacked_length_is_the_nearest_on_the_grid(share, length):
+    step = cf_capacitance(20.27) - cf_capacitance(20.26)
+    assert stacked_length(cf_capacitance(20.26) + share * step) == length
+
+
+def test_stacked_length_stays_in_the_kit_range():
+    assert stacked_length(0.0) == 2.0
+    assert stacked_length(1.0) == 30.0
+
+
+def test_centred_length_centres_the_extracted_span():
+    gm = 11.69e-6
+    assert span_centre(gm, centred_length(gm)) == pytest.approx(POLE_TARGET, rel=1e-9)
+    assert centred_length(1.2 * gm) > centred_length(gm)
+
+
+def test_no_length_for_a_far_conductance_fails():
+    with pytest.raises(SizingError, match="no CF length"):
+        centred_length(1e-3)
+
+
+def test_sized_cf_lies_within_half_a_grid_step_of_its_target(characterised):
+    design = characterised[3]
+    length = design.sizes.cf_l
+    half_step = (cf_capacitance(length + 0.01) - cf_capacitance(length)) / 2
+    assert abs(design.sizes.cf - design.figures["cf_target"]) <= half_step * 1.000001
+    low, high = design.figures["span"]
+    assert math.sqrt(low * high) == pytest.approx(POLE_TARGET, rel=0.001)
 
 
 # envelope step

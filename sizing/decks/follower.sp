@@ -8,7 +8,7 @@ Vdrain drain 0 @vdd@
 Vgate gate 0 dc @gate@ ac 1 sin(@gate@ @carrier_peak@ @carrier_hz@ @carrier_on@)
 Xm1 drain gate env env sky130_fd_pr__nfet_01v8 w={m1_units*m1_w} l={m1_l}
 Isink env 0 {detector_current}
-Xcf env 0 sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l} m={cf_rows*cf_columns}
+@bank@
 .save v(env)
 
 .control

@@ -29,8 +29,8 @@ A rule that fails stops the run before the sizes are written, and the report nam
 
 | file | holds |
 |---|---|
-| `sizing/sizes.spice` | `.param` lines, widths and lengths in um, with the detector and reference currents |
-| `sizing/sizes.tcl` | the dict `wake::sizes`, one entry for each of m1, m2, reference and cf |
+| `sizing/sizes.spice` | `.param` lines, widths and lengths in um, CF's upper width among them, with the detector and reference currents |
+| `sizing/sizes.tcl` | the dict `wake::sizes`, one entry for each of m1, m2, reference and cf, with the bank's kind in cf |
 | `build/sizing/*_short.txt`, `*_long.txt` | the sweep tables, one for each device and length |
 | `build/sizing/report.txt` | extracted values, sizes, predictions and rules |
 | `benches/noise_source.inc` | amplitude and step of the trrandom source at the gate and of the env_ref source, from the noisiest corner |
@@ -54,15 +54,17 @@ gm is the model's own @m[gm]. A sweep whose gm/ID peak lies above an inversion c
 |---|---|
 | M1 | eleven units of the starting width (M1_START_W in targets.py), widened on the 0.01 um grid only if the inversion coefficient at the detector current would exceed 0.1 |
 | M2 | eleven units of the sink row at L 4 um, as many units as the detector current holds reference currents, widened only if its saturation voltage at 125 C would not fit under the lowest env level |
-| CF | the square or near-square cap_mim_m3_1 bank nearest gm/(2 pi f) for the typical pole, with gm = I/(n UT) at 27 C |
+| CF | CF_ROWS by CF_COLUMNS stacked sites of width CF_W, at the length on the 0.01 um grid whose capacitance, both MiMs at the nominal corner, is nearest the capacitance that centres the extracted bandwidth span geometrically on POLE_TARGET |
 | envelope | the predicted step at 125 C meets the envelope row of the specification |
-| pole | the typical pole, spread by the corner factors of POLE_SPREAD in targets.py, stays inside the bandwidth row |
+| pole | the extracted bandwidth span at the chosen length lies inside POLE_WINDOW and the bandwidth row |
 
 The step is n UT ln I0(A/(n UT)) for a body tied to the source, at -40, 27 and 125 C, with n from the 27 C sweep.
 
+The span ends at ff_cold_highrc with 125 C and 1.2 V and at ss_hot_lowrc with -40 C and 1.95 V. The bandwidth at each end is the node's conductance over 2 pi times its capacitance. The conductance is a fixed ratio to gm = I/(n UT) at 27 C. The capacitance is CF at the end's MiM corner, the wiring that Magic's extraction adds on the stacked bank's middle plate, and the rest of the node. SPAN_ENDS in targets.py holds the ratio and the rest of the node, in the schematic and in the extracted wiring, from the runs that its comment names. The sizing finds the length that centres the span by bisection and stops with an error when no length of the kit's range does.
+
 ## Checks against ngspice
 
-tests/test_sizing.py compares each prediction with one run at tt and 27 C. The follower is one nfet of M1's total width with its body on its source, an ideal sink and the CF bank. Its gate is biased so that env sits at the planned level.
+tests/test_sizing.py compares each prediction with one run at tt and 27 C. The follower is one nfet of M1's total width with its body on its source, an ideal sink and CF's stacked sites. Its gate is biased so that env sits at the planned level.
 
 | prediction | testbench | tolerance |
 |---|---|---|
