@@ -3,6 +3,7 @@ import subprocess
 import pytest
 
 from magic_batch import CASES, ROOT, TIMEOUT_S, magic_command, tcl_word
+from sizes_views import SIZES_TCL, tcl_sizes
 
 BLOCK = ROOT / "layout" / "envelope_detector.tcl"
 
@@ -19,7 +20,7 @@ def magic(folder, script):
 
 # the block built in its own folder around a stand-in generator
 # two rectangles of the stand-in's free region, in um, as the real cell's
-FREE_REGION = "0 70 46 118 55 50 81 118"
+FREE_REGION = "0 70 46 118 55 60 81 118"
 
 
 def build(folder, skip_port="", metal3_port="", obstacle_gap_um="", free_region=FREE_REGION):
@@ -89,14 +90,24 @@ def test_free_region_must_hold_two_rectangles(tmp_path, free_region, message):
     assert message in transcript, transcript
 
 
-# CF and CP together take 49.8 um of height in the second rectangle, over
-# 0.4 um of met5 margin, and CR 45.18 um of width in the first. The first
-# rectangle reaches 3 um higher, so that CR's run passes over CP.
+# CF and CP stack from 0.4 um of met5 margin over the second rectangle's
+# lower edge, with 1.2 um between them, and CR takes 45.18 um of width in
+# the first. A stacked bank's extent is its rows of sites 1.2 um apart with
+# 0.14 um of surround. The first rectangle reaches 3 um higher than the
+# second, so that CR's run passes over CP.
+def stacked_height(rows, length):
+    return rows * length + (rows - 1) * 1.2 + 0.28
+
+
+CF = tcl_sizes(SIZES_TCL.read_text())["cf"]
+LOWEST = round(118 - (0.4 + stacked_height(int(CF["rows"]), CF["l"]) + 1.2 + stacked_height(1, 4.54)), 2)
+
+
 @pytest.mark.parametrize("free_region, fits, name", [
-    ("0 70 46 121 55 68.2 81 118", True, ""),
-    ("0 70 46 121 55 68.3 81 118", False, "cp"),
-    ("0 70 45.2 118 55 50 81 118", True, ""),
-    ("0 70 45.1 118 55 50 81 118", False, "cr"),
+    (f"0 70 46 121 55 {LOWEST} 81 118", True, ""),
+    (f"0 70 46 121 55 {LOWEST + 0.01:.2f} 81 118", False, "cp"),
+    ("0 70 45.2 118 55 60 81 118", True, ""),
+    ("0 70 45.1 118 55 60 81 118", False, "cr"),
 ], ids=["cp-fits", "cp-short", "cr-fits", "cr-narrow"])
 def test_banks_must_fit_their_rectangles(tmp_path, free_region, fits, name):
     transcript, written = build(tmp_path, free_region=free_region)
@@ -107,6 +118,17 @@ def test_banks_must_fit_their_rectangles(tmp_path, free_region, fits, name):
 
 # CP's top at 118 um puts CR's run 1.4 um above it, past the top of CR.
 def test_run_of_cr_must_pass_over_cp(tmp_path):
-    transcript, written = build(tmp_path, free_region="0 70 46 118 55 68.2 81 118")
+    transcript, written = build(tmp_path, free_region=f"0 70 46 118 55 {LOWEST} 81 118")
     assert not written, transcript
     assert "CR's plate ends 1.6 um below the height of its run over CP" in transcript, transcript
+
+
+# The met5 strap from CR's sheet to CF's is 1.8 um high, inside the heights
+# that both sheets share. CR spans 91.92 um to 118 um.
+@pytest.mark.parametrize("overlap, passes", [(1.8, True), (1.79, False)])
+def test_strap_needs_the_sheets_to_overlap(tmp_path, overlap, passes):
+    lower = round(118 - 26.08 + overlap - 0.4 - stacked_height(int(CF["rows"]), CF["l"]), 2)
+    transcript, written = build(tmp_path, free_region=f"0 70 46 118 55 {lower} 81 118")
+    assert written == passes, transcript
+    if not passes:
+        assert "the sheets of CR and CF overlap by 1.79 um in height, the met5 strap needs 1.8" in transcript, transcript
