@@ -7,7 +7,7 @@ drives a one-unit replica for env_ref. The design review of the architecture
 found six cases in which the first design would fail. The table below gives
 each case with its fix, the file of this repository where the fix lands, the
 test or run that covers it and its state. R7 and R8 come from the review of
-the updated plan, and R11 and R12 from the review after the first whole
+the updated plan, and R11 to R13 from the review after the first whole
 layout.
 
 .. list-table::
@@ -226,10 +226,12 @@ layout.
      - The area table in doc/envelope_detector.rst, the generator's free
        region and the area row.
      - The generator is drawn with CG and CV stacked, the level element on
-       four segments and 3,033 um2 free on met3 to met5, 10,664 um2 on the
-       ground (doc/bias_generator.rst). The area table allows 13,504 um2.
-       The block is not drawn to it yet, and the area row stays open at
-       25,235 um2 in ``.ci/run`` at 858e4d3.
+       four segments and 3,073 um2 free on met3 to met5, 10,664 um2 on the
+       ground (doc/bias_generator.rst). The block stands with its core on a
+       shelf under the generator and CF, CR and CP stacked in the free
+       region, 97.92 x 136.17 um inside its ring. ``signoff run
+       signoff/wake.toml`` at 5a4ac22 reports 13,392 um2 and passes the area
+       row (Envelope detector, Area). The aim of 13,000 um2 is not reached.
    * - R12
      - The chain bench at 100 MHz did not fit CI. With 20 to 23 CPU seconds
        a microsecond of 868 MHz carrier, a chain run of about 200 us took
@@ -244,6 +246,21 @@ layout.
        0.015% (doc/envelope_detector.rst), and the block holds 44 bodies
        against 107. .ci/run took 1,107 s on two cores at 858e4d3, which
        leaves 4,986 CPU seconds for the chain bench (doc/ci_budget.rst).
+   * - R13
+     - The extracted bandwidth spanned 171.3 kHz to 564.0 kHz over the
+       corners, temperatures and supplies at 6f7774e, 21 kHz above the
+       row's lower bound and 436 kHz below its upper one. The span centred
+       near 311 kHz against the window's 387 kHz, so a loss of an eighth of
+       M1's conductance at the span's lowest point would fail the row.
+     - medium
+     - CF moves to two stacked sites of 22 x 20.26 um, 3.48 pF, which the
+       sizing picks so that the extracted span centres on 400 kHz, the
+       centre of 200 kHz to 800 kHz (sizing/detector.py).
+     - The bandwidth row on the extracted netlist at every corner,
+       temperature and supply.
+     - ``signoff run signoff/wake.toml`` at 5a4ac22 reads 226.8 kHz to
+       698.6 kHz, centred at 398 kHz (Envelope detector, Extracted against
+       schematic).
 
 Cases outside the findings
 --------------------------
