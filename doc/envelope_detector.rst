@@ -1087,139 +1087,130 @@ the core from the library's primitives, with the sizes of M1, M2 and CF read
 from sizing/sizes.tcl. ``make build/gds/envelope_detector.gds`` builds it and
 prints its area, the area of each part and the length of the rf_in, env,
 detect and env_ref lines. The script reads the generator from build/mag by its
-bounding box and its port labels only, and stops with an error that names the
-port when one of vdd, vss, vg1, sink_gate or env_ref is missing or lies on
-another layer than met4.
+bounding box, its port labels and its free region only. It stops with an
+error that names the port when one of vdd, vss, vg1, sink_gate or env_ref is
+missing or lies on another layer than met4, when the free region does not
+hold two rectangles, and when a bank does not fit its rectangle.
 
 Floorplan
 ~~~~~~~~~
 
-The generator stands at the lower left. A channel of vertical met3 lines, one
-for each net, runs up its right side, with the generator's nets nearest to it
-and rf_in and env farthest away. Each port of the generator runs on along its
-own met4 band line to the channel, and every track, ring, bus and shield of
-the core feeds sideways into it on met2, or on met4 for a bank's top bus.
+The generator stands at the top left. A channel of vertical met3 lines, one
+for each net at a pitch of 0.75 um, runs down its right side, with the
+generator's nets nearest to it. Each port of the generator runs on along its
+own met4 band line to the channel, and every part of the core joins its line
+there.
 
 .. list-table::
    :header-rows: 1
 
    * - region
-     - parts, from the bottom up
-     - feeds
-   * - column, right of the channel
-     - M1 in its deep n-well pocket, RB with CR over it, Xrp, Xcp
-     - from the left ends of tracks and rings
-   * - shelf, over the generator
-     - the sink row of M2, CF
-     - from the right ends of tracks and rings
+     - parts
+     - joins
+   * - shelf, under the generator
+     - M1 in its deep n-well pocket at the right, the two rows of M2 left of
+       it, one over the other
+     - M1 on met2 from the right ends of its tracks and rings, M2 on met4
+       over M1 from a via stack at the right end of each track and ring
+   * - ground under the channel
+     - RB from the generator's lower edge up, Xrp above it
+     - on met2 from the left ends of tracks and rings
+   * - free rectangle 1 of the generator, over its arrays
+     - CR at the top
+     - a met4 run from the right edge of its middle plate, over CP
+   * - free rectangle 2 of the generator, over its column
+     - CF at the bottom, CP over it
+     - met4 runs from the right edges of the middle plates
 
-M1 sits at the foot of the column next to RB, so that the rf_in line is
-12.0 um long, and Xcp stands next to Xrp, so that the env line is 18.3 um
-long. Both lines lie on the far side of the channel from the generator, whose
-resistor arrays fill its upper half. M1's eleven units lie in one row with a
-dummy at each end, inside a pocket drawn by ``wake::guard_ring -type deep``
-with its inner p-tap ring on detect and its n-tap ring on vdd. The sink row of
-M2 is one ``wake::device`` row of eleven 1/4 units with a dummy at each end.
-CR's three 26 x 26 um
-units stand over RB's two segments, with the bank's met2 shield on vss
-between them. CF, sixteen units of 11.7 um in four rows, has nothing beneath
-it but its own met2 shield on vss. A p-tap ring on vss surrounds the block,
-and the ports are labelled on their channel lines in the schematic's order.
+M1 sits at the right end of the shelf and RB's rf_in end at the foot of the
+channel, so that the rf_in line is 11.1 um long. Xrp stands at the top of the
+channel next to CP's run, so that the env line is 4.3 um long, and the two
+lines share no height. M1's eleven units lie in one row with a dummy at each
+end, inside a pocket drawn by ``wake::guard_ring -type deep`` with its inner
+p-tap ring on detect and its n-tap ring on vdd. M2's eleven 1/4 units stand
+in two ``wake::device`` rows of six and five, each with a dummy at each end
+and its own p-tap ring. RB is one segment of 0.35 x 100 um.
 
-layout/envelope_detector.rings names five ring sets, the pocket with its two
-rings, the rings of M2, RB and Xrp, and the vss ring around the whole block. ``make
-check-rings`` passes on the block. signoff's DRC on the kit's full deck and
-its LVS with sizes pass on the block as built.
+The banks are stacked, with the sensitive net on the middle plate and vss on
+the met3 and met5 sheets, and they stand over the generator's arrays and
+column, whose wiring below them stays on met1 and met2. CR is two sites of
+20.4 x 25.8 um, CP one site of 22 x 4.54 um, and CF two sites of
+22 x 20.26 um (Circuit). CF and CP share one met5 sheet across the gap between
+them, and a met5 strap joins CR's sheet to CF's and takes the outer plates
+down to the vss line. A run of another net keeps 1.34 um from a bank's capm2,
+and CF stands 0.4 um above the bottom of its rectangle, so that its met5
+sheet keeps the met5 spacing from the generator's CV.
+
+A p-tap ring on vss surrounds the block 0.5 um outside everything drawn, and
+the ports are labelled on their channel lines in the schematic's order.
+layout/envelope_detector.rings names six ring sets, the pocket with its two
+rings, the rings of the two M2 rows, of RB and of Xrp, and the vss ring
+around the whole block. ``make check-rings`` passes on the block, and
+signoff's DRC on the kit's full deck and its LVS with sizes pass on it as
+built.
 
 Area
 ~~~~
 
-The build prints 134.53 x 186.99 um, 25,155 um2 inside the outer edge of the
-vss ring, with the generator of 88.70 x 120.22 um in the present floorplan.
-The area row of the specification is 15,000 um2, so the row stays open in
-signoff/pending.
-
-Area table
-^^^^^^^^^^
-
-The table gives each part as the next floorplan would draw it. Drawn parts
-are measured from the build prints of the generator and of the present block,
-and from probes of the library's calls with the sizes given. A bank not yet
-drawn stacked takes its capacitance at 2.87 fF/um2, the density of the
-mim_stacked test cell with its met4 keep-out (Row primitives, Capacitance).
+The build prints 97.92 x 136.17 um, 13,333 um2 inside the outer edge of the
+vss ring, and ``signoff run signoff/wake.toml`` at 5a4ac22 reports 13,392 um2
+for the bounding box of the GDS. The area row of the specification is
+15,000 um2 and passes with 1,608 um2 to spare.
+The block misses the aim of 13,000 um2 by 392 um2. Its height is the
+generator's 120.22 um over the shelf of 14.13 um that M1's pocket sets, and
+its width the generator's 88.75 um beside the channel of 6.75 um. The outer
+ring and its clearance add 1.82 um each way.
 
 .. list-table::
    :header-rows: 1
 
    * - part
      - drawn as
-     - on the ground
-     - above met2
+     - size
    * - bias generator
-     - the present cell (Bias generator, Layout)
-     - 88.70 x 120.22 um, 10,664 um2
-     - its banks, and 3,033 um2 free in two rectangles
+     - its built cell (Bias generator, Layout)
+     - 88.75 x 120.22 um as the block places it
    * - M1 with its pocket
-     - as now
-     - 26.6 x 13.5 um, 360 um2
-     -
+     - one row of eleven units and two dummies
+     - 26.60 x 13.53 um, 360 um2
    * - M2
-     - two rows of six and five units
-     - 40.9 x 4.9 um each, 397 um2
-     -
+     - rows of six and five units
+     - 40.91 x 4.85 um and 36.06 x 4.85 um, 373 um2
    * - RB
-     - one segment of 0.35 x 100 um in place of two of 50 um
-     - 4.4 x 107.4 um, 471 um2, under the block's lines
-     -
+     - one segment of 0.35 x 100 um, under the channel
+     - 4.39 x 107.38 um, 471 um2
    * - Xrp
-     - as now
-     - 4.4 x 8.9 um, 39 um2
-     -
-   * - CF, 3.6 pF
-     - stacked, five sites of 14.5 x 12.8 um side by side
-     -
-     - 1,254 um2 at 2.87 fF/um2, over the core's rows
-   * - CR, 4.1 pF
-     - stacked, two sites of 20.4 x 26 um side by side
-     -
-     - 1,430 um2 at 2.87 fF/um2, in free rectangle 1
-   * - CP, 0.4 pF
-     - stacked, one site of 6 x 20 um
-     -
-     - 140 um2, in free rectangle 2
+     - one segment of 0.35 x 1.5 um, under the channel
+     - 4.39 x 8.88 um, 39 um2
+   * - CF
+     - stacked, two sites of 22 x 20.26 um one over the other, in free
+       rectangle 2
+     - 25.18 x 42.00 um, 1,058 um2
+   * - CP
+     - stacked, one site of 22 x 4.54 um, in free rectangle 2
+     - 25.18 x 4.82 um, 121 um2
+   * - CR
+     - stacked, two sites of 20.4 x 25.8 um side by side, in free rectangle 1
+     - 45.18 x 26.08 um, 1,178 um2
    * - the block's nine lines
-     - met3 at 0.6 um pitch, in a channel right of the generator
-     - 6.0 um wide with its clearance, over RB
-     -
+     - met3 at 0.75 um pitch, 0.6 um right of the generator
+     - 6.75 um wide, over RB and Xrp
    * - outer vss ring
-     - as the generator's own, 1.75 um a side with its spacing
-     - 813 um2 at the size below
-     -
+     - 0.5 um outside everything drawn
+     - 1.82 um a side with its clearance
 
-The floorplan that the table allows puts the generator at the top, RB and the
-block's lines in a channel down its right side, and M1, M2 and Xrp on one
-shelf under both, 13.5 um high for M1's pocket, with 0.3 um between the
-generator and the shelf. The generator's ports leave its band at its right
-edge into the channel, which runs down to the shelf. CF stands over the
-shelf, CR in free rectangle 1 and CP in free rectangle 2. The block is then
-98.20 x 137.52 um, 13,504 um2, which leaves 1,496 um2 under the row. The
-band's lines cannot reach the free rectangles from inside the generator,
-since CG and the Miller bank stand over the arrays between them and CV over
-the column, so no line of the block runs over the generator.
+Area table
+^^^^^^^^^^
 
-The table relies on these changes of the generator, which are drawn: CG and
-CV stacked, the sink line filter on 8 segments of 100 um with CG at 2.95 pF,
-the level element on four segments, and the free region. It relies on these changes of the
-core, which are not drawn yet: CF, CR and CP stacked, M2 in two rows, RB on
-one long segment under a channel of 0.6 um pitch, and the core's rows under
-the generator.
+The table of the earlier plan allowed 13,504 um2, with CF stacked over the
+shelf and a channel of 0.6 um pitch. The drawn block differs in three ways.
+CF stands in free rectangle 2 with CP, since the rows of M2 join their lines
+on met4 over M1, which a bank over the shelf would block. Xrp stands under the
+channel with RB, so that the shelf holds M1 and M2 only. The channel's pitch
+is 0.75 um, since a line must be 0.44 um wide to enclose via3 and keep the
+kit's 0.3 um of met3 spacing.
 
-Four floorplans were built, each with ``make
-build/gds/envelope_detector.gds``. The first is the script at cc8f522 with
-the generator of that commit, the second the script of 19f6a11 with all seven
-parts in its column order and none on the shelf, the third the script of
-19f6a11 as it stood, and the fourth the same script with the present
-generator.
+The floorplans built so far, each with ``make build/gds/envelope_detector.gds``:
 
 .. list-table::
    :header-rows: 1
@@ -1232,8 +1223,10 @@ generator.
      - 183.41 x 197.52 um, 36,226 um2
    * - the column and the shelf over the generator of 10,248 um2
      - 147.80 x 167.27 um, 24,722 um2
-   * - the column and the shelf over the present generator, as drawn
+   * - the column and the shelf over the present generator, at 2e68b39
      - 134.53 x 186.99 um, 25,155 um2
+   * - the shelf under the present generator, the banks in its free region
+     - 97.92 x 136.17 um, 13,333 um2
 
 Extraction
 ~~~~~~~~~~
