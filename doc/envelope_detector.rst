@@ -1232,9 +1232,8 @@ Extraction
 ~~~~~~~~~~
 
 signoff extracts the block with its default "c" parasitics, and every bench
-of the block runs on that netlist. In the extracted run at 09173b3
-(Extracted against schematic) it holds 267 wiring capacitors, 2,051 fF in
-all.
+of the block runs on that netlist. In ``signoff run signoff/wake.toml`` at
+5a4ac22 it holds 288 wiring capacitors, 2,054 fF in all.
 The gate and env nets carry nanoamperes into picofarads, and the one fast
 path, the 868 MHz carrier from the 50 Ohm source through the coupling
 capacitor onto M1's gates, sees a few tens of ohms of gate poly against about
@@ -1253,16 +1252,14 @@ at tt had not finished when signoff's 30-minute time-out stopped it, against
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/wake.toml loop bias_supply bias_startup dc supply ac
-startup loop_block tran -j 4`` at 09173b3 ran every bench of the block and of
-the generator on the extracted netlist, and the schematic run at 858e4d3
-(Supply current) ran the block's benches on the schematic. The circuit and
-layout of 09173b3 are those of 858e4d3, whose later commits changed notes,
-the noise source and a comment only. Each cell gives the extracted figure
-first. The bandwidth is the range over the temperature and supply sweep of
-the ac bench, the total is the highest over the supply bench's sweep, and the
-start-up times are the startup bench's settled times after the 1 us and the
-1 ms ramps.
+``signoff run signoff/wake.toml`` at 5a4ac22 ran every bench of the block and
+of the generator on the extracted netlist, and ``signoff sim
+signoff/wake.toml dc supply ac startup loop_block tran --schematic -j 2`` at
+the same commit ran the block's benches on the schematic. Each cell gives the
+extracted figure first. The bandwidth is the range over the temperature and
+supply sweep of the ac bench, the total is the highest over the supply
+bench's sweep, and the start-up times are the startup bench's settled times
+after the 1 us and the 1 ms ramps.
 
 .. list-table::
    :header-rows: 1
@@ -1275,47 +1272,47 @@ start-up times are the startup bench's settled times after the 1 us and the
      - start-up, us
      - loop margin, degrees
    * - tt
-     - 243.5 to 404.3 / 261.2 to 433.9
-     - 1.4339 / 1.4407
-     - 5.96 / 6.14
+     - 305.8 to 507.2 / 328.0 to 544.6
+     - 1.4232 / 1.4314
+     - 7.70 / 7.87
      - 764.2 / 761.0
-     - 165, 751 / 164, 697
-     - 58.8 / 61.6
+     - 166, 752 / 165, 698
+     - 58.4 / 61.6
    * - ss_cold
-     - 198.7 to 319.3 / 211.2 to 339.4
-     - 1.7656 / 1.7710
-     - 3.58 / 3.62
+     - 250.6 to 402.6 / 266.6 to 428.3
+     - 1.7548 / 1.7614
+     - 4.56 / 4.58
      - 692.6 / 689.3
-     - 319, 1,257 / 252, 1,136
-     - 67.2 / 71.2
+     - 320, 1,258 / 253, 1,138
+     - 66.8 / 71.2
    * - ff_hot
-     - 308.2 to 526.9 / 334.1 to 571.8
-     - 1.0961 / 1.1036
-     - 11.07 / 11.62
+     - 385.1 to 657.9 / 417.1 to 713.7
+     - 1.0875 / 1.0960
+     - 14.38 / 14.99
      - 865.5 / 862.3
-     - 114, 440 / 113, 467
-     - 59.1 / 60.9
+     - 115, 443 / 114, 469
+     - 58.8 / 60.9
    * - ff_hot_low
      - as ff_hot
-     - 1.0946 / 1.1023
-     - 11.07 / 11.63
+     - 1.0865 / 1.0949
+     - 14.37 / 15.00
      - as ff_hot
-     - 123, 634 / 122, 645
-     - 60.2 / 62.1
+     - 124, 637 / 122, 647
+     - 59.9 / 62.1
    * - ss_hot_lowrc
-     - 339.2 to 559.7 / 367.3 to 605.6
-     - 1.0955 / 1.0992
-     - 11.04 / 11.56
+     - 423.6 to 698.6 / 458.6 to 755.8
+     - 1.0862 / 1.0911
+     - 14.33 / 14.88
      - 933.5 / 930.2
-     - 124, 646 / 123, 709
-     - 59.5 / 61.6
+     - 125, 648 / 123, 710
+     - 59.1 / 61.6
    * - ff_cold_highrc
-     - 179.7 to 300.0 / 191.2 to 319.9
-     - 1.7757 / 1.7884
-     - 3.58 / 3.65
+     - 226.8 to 378.4 / 241.4 to 403.7
+     - 1.7657 / 1.7794
+     - 4.56 / 4.60
      - 640.5 / 637.3
-     - 222, 876 / 227, 809
-     - 63.7 / 67.0
+     - 223, 877 / 229, 811
+     - 63.3 / 67.0
 
 .. list-table::
    :header-rows: 1
@@ -1327,33 +1324,39 @@ start-up times are the startup bench's settled times after the 1 us and the
      - 422.4 to 438.5 nA
      - 422.1 to 438.5 nA
    * - output sigma, 40 samples at tt
-     - 4.41 mV
-     - 3.85 mV
+     - 4.69 mV
+     - 3.94 mV
    * - supply rejection, least
-     - 44.2 dB at ff_hot_low
-     - 45.4 dB at ff_cold_highrc
+     - 43.4 dB at ff_cold_highrc
+     - 45.1 dB at ff_cold_highrc
    * - generator loop margin, least
      - 59.0 degrees at tt
      - 61.0 degrees at ff_hot (Bias generator, Loop stability)
 
 Every row that the two runs read is met on both netlists at every corner. The
-wiring adds capacitance to the detector node, the bank's sheet over its
-shield among it, so the bandwidth falls by 6% to 8% and keeps 30 kHz above
-its lower bound at ff_cold_highrc. The envelope falls by at most 0.7%, and
-its least figure, 1.0946 mV at ff_hot_low, keeps 95 uV above the row. The
-start-up after the 1 us ramp at ss_cold is 67 us slower, still 181 us inside
-its row, and the slowest settling after the 1 ms ramp, 1,257 us, keeps
-243 us.
+extracted bandwidth spans 226.8 kHz to 698.6 kHz, inside the 200 kHz to
+800 kHz that CF was sized for, and its geometric centre is 398 kHz. The
+wiring lowers it by 6% to 8% against the schematic. The envelope falls by at
+most 0.8%, and its least figure, 1.0862 mV at ss_hot_lowrc, keeps 86 uV above
+the row. The start-up after the 1 us ramp at ss_cold is 67 us slower, still
+180 us inside its row, and the slowest settling after the 1 ms ramp,
+1,258 us, keeps 242 us.
 
-The noise bench, which no row reads, ran on the extracted netlist at every
-corner in ``signoff sim signoff/wake.toml noise`` at commit 7d4692f, on the
-present generator. It gave 75.5 uV to 101.8 uV at env and 92.1 uV to
-120.4 uV at env minus env_ref, against 76.3 uV to 104.1 uV and 93.7 uV to
-123.5 uV on the schematic (Noise). The tran_noisy bench ran on the extracted
-netlist only in ``python3 -m sizing.budget --extracted -j 4`` at commit
-5340a22, with the generator of 0.35 x 50 um segments and its noise source,
-and gave a noisy envelope of 1.049 mV to 1.729 mV, 1.391 mV at tt. It has not
-been run on the extracted netlist of the present generator.
+The banks stand over the generator's arrays and column with vss on their met3
+and met5 sheets, so they couple to the wiring beneath through their outer
+plates only. The runs show no sign of coupling through them. The residue on
+the extracted netlist lies 1% to 4% below the schematic's at every corner,
+the least supply rejection falls by 1.8 dB, and the noise bench, which no row
+reads, gives 77.4 uV to 105.5 uV at env and 93.6 uV to 123.6 uV at env minus
+env_ref on the extracted netlist in ``signoff sim signoff/wake.toml noise -j
+2`` at 5a4ac22, against 78.4 uV to 108.0 uV and 95.3 uV to 126.8 uV with
+``--schematic`` at the same commit. Output sigma grows from 3.94 mV to 4.69 mV
+over the same 40 samples, as it grew from 3.85 mV to 4.41 mV on the m3_1
+banks of 858e4d3. The tran_noisy bench ran on the extracted netlist only in
+``python3 -m sizing.budget --extracted -j 4`` at commit 5340a22, with the
+generator of 0.35 x 50 um segments and its noise source, and gave a noisy
+envelope of 1.049 mV to 1.729 mV, 1.391 mV at tt. It has not been run on the
+extracted netlist of the present block.
 
 Crossings
 ---------
