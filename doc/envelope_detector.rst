@@ -1345,7 +1345,7 @@ the row. The start-up after the 1 us ramp at ss_cold is 67 us slower, still
 The banks stand over the generator's arrays and column with vss on their met3
 and met5 sheets, so they couple to the wiring beneath through their outer
 plates only. The runs show no sign of coupling through them. The residue on
-the extracted netlist lies 1% to 4% below the schematic's at every corner,
+the extracted netlist lies 0.5% to 4.2% below the schematic's at every corner,
 the least supply rejection falls by 1.8 dB, and the noise bench, which no row
 reads, gives 77.4 uV to 105.5 uV at env and 93.6 uV to 123.6 uV at env minus
 env_ref on the extracted netlist in ``signoff sim signoff/wake.toml noise -j
