@@ -228,7 +228,7 @@ set parts [dict create \
         -gate sink_gate -drain detect -source vss -bulk vss -prefix m2_lower] \
     m2_upper [list wake::device -device nfet_01v8 -w [dict get $m2 w] -l [dict get $m2 l] \
         -units [expr {$m2_units - $m2_lower}] -gate sink_gate -drain detect -source vss -bulk vss -prefix m2_upper] \
-    rb [list wake::resistor_array -width 0.35 -length 100 -segments 1 -first rf_in -last vg1 -bulk vss -prefix rb] \
+    rb [list wake::resistor_array -width 0.35 -length 50 -segments 2 -first rf_in -last vg1 -bulk vss -prefix rb] \
     rp [list wake::resistor_array -width 0.35 -length 1.5 -segments 1 -first detect -last env -bulk vss -prefix rp]]
 set bulks {m1 detect m2_lower vss m2_upper vss rb vss rp vss}
 
@@ -301,14 +301,14 @@ foreach name {m2_lower m2_upper} {
     rise vss {*}[ring_corner [dict get $drawn ring] right]
 }
 
-# RB and Xrp under the channel, bottom up from the generator's lower edge
-# RB's rf_in end is its lower one, next to M1, and Xrp's env end its upper
-# one, next to CP's run.
+# RB and Xrp under the channel, RB up from the generator's lower edge
+# next to M1, so that rf_in stays short, and Xrp down from its upper edge
+# next to CP's run, so that env does.
 set column_left $channel_left
 set rb_outer [place rb $column_left $bias_y1 lower_left]
-set rp_outer [place rp $column_left [expr {[lindex $rb_outer 3] + $part_gap}] lower_left]
-if {[lindex $rp_outer 3] > $bias_y2} {
-    error "envelope_detector: RB and Xrp reach [um [expr {[lindex $rp_outer 3] - $bias_y2}]] um above the generator"
+set rp_outer [place rp $column_left $bias_y2 upper_left]
+if {[lindex $rp_outer 1] < [lindex $rb_outer 3] + $part_gap} {
+    error "envelope_detector: RB and Xrp overlap by [um [expr {[lindex $rb_outer 3] + $part_gap - [lindex $rp_outer 1]}]] um beside the generator"
 }
 foreach name {rb rp} {
     set drawn [dict get $drawn_parts $name]
