@@ -60,17 +60,17 @@ holds another size or count.
      - eleven nfet_01v8 units of 1/4 on sink_gate
      - 440 nA sink, 1:11 mirror of the reference unit
    * - CF
-     - sixteen cap_mim_m3_1 units of 11.7 x 11.7 um from the detector node to vss
-     - envelope filter, about 4.5 pF
+     - two stacked MiM sites of 22 x 20.26 um from the detector node to vss
+     - envelope filter, 3.48 pF
    * - RP, CP
-     - one res_xhigh_po segment of 0.35 x 1.5 um to env, a 14 x 14 um MiM on env
-     - post-filter, about 11 kOhm and 0.4 pF
+     - one res_xhigh_po segment of 0.35 x 1.5 um to env, one stacked MiM site of 22 x 4.54 um on env
+     - post-filter, about 11 kOhm and 0.40 pF
    * - RB
      - two res_xhigh_po segments of 0.35 x 50 um from vg1 to rf_in
      - gate bias, about 0.73 MOhm
    * - CR
-     - three cap_mim_m3_1 units of 26 x 26 um from env_ref to vss
-     - filter of env_ref, about 4.1 pF
+     - two stacked MiM sites of 20.4 x 25.8 um from env_ref to vss
+     - filter of env_ref, 4.10 pF
    * - RG, CG
      - eight res_xhigh_po segments of 0.35 x 100 um from the reference diode to sink_gate, two stacked MiM sites of 19 x 20 um on sink_gate
      - low-pass of the gate line of M2 and of the replica's sink
@@ -79,10 +79,12 @@ holds another size or count.
      - low-pass of vg1 ahead of RB and the replica's gate
 
 RG, CG and CV sit in the bias generator, next to the branches that they
-filter, so that sink_gate and vg1 leave the generator filtered. The
-capacitances of CF, CR and CP are the kit's 2 fF/um2 over (w + 0.15)(l + 0.15),
-and those of CG and CV are the kit model's values for their stacked units
-(bias generator notes, Circuit). A 0.35 x 50 um segment of RB is about
+filter, so that sink_gate and vg1 leave the generator filtered. Each stacked
+site is an m3_1 unit of the size given under an m3_2 unit 1.64 um narrower
+(Row primitives, Stacked banks). The capacitances of CF, CR and CP are the
+kit's 2 fF/um2 over (w + 0.15)(l + 0.15) for both units of each site, and
+those of CG and CV are the kit model's values for their stacked units (bias
+generator notes, Circuit). A 0.35 x 50 um segment of RB is about
 368 kOhm at tt and 27 C in the kit's combined models, and a 0.35 x 100 um
 segment of the generator 733.7 kOhm with the temperature coefficients
 restored.
@@ -113,12 +115,12 @@ two segments. Each nA of leakage at rf_in outside the block also moves env
 against env_ref by RB times that current, 0.73 mV at tt.
 
 M1's gate capacitance couples the carrier onto the detector node, about
-200 uV peak on CF alone, twice the carrier_residue stretch row. RP and CP
-place a pole near 37 MHz between the detector node and env, which takes the
-residue far below the row, and CP adds only 0.4 pF to the 4.5 pF that sets the
-envelope pole. RP's thermal noise is the largest single part of the noise at
-env over the envelope band (see Noise). Half of RP with twice CP would lower it
-by about 30% at the cost of another 8% of bandwidth.
+290 uV peak on CF alone, nearly three times the carrier_residue stretch row.
+RP and CP place a pole near 37 MHz between the detector node and env, which
+takes the residue far below the row, and CP adds only 0.4 pF to the 3.48 pF
+that sets the envelope pole. RP's thermal noise is a large part of the noise
+at env over the envelope band (see Noise). Half of RP with twice CP would
+lower it by about 30% at the cost of another 9% of bandwidth.
 
 Every bench of the block drives rf_in through the modelled off-chip network at
 baseband, a 50 Ohm source behind a 10 pF coupling capacitor, and feeds vdd_det
@@ -479,36 +481,45 @@ together and prints the rejection at 125 kHz at env and at env minus env_ref.
      - 27 C, 1.2 and 1.95 V
      - 125 C, 1.2 and 1.95 V
    * - tt
-     - 424, 434 kHz
-     - 346, 354 kHz
-     - 261, 269 kHz
+     - 533, 545 kHz
+     - 434, 445 kHz
+     - 328, 338 kHz
    * - ss_cold
-     - 332, 339 kHz
-     - 273, 280 kHz
-     - 211, 218 kHz
+     - 419, 428 kHz
+     - 345, 353 kHz
+     - 267, 275 kHz
    * - ff_hot, ff_hot_low
-     - 559, 572 kHz
-     - 452, 463 kHz
-     - 334, 345 kHz
+     - 698, 714 kHz
+     - 564, 578 kHz
+     - 417, 431 kHz
    * - ss_hot_lowrc
-     - 593, 606 kHz
-     - 486, 497 kHz
-     - 367, 378 kHz
+     - 740, 756 kHz
+     - 606, 620 kHz
+     - 459, 472 kHz
    * - ff_cold_highrc
-     - 313, 320 kHz
-     - 254, 260 kHz
-     - 191, 198 kHz
+     - 395, 404 kHz
+     - 320, 328 kHz
+     - 241, 249 kHz
 
-The bandwidth stays between 191 kHz and 606 kHz against 150 kHz to 1000 kHz
-in the schematic run at 858e4d3 (Supply current). The pole follows I/(n UT),
-so it falls as the temperature rises. CP adds 0.4 pF to the 4.5 pF of CF,
-which took 8% off the bandwidth of the core without the post-filter. With its
+The figures are ``signoff sim signoff/wake.toml dc ac tran --schematic -j 2``
+at commit f556e98, with CF on its two stacked sites. The bandwidth stays
+between 241 kHz and 756 kHz against 150 kHz to 1000 kHz, a span whose
+geometric centre is 427 kHz. The wiring of the extracted block lowers every
+point, so the sizing sets CF for an extracted span centred on 400 kHz inside
+200 kHz to 800 kHz (sizing/README.md, Rules). From the extracted run at
+09173b3 (Extracted against schematic), with the plate term of the m3_1 bank
+exchanged for that of the stacked bank, it predicts 227.7 kHz to 702.5 kHz.
+The extracted block with the stacked banks has not been run, since their
+layout is not drawn yet.
+
+The pole follows I/(n UT), so it falls as the temperature rises. CP takes
+about a tenth off the bandwidth of the core without the post-filter. With its
 body on its source, M1 presents gm alone as its source conductance, and
 tests/test_detector_benches.py holds the bandwidth at tt and 27 C against
 (gm of M1 plus the output conductances of M1 and M2) over 2 pi times CF, CP
-and the gate capacitance of M1. At 858e4d3 that hand figure is 353.9 kHz
-against 352.9 kHz simulated, and gm plus gmbs, the conductance with the body
-on vss, would give 440 kHz and fail the test.
+and the gate capacitance of M1. At f556e98 that hand figure is 444.5 kHz
+against 443.0 kHz simulated, and gm plus gmbs, the conductance with the body
+on vss, would give 553 kHz and fail the test.
 
 .. list-table::
    :header-rows: 1
@@ -518,37 +529,44 @@ on vss, would give 440 kHz and fail the test.
      - at env minus env_ref
      - least at env minus env_ref over supply and temperature
    * - tt
-     - 50.5 dB
+     - 50.3 dB
      - 31.1 dB
-     - 25.3 dB at -40 C, 1.95 V
+     - 25.4 dB at -40 C, 1.95 V
    * - ss_cold
-     - 51.1 dB
-     - 36.7 dB
-     - 28.1 dB at -40 C, 1.95 V
+     - 50.9 dB
+     - 36.6 dB
+     - 28.2 dB at -40 C, 1.95 V
    * - ff_hot
-     - 50.0 dB
-     - 37.4 dB
-     - 22.4 dB at -40 C, 1.95 V
+     - 49.9 dB
+     - 37.2 dB
+     - 22.5 dB at -40 C, 1.95 V
    * - ff_hot_low
-     - 46.2 dB
-     - 40.8 dB
-     - 22.4 dB at -40 C, 1.95 V
+     - 46.0 dB
+     - 40.5 dB
+     - 22.5 dB at -40 C, 1.95 V
    * - ss_hot_lowrc
-     - 47.5 dB
-     - 40.2 dB
-     - 21.4 dB at -40 C, 1.95 V
+     - 47.3 dB
+     - 40.0 dB
+     - 21.5 dB at -40 C, 1.95 V
    * - ff_cold_highrc
-     - 45.4 dB
-     - 29.0 dB
-     - 29.0 dB at -40 C, 1.95 V
+     - 45.1 dB
+     - 29.1 dB
+     - 29.1 dB at -40 C, 1.95 V
 
 The first two columns are at each corner's own supply and temperature, from
-the same run, and the psrr stretch row holds the first, at least 45.4 dB
-against 20 dB. The replica rejects the supply less well than env, and env
-minus env_ref falls to 21.4 dB at ss_hot_lowrc with -40 C and 1.95 V. No row bounds it, and the slicer will see
-it. The netlist before the post-filter, with RB of four segments, gave
-16.8 dB there. A shorter RB lets the gate of M1 follow more of the ripple on
-vg1, which the replica's gate takes in full.
+the run at f556e98, and the psrr stretch row holds the first, at least
+45.1 dB against 20 dB. The replica rejects the supply less well than env, and
+env minus env_ref falls to 21.5 dB at ss_hot_lowrc with -40 C and 1.95 V. No
+row bounds it, and the slicer will see it. The netlist before the
+post-filter, with RB of four segments, gave 16.8 dB there. A shorter RB lets
+the gate of M1 follow more of the ripple on vg1, which the replica's gate
+takes in full.
+
+With the smaller CF, the tran bench of the same run gives an envelope 0.5% to
+0.7% below that of 858e4d3 (Transient) at every corner. Its least figures are
+1.0911 mV at ss_hot_lowrc and 1.0949 mV at ff_hot_low, against the 1 mV row.
+The residue rises with the ratio of the earlier bank to CF, to 15.0 uV at
+ff_hot_low, against the 100 uV stretch row.
 
 Transient
 ---------
