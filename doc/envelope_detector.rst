@@ -777,67 +777,67 @@ injector at 4kT/R.
      - at the gate, band
      - at the gate, 125 kHz
    * - tt
-     - 87.6 uV
-     - 100.0 uV
-     - 106.5 uV
-     - 132.9 uV
-     - 125.8 nV/sqrt(Hz)
-     - 83.0 nV/sqrt(Hz)
+     - 90.5 uV
+     - 100.1 uV
+     - 108.9 uV
+     - 134.9 uV
+     - 115.6 nV/sqrt(Hz)
+     - 82.9 nV/sqrt(Hz)
    * - ss_cold
-     - 77.4 uV
+     - 79.4 uV
      - 90.0 uV
-     - 95.1 uV
-     - 118.7 uV
-     - 113.9 nV/sqrt(Hz)
-     - 68.4 nV/sqrt(Hz)
+     - 96.7 uV
+     - 120.0 uV
+     - 103.8 nV/sqrt(Hz)
+     - 68.3 nV/sqrt(Hz)
    * - ff_hot
-     - 102.6 uV
-     - 113.9 uV
-     - 121.9 uV
-     - 153.3 uV
-     - 150.9 nV/sqrt(Hz)
+     - 106.6 uV
+     - 114.0 uV
+     - 125.3 uV
+     - 156.0 uV
+     - 139.6 nV/sqrt(Hz)
      - 105.9 nV/sqrt(Hz)
    * - ff_hot_low
-     - 102.4 uV
-     - 113.4 uV
-     - 121.7 uV
-     - 152.8 uV
-     - 153.3 nV/sqrt(Hz)
-     - 107.1 nV/sqrt(Hz)
+     - 106.3 uV
+     - 113.5 uV
+     - 125.1 uV
+     - 155.5 uV
+     - 141.7 nV/sqrt(Hz)
+     - 107.0 nV/sqrt(Hz)
    * - ss_hot_lowrc
-     - 104.1 uV
-     - 116.6 uV
-     - 123.5 uV
-     - 156.3 uV
-     - 148.2 nV/sqrt(Hz)
+     - 108.0 uV
+     - 116.7 uV
+     - 126.8 uV
+     - 159.0 uV
+     - 137.0 nV/sqrt(Hz)
      - 104.2 nV/sqrt(Hz)
    * - ff_cold_highrc
-     - 76.3 uV
+     - 78.3 uV
      - 87.6 uV
-     - 93.7 uV
-     - 116.2 uV
-     - 114.4 nV/sqrt(Hz)
-     - 68.9 nV/sqrt(Hz)
+     - 95.3 uV
+     - 117.6 uV
+     - 104.3 nV/sqrt(Hz)
+     - 68.8 nV/sqrt(Hz)
 
-The figures are ``python3 -m sizing.noise`` at commit 7d4692f, and ``signoff
-sim signoff/wake.toml noise --schematic`` at the same commit gives the same on
-its own runs. Without the injectors the bench reads 70.7 uV at env and
-95.2 uV at env minus env_ref at tt, so the model leaves out about a fifth of
-the noise at env. The vg1 part of the noise is common to env and env_ref, and
-env minus env_ref carries 106.5 uV at tt where two independent sources of the
-two outputs' noise would give 132.9 uV.
+The figures are ``python3 -m sizing.noise`` at commit f556e98, and ``signoff
+sim signoff/wake.toml noise --schematic -j 2`` at the same commit gives the
+same on its own runs. Without the injectors the bench reads 74.6 uV at env
+and 98.1 uV at env minus env_ref at tt, so the model leaves out about a fifth
+of the noise at env. The vg1 part of the noise is common to env and env_ref,
+and env minus env_ref carries 108.9 uV at tt where two independent sources of
+the two outputs' noise would give 134.9 uV.
 
-At tt the largest parts at env are RP (38.7 uV), M1 (37.9 uV), M2 (35.5 uV)
-and RG (27.3 uV), and at env minus env_ref the replica and its sink. The
+At tt the largest parts at env are M1 (41.5 uV), M2 (39.2 uV), RP (37.9 uV)
+and RG (27.4 uV), and at env minus env_ref the replica and its sink. The
 gate-line filter of M2 keeps the reference branch's noise low. With CG taken
-out of a copy of the netlist, env carries 162.0 uV at tt, the reference diode's
-part rises from 26.0 uV to 61.6 uV and RG's own from 27.3 uV to 93.5 uV.
+out of a copy of the netlist, env carries 165.5 uV at tt, the reference diode's
+part rises from 26.0 uV to 62.7 uV and RG's own from 27.4 uV to 95.7 uV.
 The level nfet and its four segments give 19.8 uV and 14.0 uV at env. CR
-holds the noise of env_ref within 17% of that of env at every corner.
+holds the noise of env_ref within 14% of that of env at every corner.
 
 The study of RB runs the bench on copies of the netlist with RB in 2, 4, 8 and
-12 segments at every corner. RB's noise at the gate stays between 11 and
-20 nV/sqrt(Hz) for every count against M1's 45 to 70 nV/sqrt(Hz), while env
+12 segments at every corner. RB's noise at the gate stays between 10 and
+18 nV/sqrt(Hz) for every count against M1's 44 to 68 nV/sqrt(Hz), while env
 minus env_ref grows with RB.
 
 .. list-table::
@@ -849,25 +849,25 @@ minus env_ref grows with RB.
      - env
      - env minus env_ref
    * - 2 segments, 0.73 MOhm, the netlist
-     - 12.1 nV/sqrt(Hz)
-     - 54.4 nV/sqrt(Hz)
-     - 87.6 uV
-     - 106.5 uV
+     - 11.0 nV/sqrt(Hz)
+     - 53.0 nV/sqrt(Hz)
+     - 90.5 uV
+     - 108.9 uV
    * - 4 segments, 1.47 MOhm
-     - 14.0 nV/sqrt(Hz)
-     - 53.5 nV/sqrt(Hz)
-     - 86.5 uV
-     - 116.8 uV
+     - 12.6 nV/sqrt(Hz)
+     - 52.2 nV/sqrt(Hz)
+     - 89.4 uV
+     - 118.9 uV
    * - 8 segments, 2.93 MOhm
-     - 15.7 nV/sqrt(Hz)
-     - 52.9 nV/sqrt(Hz)
-     - 84.8 uV
-     - 134.7 uV
+     - 14.1 nV/sqrt(Hz)
+     - 51.7 nV/sqrt(Hz)
+     - 87.8 uV
+     - 136.5 uV
    * - 12 segments, 4.40 MOhm
-     - 16.5 nV/sqrt(Hz)
-     - 52.7 nV/sqrt(Hz)
-     - 83.7 uV
-     - 146.9 uV
+     - 14.8 nV/sqrt(Hz)
+     - 51.5 nV/sqrt(Hz)
+     - 86.7 uV
+     - 148.5 uV
 
 Transient noise source
 ----------------------
@@ -888,17 +888,18 @@ temperature and two corners share both. Every corner takes that source.
      - NT
      - sized from
    * - in series with the gate
-     - 484.7 uV
+     - 448.2 uV
      - 50 ns
-     - env, 102.4 uV in band at ff_hot_low
+     - env, 106.3 uV in band at ff_hot_low
    * - on env_ref, independent of the first
-     - 74.8 uV
+     - 74.9 uV
      - 50 ns
-     - the 65.7 uV by which env minus env_ref (121.7 uV) exceeds env
+     - the 65.9 uV by which env minus env_ref (125.1 uV) exceeds env
 
-Through the bench's transfer the gate source gives env 101.5 uV at ff_hot_low
-against the 102.4 uV of the noise run. The tran_noisy figures under Transient
-are runs of this source. tests/test_noise.py holds the
+The source is that of ``python3 -m sizing.noise`` at f556e98 (Noise). Through
+the bench's transfer the gate source gives env 105.2 uV at ff_hot_low against
+the 106.3 uV of the noise run. The tran_noisy figures under Transient are runs
+of the source of 858e4d3, 484.7 uV at the gate with the earlier CF. tests/test_noise.py holds the
 conversion against a hand calculation and the periodogram of a generated
 trrandom source against the density it was sized for.
 
