@@ -60,17 +60,17 @@ holds another size or count.
      - eleven nfet_01v8 units of 1/4 on sink_gate
      - 440 nA sink, 1:11 mirror of the reference unit
    * - CF
-     - sixteen cap_mim_m3_1 units of 11.7 x 11.7 um from the detector node to vss
-     - envelope filter, about 4.5 pF
+     - two stacked MiM sites of 22 x 20.26 um from the detector node to vss
+     - envelope filter, 3.48 pF
    * - RP, CP
-     - one res_xhigh_po segment of 0.35 x 1.5 um to env, a 14 x 14 um MiM on env
-     - post-filter, about 11 kOhm and 0.4 pF
+     - one res_xhigh_po segment of 0.35 x 1.5 um to env, one stacked MiM site of 22 x 4.54 um on env
+     - post-filter, about 11 kOhm and 0.40 pF
    * - RB
      - two res_xhigh_po segments of 0.35 x 50 um from vg1 to rf_in
      - gate bias, about 0.73 MOhm
    * - CR
-     - three cap_mim_m3_1 units of 26 x 26 um from env_ref to vss
-     - filter of env_ref, about 4.1 pF
+     - two stacked MiM sites of 20.4 x 25.8 um from env_ref to vss
+     - filter of env_ref, 4.10 pF
    * - RG, CG
      - eight res_xhigh_po segments of 0.35 x 100 um from the reference diode to sink_gate, two stacked MiM sites of 19 x 20 um on sink_gate
      - low-pass of the gate line of M2 and of the replica's sink
@@ -79,10 +79,12 @@ holds another size or count.
      - low-pass of vg1 ahead of RB and the replica's gate
 
 RG, CG and CV sit in the bias generator, next to the branches that they
-filter, so that sink_gate and vg1 leave the generator filtered. The
-capacitances of CF, CR and CP are the kit's 2 fF/um2 over (w + 0.15)(l + 0.15),
-and those of CG and CV are the kit model's values for their stacked units
-(bias generator notes, Circuit). A 0.35 x 50 um segment of RB is about
+filter, so that sink_gate and vg1 leave the generator filtered. Each stacked
+site is an m3_1 unit of the size given under an m3_2 unit 1.64 um narrower
+(Row primitives, Stacked banks). The capacitances of CF, CR and CP are the
+kit's 2 fF/um2 over (w + 0.15)(l + 0.15) for both units of each site, and
+those of CG and CV are the kit model's values for their stacked units (bias
+generator notes, Circuit). A 0.35 x 50 um segment of RB is about
 368 kOhm at tt and 27 C in the kit's combined models, and a 0.35 x 100 um
 segment of the generator 733.7 kOhm with the temperature coefficients
 restored.
@@ -113,12 +115,12 @@ two segments. Each nA of leakage at rf_in outside the block also moves env
 against env_ref by RB times that current, 0.73 mV at tt.
 
 M1's gate capacitance couples the carrier onto the detector node, about
-200 uV peak on CF alone, twice the carrier_residue stretch row. RP and CP
-place a pole near 37 MHz between the detector node and env, which takes the
-residue far below the row, and CP adds only 0.4 pF to the 4.5 pF that sets the
-envelope pole. RP's thermal noise is the largest single part of the noise at
-env over the envelope band (see Noise). Half of RP with twice CP would lower it
-by about 30% at the cost of another 8% of bandwidth.
+290 uV peak on CF alone, nearly three times the carrier_residue stretch row.
+RP and CP place a pole near 37 MHz between the detector node and env, which
+takes the residue far below the row, and CP adds only 0.4 pF to the 3.48 pF
+that sets the envelope pole. RP's thermal noise is a large part of the noise
+at env over the envelope band (see Noise). Half of RP with twice CP would
+lower it by about 30% at the cost of another 9% of bandwidth.
 
 Every bench of the block drives rf_in through the modelled off-chip network at
 baseband, a 50 Ohm source behind a 10 pF coupling capacitor, and feeds vdd_det
@@ -479,36 +481,45 @@ together and prints the rejection at 125 kHz at env and at env minus env_ref.
      - 27 C, 1.2 and 1.95 V
      - 125 C, 1.2 and 1.95 V
    * - tt
-     - 424, 434 kHz
-     - 346, 354 kHz
-     - 261, 269 kHz
+     - 533, 545 kHz
+     - 434, 445 kHz
+     - 328, 338 kHz
    * - ss_cold
-     - 332, 339 kHz
-     - 273, 280 kHz
-     - 211, 218 kHz
+     - 419, 428 kHz
+     - 345, 353 kHz
+     - 267, 275 kHz
    * - ff_hot, ff_hot_low
-     - 559, 572 kHz
-     - 452, 463 kHz
-     - 334, 345 kHz
+     - 698, 714 kHz
+     - 564, 578 kHz
+     - 417, 431 kHz
    * - ss_hot_lowrc
-     - 593, 606 kHz
-     - 486, 497 kHz
-     - 367, 378 kHz
+     - 740, 756 kHz
+     - 606, 620 kHz
+     - 459, 472 kHz
    * - ff_cold_highrc
-     - 313, 320 kHz
-     - 254, 260 kHz
-     - 191, 198 kHz
+     - 395, 404 kHz
+     - 320, 328 kHz
+     - 241, 249 kHz
 
-The bandwidth stays between 191 kHz and 606 kHz against 150 kHz to 1000 kHz
-in the schematic run at 858e4d3 (Supply current). The pole follows I/(n UT),
-so it falls as the temperature rises. CP adds 0.4 pF to the 4.5 pF of CF,
-which took 8% off the bandwidth of the core without the post-filter. With its
+The figures are ``signoff sim signoff/wake.toml dc ac tran --schematic -j 2``
+at commit f556e98, with CF on its two stacked sites. The bandwidth stays
+between 241 kHz and 756 kHz against 150 kHz to 1000 kHz, a span whose
+geometric centre is 427 kHz. The wiring of the extracted block lowers every
+point, so the sizing sets CF for an extracted span centred on 400 kHz inside
+200 kHz to 800 kHz (sizing/README.md, Rules). From the extracted run at
+09173b3 (Extracted against schematic), with the plate term of the m3_1 bank
+exchanged for that of the stacked bank, it predicts 227.7 kHz to 702.5 kHz.
+The extracted block with the stacked banks has not been run, since their
+layout is not drawn yet.
+
+The pole follows I/(n UT), so it falls as the temperature rises. CP takes
+about a tenth off the bandwidth of the core without the post-filter. With its
 body on its source, M1 presents gm alone as its source conductance, and
 tests/test_detector_benches.py holds the bandwidth at tt and 27 C against
 (gm of M1 plus the output conductances of M1 and M2) over 2 pi times CF, CP
-and the gate capacitance of M1. At 858e4d3 that hand figure is 353.9 kHz
-against 352.9 kHz simulated, and gm plus gmbs, the conductance with the body
-on vss, would give 440 kHz and fail the test.
+and the gate capacitance of M1. At f556e98 that hand figure is 444.5 kHz
+against 443.0 kHz simulated, and gm plus gmbs, the conductance with the body
+on vss, would give 553 kHz and fail the test.
 
 .. list-table::
    :header-rows: 1
@@ -518,37 +529,44 @@ on vss, would give 440 kHz and fail the test.
      - at env minus env_ref
      - least at env minus env_ref over supply and temperature
    * - tt
-     - 50.5 dB
+     - 50.3 dB
      - 31.1 dB
-     - 25.3 dB at -40 C, 1.95 V
+     - 25.4 dB at -40 C, 1.95 V
    * - ss_cold
-     - 51.1 dB
-     - 36.7 dB
-     - 28.1 dB at -40 C, 1.95 V
+     - 50.9 dB
+     - 36.6 dB
+     - 28.2 dB at -40 C, 1.95 V
    * - ff_hot
-     - 50.0 dB
-     - 37.4 dB
-     - 22.4 dB at -40 C, 1.95 V
+     - 49.9 dB
+     - 37.2 dB
+     - 22.5 dB at -40 C, 1.95 V
    * - ff_hot_low
-     - 46.2 dB
-     - 40.8 dB
-     - 22.4 dB at -40 C, 1.95 V
+     - 46.0 dB
+     - 40.5 dB
+     - 22.5 dB at -40 C, 1.95 V
    * - ss_hot_lowrc
-     - 47.5 dB
-     - 40.2 dB
-     - 21.4 dB at -40 C, 1.95 V
+     - 47.3 dB
+     - 40.0 dB
+     - 21.5 dB at -40 C, 1.95 V
    * - ff_cold_highrc
-     - 45.4 dB
-     - 29.0 dB
-     - 29.0 dB at -40 C, 1.95 V
+     - 45.1 dB
+     - 29.1 dB
+     - 29.1 dB at -40 C, 1.95 V
 
 The first two columns are at each corner's own supply and temperature, from
-the same run, and the psrr stretch row holds the first, at least 45.4 dB
-against 20 dB. The replica rejects the supply less well than env, and env
-minus env_ref falls to 21.4 dB at ss_hot_lowrc with -40 C and 1.95 V. No row bounds it, and the slicer will see
-it. The netlist before the post-filter, with RB of four segments, gave
-16.8 dB there. A shorter RB lets the gate of M1 follow more of the ripple on
-vg1, which the replica's gate takes in full.
+the run at f556e98, and the psrr stretch row holds the first, at least
+45.1 dB against 20 dB. The replica rejects the supply less well than env, and
+env minus env_ref falls to 21.5 dB at ss_hot_lowrc with -40 C and 1.95 V. No
+row bounds it, and the slicer will see it. The netlist before the
+post-filter, with RB of four segments, gave 16.8 dB there. A shorter RB lets
+the gate of M1 follow more of the ripple on vg1, which the replica's gate
+takes in full.
+
+With the smaller CF, the tran bench of the same run gives an envelope 0.5% to
+0.7% below that of 858e4d3 (Transient) at every corner. Its least figures are
+1.0911 mV at ss_hot_lowrc and 1.0949 mV at ff_hot_low, against the 1 mV row.
+The residue rises with the ratio of the earlier bank to CF, to 15.0 uV at
+ff_hot_low, against the 100 uV stretch row.
 
 Transient
 ---------
@@ -759,67 +777,67 @@ injector at 4kT/R.
      - at the gate, band
      - at the gate, 125 kHz
    * - tt
-     - 87.6 uV
-     - 100.0 uV
-     - 106.5 uV
-     - 132.9 uV
-     - 125.8 nV/sqrt(Hz)
-     - 83.0 nV/sqrt(Hz)
+     - 90.5 uV
+     - 100.1 uV
+     - 108.9 uV
+     - 134.9 uV
+     - 115.6 nV/sqrt(Hz)
+     - 82.9 nV/sqrt(Hz)
    * - ss_cold
-     - 77.4 uV
+     - 79.4 uV
      - 90.0 uV
-     - 95.1 uV
-     - 118.7 uV
-     - 113.9 nV/sqrt(Hz)
-     - 68.4 nV/sqrt(Hz)
+     - 96.7 uV
+     - 120.0 uV
+     - 103.8 nV/sqrt(Hz)
+     - 68.3 nV/sqrt(Hz)
    * - ff_hot
-     - 102.6 uV
-     - 113.9 uV
-     - 121.9 uV
-     - 153.3 uV
-     - 150.9 nV/sqrt(Hz)
+     - 106.6 uV
+     - 114.0 uV
+     - 125.3 uV
+     - 156.0 uV
+     - 139.6 nV/sqrt(Hz)
      - 105.9 nV/sqrt(Hz)
    * - ff_hot_low
-     - 102.4 uV
-     - 113.4 uV
-     - 121.7 uV
-     - 152.8 uV
-     - 153.3 nV/sqrt(Hz)
-     - 107.1 nV/sqrt(Hz)
+     - 106.3 uV
+     - 113.5 uV
+     - 125.1 uV
+     - 155.5 uV
+     - 141.7 nV/sqrt(Hz)
+     - 107.0 nV/sqrt(Hz)
    * - ss_hot_lowrc
-     - 104.1 uV
-     - 116.6 uV
-     - 123.5 uV
-     - 156.3 uV
-     - 148.2 nV/sqrt(Hz)
+     - 108.0 uV
+     - 116.7 uV
+     - 126.8 uV
+     - 159.0 uV
+     - 137.0 nV/sqrt(Hz)
      - 104.2 nV/sqrt(Hz)
    * - ff_cold_highrc
-     - 76.3 uV
+     - 78.3 uV
      - 87.6 uV
-     - 93.7 uV
-     - 116.2 uV
-     - 114.4 nV/sqrt(Hz)
-     - 68.9 nV/sqrt(Hz)
+     - 95.3 uV
+     - 117.6 uV
+     - 104.3 nV/sqrt(Hz)
+     - 68.8 nV/sqrt(Hz)
 
-The figures are ``python3 -m sizing.noise`` at commit 7d4692f, and ``signoff
-sim signoff/wake.toml noise --schematic`` at the same commit gives the same on
-its own runs. Without the injectors the bench reads 70.7 uV at env and
-95.2 uV at env minus env_ref at tt, so the model leaves out about a fifth of
-the noise at env. The vg1 part of the noise is common to env and env_ref, and
-env minus env_ref carries 106.5 uV at tt where two independent sources of the
-two outputs' noise would give 132.9 uV.
+The figures are ``python3 -m sizing.noise`` at commit f556e98, and ``signoff
+sim signoff/wake.toml noise --schematic -j 2`` at the same commit gives the
+same on its own runs. Without the injectors the bench reads 74.6 uV at env
+and 98.1 uV at env minus env_ref at tt, so the model leaves out about a fifth
+of the noise at env. The vg1 part of the noise is common to env and env_ref,
+and env minus env_ref carries 108.9 uV at tt where two independent sources of
+the two outputs' noise would give 134.9 uV.
 
-At tt the largest parts at env are RP (38.7 uV), M1 (37.9 uV), M2 (35.5 uV)
-and RG (27.3 uV), and at env minus env_ref the replica and its sink. The
+At tt the largest parts at env are M1 (41.5 uV), M2 (39.2 uV), RP (37.9 uV)
+and RG (27.4 uV), and at env minus env_ref the replica and its sink. The
 gate-line filter of M2 keeps the reference branch's noise low. With CG taken
-out of a copy of the netlist, env carries 162.0 uV at tt, the reference diode's
-part rises from 26.0 uV to 61.6 uV and RG's own from 27.3 uV to 93.5 uV.
+out of a copy of the netlist, env carries 165.5 uV at tt, the reference diode's
+part rises from 26.0 uV to 62.7 uV and RG's own from 27.4 uV to 95.7 uV.
 The level nfet and its four segments give 19.8 uV and 14.0 uV at env. CR
-holds the noise of env_ref within 17% of that of env at every corner.
+holds the noise of env_ref within 14% of that of env at every corner.
 
 The study of RB runs the bench on copies of the netlist with RB in 2, 4, 8 and
-12 segments at every corner. RB's noise at the gate stays between 11 and
-20 nV/sqrt(Hz) for every count against M1's 45 to 70 nV/sqrt(Hz), while env
+12 segments at every corner. RB's noise at the gate stays between 10 and
+18 nV/sqrt(Hz) for every count against M1's 44 to 68 nV/sqrt(Hz), while env
 minus env_ref grows with RB.
 
 .. list-table::
@@ -831,25 +849,25 @@ minus env_ref grows with RB.
      - env
      - env minus env_ref
    * - 2 segments, 0.73 MOhm, the netlist
-     - 12.1 nV/sqrt(Hz)
-     - 54.4 nV/sqrt(Hz)
-     - 87.6 uV
-     - 106.5 uV
+     - 11.0 nV/sqrt(Hz)
+     - 53.0 nV/sqrt(Hz)
+     - 90.5 uV
+     - 108.9 uV
    * - 4 segments, 1.47 MOhm
-     - 14.0 nV/sqrt(Hz)
-     - 53.5 nV/sqrt(Hz)
-     - 86.5 uV
-     - 116.8 uV
+     - 12.6 nV/sqrt(Hz)
+     - 52.2 nV/sqrt(Hz)
+     - 89.4 uV
+     - 118.9 uV
    * - 8 segments, 2.93 MOhm
-     - 15.7 nV/sqrt(Hz)
-     - 52.9 nV/sqrt(Hz)
-     - 84.8 uV
-     - 134.7 uV
+     - 14.1 nV/sqrt(Hz)
+     - 51.7 nV/sqrt(Hz)
+     - 87.8 uV
+     - 136.5 uV
    * - 12 segments, 4.40 MOhm
-     - 16.5 nV/sqrt(Hz)
-     - 52.7 nV/sqrt(Hz)
-     - 83.7 uV
-     - 146.9 uV
+     - 14.8 nV/sqrt(Hz)
+     - 51.5 nV/sqrt(Hz)
+     - 86.7 uV
+     - 148.5 uV
 
 Transient noise source
 ----------------------
@@ -870,17 +888,18 @@ temperature and two corners share both. Every corner takes that source.
      - NT
      - sized from
    * - in series with the gate
-     - 484.7 uV
+     - 448.2 uV
      - 50 ns
-     - env, 102.4 uV in band at ff_hot_low
+     - env, 106.3 uV in band at ff_hot_low
    * - on env_ref, independent of the first
-     - 74.8 uV
+     - 74.9 uV
      - 50 ns
-     - the 65.7 uV by which env minus env_ref (121.7 uV) exceeds env
+     - the 65.9 uV by which env minus env_ref (125.1 uV) exceeds env
 
-Through the bench's transfer the gate source gives env 101.5 uV at ff_hot_low
-against the 102.4 uV of the noise run. The tran_noisy figures under Transient
-are runs of this source. tests/test_noise.py holds the
+The source is that of ``python3 -m sizing.noise`` at f556e98 (Noise). Through
+the bench's transfer the gate source gives env 105.2 uV at ff_hot_low against
+the 106.3 uV of the noise run. The tran_noisy figures under Transient are runs
+of the source of 858e4d3, 484.7 uV at the gate with the earlier CF. tests/test_noise.py holds the
 conversion against a hand calculation and the periodogram of a generated
 trrandom source against the density it was sized for.
 
