@@ -292,7 +292,7 @@ def test_flat_block_is_broken_by_its_prefixed_nets():
                  id="generator-not-defined"),
     pytest.param("Xrb0 vg1 rb_1 ", "Xrb0 vg1 ctat_drive ", "envelope_detector already has a net "
                  "ctat_drive", id="drive-net-taken"),
-    pytest.param("Xcr0 env_ref ", "Xcr0 loop_gate ", "envelope_detector already has a net "
+    pytest.param("Xcr_lower0 env_ref ", "Xcr_lower0 loop_gate ", "envelope_detector already has a net "
                  "loop_gate", id="break-net-taken"),
     pytest.param("Xbias vdd vss vg1 sink_gate env_ref bias_generator\n",
                  "Xbias vdd vss vg1 sink_gate env_ref bias_generator\n"
