@@ -11,7 +11,13 @@ envelope detector start-up from a dead supply
 
 * The carrier path is the modelled off-chip network at baseband, a 50 Ohm
 * source behind the 10 pF coupling capacitor, quiet here.
-Vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* The ramp holds a breakpoint at each tenth, where ngspice restarts its
+* step. With its two ends alone, under signoff's ngspice settings at
+* 819464e, one step of 60 ns in the middle of the 1 us ramp at
+* ff_cold_highrc put sink_gate at -16 V, from where the resistor bodies ran
+* away to -200 kV.
+Vsupply vdd 0 dc {vdd} pwl(0 0 {1*ramp/10} {1*vdd/10} {2*ramp/10} {2*vdd/10} {3*ramp/10} {3*vdd/10} {4*ramp/10} {4*vdd/10} {5*ramp/10} {5*vdd/10} {6*ramp/10} {6*vdd/10} {7*ramp/10} {7*vdd/10} {8*ramp/10} {8*vdd/10} {9*ramp/10} {9*vdd/10}
++ {ramp} {vdd})
 Vdetector vdd vdd_det 0
 Vground vss 0 0
 Vsource source 0 0
