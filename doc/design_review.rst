@@ -230,7 +230,7 @@ layout.
        ground (doc/bias_generator.rst). The block stands with its core on a
        shelf under the generator and CF, CR and CP stacked in the free
        region, 97.92 x 136.17 um inside its ring. ``signoff run
-       signoff/wake.toml`` at 5a4ac22 reports 13,392 um2 and passes the area
+       signoff/wake.toml`` at 7d277d4 reports 13,392 um2 and passes the area
        row (Envelope detector, Area). The aim of 13,000 um2 is not reached.
    * - R12
      - The chain bench at 100 MHz did not fit CI. With 20 to 23 CPU seconds
@@ -258,8 +258,8 @@ layout.
        centre of 200 kHz to 800 kHz (sizing/detector.py).
      - The bandwidth row on the extracted netlist at every corner,
        temperature and supply.
-     - ``signoff run signoff/wake.toml`` at 5a4ac22 reads 226.8 kHz to
-       698.6 kHz, centred at 398 kHz (Envelope detector, Extracted against
+     - ``signoff run signoff/wake.toml`` at 7d277d4 reads 226.7 kHz to
+       698.5 kHz, centred at 398 kHz (Envelope detector, Extracted against
        schematic).
 
 Cases outside the findings

@@ -508,9 +508,8 @@ geometric centre is 427 kHz. The wiring of the extracted block lowers every
 point, so the sizing sets CF for an extracted span centred on 400 kHz inside
 200 kHz to 800 kHz (sizing/README.md, Rules). From the extracted run at
 09173b3 (Extracted against schematic), with the plate term of the m3_1 bank
-exchanged for that of the stacked bank, it predicts 227.7 kHz to 702.5 kHz.
-The extracted block with the stacked banks has not been run, since their
-layout is not drawn yet.
+exchanged for that of the stacked bank, it predicts 227.7 kHz to 702.5 kHz, and the
+extracted block reads 226.7 kHz to 698.5 kHz (Extracted against schematic).
 
 The pole follows I/(n UT), so it falls as the temperature rises. CP takes
 about a tenth off the bandwidth of the core without the post-filter. With its
@@ -684,59 +683,63 @@ covers.
      - gate
      - residue
    * - tt
-     - 1.441 mV
-     - 1.442 mV
+     - 1.432 mV
+     - 1.404 mV
      - 15.76 mV
-     - 6.1 uV
+     - 7.9 uV
    * - ss_cold
-     - 1.771 mV
-     - 1.771 mV
+     - 1.762 mV
+     - 1.734 mV
      - 15.76 mV
-     - 3.6 uV
+     - 4.6 uV
    * - ff_hot
-     - 1.104 mV
-     - 1.106 mV
+     - 1.096 mV
+     - 1.070 mV
      - 15.76 mV
-     - 11.6 uV
+     - 15.0 uV
    * - ff_hot_low
-     - 1.102 mV
-     - 1.104 mV
+     - 1.095 mV
+     - 1.069 mV
      - 15.76 mV
-     - 11.6 uV
+     - 15.0 uV
    * - ss_hot_lowrc
-     - 1.099 mV
-     - 1.102 mV
+     - 1.091 mV
+     - 1.065 mV
      - 15.76 mV
-     - 11.6 uV
+     - 14.9 uV
    * - ff_cold_highrc
-     - 1.788 mV
-     - 1.788 mV
+     - 1.780 mV
+     - 1.753 mV
      - 15.76 mV
-     - 3.6 uV
+     - 4.6 uV
 
-The envelope, gate and residue columns are the schematic run at 858e4d3
-(Supply current), with two pairs. The tran_noisy column is ``signoff sim
-signoff/wake.toml tran_noisy --schematic -j 2`` at the same commit. The
-envelope row holds at every corner, with 9.9% to spare at ss_hot_lowrc and
-125 C. The sizing predicts 1.661 mV at 27 C and 1.258 mV at 125 C, and the
-bench reads 13% below the first at tt and 12% to 13% below the second at the
-three 125 C corners. About 2% of that is the gate's 15.76 mV against the
-source's 15.9 mV, where the coupling capacitor and the gate's capacitance to
-ground divide the carrier, and most of the rest is M1 running slightly below
-the peak of gm/ID (sizing/README.md). The residue stays below 12 uV against
-the 100 uV stretch row. At tt it reads 6.1 uV, and 8.0 uV with half the cap,
-against a hand figure of 9.6 uV, the carrier's 15.9 mV times M1's gate
-capacitance of 64 fF over CF's 4.49 pF, 226 uV, divided by the post-filter's
-24 at 868 MHz. The 64 fF is the sum of M1's cgg at the operating point in the
-probe of tests/test_detector_benches.py.
+The envelope, gate and residue columns are the schematic run at 819464e
+(Extracted against schematic), with two pairs. The tran_noisy column is
+``signoff sim signoff/wake.toml tran_noisy --schematic -j 2`` at the same
+commit. The envelope row holds at every corner, with 9.1% to spare at
+ss_hot_lowrc and 125 C. The sizing predicts 1.661 mV at 27 C and 1.258 mV at
+125 C, and the bench reads 14% below the first at tt and 13% below the second
+at the three 125 C corners. About 2% of that is the gate's 15.76 mV against
+the source's 15.9 mV, where the coupling capacitor and the gate's capacitance
+to ground divide the carrier, and most of the rest is M1 running slightly
+below the peak of gm/ID (sizing/README.md). The residue stays below 16 uV
+against the 100 uV stretch row. At tt it reads 7.9 uV against a hand figure
+of 12.2 uV, the carrier's 15.9 mV times M1's gate capacitance of 64 fF over
+CF's 3.48 pF, 292 uV, divided by the post-filter's 24 at 868 MHz. The ratio
+of the two, 0.65, is near the 0.64 of 858e4d3, where 6.1 uV stood against
+9.6 uV with the earlier CF, and half the time-step cap read 8.0 uV there. The 64 fF is
+the sum of M1's cgg at the operating point in the probe of
+tests/test_detector_benches.py.
 
 Every corner takes the same noise source and the same seed, so the tran_noisy
-bench draws the same sequence at each, and its figure lies between 0.6 uV
-below and 2.9 uV above the noiseless one. At cf9b677, with the source of an
+bench draws the same sequence at each, and its figure lies 26 uV to 27 uV
+below the noiseless one at 819464e, with the source of that commit, 448.2 uV
+at the gate. At 858e4d3, with 484.7 uV and the earlier CF, it lay between
+0.6 uV below and 2.9 uV above. At cf9b677, with the source of an
 earlier generator, 539.0 uV at the gate, the same seed put it 56 uV to 60 uV
 above. ``python3 -m sizing.tran seeds`` runs the bench at tt under seeds
-1 to 4 beside one noiseless run. At 858e4d3 seed 1, signoff's, gives the
-table's figure, and seeds 2, 3 and 4 put the figure 29.2 uV above, 4.0 uV
+1 to 4 beside one noiseless run. At 858e4d3 seed 1, signoff's, gave that
+commit's figure, and seeds 2, 3 and 4 put the figure 29.2 uV above, 4.0 uV
 below and 54.2 uV above the two-pair noiseless one. The two-pair noiseless
 figure lay 0.13 uV below the four-pair one at tt at c90f4c6. Four draws
 cannot tell a small bias of the detector on the noise from the spread of the
@@ -1172,7 +1175,7 @@ Area
 ~~~~
 
 The build prints 97.92 x 136.17 um, 13,333 um2 inside the outer edge of the
-vss ring, and ``signoff run signoff/wake.toml`` at 5a4ac22 reports 13,392 um2
+vss ring, and ``signoff run signoff/wake.toml`` at 7d277d4 reports 13,392 um2
 for the bounding box of the GDS. The area row of the specification is
 15,000 um2 and passes with 1,608 um2 to spare.
 The block misses the aim of 13,000 um2 by 392 um2. Its height is the
@@ -1252,7 +1255,7 @@ Extraction
 
 signoff extracts the block with its default "c" parasitics, and every bench
 of the block runs on that netlist. In ``signoff run signoff/wake.toml`` at
-5a4ac22 it holds 288 wiring capacitors, 2,054 fF in all.
+7d277d4 it holds 292 wiring capacitors, 2,051 fF in all.
 The gate and env nets carry nanoamperes into picofarads, and the one fast
 path, the 868 MHz carrier from the 50 Ohm source through the coupling
 capacitor onto M1's gates, sees a few tens of ohms of gate poly against about
@@ -1271,14 +1274,16 @@ at tt had not finished when signoff's 30-minute time-out stopped it, against
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff run signoff/wake.toml`` at 5a4ac22 ran every bench of the block and
-of the generator on the extracted netlist, and ``signoff sim
-signoff/wake.toml dc supply ac startup loop_block tran --schematic -j 2`` at
-the same commit ran the block's benches on the schematic. Each cell gives the
-extracted figure first. The bandwidth is the range over the temperature and
-supply sweep of the ac bench, the total is the highest over the supply
-bench's sweep, and the start-up times are the startup bench's settled times
-after the 1 us and the 1 ms ramps.
+``signoff run signoff/wake.toml`` at 7d277d4 ran every bench of the block and
+of the generator on the extracted netlist. ``signoff sim signoff/wake.toml dc
+supply ac startup loop_block tran --schematic -j 2`` at 819464e, whose
+netlists and benches are those of 7d277d4 but for the start-up bench's ramp,
+ran the block's benches on the schematic, and the same command for the
+startup bench alone ran at 7d277d4. Each cell gives the extracted figure
+first. The bandwidth is the range over the temperature and supply sweep of
+the ac bench, the total is the highest over the supply bench's sweep, and the
+start-up times are the startup bench's settled times after the 1 us and the
+1 ms ramps.
 
 .. list-table::
    :header-rows: 1
@@ -1291,43 +1296,43 @@ after the 1 us and the 1 ms ramps.
      - start-up, us
      - loop margin, degrees
    * - tt
-     - 305.8 to 507.2 / 328.0 to 544.6
-     - 1.4232 / 1.4314
+     - 305.7 to 507.2 / 328.0 to 544.6
+     - 1.4231 / 1.4316
      - 7.70 / 7.87
      - 764.2 / 761.0
      - 166, 752 / 165, 698
      - 58.4 / 61.6
    * - ss_cold
      - 250.6 to 402.6 / 266.6 to 428.3
-     - 1.7548 / 1.7614
+     - 1.7548 / 1.7615
      - 4.56 / 4.58
      - 692.6 / 689.3
      - 320, 1,258 / 253, 1,138
      - 66.8 / 71.2
    * - ff_hot
-     - 385.1 to 657.9 / 417.1 to 713.7
-     - 1.0875 / 1.0960
-     - 14.38 / 14.99
+     - 385.0 to 657.8 / 417.1 to 713.7
+     - 1.0873 / 1.0959
+     - 14.37 / 14.99
      - 865.5 / 862.3
-     - 115, 443 / 114, 469
+     - 115, 442 / 114, 469
      - 58.8 / 60.9
    * - ff_hot_low
      - as ff_hot
-     - 1.0865 / 1.0949
-     - 14.37 / 15.00
+     - 1.0863 / 1.0949
+     - 14.36 / 15.00
      - as ff_hot
      - 124, 637 / 122, 647
      - 59.9 / 62.1
    * - ss_hot_lowrc
-     - 423.6 to 698.6 / 458.6 to 755.8
-     - 1.0862 / 1.0911
-     - 14.33 / 14.88
+     - 423.5 to 698.5 / 458.6 to 755.8
+     - 1.0861 / 1.0911
+     - 14.30 / 14.88
      - 933.5 / 930.2
      - 125, 648 / 123, 710
      - 59.1 / 61.6
    * - ff_cold_highrc
-     - 226.8 to 378.4 / 241.4 to 403.7
-     - 1.7657 / 1.7794
+     - 226.7 to 378.3 / 241.4 to 403.7
+     - 1.7658 / 1.7796
      - 4.56 / 4.60
      - 640.5 / 637.3
      - 223, 877 / 229, 811
@@ -1343,39 +1348,36 @@ after the 1 us and the 1 ms ramps.
      - 422.4 to 438.5 nA
      - 422.1 to 438.5 nA
    * - output sigma, 40 samples at tt
-     - 4.69 mV
-     - 3.94 mV
+     - 4.61 mV
+     - 3.67 mV
    * - supply rejection, least
-     - 43.4 dB at ff_cold_highrc
+     - 43.6 dB at ff_cold_highrc
      - 45.1 dB at ff_cold_highrc
    * - generator loop margin, least
      - 59.0 degrees at tt
      - 61.0 degrees at ff_hot (Bias generator, Loop stability)
 
 Every row that the two runs read is met on both netlists at every corner. The
-extracted bandwidth spans 226.8 kHz to 698.6 kHz, inside the 200 kHz to
+extracted bandwidth spans 226.7 kHz to 698.5 kHz, inside the 200 kHz to
 800 kHz that CF was sized for, and its geometric centre is 398 kHz. The
 wiring lowers it by 6% to 8% against the schematic. The envelope falls by at
-most 0.8%, and its least figure, 1.0862 mV at ss_hot_lowrc, keeps 86 uV above
+most 0.8%, and its least figure, 1.0861 mV at ss_hot_lowrc, keeps 86 uV above
 the row. The start-up after the 1 us ramp at ss_cold is 67 us slower, still
 180 us inside its row, and the slowest settling after the 1 ms ramp,
 1,258 us, keeps 242 us.
 
 The banks stand over the generator's arrays and column with vss on their met3
 and met5 sheets, so they couple to the wiring beneath through their outer
-plates only. The runs show no sign of coupling through them. The residue on
-the extracted netlist lies 0.5% to 4.2% below the schematic's at every corner,
-the least supply rejection falls by 1.8 dB, and the noise bench, which no row
-reads, gives 77.4 uV to 105.5 uV at env and 93.6 uV to 123.6 uV at env minus
-env_ref on the extracted netlist in ``signoff sim signoff/wake.toml noise -j
-2`` at 5a4ac22, against 78.4 uV to 108.0 uV and 95.3 uV to 126.8 uV with
-``--schematic`` at the same commit. Output sigma grows from 3.94 mV to 4.69 mV
-over the same 40 samples, as it grew from 3.85 mV to 4.41 mV on the m3_1
-banks of 858e4d3. The tran_noisy bench ran on the extracted netlist only in
-``python3 -m sizing.budget --extracted -j 4`` at commit 5340a22, with the
-generator of 0.35 x 50 um segments and its noise source, and gave a noisy
-envelope of 1.049 mV to 1.729 mV, 1.391 mV at tt. It has not been run on the
-extracted netlist of the present block.
+plates only, and the runs show no sign of coupling through them. The residue
+on the extracted netlist lies 0.4% to 4.3% below the schematic's at every
+corner, and the least supply rejection falls by 1.5 dB. The noise bench, which
+no row reads, gives 77.4 uV to 105.5 uV at env and 93.6 uV to 123.5 uV at env
+minus env_ref on the extracted netlist in ``signoff sim signoff/wake.toml
+noise -j 2`` at 819464e, against 78.4 uV to 108.0 uV and 95.3 uV to 126.8 uV
+with ``--schematic`` at the same commit. Output sigma grows from 3.67 mV to
+4.61 mV over the same 40 samples, as it grew from 3.85 mV to 4.41 mV on the
+m3_1 banks of 858e4d3. The tran_noisy bench has not run on the extracted
+netlist of the present block.
 
 Crossings
 ---------
@@ -1428,8 +1430,8 @@ above the 148 mV that M2 needs to saturate at 125 C in the report of
 Open items
 ----------
 
-The area row stays open, since no floorplan of the present parts fits it
-(Area). The chain bench, which reads the envelope through a comparator model
-and the wake-pattern correlator, is not built, so the wake and no_false_wake
-rows have no figure yet. The width study of M1 on CF and the gate capacitance
-is not run.
+The chain bench, which reads the envelope through a comparator model and the
+wake-pattern correlator, is not built, so the wake and no_false_wake rows have
+no figure yet. The block meets its area row but not the aim of 13,000 um2
+(Area). The tran_noisy bench has not run on the extracted netlist of the
+present block.
