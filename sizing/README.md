@@ -21,6 +21,7 @@ The detector core is sized from the kit's own device curves. One ngspice run swe
 | `python3 -m sizing.budget [BENCH ...]` | times `signoff sim` of each bench of signoff/wake.toml at each corner on one core, and the mismatch samples once at tt, into `build/budget/budget.txt` |
 | `python3 -m sizing.seeds SAMPLE --seeds FIRST-LAST [-j N] [--ngspice-defaults]` | reruns one sample deck that `signoff sim` left (its `run.sp` and `cells.spice`, with signoff's ngspice settings from the run's `spice` folder) under each seed of the range, into `build/seeds/`, with the mean, sigma and range of one figure, and fails if a seed gives no figure or one outside `--window` (250 to 360 for env_mv). `--ngspice-defaults` runs in ngspice's default mode, which draws other mismatch for the same seed |
 | `python3 -m sizing.level [CANDIDATE ...]` | writes a copy of the bias generator for each level element of the study, with the block's schematic and a copy of signoff/wake.toml that names both, into `build/level_study/CANDIDATE/`, and runs `benches/bias_level.sp` on it at every corner of the lock into `build/level_study/levels.txt` |
+| `python3 -m sizing.width [WIDTH ...] [-j N] [--corner LIST]` | writes a copy of sizes.spice for each unit width of M1 (1.82, 2.73, 3.64, 4.55, 5.46 and 7.28 um by default, eleven units at the same length), with both schematics and a copy of signoff/wake.toml on it, into `build/width_study/WIDTH/`, runs `signoff sim` of the tran and ac benches on the schematic at tt and ff_hot_low, N widths at a time, and writes the envelope, residue, bandwidth range and gate amplitude of each into `build/width_study/widths.txt`. A run that leaves out a figure fails the study |
 | `python3 -m sizing.bias attempts` | applies each patch of `sizing/attempts/` to a copy of `sizing/attempts/loop_study.spice`, the netlist as the loop study left it, and runs the loop, start-up and supply benches on it |
 
 A rule that fails stops the run before the sizes are written, and the report names the rule.
