@@ -171,7 +171,8 @@ layout.
        at 858e4d3 named under R2, and 3.6 uV to 11.1 uV and 1.09 mV to
        1.78 mV on the extracted netlist in the extracted run at 09173b3
        named under R1 (Envelope detector, Extracted against schematic). The
-       width study is not run yet.
+       width study ran on the schematic with CF on stacked sites at 5dc7f0d
+       and keeps M1 at 3.64 um (Envelope detector, Width of M1).
    * - R7
      - The gate-bias branch's noise reached the gate of M1 unfiltered. Its
        40 nA mirror noise flows into the branch's several MOhm at vg1, and

@@ -726,6 +726,159 @@ average, and no row reads the figure. tests/test_tran_repeat.py runs the
 tran_noisy deck twice under one seed, with the carrier at zero to keep the
 runs short, and requires equal figures.
 
+Width of M1
+-----------
+
+M1's unit width sets how deep in weak inversion the follower runs at its
+440 nA. The envelope step, n UT ln I0(A/(n UT)) with A the carrier between
+gate and source, holds in weak inversion and falls as M1 nears moderate
+inversion. The width also sets M1's gate capacitance, which couples the
+carrier onto the detector node, the residue at env, and loads the gate behind
+the coupling capacitor.
+
+``python3 -m sizing.width -j 2`` ran under ``taskset -c 4,5`` at 5dc7f0d, the
+merge of f556e98, which puts CF on two stacked sites of 22 x 20.26 um. For each
+unit width it writes a copy of sizing/sizes.spice with m1_w changed and nothing
+else, eleven units of 0.5 um each, and runs ``signoff sim`` of the tran and ac
+benches on the schematic at tt and ff_hot_low. Both schematics take the copy,
+since the generator's replica and gate-bias unit are sized by m1_w as well.
+The envelope and residue are the figures that the envelope and
+carrier_residue rows read, and the bandwidth is the range over the ac bench's
+three temperatures at two supplies. The 3.64 um rows are the present sizing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - width
+     - corner
+     - envelope
+     - residue
+     - bandwidth
+   * - 1.82 um
+     - tt
+     - 1.3990 mV
+     - 4.24 uV
+     - 318.7 to 519.4 kHz
+   * - 1.82 um
+     - ff_hot_low
+     - 1.0824 mV
+     - 8.05 uV
+     - 406.1 to 681.5 kHz
+   * - 2.73 um
+     - tt
+     - 1.4212 mV
+     - 6.20 uV
+     - 324.4 to 533.9 kHz
+   * - 2.73 um
+     - ff_hot_low
+     - 1.0924 mV
+     - 11.77 uV
+     - 412.8 to 699.8 kHz
+   * - 3.64 um
+     - tt
+     - 1.4314 mV
+     - 7.87 uV
+     - 328.0 to 544.6 kHz
+   * - 3.64 um
+     - ff_hot_low
+     - 1.0949 mV
+     - 15.00 uV
+     - 417.1 to 713.6 kHz
+   * - 4.55 um
+     - tt
+     - 1.4272 mV
+     - 9.98 uV
+     - 330.4 to 552.1 kHz
+   * - 4.55 um
+     - ff_hot_low
+     - 1.0877 mV
+     - 18.73 uV
+     - 420.0 to 723.3 kHz
+   * - 5.46 um
+     - tt
+     - 1.4566 mV
+     - 11.95 uV
+     - 330.8 to 556.3 kHz
+   * - 5.46 um
+     - ff_hot_low
+     - 1.1117 mV
+     - 22.78 uV
+     - 420.3 to 728.5 kHz
+   * - 7.28 um
+     - tt
+     - 1.4465 mV
+     - 15.49 uV
+     - 329.7 to 559.5 kHz
+   * - 7.28 um
+     - ff_hot_low
+     - 1.0916 mV
+     - 29.55 uV
+     - 418.7 to 732.7 kHz
+
+The residue grows with M1's gate capacitance, nearly in proportion to the
+width, from 8.05 uV to 29.55 uV at ff_hot_low, and stays far below the 100 uV
+stretch row at every width. The bandwidth widens a little with the width, and
+every range lies inside the row's 150 kHz to 1 MHz. The tran bench's gate
+amplitude falls from 15.82 mV at 1.82 um to 15.60 mV at 7.28 um at both
+corners. env's level without the carrier, the mean of the bench's carrier-off
+windows, rises from 279 mV at 1.82 um through 310 mV at 3.64 um to 343 mV at
+7.28 um at tt, since the level nfet holds vg1 and a wider M1 needs less
+gate-source voltage for its current.
+
+The envelope column does not rise or fall steadily with the width. The tran
+bench of each copy therefore ran again at ff_hot_low with the time-step cap
+of benches/tran_run.inc halved to 165 ps, as ``python3 -m sizing.tran step``
+halves it, in a script at 5dc7f0d that is not kept. Its run of 3.64 um at the
+330 ps cap gave signoff's 1.0949 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - width
+     - envelope, 330 ps
+     - envelope, 165 ps
+     - move
+   * - 1.82 um
+     - 1.0824 mV
+     - 1.0831 mV
+     - +0.06%
+   * - 2.73 um
+     - 1.0924 mV
+     - 1.0934 mV
+     - +0.09%
+   * - 3.64 um
+     - 1.0949 mV
+     - 1.0960 mV
+     - +0.10%
+   * - 4.55 um
+     - 1.0877 mV
+     - 1.0953 mV
+     - +0.70%
+   * - 5.46 um
+     - 1.1117 mV
+     - 1.0888 mV
+     - -2.06%
+   * - 7.28 um
+     - 1.0916 mV
+     - 1.0690 mV
+     - -2.07%
+
+With the finer step the envelope at ff_hot_low lies within 0.3% of 1.096 mV
+from 2.73 um to 4.55 um and falls on either side, by 1.2% at 1.82 um and by
+2.5% at 7.28 um. The high 330 ps figure of 5.46 um is the time step's, so the
+study resolves the envelope to about 2% from one width to the next. The
+residue reads higher with the finer step as well, 19.5 uV at 3.64 um and
+35.8 uV at 7.28 um, still far inside its row.
+
+M1 stays at 3.64 um. No width gives a clear gain at ff_hot_low, where the
+envelope row is tightest, and a wider M1 only raises the residue and lowers
+the gate amplitude. A narrower M1 lowers the residue, by a fifth at 2.73 um,
+where the row has more than 80 uV to spare already, and loses envelope below
+2.73 um. The extracted least figure, 1.0946 mV at ff_hot_low in the run at
+09173b3, keeps 95 uV above the 1.0 mV row on the earlier CF. The study ran
+neither the mismatch nor the noise bench, which a narrower M1 would move, and
+no extracted netlist.
+
 Noise
 -----
 
@@ -1416,5 +1569,4 @@ Open items
 The area row stays open, since no floorplan of the present parts fits it
 (Area). The chain bench, which reads the envelope through a comparator model
 and the wake-pattern correlator, is not built, so the wake and no_false_wake
-rows have no figure yet. The width study of M1 on CF and the gate capacitance
-is not run.
+rows have no figure yet.
