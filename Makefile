@@ -10,7 +10,7 @@ LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
 RINGED = $(patsubst layout/%.rings,%,$(wildcard layout/*.rings))
 
-.PHONY: all sizing bias layouts test signoff clean check-kit check-rings
+.PHONY: all sizing bias layouts primitives test signoff clean check-kit check-rings
 
 all: sizing layouts
 
@@ -21,6 +21,8 @@ bias: | check-kit
 	$(PYTHON) -m sizing.bias weights
 
 layouts: $(LAYOUTS)
+
+primitives: $(PRIMITIVES:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl $(LIBRARY) sizing/sizes.tcl | check-kit
 	@rm -f $@
