@@ -1529,8 +1529,13 @@ minus env_ref on the extracted netlist in ``signoff sim signoff/wake.toml
 noise -j 2`` at 819464e, against 78.4 uV to 108.0 uV and 95.3 uV to 126.8 uV
 with ``--schematic`` at the same commit. Output sigma grows from 3.67 mV to
 4.61 mV over the same 40 samples, as it grew from 3.85 mV to 4.41 mV on the
-m3_1 banks of 858e4d3. The tran_noisy bench has not run on the extracted
-netlist of the present block.
+m3_1 banks of 858e4d3. The tran_noisy bench ran on the extracted netlist in
+``python3 -m sizing.budget --extracted -j 2`` at c19e7e5 (doc/ci_budget.rst)
+and gave a noisy envelope of 1.135 mV to 1.813 mV, 1.477 mV at tt, 47 uV to
+56 uV above the noiseless one at every corner, where the schematic's lay
+26 uV to 27 uV below (Transient). Under one seed the two netlists take the
+same draws into different circuits, and four pairs cannot average that
+difference away. No row reads the figure.
 
 Crossings
 ---------
@@ -1586,5 +1591,7 @@ Open items
 The chain bench, which reads the envelope through a comparator model and the
 wake-pattern correlator, is not built, so the wake and no_false_wake rows have
 no figure yet. The block meets its area row but not the aim of 13,000 um2
-(Area). The tran_noisy bench has not run on the extracted netlist of the
-present block.
+(Area). The noisy envelope lies about 50 uV above the noiseless one on the
+extracted netlist and about 27 uV below it on the schematic under signoff's
+seed (Extracted against schematic), and four draws of the schematic at
+858e4d3 spread by 58 uV, so the noisy figure's bias is not settled.
