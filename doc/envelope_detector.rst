@@ -1533,9 +1533,8 @@ m3_1 banks of 858e4d3. The tran_noisy bench ran on the extracted netlist in
 ``python3 -m sizing.budget --extracted -j 2`` at c19e7e5 (doc/ci_budget.rst)
 and gave a noisy envelope of 1.135 mV to 1.813 mV, 1.477 mV at tt, 47 uV to
 56 uV above the noiseless one at every corner, where the schematic's lay
-26 uV to 27 uV below (Transient). Under one seed the two netlists take the
-same draws into different circuits, and four pairs cannot average that
-difference away. No row reads the figure.
+26 uV to 27 uV below (Transient). The cause of that difference was not
+looked into, and no row reads the figure.
 
 Crossings
 ---------
