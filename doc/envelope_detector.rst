@@ -766,6 +766,9 @@ since the generator's replica and gate-bias unit are sized by m1_w as well.
 The envelope and residue are the figures that the envelope and
 carrier_residue rows read, and the bandwidth is the range over the ac bench's
 three temperatures at two supplies. The 3.64 um rows are the present sizing.
+At 5dc7f0d RB was one segment of 0.35 x 100 um, since then two of 50 um
+again. The 3.64 um rows match the schematic run at 819464e with two segments
+to the last digit but one (Transient).
 
 .. list-table::
    :header-rows: 1
