@@ -10,7 +10,7 @@ LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
 RINGED = $(patsubst layout/%.rings,%,$(wildcard layout/*.rings))
 
-.PHONY: all sizing bias layouts test signoff clean check-kit check-rings
+.PHONY: all sizing bias layouts model test signoff clean check-kit check-rings
 
 all: sizing layouts
 
@@ -26,6 +26,12 @@ build/gds/%.gds: layout/%.tcl $(LIBRARY) sizing/sizes.tcl | check-kit
 	@rm -f $@
 	$(MAGIC) $< </dev/null > build/$*.layout.log 2>&1 || (cat build/$*.layout.log; exit 1)
 	@test -f $@ || (cat build/$*.layout.log; echo "$@ was not written"; exit 1)
+
+model: build/models/envelope_detector.osdi
+
+build/models/envelope_detector.osdi: models/envelope_detector.va
+	@mkdir -p build/models
+	openvaf $< -o $@
 
 # The block places the generator's built cell, read from build/mag.
 build/gds/envelope_detector.gds: build/gds/bias_generator.gds
