@@ -1,5 +1,4 @@
 import argparse
-import cmath
 import hashlib
 import json
 import math
@@ -74,10 +73,6 @@ def sweep(limits=LIMITS):
     if row is None:
         raise SizingError(f"{limits} has no bandwidth row")
     return [float(value) for value in row["at"]["temp"]], [float(value) for value in row["at"]["vdd"]]
-
-
-def number_text(value):
-    return f"{value:g}"
 
 
 # the run and its inputs

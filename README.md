@@ -26,6 +26,7 @@ The flow runs on Debian with these tools on the PATH and the sky130A kit under `
 |---|---|
 | Magic 8.3 | layouts, from `layout/*.tcl` |
 | netgen, KLayout, ngspice | sign-off's LVS, DRC and benches |
+| OpenVAF | the block's Verilog-A model, for ngspice |
 | `signoff` | the project's sign-off command |
 | GNU make, patch, Python 3 with pytest and numpy | build, sizing, planted faults and tests |
 
@@ -38,6 +39,7 @@ From a clone, two commands build and test everything.
 ```
 make        # the sizing, then every layout into build/gds and build/mag
 make test   # the option, placement, ring and hand-check tests, under Magic in batch
+make model  # the block's Verilog-A model, into build/models
 ```
 
 Output goes under `build/` only. `make signoff` runs sign-off on both configurations, and `.ci/run` does all of the above from a fresh machine.
@@ -56,6 +58,7 @@ The specification is the locked `signoff/*.limits.toml`, copied unchanged from t
 | `sizing` | the sizing code, its ngspice decks and the generated sizes |
 | `layout` | one build script for each test cell |
 | `spice` | hand-written schematics, one for each cell |
+| `models` | the block's Verilog-A model, its subcircuit and its generated parameters |
 | `benches` | ngspice testbenches |
 | `signoff` | sign-off configurations, the locked specification and the pending list |
 | `tests` | pytest suite, own cases and planted faults |

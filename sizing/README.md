@@ -22,6 +22,8 @@ The detector core is sized from the kit's own device curves. One ngspice run swe
 | `python3 -m sizing.seeds SAMPLE --seeds FIRST-LAST [-j N] [--ngspice-defaults]` | reruns one sample deck that `signoff sim` left (its `run.sp` and `cells.spice`, with signoff's ngspice settings from the run's `spice` folder) under each seed of the range, into `build/seeds/`, with the mean, sigma and range of one figure, and fails if a seed gives no figure or one outside `--window` (250 to 360 for env_mv). `--ngspice-defaults` runs in ngspice's default mode, which draws other mismatch for the same seed |
 | `python3 -m sizing.level [CANDIDATE ...]` | writes a copy of the bias generator for each level element of the study, with the block's schematic and a copy of signoff/wake.toml that names both, into `build/level_study/CANDIDATE/`, and runs `benches/bias_level.sp` on it at every corner of the lock into `build/level_study/levels.txt` |
 | `python3 -m sizing.bias attempts` | applies each patch of `sizing/attempts/` to a copy of `sizing/attempts/loop_study.spice`, the netlist as the loop study left it, and runs the loop, start-up and supply benches on it |
+| `python3 -m sizing.model SIGNOFF_DIR --commit HASH` | writes `models/envelope_detector_params.inc`, the Verilog-A model's parameters for each corner, from a run of `signoff run signoff/wake.toml` at that commit, and refuses a run whose report hashes other netlists or benches than the commit's |
+| `python3 -m sizing.model_check SIGNOFF_DIR` | runs the tran and ac benches on the model at every corner into `build/model_check/` and fails unless each envelope and bandwidth lies within 10% of the run's extracted figure (doc/views_model.rst) |
 
 A rule that fails stops the run before the sizes are written, and the report names the rule.
 
