@@ -1,3 +1,95 @@
+Views of the envelope detector
+==============================
+
+A team that uses the block sees it through three views besides its layout
+and netlist: an xschem symbol for its schematics, an abstract for its
+floorplan and a Verilog-A model for its system simulations. Each is held to
+the block by a check rather than by care.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - file
+     - made by
+     - held by
+   * - symbol
+     - views/envelope_detector.sym
+     - hand, in the PDK's xschem conventions
+     - tests/test_symbol.py, on an xschem batch netlist
+   * - abstract
+     - not built yet
+     - Magic's ``lef write``
+     - signoff's lef and rebuilt checks, once it is built
+   * - model
+     - models/envelope_detector.va
+     - hand, with parameters that sizing/model.py writes from a signoff run
+     - ``python3 -m sizing.model_check``, in make test on a fixture and in
+       .ci/run on the run just made
+
+The abstract is not built yet and stays in signoff/pending as
+plan:view:lef. The block's ports are labelled on its channel lines inside
+the block, where an abstract would cover them with its obstructions, so the
+abstract waits for pins drawn out to the block's edge.
+
+Symbol
+------
+
+views/envelope_detector.sym is the xschem symbol of the envelope detector, for
+schematics that place the block as one part. It is written by hand in the
+conventions of the PDK's xschem library. A box named after the block carries
+the six ports of spice/envelope_detector.spice as pins, listed in the order of
+its ``.subckt`` line. The symbol's format ``@name @pinlist @symname`` writes the
+nets in that order, so that the call matches the hand-written subcircuit. A new
+instance is named X1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - side
+   * - vdd
+     - inout
+     - top
+   * - vdd_det
+     - inout
+     - top
+   * - vss
+     - inout
+     - bottom
+   * - rf_in
+     - in
+     - left
+   * - env
+     - out
+     - right
+   * - env_ref
+     - out
+     - right
+
+The symbol has no schematic behind it, so xschem writes an empty
+``.subckt envelope_detector`` with the symbol's pins after the top level of
+its netlist. A schematic that places the symbol includes
+spice/envelope_detector.spice from a code block, which xschem writes ahead of
+the empty definition. ngspice keeps the first definition of a subcircuit and
+warns of the second.
+
+tests/test_symbol.py holds the pin order. It netlists
+tests/cases/envelope_detector_symbol.sch, one instance with each pin on a net
+of its port's name, with xschem in batch mode::
+
+   xschem -n -s -q -x -r --rcfile RCFILE -o FOLDER -N envelope_detector_symbol.spice \
+       tests/cases/envelope_detector_symbol.sch
+
+The rcfile puts views/, tests/cases and xschem's own devices on
+``XSCHEM_LIBRARY_PATH``, and the run has a HOME of its own. The test requires
+the call of X1 and the symbol's ``.subckt`` line in the netlist to list the
+ports in the order of spice/envelope_detector.spice. The second catches two
+pins whose names were swapped, which leaves the call unchanged. Copies of the
+symbol with two pins swapped by position, name or order, or with one pin
+deleted, fail and name the pins.
+
 Model
 -----
 
