@@ -10,9 +10,9 @@ LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
 
 RINGED = $(patsubst layout/%.rings,%,$(wildcard layout/*.rings))
 
-.PHONY: all sizing bias layouts primitives model test signoff clean check-kit check-rings
+.PHONY: all sizing bias layouts primitives abstracts model test signoff clean check-kit check-rings
 
-all: sizing layouts
+all: sizing layouts abstracts
 
 sizing: | check-kit
 	$(PYTHON) -m sizing
@@ -23,6 +23,15 @@ bias: | check-kit
 layouts: $(LAYOUTS)
 
 primitives: $(PRIMITIVES:%=build/gds/%.gds)
+
+# abstracts of the blocks that a team places, from their built layouts
+ABSTRACTS = envelope_detector
+abstracts: $(ABSTRACTS:%=build/lef/%.lef)
+
+build/lef/%.lef: build/gds/%.gds layout/abstract.tcl
+	@mkdir -p build/lef
+	WAKE_CELL=$* $(MAGIC) layout/abstract.tcl </dev/null > build/$*.abstract.log 2>&1 || (cat build/$*.abstract.log; exit 1)
+	@test -f $@ || (cat build/$*.abstract.log; echo "$@ was not written"; exit 1)
 
 build/gds/%.gds: layout/%.tcl $(LIBRARY) sizing/sizes.tcl | check-kit
 	@rm -f $@

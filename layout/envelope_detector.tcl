@@ -470,13 +470,34 @@ square via2 $x $via_y $via2_size
 wake::paint_box metal3 [expr {$x - $line_width / 2}] [expr {$via_y - $line_width / 2}] \
     [expr {$x + $line_width / 2}] [lindex [dict get $spans vss] 0]
 
-# ports on their lines, in the schematic's order
+# ports at the right edge, in the schematic's order
+# Each port leaves its line on met4 at the lowest height that is free out to
+# the outer edge of the vss ring, where its pin stands, so that an abstract
+# of the block leaves every pin open from outside.
+set edge [expr {$r3 + $wake::ring_diffusion}]
+set half_run [expr {$run_width / 2}]
+set pad [expr {$metal4_pad / 2}]
 set wake::label_ports 1
 foreach net {vdd vdd_det vss rf_in env env_ref} {
     set x [line_x $net]
-    set low [expr {[lindex [dict get $spans $net] 0] - $metal2_pad / 2}]
-    wake::label_port $net metal3 [expr {$x - $line_width / 2}] $low [expr {$x + $line_width / 2}] \
-        [expr {$low + $line_width}]
+    lassign [dict get $spans $net] low high
+    set pin_y ""
+    for {set y $low} {$y <= $high} {incr y 20} {
+        set free [list [expr {$x - $pad - $metal4_spacing}] [expr {$y - $pad - $metal4_spacing}] \
+            $edge [expr {$y + $pad + $metal4_spacing}]]
+        if {[wake::occupied $free {metal4 via3}] eq ""} {
+            set pin_y $y
+            break
+        }
+    }
+    if {$pin_y eq ""} {
+        error "envelope_detector: no height of the line of $net is free of met4 out to the block's edge"
+    }
+    square metal4 $x $pin_y $metal4_pad
+    square via3 $x $pin_y $via3_size
+    wake::paint_box metal4 $x [expr {$pin_y - $half_run}] $edge [expr {$pin_y + $half_run}]
+    wake::label_port $net metal4 [expr {$edge - $run_width}] [expr {$pin_y - $half_run}] $edge \
+        [expr {$pin_y + $half_run}]
 }
 
 lassign [wake::grow [dict get $rings vss] $wake::ring_diffusion] a1 b1 a2 b2
