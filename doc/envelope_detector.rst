@@ -1268,7 +1268,8 @@ detect and env_ref lines. The script reads the generator from build/mag by its
 bounding box, its port labels and its free region only. It stops with an
 error that names the port when one of vdd, vss, vg1, sink_gate or env_ref is
 missing or lies on another layer than met4, when the free region does not
-hold two rectangles, and when a bank does not fit its rectangle.
+hold two rectangles, when a bank does not fit its rectangle, and when no
+height of a port's line is free of met4 out to the block's edge.
 
 Floorplan
 ~~~~~~~~~
@@ -1319,8 +1320,10 @@ down to the vss line. A run of another net keeps 1.34 um from a bank's capm2,
 and CF stands 0.4 um above the bottom of its rectangle, so that its met5
 sheet keeps the met5 spacing from the generator's CV.
 
-A p-tap ring on vss surrounds the block 0.5 um outside everything drawn, and
-the ports are labelled on their channel lines in the schematic's order.
+A p-tap ring on vss surrounds the block 0.5 um outside everything drawn.
+Each port leaves its channel line on met4 at the lowest height that is free
+out to the outer edge of that ring, where its pin stands, so that the block's
+abstract leaves every pin open from outside (doc/views.rst).
 layout/envelope_detector.rings names six ring sets, the pocket with its two
 rings, the rings of the two M2 rows, of RB and of Xrp, and the vss ring
 around the whole block. ``make check-rings`` passes on the block, and

@@ -18,19 +18,55 @@ the block by a check rather than by care.
      - hand, in the PDK's xschem conventions
      - tests/test_symbol.py, on an xschem batch netlist
    * - abstract
-     - not built yet
-     - Magic's ``lef write``
-     - signoff's lef and rebuilt checks, once it is built
+     - views/envelope_detector.lef
+     - Magic's ``lef write -hide`` from the built layout, ``make abstracts``
+     - signoff's lef and rebuilt checks
    * - model
      - models/envelope_detector.va
      - hand, with parameters that sizing/model.py writes from a signoff run
      - ``python3 -m sizing.model_check``, in make test on a fixture and in
        .ci/run on the run just made
 
-The abstract is not built yet and stays in signoff/pending as
-plan:view:lef. The block's ports are labelled on its channel lines inside
-the block, where an abstract would cover them with its obstructions, so the
-abstract waits for pins drawn out to the block's edge.
+Abstract
+--------
+
+views/envelope_detector.lef is the block's LEF abstract, CLASS BLOCK,
+97.915 x 136.195 um. layout/abstract.tcl loads the built cell and writes it
+with Magic's ``lef write -hide``, which covers each layer with obstructions
+but for the pins. Each port leaves its channel line on met4 and ends in a pin
+at the right edge of the vss ring, so the level above reaches every pin from
+outside the block on met4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - height above the block's lower edge
+   * - vdd
+     - met4
+     - 1.64 to 2.04 um
+   * - vdd_det
+     - met4
+     - 10.06 to 10.46 um
+   * - vss
+     - met4
+     - 5.87 to 6.27 um
+   * - rf_in
+     - met4
+     - 4.95 to 5.35 um
+   * - env
+     - met4
+     - 126.94 to 127.34 um
+   * - env_ref
+     - met4
+     - 41.16 to 41.55 um
+
+``make abstracts`` writes build/lef/envelope_detector.lef, and make all runs
+it. The block's [[cell]] entry in signoff/wake.toml names the committed file,
+so signoff's lef check holds it against the layout, and a [[rebuilt]] entry
+requires it to equal the file just written. A change of the layout therefore
+fails CI until the abstract is committed again.
 
 Symbol
 ------
