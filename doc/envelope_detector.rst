@@ -1323,7 +1323,8 @@ sheet keeps the met5 spacing from the generator's CV.
 A p-tap ring on vss surrounds the block 0.5 um outside everything drawn.
 Each port leaves its channel line on met4 at the lowest height that is free
 out to the outer edge of that ring, where its pin stands, so that the block's
-abstract leaves every pin open from outside (doc/views.rst).
+abstract leaves every pin open from outside (Views of the envelope detector,
+Abstract).
 layout/envelope_detector.rings names six ring sets, the pocket with its two
 rings, the rings of the two M2 rows, of RB and of Xrp, and the vss ring
 around the whole block. ``make check-rings`` passes on the block, and
@@ -1536,7 +1537,7 @@ noise -j 2`` at 819464e, against 78.4 uV to 108.0 uV and 95.3 uV to 126.8 uV
 with ``--schematic`` at the same commit. Output sigma grows from 3.67 mV to
 4.61 mV over the same 40 samples, as it grew from 3.85 mV to 4.41 mV on the
 m3_1 banks of 858e4d3. The tran_noisy bench ran on the extracted netlist in
-``python3 -m sizing.budget --extracted -j 2`` at c19e7e5 (doc/ci_budget.rst)
+``python3 -m sizing.budget --extracted -j 2`` at c19e7e5 (CI budget, Benches)
 and gave a noisy envelope of 1.135 mV to 1.813 mV, 1.477 mV at tt, 47 uV to
 56 uV above the noiseless one at every corner, where the schematic's lay
 26 uV to 27 uV below (Transient). The cause of that difference was not
