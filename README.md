@@ -27,6 +27,7 @@ The flow runs on Debian with these tools on the PATH and the sky130A kit under `
 | Magic 8.3 | layouts, from `layout/*.tcl` |
 | netgen, KLayout, ngspice | sign-off's LVS, DRC and benches |
 | OpenVAF | the block's Verilog-A model, for ngspice |
+| xschem | the netlist test of the block's symbol |
 | `signoff` | the project's sign-off command |
 | GNU make, patch, Python 3 with pytest and numpy | build, sizing, planted faults and tests |
 
@@ -37,7 +38,7 @@ Install the Python packages with `python3 -m pip install -r requirements.txt`.
 From a clone, two commands build and test everything.
 
 ```
-make        # the sizing, then every layout into build/gds and build/mag
+make        # the sizing, every layout into build/gds and build/mag, and the block's abstract into build/lef
 make test   # the option, placement, ring and hand-check tests, under Magic in batch
 make model  # the block's Verilog-A model, into build/models
 ```
@@ -59,6 +60,7 @@ The specification is the locked `signoff/*.limits.toml`, copied unchanged from t
 | `layout` | one build script for each test cell |
 | `spice` | hand-written schematics, one for each cell |
 | `models` | the block's Verilog-A model, its subcircuit and its generated parameters |
+| `views` | the block's xschem symbol and its committed LEF abstract |
 | `benches` | ngspice testbenches |
 | `signoff` | sign-off configurations, the locked specification and the pending list |
 | `tests` | pytest suite, own cases and planted faults |
