@@ -164,6 +164,7 @@ proc line_x {net} {
 
 # met2 from x at height y to the net's line, with via2 onto the line
 set feeds {}
+set metal4_feeds {}
 proc feed {net x y} {
     global feed_width metal2_pad via2_size feeds
     set line [line_x $net]
@@ -189,7 +190,7 @@ proc ring_corner {inner side} {
 # met4 at height y from x right to the net's line, with via3 onto it
 # The run keeps the met4 spacing from everything but its own start.
 proc run {net x y {start ""}} {
-    global run_width metal4_pad metal4_spacing via3_size feeds
+    global run_width metal4_pad metal4_spacing via3_size feeds metal4_feeds
     set line [line_x $net]
     set half [expr {$run_width / 2}]
     set pad [expr {$metal4_pad / 2}]
@@ -200,6 +201,7 @@ proc run {net x y {start ""}} {
     square metal4 $line $y $metal4_pad
     square via3 $line $y $via3_size
     lappend feeds [list $net $y]
+    lappend metal4_feeds [list $net $y]
 }
 
 # via stack from met2 at x, y up to met4, then a run
@@ -339,6 +341,7 @@ foreach net {vdd vss vg1 sink_gate env_ref} {
     square metal4 $line $y $metal4_pad
     square via3 $line $y $via3_size
     lappend feeds [list $net $y]
+    lappend metal4_feeds [list $net $y]
 }
 
 # banks in the free region
@@ -482,9 +485,17 @@ foreach net {vdd vdd_det vss rf_in env env_ref} {
     set x [line_x $net]
     lassign [dict get $spans $net] low high
     set pin_y ""
-    for {set y $low} {$y <= $high} {incr y 20} {
-        set free [list [expr {$x - $pad - $metal4_spacing}] [expr {$y - $pad - $metal4_spacing}] \
-            $edge [expr {$y + $pad + $metal4_spacing}]]
+    set heights [list]
+    for {set y $low} {$y <= $high} {incr y 20} {lappend heights [list $y [expr {$x - $pad - $metal4_spacing}]]}
+    # A pin may also go on from a met4 run of its own net that ends on the
+    # line, as a line with one feed has no other height.
+    foreach placed $metal4_feeds {
+        lassign $placed name y
+        if {$name eq $net} {lappend heights [list $y [expr {$x + $pad + 1}]]}
+    }
+    foreach candidate $heights {
+        lassign $candidate y from
+        set free [list $from [expr {$y - $pad - $metal4_spacing}] $edge [expr {$y + $pad + $metal4_spacing}]]
         if {[wake::occupied $free {metal4 via3}] eq ""} {
             set pin_y $y
             break
