@@ -163,8 +163,8 @@ proc line_x {net} {
 }
 
 # met2 from x at height y to the net's line, with via2 onto the line
+# Each feed is kept as its net and height, and a met4 run with its layer.
 set feeds {}
-set metal4_feeds {}
 proc feed {net x y} {
     global feed_width metal2_pad via2_size feeds
     set line [line_x $net]
@@ -190,7 +190,7 @@ proc ring_corner {inner side} {
 # met4 at height y from x right to the net's line, with via3 onto it
 # The run keeps the met4 spacing from everything but its own start.
 proc run {net x y {start ""}} {
-    global run_width metal4_pad metal4_spacing via3_size feeds metal4_feeds
+    global run_width metal4_pad metal4_spacing via3_size feeds
     set line [line_x $net]
     set half [expr {$run_width / 2}]
     set pad [expr {$metal4_pad / 2}]
@@ -200,8 +200,7 @@ proc run {net x y {start ""}} {
     wake::paint_box metal4 $x [expr {$y - $half}] $line [expr {$y + $half}]
     square metal4 $line $y $metal4_pad
     square via3 $line $y $via3_size
-    lappend feeds [list $net $y]
-    lappend metal4_feeds [list $net $y]
+    lappend feeds [list $net $y metal4]
 }
 
 # via stack from met2 at x, y up to met4, then a run
@@ -340,8 +339,7 @@ foreach net {vdd vss vg1 sink_gate env_ref} {
     set y [expr {($y1 + $y2) / 2}]
     square metal4 $line $y $metal4_pad
     square via3 $line $y $via3_size
-    lappend feeds [list $net $y]
-    lappend metal4_feeds [list $net $y]
+    lappend feeds [list $net $y metal4]
 }
 
 # banks in the free region
@@ -478,7 +476,6 @@ wake::paint_box metal3 [expr {$x - $line_width / 2}] [expr {$via_y - $line_width
 # the outer edge of the vss ring, where its pin stands, so that an abstract
 # of the block leaves every pin open from outside.
 set edge [expr {$r3 + $wake::ring_diffusion}]
-set half_run [expr {$run_width / 2}]
 set pad [expr {$metal4_pad / 2}]
 set wake::label_ports 1
 foreach net {vdd vdd_det vss rf_in env env_ref} {
@@ -489,9 +486,9 @@ foreach net {vdd vdd_det vss rf_in env env_ref} {
     for {set y $low} {$y <= $high} {incr y 20} {lappend heights [list $y [expr {$x - $pad - $metal4_spacing}]]}
     # A pin may also go on from a met4 run of its own net that ends on the
     # line, as a line with one feed has no other height.
-    foreach placed $metal4_feeds {
-        lassign $placed name y
-        if {$name eq $net} {lappend heights [list $y [expr {$x + $pad + 1}]]}
+    foreach placed $feeds {
+        lassign $placed name y layer
+        if {$name eq $net && $layer eq "metal4"} {lappend heights [list $y [expr {$x + $pad + 1}]]}
     }
     foreach candidate $heights {
         lassign $candidate y from
