@@ -6,7 +6,8 @@ PYTHON ?= python3
 PRIMITIVES = pair_interdigitated pair_common_centroid mirror_row mirror_row_counts guard_ring guard_ring_n_pfet guard_ring_n_minimum resistor_array mim_array mim_shield_tied mim_m3_2 mim_stacked device_off device_capacitor device_capacitor_bare
 BLOCKS = bias_generator envelope_detector
 LIBRARY = $(wildcard tcl/wake/*.tcl)
-LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds) $(BLOCKS:%=build/gds/%.gds)
+PRIMITIVE_LAYOUTS = $(PRIMITIVES:%=build/gds/%.gds)
+LAYOUTS = $(PRIMITIVE_LAYOUTS) $(BLOCKS:%=build/gds/%.gds)
 
 RINGED = $(patsubst layout/%.rings,%,$(wildcard layout/*.rings))
 
@@ -22,14 +23,13 @@ bias: | check-kit
 
 layouts: $(LAYOUTS)
 
-primitives: $(PRIMITIVES:%=build/gds/%.gds)
+primitives: $(PRIMITIVE_LAYOUTS)
 
 # abstracts of the blocks that a team places, from their built layouts
 ABSTRACTS = envelope_detector
 abstracts: $(ABSTRACTS:%=build/lef/%.lef)
 
 build/lef/%.lef: build/gds/%.gds layout/abstract.tcl
-	@mkdir -p build/lef
 	WAKE_CELL=$* $(MAGIC) layout/abstract.tcl </dev/null > build/$*.abstract.log 2>&1 || (cat build/$*.abstract.log; exit 1)
 	@test -f $@ || (cat build/$*.abstract.log; echo "$@ was not written"; exit 1)
 
