@@ -105,8 +105,10 @@ through RB. An ac run of the generator alone at commit 37cf754, in a deck that
 is not kept, gives both figures.
 
 RB and the coupling capacitor outside the block form a second low-pass for the
-noise of vg1 and a high-pass for the carrier's baseband, near 22 kHz with a
-10 pF coupling capacitor at tt. RB's value comes from the noise study below.
+noise of vg1, near 22 kHz with a 10 pF coupling capacitor at tt. The
+high-pass that the carrier's baseband sees at the gate lies well below
+22 kHz, because below the corner of vg1 the 5.0 MOhm of vg1 itself adds to
+RB. RB's value comes from the noise study below.
 Its own noise at the gate integrates to kT over the coupling capacitance
 whatever its value, and stays near a fifth of M1's density. A larger RB filters
 the noise of vg1 at env but not at env_ref, whose replica takes vg1 directly,

@@ -46,10 +46,11 @@ Xcp_lower0 env vss sky130_fd_pr__cap_mim_m3_1 w=22 l=4.54
 Xcp_upper0 vss env sky130_fd_pr__cap_mim_m3_2 w=20.36 l=4.54
 
 * RB, gate bias from vg1
-* Two segments, about 0.73 MOhm at tt, put the high-pass of RB with the
-* benches' 10 pF coupling capacitor near 22 kHz. A longer RB filters the
-* noise of vg1 at env but not at env_ref, so env minus env_ref grows with it
-* while RB's own noise at the gate stays near a fifth of M1's.
+* Two segments, about 0.73 MOhm at tt. With the benches' 10 pF coupling
+* capacitor they filter the noise of vg1 at the gate above about 22 kHz. A
+* longer RB filters the noise of vg1 at env but not at env_ref, so env minus
+* env_ref grows with it while RB's own noise at the gate stays near a fifth
+* of M1's.
 Xrb0 vg1 rb_1 vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 Xrb1 rb_1 rf_in vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=50
 
